@@ -1,0 +1,39 @@
+PYTHON := /usr/bin/python3
+CONFIG := signoff/goasc.toml
+CORNER ?= tt
+
+.PHONY: all setup rtl test loop ring pfdcp duty divider signoff plots clean
+
+all: rtl
+
+setup:
+	bash scripts/setup.sh
+
+# LOGIC
+rtl: build/rtl/divider_model.vvp
+	bash scripts/build_rtl.sh
+
+# The settling run's divider model shares one Icarus image with the logic.
+build/rtl/divider_model.vvp: model/behavioural/divider_model.sv rtl/cosim/goasc_fb_cosim.sv $(wildcard rtl/*.sv)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -s divider_model -o $@ $^
+
+# TESTS
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES AT ONE CORNER
+loop ring pfdcp duty divider: rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# SIGN-OFF
+signoff: rtl
+	signoff run $(CONFIG)
+
+# PLOTS
+plots:
+	$(PYTHON) scripts/plot_tuning.py
+	$(PYTHON) scripts/plot_lock.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+ratio=20.0
+spread=1
+integer_mode=0
+log_file=modulus.log
+output=build/rtl/goasc_fb_cosim.vvp
+
+fail() {
+    echo "build_rtl: $*" >&2
+    exit 1
+}
+
+# ARGUMENTS
+for argument in "$@"; do
+    case "$argument" in
+        RATIO=*)        ratio=${argument#*=} ;;
+        SPREAD=*)       spread=${argument#*=} ;;
+        INTEGER_MODE=*) integer_mode=${argument#*=} ;;
+        LOG=*)          log_file=${argument#*=} ;;
+        OUTPUT=*)       output=${argument#*=} ;;
+        *)              fail "unknown argument '$argument' (RATIO= SPREAD= INTEGER_MODE= LOG= OUTPUT=)" ;;
+    esac
+done
+
+[[ $spread =~ ^[01]$ ]]       || fail "SPREAD must be 0 or 1, not '$spread'"
+[[ $integer_mode =~ ^[01]$ ]] || fail "INTEGER_MODE must be 0 or 1, not '$integer_mode'"
+[[ $log_file =~ ^[A-Za-z0-9_./-]+$ ]] || fail "LOG '$log_file' has characters a Verilog string can't take"
+[[ $output == *.vvp ]]        || fail "OUTPUT must end in .vvp"
+[[ $output == "${output,,}" ]] || fail "OUTPUT must be lower case, since ngspice lowers the case of sim_args paths"
+
+# Q5.24 ratio, refused outside the 5-bit integer range
+ratio_q24=$(/usr/bin/python3 - "$ratio" <<'PY'
+import sys
+from decimal import Decimal, InvalidOperation, ROUND_HALF_UP
+try:
+    value = Decimal(sys.argv[1])
+except InvalidOperation:
+    sys.exit(f"build_rtl: RATIO '{sys.argv[1]}' is not a number")
+if not Decimal(0) < value < Decimal(32):
+    sys.exit(f"build_rtl: RATIO {value} is outside 0 to 32")
+print(int((value * (1 << 24)).to_integral_value(ROUND_HALF_UP)))
+PY
+) || exit 1
+
+# TOOLS
+command -v iverilog >/dev/null || fail "iverilog not found"
+for library in ivlng.so ivlng.vpi libvvp.so; do
+    [[ -e /usr/local/lib/ngspice/$library ]] || fail "/usr/local/lib/ngspice/$library not found, d_cosim can't run Icarus"
+done
+
+# COMPILE
+# The wrapper goes first so that its timescale covers the modules after it.
+mkdir -p "$(dirname "$output")"
+iverilog -g2012 -Wall -Wno-timescale -s goasc_fb_cosim \
+    -P "goasc_fb_cosim.RATIO=$ratio_q24" \
+    -P "goasc_fb_cosim.SPREAD=$spread" \
+    -P "goasc_fb_cosim.INTEGER_MODE=$integer_mode" \
+    -P "goasc_fb_cosim.LOG_FILE=\"$log_file\"" \
+    -o "$output" \
+    rtl/cosim/goasc_fb_cosim.sv \
+    rtl/spread_triangle.sv rtl/mash111.sv rtl/modulus_ctrl.sv rtl/goasc_fb.sv \
+    || fail "iverilog failed"
+
+echo "build_rtl: $output (ratio $ratio = $ratio_q24 in Q5.24, spread $spread, integer mode $integer_mode, log $log_file)"

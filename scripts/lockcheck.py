@@ -1,0 +1,166 @@
+"""Lock judgement of a closed-loop transient from its edges and the modulator's log."""
+
+import argparse
+import math
+import sys
+
+import numpy
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# INPUT FILES
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasurementError(f"{path} holds no data")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)} (header: {' '.join(header)})")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path} has a row of another length than its header")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path} has a line that is not numbers: {error}") from error
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise on every row")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def read_modulus_log(path):
+    """Moduli and the running sum of (modulus - n_mod) in VCO cycles, one fb_clk edge a line."""
+    cycles, moduli, accumulated = [], [], []
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError("three fields expected")
+            cycle, modulus, error_q24 = int(fields[0]), int(fields[1]), int(fields[2])
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number} is garbled: {line.strip()!r}") from error
+        cycles.append(cycle)
+        moduli.append(modulus)
+        accumulated.append(error_q24 / 2**24)
+    if not cycles:
+        raise MeasurementError(f"{path} holds no cycle")
+    if cycles != list(range(cycles[0], cycles[0] + len(cycles))):
+        raise MeasurementError(f"{path} skips or repeats a cycle")
+    return numpy.array(moduli), numpy.array(accumulated)
+
+
+# EDGES
+
+def rising_edges(time, value, threshold):
+    """Interpolated times at which value crosses threshold upward."""
+    above = value >= threshold
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+# JUDGEMENT
+
+def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, hold_cycles):
+    """Residual phase error after the modulator's own error, and the divider's counts.
+
+    Period k of fb_clk counts the modulus launched at edge k - latency. The phase error
+    pe[k] = t_fb[k] - t_ref[k] moves by (M - n_mod) VCO periods a cycle, so the residual
+    pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, constant in lock.
+    """
+    if len(ref_edges) < hold_cycles + 2 or len(fb_edges) < hold_cycles + 2:
+        raise MeasurementError(f"too few edges: {len(ref_edges)} reference, {len(fb_edges)} feedback")
+    if len(vco_edges) < 2:
+        raise MeasurementError("no oscillator edges")
+
+    # nearest reference edge to each feedback edge
+    ref_period = numpy.median(numpy.diff(ref_edges))
+    nearest = numpy.clip(numpy.searchsorted(ref_edges, fb_edges), 1, len(ref_edges) - 1)
+    left, right = ref_edges[nearest - 1], ref_edges[nearest]
+    phase_error = fb_edges - numpy.where(fb_edges - left < right - fb_edges, left, right)
+
+    # divider counts against the log
+    counts = numpy.diff(numpy.searchsorted(vco_edges, fb_edges))
+    launched = numpy.arange(len(counts)) - latency
+    known = (launched >= 0) & (launched < len(moduli))
+    expected = numpy.where(known, moduli[numpy.clip(launched, 0, len(moduli) - 1)], -1)
+    count_wrong = numpy.append(known & (counts != expected), False)
+
+    # residual after the modulator's accumulated error
+    half = len(counts) // 2
+    vco_period = ref_period * len(counts[half:]) / numpy.sum(counts[half:])
+    previous = numpy.arange(len(fb_edges)) - 1 - latency
+    inside = (previous >= 0) & (previous < len(accumulated))
+    offset = numpy.where(inside, accumulated[numpy.clip(previous, 0, len(accumulated) - 1)], 0.0)
+    residual = phase_error - vco_period * offset
+
+    # lock from the last bad edge to the end
+    good = (numpy.abs(residual) <= bound) & ~count_wrong
+    bad = numpy.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    held = len(fb_edges) - first
+    locked = held >= hold_cycles
+    tail = slice(len(fb_edges) - hold_cycles, None)
+    trace = {"time": fb_edges, "phase_error": phase_error, "residual": residual}
+    return trace, {
+        "locked": int(locked),
+        "lock_time_us": fb_edges[first] * 1e6 if locked else math.nan,
+        "held_cycles": int(held),
+        "residual_max_ps": float(numpy.max(numpy.abs(residual[first if locked else 0:]))) * 1e12,
+        "static_offset_ps": float(numpy.mean(residual[tail])) * 1e12,
+        "count_errors": int(numpy.sum(count_wrong[first if locked else 0:])),
+        "vco_period_ps": vco_period * 1e12,
+    }
+
+
+def measure(waves, log, latency, bound, hold_cycles, reset_time):
+    """Judge a wrdata file against the log; feedback edges before the logic's reset are not logged."""
+    columns = read_wrdata(waves, ["time", "v(ref_clk)", "v(fb_clk)", "clk_fb"])
+    moduli, accumulated = read_modulus_log(log)
+    time = columns["time"]
+    threshold = numpy.max(columns["v(ref_clk)"]) / 2
+    fb_edges = rising_edges(time, columns["v(fb_clk)"], threshold)
+    return judge(
+        rising_edges(time, columns["v(ref_clk)"], threshold),
+        fb_edges[fb_edges > reset_time],
+        rising_edges(time, columns["clk_fb"], threshold),
+        moduli, accumulated, latency, bound, hold_cycles)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="lock from a closed-loop transient")
+    parser.add_argument("waves")
+    parser.add_argument("log")
+    parser.add_argument("--latency", type=int, required=True)
+    parser.add_argument("--bound-ps", type=float, required=True)
+    parser.add_argument("--hold", type=int, required=True)
+    parser.add_argument("--reset-ns", type=float, required=True)
+    arguments = parser.parse_args(argv[1:])
+    try:
+        _, result = measure(arguments.waves, arguments.log, arguments.latency, arguments.bound_ps * 1e-12,
+                            arguments.hold, arguments.reset_ns * 1e-9)
+    except MeasurementError as error:
+        sys.exit(f"lockcheck: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,39 @@
+"""Lock transient from a loop bench run folder: vctrl and the residual phase error."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lockcheck  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 4:
+        sys.exit("usage: plot_lock.py RUN_FOLDER TITLE OUTPUT_PNG")
+    folder, title, output = Path(argv[1]), argv[2], Path(argv[3])
+    columns = lockcheck.read_wrdata(folder / "loop.txt", ["time", "v(vctrl)"])
+    table = numpy.loadtxt(folder / "lock.csv", delimiter=",", skiprows=1, ndmin=2)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    upper.plot(columns["time"] * 1e6, columns["v(vctrl)"], linewidth=0.6)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(title, fontsize=9)
+    upper.grid(alpha=0.3)
+    lower.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, ".", markersize=2)
+    lower.set_ylim(-600, 2400)
+    lower.axhspan(-150, 150, color="tab:green", alpha=0.15, label="lock bound")
+    lower.set_ylabel("residual phase error (ps)")
+    lower.set_xlabel("time (us)")
+    lower.legend(loc="upper right", fontsize=8)
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,167 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import lockcheck  # noqa: E402
+
+RATIO = 19.83
+VCO_PERIOD = 1.0e-9
+REF_PERIOD = RATIO * VCO_PERIOD
+
+
+def mash111(fraction, cycles):
+    """Third-order MASH output, the same structure as the RTL, in floating point."""
+    first = second = third = 0.0
+    carry2_old = carry3_old = carry3_older = 0
+    out = []
+    for _ in range(cycles):
+        first += fraction
+        carry1 = int(first >= 1.0)
+        first -= carry1
+        second += first
+        carry2 = int(second >= 1.0)
+        second -= carry2
+        third += second
+        carry3 = int(third >= 1.0)
+        third -= carry3
+        out.append(carry1 + carry2 - carry2_old + carry3 - 2 * carry3_old + carry3_older)
+        carry2_old, carry3_older, carry3_old = carry2, carry3_old, carry3
+    return numpy.array(out)
+
+
+def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, delay=150e-12):
+    """Edges of a loop whose own phase error decays from kick to static."""
+    moduli = 19 + mash111(RATIO - 19, cycles)
+    accumulated = numpy.cumsum(moduli - RATIO)
+
+    # oscillator edge index that starts each feedback period
+    used = numpy.concatenate([numpy.full(latency, 20), moduli])[:cycles]
+    start = numpy.concatenate([[5], 5 + numpy.cumsum(used)])
+    vco_index = numpy.arange(start[-1] + 40)
+    vco_ideal = 3e-9 + vco_index * VCO_PERIOD
+    excess = kick * numpy.exp(-vco_ideal / settle)
+    vco_edges = vco_ideal + excess
+    fb_edges = vco_edges[start] + delay
+
+    # ideal reference placed so that the loop's own error ends at static
+    ideal_fb = vco_ideal[start] + delay
+    previous = numpy.arange(len(fb_edges)) - 1 - latency
+    offset = numpy.where(previous >= 0, accumulated[numpy.clip(previous, 0, None)], 0.0)
+    ref0 = ideal_fb[-1] - VCO_PERIOD * offset[-1] - static
+    ref_edges = ref0 - REF_PERIOD * (len(fb_edges) - 1 - numpy.arange(len(fb_edges) + 2))
+    q24 = numpy.round(accumulated * 2**24).astype(int)
+    return ref_edges, fb_edges, vco_edges, moduli, q24 / 2**24
+
+
+def test_settling_loop_is_locked_with_its_offset():
+    ref, fb, vco, moduli, accumulated = make_run()
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    assert result["locked"] == 1
+    assert result["count_errors"] == 0
+    assert result["static_offset_ps"] == pytest.approx(30, abs=1)
+    assert result["vco_period_ps"] == pytest.approx(1000, rel=1e-3)
+
+    # the kick falls below 70 ps, the bound less the offset, at 0.3 us * ln(2000 / 70)
+    expected = 3e-9 + 0.3e-6 * math.log(2000 / 70)
+    assert result["lock_time_us"] == pytest.approx(expected * 1e6, abs=REF_PERIOD * 1e6)
+
+
+def test_offset_sign_follows_the_feedback_edge():
+    ref, fb, vco, moduli, accumulated = make_run(static=-45e-12)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    assert result["static_offset_ps"] == pytest.approx(-45, abs=1)
+
+
+def test_modulator_error_must_be_subtracted_with_its_sign():
+    ref, fb, vco, moduli, accumulated = make_run()
+    assert numpy.ptp(accumulated) > 1.5
+    _, flipped = lockcheck.judge(ref, fb, vco, moduli, -accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    assert flipped["locked"] == 0
+    assert flipped["residual_max_ps"] > 1000
+
+
+def test_residual_beyond_bound_is_not_lock():
+    ref, fb, vco, moduli, accumulated = make_run(static=150e-12)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    assert result["locked"] == 0
+    assert result["static_offset_ps"] == pytest.approx(150, abs=1)
+
+
+def test_a_late_miscount_breaks_lock():
+    ref, fb, vco, moduli, accumulated = make_run()
+    wrong = moduli.copy()
+    wrong[180] += 1
+    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    assert result["locked"] == 0
+    assert result["count_errors"] == 1
+
+
+def test_wrong_latency_is_seen_in_the_counts():
+    ref, fb, vco, moduli, accumulated = make_run(latency=1)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=0, bound=100e-12, hold_cycles=50)
+    assert result["locked"] == 0
+    assert result["count_errors"] > 50
+
+
+def test_too_short_a_run_cannot_be_judged():
+    ref, fb, vco, moduli, accumulated = make_run(cycles=30)
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+
+
+def test_rising_edges_only_and_interpolated():
+    time = numpy.linspace(0, 10e-9, 10001)
+    value = 1.2 * ((time % 2e-9) < 0.6e-9)
+    value = numpy.convolve(value, numpy.ones(21) / 21, mode="same")
+    edges = lockcheck.rising_edges(time, value, 0.6)
+    assert len(edges) == 4
+    assert numpy.allclose(numpy.diff(edges), 2e-9, atol=2e-12)
+    assert edges[0] == pytest.approx(2e-9, abs=5e-12)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_reader(tmp_path):
+    good = write(tmp_path / "good.txt", "time v(ref_clk) v(fb_clk) v(clk_fb)\n0 0 0 0\n1e-9 1.2 0 1.2\n")
+    columns = lockcheck.read_wrdata(good, ["time", "v(fb_clk)"])
+    assert list(columns["time"]) == [0, 1e-9]
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.read_wrdata(tmp_path / "absent.txt", ["time"])
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.read_wrdata(good, ["time", "v(vctrl)"])
+    garbled = write(tmp_path / "garbled.txt", "time v(ref_clk)\n0 0\n1e-9 1.2x\n")
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.read_wrdata(garbled, ["time"])
+    short = write(tmp_path / "short.txt", "time v(ref_clk)\n0 0\n1e-9\n")
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.read_wrdata(short, ["time"])
+    backwards = write(tmp_path / "backwards.txt", "time v(ref_clk)\n1e-9 0\n0 1.2\n")
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.read_wrdata(backwards, ["time"])
+
+
+def test_modulus_log_reader(tmp_path):
+    good = write(tmp_path / "good.log", "0 20 0\n1 19 -2818572\n")
+    moduli, accumulated = lockcheck.read_modulus_log(good)
+    assert list(moduli) == [20, 19]
+    assert accumulated[1] == pytest.approx(-0.168, abs=1e-6)
+    for text in ("0 20 0\n1 19\n", "0 20 0\n2 19 5\n", "0 twenty 0\n", ""):
+        with pytest.raises(lockcheck.MeasurementError):
+            lockcheck.read_modulus_log(write(tmp_path / "bad.log", text))
+
+
+def test_command_fails_on_missing_input(tmp_path):
+    script = Path(lockcheck.__file__)
+    arguments = ["--latency", "1", "--bound-ps", "100", "--hold", "50", "--reset-ns", "2"]
+    run = subprocess.run([sys.executable, str(script), str(tmp_path / "none.txt"), str(tmp_path / "none.log")] + arguments,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "locked" not in run.stdout
