@@ -87,8 +87,8 @@ XM4 m4 mr4 vaux 0 sg13g2_buf_2
 XDUT vdut 0 clk m0 m1 m2 m3 m4 out divider
 
 * DETECTOR AND LOGIC CLOCK LOAD
-XREF up up_n out vaux vaux vaux 0 sg13g2_dfrbp_1
-XFB dn dn_n out vaux vaux vaux 0 sg13g2_dfrbp_1
+XDET1 up up_n out vaux vaux vaux 0 sg13g2_dfrbp_1
+XDET2 dn dn_n out vaux vaux vaux 0 sg13g2_dfrbp_1
 XLCK logic_clk out vaux 0 sg13g2_buf_2
 XCW1 out 0 cparasitic c=10f
 XCW2 logic_clk 0 cparasitic c=20f
@@ -104,7 +104,7 @@ let twarm = 80/fin
 tran $&tstep $&twarm
 let e0 = -1
 meas tran e0 when v(out)=$&vhalf rise=3
-if e0 < 0
+if e0 <= 0
   echo "ERROR: no third out edge in the warm-up"
   let count_errors = 999
   print count_errors
@@ -115,8 +115,8 @@ set first_edge = $&e0
 * SEQUENCE PASS
 alterparam tseq = $first_edge
 reset
-let periods = 29
-let tstop = $first_edge + 461/fin
+* The sequence spans 458 clk cycles.
+let tstop = $first_edge + (458 + 3)/fin
 tran $&tstep $&tstop
 compose expected values 17 24 17 10 6 13 20 23 16 9 16 23 22 15 8 15 21 14 7 14 19 12 18 11 4 11 18 31 24
 let vhalf = vdd/2
@@ -124,7 +124,7 @@ let periods = length(expected)
 
 let again = -1
 meas tran again when v(out)=$&vhalf rise=3
-if abs(again - $first_edge) > 5p
+if abs(again - $first_edge) > 5e-12
   echo "ERROR: the sequence pass left the warm-up edge"
   let count_errors = 999
   print count_errors
@@ -140,7 +140,7 @@ while k < periods
   let r = k + 4
   let edge = -1
   meas tran edge when v(out)=$&vhalf rise=$&r
-  if edge < 0
+  if edge <= 0
     let missing = missing + 1
     let errors = errors + 1
   else
@@ -182,13 +182,13 @@ let from_clk = e_q0 - 1/fin
 let e_clk = -1
 meas tran e_clk when v(clk)=$&vhalf rise=1 td=$&from_clk
 let clk_to_out_ns = (e_out - e_clk)*1e9
-if e_out < 0
+if e_out <= 0
   let clk_to_out_ns = 999
 end
-if e_q0 < 0
+if e_q0 <= 0
   let clk_to_out_ns = 999
 end
-if e_clk < 0
+if e_clk <= 0
   let clk_to_out_ns = 999
 end
 print clk_to_out_ns

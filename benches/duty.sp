@@ -1,10 +1,11 @@
 GOASC duty cycle at 1.0 GHz after trim
 
 * Band and control voltage nearest 1.0 GHz at each corner, read from the ring bench's table
-* (tt band 48, ss band 53, ff band FFBAND); the corner is told apart by its supply.
+* (tt band 48, ss band 53, ff band 36); the corner is told apart by its supply. The first run
+* checks the frequency and moves the band once if it is more than 1.5 % off.
 .param band_tt=48 vctrl_tt=0.574
 .param band_ss=53 vctrl_ss=0.617
-.param band_ff=FFBAND vctrl_ff=FFVCTRL
+.param band_ff=36 vctrl_ff=0.638
 .param band={vdd < 1.17 ? band_ss : (vdd > 1.23 ? band_ff : band_tt)}
 .param vctrl_set={vdd < 1.17 ? vctrl_ss : (vdd > 1.23 ? vctrl_ff : vctrl_tt)}
 .param b0=0 b1=0 b2=0 b3=1
@@ -98,14 +99,21 @@ set num_threads=1
 * SEARCH
 * Each trial is a fresh run from the operating point. The ring settles about 9 ns after its
 * enable, the sensor precharges while the reference is high (4 to 14 ns), integrates while
-* it is low and decides at 24 ns, and the duty is read from 10 ns on.
+* it is low and decides at 24 ns, and the duty is read from 10 ns on. The run is long
+* enough for 20 cycles down to 0.85 GHz, where a mismatched ring may land.
 * The duty is read from every trial, so the final code, which is always the last kept
 * trial, needs no run of its own unless no trial was kept.
 let code = 0
 let bit = 8
 let untrimmed = -1
 let duty = -1
+let freq = -1
+let pbuf = -1
+let psen = -1
+let fb_rise = -1
+let fb_fall = -1
 let final = 0
+let tuned = 0
 while final < 2
   if bit >= 1
     let trial = code + bit
@@ -122,7 +130,7 @@ while final < 2
   alterparam b1=$&t1
   alterparam b0=$&t0
   reset
-  tran 20p 31n
+  tran 20p 34n
   let lvl = v(vdd)[0]/2
 
   * duty over 20 cycles, crossings at vdd/2
@@ -166,40 +174,74 @@ while final < 2
   end
   let lo = 0.2*v(vdd)[0]
   let hi = 0.8*v(vdd)[0]
+  let fb_up = -1
+  let fb_down = -1
   let fbr = -1
   let fbf = -1
-  meas tran fbr trig v(clk_fb) val=$&lo rise=1 td=$&r1 targ v(clk_fb) val=$&hi rise=1 td=$&r1
-  meas tran fbf trig v(clk_fb) val=$&hi fall=1 td=$&r1 targ v(clk_fb) val=$&lo fall=1 td=$&r1
+  meas tran fb_up when v(clk_fb)=$&lvl rise=1 td=$&r1
+  meas tran fb_down when v(clk_fb)=$&lvl fall=1 td=$&fb_up
+  if fb_up < 0 or fb_down < 0
+    echo "duty bench: clk_fb stopped"
+    quit 1
+  end
+  meas tran fbr trig v(clk_fb) val=$&lo rise=1 td=$&fb_down targ v(clk_fb) val=$&hi rise=1 td=$&fb_down
+  meas tran fbf trig v(clk_fb) val=$&hi fall=1 td=$&fb_up targ v(clk_fb) val=$&lo fall=1 td=$&fb_up
   if fbr < 0 or fbf < 0
     echo "duty bench: clk_fb edges not read"
     quit 1
   end
-  if trial = 8
-    let untrimmed = trial_duty
+
+  * band check on the first run
+  let retune = 0
+  if tuned = 0
+    let tuned = 1
+    if abs(trial_freq - 1) > 0.015
+      let vr = v(vdd)[0]
+      let band_now = floor(v(r0_src)[0]/vr + 0.5) + 2*floor(v(r1_src)[0]/vr + 0.5) + 4*floor(v(r2_src)[0]/vr + 0.5)
+      let band_now = band_now + 8*floor(v(r3_src)[0]/vr + 0.5) + 16*floor(v(r4_src)[0]/vr + 0.5) + 32*floor(v(r5_src)[0]/vr + 0.5)
+      let band_new = band_now - floor(ln(trial_freq)/ln(1.022) + 0.5)
+      if band_new < 0
+        let band_new = 0
+      end
+      if band_new > 63
+        let band_new = 63
+      end
+      if band_new ne band_now
+        alterparam band=$&band_new
+        let retune = 1
+        echo "duty bench: band $&band_now runs at $&trial_freq GHz, moved to band $&band_new"
+      end
+    end
   end
 
-  * sensor decision
-  let dh = -1
-  meas tran dh find v(duty_high) at=25.5n
-  if dh < 0
-    echo "duty bench: duty_high was not read"
-    quit 1
-  end
-  if final = 2 or dh < lvl
-    let duty = trial_duty
-    let freq = trial_freq
-    let pbuf = -1000*ibuf*v(vdd)[0]
-    let psen = -1e6*isen*v(vdd)[0]
-    let fb_rise = 1e12*fbr
-    let fb_fall = 1e12*fbf
-  end
-  if final < 2
-    if dh < lvl
-      let code = trial
+  if retune = 0
+    if trial = 8
+      let untrimmed = trial_duty
     end
-    let bit = floor(bit/2)
-    if bit < 1 and code > 0
-      let final = 2
+
+    * sensor decision
+    let dh = -10
+    meas tran dh find v(duty_high) at=25.5n
+    if dh < -1
+      echo "duty bench: duty_high was not read"
+      quit 1
+    end
+    if final = 2 or dh < lvl
+      let duty = trial_duty
+      let freq = trial_freq
+      let pbuf = -1000*ibuf*v(vdd)[0]
+      let psen = -1e6*isen*v(vdd)[0]
+      let fb_rise = 1e12*fbr
+      let fb_fall = 1e12*fbf
+    end
+    if final < 2
+      if dh < lvl
+        let code = trial
+      end
+      let bit = floor(bit/2)
+      if bit < 1 and code > 0
+        let final = 2
+      end
     end
   end
 end

@@ -10,13 +10,12 @@ Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
 
 * CLOCK AND CONTROL SOURCES
-* fb matches ref for two cycles, then lags by skew for one cycle and leads by skew for one.
+* fb matches ref for one cycle, then lags by skew for one cycle and leads by skew for one.
 Vref refs 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
 Vfb fbs 0 pwl(0 0
 + {5n} 0 {5n+tedge} {vdd} {15n} {vdd} {15n+tedge} 0
-+ {25n} 0 {25n+tedge} {vdd} {35n} {vdd} {35n+tedge} 0
-+ {45n+skew} 0 {45n+skew+tedge} {vdd} {55n} {vdd} {55n+tedge} 0
-+ {65n-skew} 0 {65n-skew+tedge} {vdd} {75n} {vdd} {75n+tedge} 0)
++ {25n+skew} 0 {25n+skew+tedge} {vdd} {35n} {vdd} {35n+tedge} 0
++ {45n-skew} 0 {45n-skew+tedge} {vdd} {55n} {vdd} {55n+tedge} 0)
 Vhigh highs 0 {vdd}
 Vlow lows 0 0
 Rref refs refr 50
@@ -58,6 +57,8 @@ Rset vsets vctrl 2k
 * every run with both flops clear.
 .ic v(xpfd.rst_b)=0
 
+* The charge tolerance is 1 aC because the default 10 fC lets the net charge of a cycle
+* move by 80 ps of skew with the time step.
 .option method=trap chgtol=1e-18 reltol=1e-4
 
 .control
@@ -70,7 +71,7 @@ set mismatch_worst = 0
 foreach v 0.35 0.475 0.6 0.725 0.85
   alterparam vset = $v
   reset
-  tran 10p 72n 0 100p
+  tran 10p 52n 0 100p
 
   * charge, currents and overlap
   let vmid = 1e30
@@ -81,13 +82,13 @@ foreach v 0.35 0.475 0.6 0.725 0.85
   let tdn = 1e30
   let icp = -1e30
   meas tran vmid find v(vdd) at=1n
-  meas tran qzero integ i(vout) from=20n to=40n
-  meas tran iup avg i(vout) from=45.8n to=46.8n
-  meas tran idn avg i(vout) from=63.8n to=64.8n
-  meas tran icp avg i(vddcp) from=20n to=40n
+  meas tran qzero integ i(vout) from=0 to=20n
+  meas tran iup avg i(vout) from=25.8n to=26.8n
+  meas tran idn avg i(vout) from=43.8n to=44.8n
+  meas tran icp avg i(vddcp) from=0 to=20n
   let half = vmid / 2
-  meas tran tup trig v(up) val=$&half rise=1 td=20n targ v(up) val=$&half fall=1 td=20n
-  meas tran tdn trig v(dn) val=$&half rise=1 td=20n targ v(dn) val=$&half fall=1 td=20n
+  meas tran tup trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
+  meas tran tdn trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
   if vmid > 1e29 or qzero > 1e29 or iup > 1e29 or idn < -1e29 or icp < -1e29 or tup > 1e29 or tdn > 1e29
     set failed = 1
   end

@@ -92,7 +92,7 @@ destroy all
 let vlevel = level[0]
 alter vctl dc = $&vlevel
 let tstep = tp/50
-let tstop = 5.5*tp
+let tstop = 5.2*tp
 tran $&tstep $&tstop 0 $&tstep
 let vm = vsup/2
 let ta = -1
@@ -126,15 +126,15 @@ while code < ncode
   let b = bit[5]
   alter vb5 dc = $&b
 
-* A run lasts 5.5 estimated periods. The count starts after 1.2 periods and takes three, so a
+* A run lasts 5.2 estimated periods. The count starts after one period and takes three, so a
 * period estimate up to 5 % short still fits.
   let win = 0
   while win < 3
     let vlevel = level[win]
     alter vctl dc = $&vlevel
     let tstep = tp/50
-    let tstop = 5.5*tp
-    let tstart = 1.2*tp
+    let tstop = 5.2*tp
+    let tstart = tp
     tran $&tstep $&tstop 0 $&tstep
     let vm = vsup/2
     let ta = -1
@@ -187,8 +187,8 @@ if failed = 0
   let tp = 1/f_hi[ncode-1]
   alter vctl dc = $&vsup
   let tstep = tp/50
-  let tstop = 5.5*tp
-  let tstart = 1.2*tp
+  let tstop = 5.2*tp
+  let tstart = tp
   tran $&tstep $&tstop 0 $&tstep
   let vm = vsup/2
   let ta = -1

@@ -11,7 +11,7 @@ XCW2 clk_int vss cparasitic c=4f
 * FEEDBACK TAP
 XM5 fb1 clk_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ small tap keeps the divider off the main path
 XM6 fb1 clk_int vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u  $ beta 1.6
-XM7 clk_fb fb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 25 ps edges into the TSPC cell and its wire
+XM7 clk_fb fb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ about 40 ps edges into the TSPC cell and its wire
 XM8 clk_fb fb1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=0.928p ad=0.928p ps=6.98u pd=6.98u  $ beta 1.6
 XCW3 fb1 vss cparasitic c=1f
 
@@ -23,56 +23,62 @@ XGATE gated clk_int en_sync vdd vss sg13g2_lgcp_1
 XCW4 gated vss cparasitic c=2f
 
 * TRIM OFFSET
-* This stage copies the trim stage at code 8 on the opposite phase, so the skew of the weak
-* pull-up cancels at mid-code and tracks it over process, supply and temperature.
-XM29 gated_n gated vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ balanced driver into the replica
-XM30 gated_n gated vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ beta 2
-XM31 held gated_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ same as the trim stage pull-down
-XM32 held gated_n vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.406p ad=0.406p ps=3.38u pd=3.38u  $ same as the trim stage pull-up
-XM33 held vdd swh vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ always on, matches the eight-unit switch
-XM34 held vss swh vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ always on
-XCH swh vss cap_cmim w=3.88u l=3.88u  $ eight units, the mid-code load
-XCW9 gated_n vss cparasitic c=1f
-XCW10 held vss cparasitic c=2f
+* This stage copies the trim stage on the opposite phase, so the skew of the weak pull-up
+* cancels near mid-code and tracks it over process, supply and temperature.
+XM9 gated_n gated vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ balanced driver into the replica
+XM10 gated_n gated vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ beta 2
+XM11 held gated_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ same as the trim stage pull-down
+XM12 held gated_n vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.406p ad=0.406p ps=3.38u pd=3.38u  $ same as the trim stage pull-up
+XM13 held vdd swh vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ always on, same as the eight-unit switch
+XM14 held vss swh vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ always on
+XCH swh vss cap_cmim w=4.23u l=4.23u  $ 9.5 units, centres the range on the ring's output duty
+XCW5 gated_n vss cparasitic c=1f
+XCW6 held vss cparasitic c=2f
 
 * DUTY TRIM
 * The loads hang on full transmission gates, so each one is linear over the whole swing.
 * The pull-up is made weak on purpose: added load then delays the rising edge of slow
-* about four times as much as the falling edge, and that difference is the trim.
-XM9 slow held vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ strong pull-down keeps the falling edge short
-XM10 slow held vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.406p ad=0.406p ps=3.38u pd=3.38u  $ weak pull-up, carries the trim delay
-XCW5 slow vss cparasitic c=2f
+* about three times as much as the falling edge, and that difference is the trim.
+XM15 slow held vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ strong pull-down keeps the falling edge short
+XM16 slow held vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.406p ad=0.406p ps=3.38u pd=3.38u  $ weak pull-up, carries the trim delay
+XCW7 slow vss cparasitic c=2f
 XI0 trim0_n trim0 vdd vss sg13g2_inv_1
 XI1 trim1_n trim1 vdd vss sg13g2_inv_1
 XI2 trim2_n trim2 vdd vss sg13g2_inv_1
 XI3 trim3_n trim3 vdd vss sg13g2_inv_1
-XM11 slow trim0 sw0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ unit switch, 0.3 ps against its load
-XM12 slow trim0_n sw0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ unit switch
+XM17 slow trim0 sw0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ unit switch, scaled with its load
+XM18 slow trim0_n sw0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ unit switch
 XC0 sw0 vss cap_cmim w=1.37u l=1.37u  $ unit load, about 2.8 fF
-XM13 slow trim1 sw1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ two unit switches
-XM14 slow trim1_n sw1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ two unit switches
+XM19 slow trim1 sw1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ two unit switches
+XM20 slow trim1_n sw1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ two unit switches
 XC1 sw1 vss cap_cmim w=1.94u l=1.94u  $ two units
-XM15 slow trim2 sw2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ four unit switches
-XM16 slow trim2_n sw2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ four unit switches
+XM21 slow trim2 sw2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ four unit switches
+XM22 slow trim2_n sw2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ four unit switches
 XC2 sw2 vss cap_cmim w=2.74u l=2.74u  $ four units
-XM17 slow trim3 sw3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ eight unit switches
-XM18 slow trim3_n sw3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ eight unit switches
+XM23 slow trim3 sw3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ eight unit switches
+XM24 slow trim3_n sw3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ eight unit switches
 XC3 sw3 vss cap_cmim w=3.88u l=3.88u  $ eight units
+* Each unused load is pulled to vss rather than left floating, which also keeps the
+* operating point solvable at -40 C where the switches' leakage is almost nil.
+XM25 sw0 trim0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum, only holds the unit load at vss
+XM26 sw1 trim1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum, only holds the load at vss
+XM27 sw2 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum, only holds the load at vss
+XM28 sw3 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum, only holds the load at vss
 
 * TRUE OUTPUT
-XM19 rise slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same input as the complement path
-XM20 rise slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ beta 1.6
-XM21 pre_out rise vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ fanout 1.5
-XM22 pre_out rise vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ beta 1.6
-XM23 clk_out pre_out vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ 200 fF in about 40 ps
-XM24 clk_out pre_out vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=5.22p ad=5.22p ps=36.58u pd=36.58u  $ beta 1.6
-XCW6 rise vss cparasitic c=1f
-XCW7 pre_out vss cparasitic c=2f
+XM29 rise slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same input as the complement path
+XM30 rise slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ beta 2
+XM31 pre_out rise vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ fanout 2
+XM32 pre_out rise vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ beta 2
+XM33 clk_out pre_out vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ 75 ps edges, 20 to 80 %, into 200 fF
+XM34 clk_out pre_out vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=5.22p ad=5.22p ps=36.58u pd=36.58u  $ beta 2.6 evens the two edges into 200 fF
+XCW8 rise vss cparasitic c=1f
+XCW9 pre_out vss cparasitic c=2f
 
 * COMPLEMENT OUTPUT
-XM25 pre_out_b slow vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ fanout matches the true path's last driver
-XM26 pre_out_b slow vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ beta 1.6
-XM27 clk_out_b pre_out_b vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ same drive as clk_out
-XM28 clk_out_b pre_out_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=5.22p ad=5.22p ps=36.58u pd=36.58u  $ beta 1.6
-XCW8 pre_out_b vss cparasitic c=2f
+XM35 pre_out_b slow vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ fanout matches the true path's last driver
+XM36 pre_out_b slow vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ beta 2
+XM37 clk_out_b pre_out_b vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ same drive as clk_out
+XM38 clk_out_b pre_out_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=5.22p ad=5.22p ps=36.58u pd=36.58u  $ beta 2.6, same as clk_out
+XCW10 pre_out_b vss cparasitic c=2f
 .ends buffer

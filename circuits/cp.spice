@@ -5,28 +5,37 @@ XMEP en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.7
 XMEN en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum, static control
 
 * REFERENCE MIRROR
-XMNR icp_ref vbn vss vss sg13_lv_nmos w=8u l=2u ng=1 m=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ diode for the 10 uA icp_ref, long l against DIBL
-XMNG icp_ref en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ opens the diode when disabled, carries no dc current
-XMNO vbn en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ off-state pull, minimum
+XMNR icp_ref icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=1 m=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ diode for the 10 uA icp_ref, long l against DIBL
 
-* DOWN SOURCE AND SWITCHES
-XMND sd vbn vss vss sg13_lv_nmos w=7.4u l=2u ng=1 m=2 as=2.146p ad=2.146p ps=15.38u pd=15.38u $ 8 % narrower than XMNR, DIBL at sd 0.46 V restores 10 uA at vctrl 0.6 V
+* DOWN SOURCE
+XMND down_source icp_ref vss vss sg13_lv_nmos w=7.4u l=2u ng=1 m=2 as=2.146p ad=2.146p ps=15.38u pd=15.38u $ 8 % narrower than XMNR, DIBL at its 0.46 V drain restores 10 uA at vctrl 0.6 V
+XSDS sd en down_source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 0.6 kOhm, 6 mV at 10 uA
+XSDE vdump en_b down_source vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ matches XSDD, so down_source keeps its enabled level
+
+* DOWN SWITCHES
 XSDM vctrl dn sd vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ l=0.25u halves the threshold spread, which costs 1 ps per mV
 XSDD vdump dn_b sd vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ matches XSDM
 
-* UP SOURCE AND SWITCHES
-XMPU su vgu vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 10 uA within 0.25 V at vctrl 0.85 V on 1.14 V
+* UP SOURCE
+* While disabled, both sources run into vdump past the steering pairs, and the replica
+* loop keeps its operating point. Release then needs no recovery of vgu, which takes
+* about 1 us from a rail. The steering pairs float between vctrl and vdump, which the
+* loop holds equal, so detector edges move no charge into vctrl.
+XMPU up_source vgu vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 10 uA within 0.25 V at vctrl 0.85 V on 1.14 V
+XSUS su en_b up_source vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 0.8 kOhm, 8 mV at 10 uA
+XSUE vdump en up_source vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches XSUD, so up_source keeps its enabled level
+
+* UP SWITCHES
 XSUM vctrl up_b su vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice XSDM for the weaker pmos
 XSUD vdump up su vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches XSUM
 
 * UP-SOURCE GATE
-XMGO vgu en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ off-state pull, minimum
 XRZ vgu ncomp vss rppd w=1u l=66u b=0 $ 17 kOhm, zero near 2.3 MHz with XCC
 XCC ncomp vdd cap_cmim w=52u l=52u $ 4 pF, 14 times the vgu gate load for a wide pole split
 
 * REPLICA AMPLIFIER BIAS
-XMNT1 ntn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half unit, 2.5 uA tail of the nmos pair
-XMNT2 vbpa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half unit, 2.5 uA into the pmos tail diode
+XMNT1 ntn icp_ref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half unit, 2.5 uA tail of the nmos pair
+XMNT2 vbpa icp_ref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half unit, 2.5 uA into the pmos tail diode
 XMPB vbpa vbpa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail diode, 2.5 uA
 XMPT ntp vbpa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 2.5 uA tail of the pmos pair
 
@@ -56,7 +65,7 @@ XCW1 su vss cparasitic c=3f
 XCW2 sd vss cparasitic c=3f
 XCW3 vdump vss cparasitic c=4f
 XCW4 vgu vss cparasitic c=4f
-XCW5 vbn vss cparasitic c=4f
+XCW5 icp_ref vss cparasitic c=4f
 XCW6 ntn vss cparasitic c=1f
 XCW7 ntp vss cparasitic c=1f
 XCW8 na1 vss cparasitic c=1f
@@ -64,5 +73,7 @@ XCW9 nb1 vss cparasitic c=1f
 XCW10 nb2 vss cparasitic c=1f
 XCW11 pb vss cparasitic c=1f
 XCW12 ncomp vss cparasitic c=2f
+XCW13 up_source vss cparasitic c=2f
+XCW14 down_source vss cparasitic c=2f
 
 .ends cp

@@ -6,7 +6,7 @@ XM2 pb p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u p
 
 * STATE FLOP, STAGE 1
 * Next state is qb and (mb or pb), so the cell swallows one clock only while mod_out is high and p is set.
-* Both flops hold their nodes dynamically for half a clk period, so the cell needs a running clock.
+* Stage-1 and stage-2 nodes are dynamic for half a clk period, so the cell needs a running clock.
 XM3 q_pu qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ lifts q_x with XM6 within a low phase at ss
 XM4 q_pm mb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ three high with XM6, so as wide as XM3
 XM5 q_pu pb q_pm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ three high with XM6, so as wide as XM3
@@ -43,6 +43,13 @@ XM27 out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 XM28 out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ beta 2 for equal edges
 XM29 mod_out mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ light load, minimum drive
 XM30 mod_out mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ beta 2
+
+* MODULUS KEEPER
+* A long weak inverter closes mb into a latch with the mod_out inverter, because without it gmin
+* stepping fails on the operating point at ss and -40 C. qb gets none: a keeper there delays out
+* enough to miss 3 GHz at ff.
+XM31 mb mod_out vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ long and narrow, about a twentieth of stage 3
+XM32 mb mod_out vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ long and narrow, loses to stage 3 even at ss
 
 * WIRE LOADS
 XCW1 pb vss cparasitic c=0.5f

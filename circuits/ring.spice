@@ -13,19 +13,29 @@ Xbank_inv4 bank_on4 band4 vdd vss sg13g2_inv_1  $ static, a bit low switches its
 XMref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ reference diode, 20 uA at 5 uA/um, long for matching
 XMfix fix_d ibias vss vss sg13_lv_nmos w=7.6u l=1u ng=2 as=2.204p ad=1.102p ps=8.18u pd=0.58u  $ 1.9x the reference, 38 uA of the fixed current
 XMvctl vi_d vctrl vi_s vss sg13_lv_nmos w=20u l=0.5u ng=6 as=3.867p ad=2.9p ps=8.407u pd=1.74u  $ wide, so the resistor and not vgs sets the slope
-XRdeg vi_s vss vss rppd w=0.5u l=57u b=0  $ 29 kOhm, 10 uA at vdd/2 and Kvco/f near 0.3 /V
+XRdeg vi_s vss vss rppd w=0.5u l=24u b=0  $ 12 kOhm, 22 uA at vdd/2, sets Kvco/f near 0.3 /V
 XRfix pvco_r vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm from pvco, 17 uA
 XMfix_en pvco en pvco_r vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, 1 % of XRfix
 XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.175p ad=1.45p ps=6.16u pd=1.16u  $ half of XMvctl, extra slope while band5 is high
-XRboost vb_s vss vss rppd w=0.5u l=162u b=0  $ 83 kOhm, adds 35 % to the slope
+XRboost vb_s vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm, raises the slope about 40 %
 XMboost_en pvco band5 vb_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ switch, 1 % of XRboost
-XMvctl_en pvco en vi_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, 1 % of XRdeg
-XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 as=1.74p ad=0.87p ps=6.58u pd=0.58u  $ diode, 65 uA at vdd/2, about 0.15 V overdrive
-XMdio_b pvco range_gate vdd vdd sg13_lv_pmos w=7u l=0.26u ng=2 as=2.03p ad=1.015p ps=7.58u pd=0.58u  $ second diode, parked by band5 for 2.2x stage current
+XMvctl_en pvco en vi_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, small against XRdeg
+XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=15u l=0.26u ng=4 as=3.262p ad=2.175p ps=8.66u pd=1.16u  $ diode, 165 uA at vdd/2, about 0.15 V overdrive
+XMdio_b pvco range_gate vdd vdd sg13_lv_pmos w=14.6u l=0.26u ng=4 as=3.175p ad=2.117p ps=8.46u pd=1.16u  $ second diode, parked by band5 for 2x stage current
 XMrange_on range_gate band5 pvco vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ gate switch, carries no current
 XMrange_off range_gate band5_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ gate switch, carries no current
-XMcopy ngate pvco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ 1.23x the diode, sized with XMndio for equal stage currents
+XMcopy ngate pvco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ 0.54x the diode, 89 uA, sized with XMndio for equal stage currents
 XMndio ngate ngate vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ one quarter of a stage sink
+
+* TEMPERATURE BALANCE
+* XRct carries the vgs of XMct1, a current that falls with temperature. It cancels most of
+* the rise of the bias cell's current, which would otherwise move the ring by 0.26 %/K.
+XMct_p ct_g pvco vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 11 uA into XMct1, follows the diode
+XMct1 ct_g ct_s vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ near weak inversion, 0.35 V vgs at 25 C
+XMct2 ct_d ct_g ct_s vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ follower, carries the 89 uA
+XRct ct_s vss vss rppd w=0.5u l=7.6u b=0  $ 3.9 kOhm, 89 uA at 25 C
+XMct_en pvco en ct_d vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, small against XRct
+XMct_off ct_g en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ static pull, no drive needed
 
 * SHUTDOWN
 XMoff_p pvco en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ static pull, no drive needed
@@ -33,61 +43,61 @@ XMoff_n ngate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2
 XMfix_cut pvco en fix_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, the reference diode stays biased while disabled
 
 * STAGE 1
-XMps1 ps1 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 4.9x the diode, 320 uA, wide for saturation at ss
+XMps1 ps1 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 2.2x the diode, 360 uA, wide for saturation at ss
 XMpw1 n1 n3 ps1 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ switch, wide against the source so the current sets the delay
 XMnw1 n1 n3 ns1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ switch, wide against the source so the current sets the delay
 XMns1 ns1 ngate vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=5.8p ad=4.64p ps=10.32u pd=2.32u  $ 4x XMndio, matches the pmos source
-XCfix1 n1 vss cap_cmim w=3.5u l=3.5u  $ 18 fF, sets the bank ratio near 2
-XCb1_0 n1 bank1_0 cap_cmim w=1.5u l=1.5u m=1  $ 1 x 3.5 fF, bit 0
-XMb1_0 bank1_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 8 ps
-XCb1_1 n1 bank1_1 cap_cmim w=1.5u l=1.5u m=2  $ 2 x 3.5 fF, bit 1
-XMb1_1 bank1_1 bank_on1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=2  $ unit switch per unit cap, RC near 8 ps
-XCb1_2 n1 bank1_2 cap_cmim w=1.5u l=1.5u m=4  $ 4 x 3.5 fF, bit 2
-XMb1_2 bank1_2 bank_on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=4  $ unit switch per unit cap, RC near 8 ps
-XCb1_3 n1 bank1_3 cap_cmim w=1.5u l=1.5u m=8  $ 8 x 3.5 fF, bit 3
-XMb1_3 bank1_3 bank_on3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=8  $ unit switch per unit cap, RC near 8 ps
-XCb1_4 n1 bank1_4 cap_cmim w=1.5u l=1.5u m=16  $ 16 x 3.5 fF, bit 4
-XMb1_4 bank1_4 bank_on4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=16  $ unit switch per unit cap, RC near 8 ps
+XCfix1 n1 vss cap_cmim w=4.2u l=4.2u  $ 28 fF, sets the bank ratio near 2
+XCb1_0 n1 bank1_0 cap_cmim w=1.7u l=1.7u m=1  $ 1 x 4.6 fF, bit 0
+XMb1_0 bank1_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 11 ps
+XCb1_1 n1 bank1_1 cap_cmim w=1.7u l=1.7u m=2  $ 2 x 4.6 fF, bit 1
+XMb1_1 bank1_1 bank_on1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=2  $ unit switch per unit cap, RC near 11 ps
+XCb1_2 n1 bank1_2 cap_cmim w=1.7u l=1.7u m=4  $ 4 x 4.6 fF, bit 2
+XMb1_2 bank1_2 bank_on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=4  $ unit switch per unit cap, RC near 11 ps
+XCb1_3 n1 bank1_3 cap_cmim w=1.7u l=1.7u m=8  $ 8 x 4.6 fF, bit 3
+XMb1_3 bank1_3 bank_on3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=8  $ unit switch per unit cap, RC near 11 ps
+XCb1_4 n1 bank1_4 cap_cmim w=1.7u l=1.7u m=16  $ 16 x 4.6 fF, bit 4
+XMb1_4 bank1_4 bank_on4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=16  $ unit switch per unit cap, RC near 11 ps
 XMhold1 n1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ hold, static
 XMop1 tap1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ copy of the restoring inverter for equal stage loads
 XMon1 tap1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * STAGE 2
-XMps2 ps2 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 4.9x the diode, 320 uA, wide for saturation at ss
+XMps2 ps2 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 2.2x the diode, 360 uA, wide for saturation at ss
 XMpw2 n2 n1 ps2 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ switch, wide against the source so the current sets the delay
 XMnw2 n2 n1 ns2 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ switch, wide against the source so the current sets the delay
 XMns2 ns2 ngate vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=5.8p ad=4.64p ps=10.32u pd=2.32u  $ 4x XMndio, matches the pmos source
-XCfix2 n2 vss cap_cmim w=3.5u l=3.5u  $ 18 fF, sets the bank ratio near 2
-XCb2_0 n2 bank2_0 cap_cmim w=1.5u l=1.5u m=1  $ 1 x 3.5 fF, bit 0
-XMb2_0 bank2_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 8 ps
-XCb2_1 n2 bank2_1 cap_cmim w=1.5u l=1.5u m=2  $ 2 x 3.5 fF, bit 1
-XMb2_1 bank2_1 bank_on1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=2  $ unit switch per unit cap, RC near 8 ps
-XCb2_2 n2 bank2_2 cap_cmim w=1.5u l=1.5u m=4  $ 4 x 3.5 fF, bit 2
-XMb2_2 bank2_2 bank_on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=4  $ unit switch per unit cap, RC near 8 ps
-XCb2_3 n2 bank2_3 cap_cmim w=1.5u l=1.5u m=8  $ 8 x 3.5 fF, bit 3
-XMb2_3 bank2_3 bank_on3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=8  $ unit switch per unit cap, RC near 8 ps
-XCb2_4 n2 bank2_4 cap_cmim w=1.5u l=1.5u m=16  $ 16 x 3.5 fF, bit 4
-XMb2_4 bank2_4 bank_on4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=16  $ unit switch per unit cap, RC near 8 ps
+XCfix2 n2 vss cap_cmim w=4.2u l=4.2u  $ 28 fF, sets the bank ratio near 2
+XCb2_0 n2 bank2_0 cap_cmim w=1.7u l=1.7u m=1  $ 1 x 4.6 fF, bit 0
+XMb2_0 bank2_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 11 ps
+XCb2_1 n2 bank2_1 cap_cmim w=1.7u l=1.7u m=2  $ 2 x 4.6 fF, bit 1
+XMb2_1 bank2_1 bank_on1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=2  $ unit switch per unit cap, RC near 11 ps
+XCb2_2 n2 bank2_2 cap_cmim w=1.7u l=1.7u m=4  $ 4 x 4.6 fF, bit 2
+XMb2_2 bank2_2 bank_on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=4  $ unit switch per unit cap, RC near 11 ps
+XCb2_3 n2 bank2_3 cap_cmim w=1.7u l=1.7u m=8  $ 8 x 4.6 fF, bit 3
+XMb2_3 bank2_3 bank_on3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=8  $ unit switch per unit cap, RC near 11 ps
+XCb2_4 n2 bank2_4 cap_cmim w=1.7u l=1.7u m=16  $ 16 x 4.6 fF, bit 4
+XMb2_4 bank2_4 bank_on4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=16  $ unit switch per unit cap, RC near 11 ps
 XMhold2 n2 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ hold, static
 XMop2 tap2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ copy of the restoring inverter for equal stage loads
 XMon2 tap2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * STAGE 3
-XMps3 ps3 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 4.9x the diode, 320 uA, wide for saturation at ss
+XMps3 ps3 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 2.2x the diode, 360 uA, wide for saturation at ss
 XMpw3 n3 n2 ps3 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ switch, wide against the source so the current sets the delay
 XMnw3 n3 n2 ns3 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ switch, wide against the source so the current sets the delay
 XMns3 ns3 ngate vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=5.8p ad=4.64p ps=10.32u pd=2.32u  $ 4x XMndio, matches the pmos source
-XCfix3 n3 vss cap_cmim w=3.5u l=3.5u  $ 18 fF, sets the bank ratio near 2
-XCb3_0 n3 bank3_0 cap_cmim w=1.5u l=1.5u m=1  $ 1 x 3.5 fF, bit 0
-XMb3_0 bank3_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 8 ps
-XCb3_1 n3 bank3_1 cap_cmim w=1.5u l=1.5u m=2  $ 2 x 3.5 fF, bit 1
-XMb3_1 bank3_1 bank_on1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=2  $ unit switch per unit cap, RC near 8 ps
-XCb3_2 n3 bank3_2 cap_cmim w=1.5u l=1.5u m=4  $ 4 x 3.5 fF, bit 2
-XMb3_2 bank3_2 bank_on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=4  $ unit switch per unit cap, RC near 8 ps
-XCb3_3 n3 bank3_3 cap_cmim w=1.5u l=1.5u m=8  $ 8 x 3.5 fF, bit 3
-XMb3_3 bank3_3 bank_on3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=8  $ unit switch per unit cap, RC near 8 ps
-XCb3_4 n3 bank3_4 cap_cmim w=1.5u l=1.5u m=16  $ 16 x 3.5 fF, bit 4
-XMb3_4 bank3_4 bank_on4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=16  $ unit switch per unit cap, RC near 8 ps
+XCfix3 n3 vss cap_cmim w=4.2u l=4.2u  $ 28 fF, sets the bank ratio near 2
+XCb3_0 n3 bank3_0 cap_cmim w=1.7u l=1.7u m=1  $ 1 x 4.6 fF, bit 0
+XMb3_0 bank3_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 11 ps
+XCb3_1 n3 bank3_1 cap_cmim w=1.7u l=1.7u m=2  $ 2 x 4.6 fF, bit 1
+XMb3_1 bank3_1 bank_on1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=2  $ unit switch per unit cap, RC near 11 ps
+XCb3_2 n3 bank3_2 cap_cmim w=1.7u l=1.7u m=4  $ 4 x 4.6 fF, bit 2
+XMb3_2 bank3_2 bank_on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=4  $ unit switch per unit cap, RC near 11 ps
+XCb3_3 n3 bank3_3 cap_cmim w=1.7u l=1.7u m=8  $ 8 x 4.6 fF, bit 3
+XMb3_3 bank3_3 bank_on3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=8  $ unit switch per unit cap, RC near 11 ps
+XCb3_4 n3 bank3_4 cap_cmim w=1.7u l=1.7u m=16  $ 16 x 4.6 fF, bit 4
+XMb3_4 bank3_4 bank_on4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u m=16  $ unit switch per unit cap, RC near 11 ps
 XMhold3 n3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ hold, static
 XMop3 out n3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ restoring inverter, drives the buffer input
 XMon3 out n3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
@@ -131,6 +141,9 @@ XCWvs vi_s vss cparasitic c=2f
 XCWpr pvco_r vss cparasitic c=2f
 XCWbd vb_d vss cparasitic c=1f
 XCWbs vb_s vss cparasitic c=2f
+XCWcg ct_g vss cparasitic c=1f
+XCWcs ct_s vss cparasitic c=2f
+XCWcd ct_d vss cparasitic c=1f
 XCWrg range_gate vss cparasitic c=1f
 XCWen en_b vss cparasitic c=3f
 XCWr5 band5_b vss cparasitic c=1f

@@ -1,4 +1,5 @@
 .subckt sensor vdd vss clk_out clk_out_b clk ibias duty_high
+* ibias is left unconnected because the clocked latch draws no static current.
 
 * CLOCK PHASES
 * The precharge starts one delay cell after the latch fires, so the comparison is made
@@ -11,47 +12,47 @@ XCW2 pre vss cparasitic c=2f
 XCW3 pre_n vss cparasitic c=2f
 
 * AVERAGES
-XRA1 clk_out pa1 vss rppd w=0.5u l=76u b=0     $ 40 kOhm, 4 ns with 100 fF
-XCA1 pa1 vss cap_cmim w=8.2u l=8.2u            $ 100 fF
-XRA2 pa1 pa2 vss rppd w=0.5u l=76u b=0         $ second pole takes the 1 GHz ripple under 1 mV
-XCA2 pa2 vss cap_cmim w=8.2u l=8.2u            $ 100 fF
-XRB1 clk_out_b pb1 vss rppd w=0.5u l=76u b=0   $ same as the true side
-XCB1 pb1 vss cap_cmim w=8.2u l=8.2u            $ 100 fF
-XRB2 pb1 pb2 vss rppd w=0.5u l=76u b=0         $ same as the true side
-XCB2 pb2 vss cap_cmim w=8.2u l=8.2u            $ 100 fF
+XRA1 clk_out pa1 vss rppd w=0.5u l=76u b=0  $ 40 kOhm, 4 ns with 100 fF
+XCA1 pa1 vss cap_cmim w=8.2u l=8.2u  $ 100 fF
+XRA2 pa1 pa2 vss rppd w=0.5u l=76u b=0  $ second pole takes the 1 GHz ripple under 1 mV
+XCA2 pa2 vss cap_cmim w=8.2u l=8.2u  $ 100 fF
+XRB1 clk_out_b pb1 vss rppd w=0.5u l=76u b=0  $ same as the true side
+XCB1 pb1 vss cap_cmim w=8.2u l=8.2u  $ 100 fF
+XRB2 pb1 pb2 vss rppd w=0.5u l=76u b=0  $ same as the true side
+XCB2 pb2 vss cap_cmim w=8.2u l=8.2u  $ 100 fF
 XCW4 pa1 vss cparasitic c=1f
 XCW5 pa2 vss cparasitic c=1f
 XCW6 pb1 vss cparasitic c=1f
 XCW7 pb2 vss cparasitic c=1f
 
 * MID-SUPPLY TAP
-XRM1 vdd mid vss rppd w=0.5u l=230u b=0        $ 120 kOhm, 5 uA through the tap
-XRM2 mid vss vss rppd w=0.5u l=230u b=0        $ equal to the upper leg for vdd/2
-XCM mid vss cap_cmim w=26u l=26u               $ 1 pF takes the precharge charge
+XRM1 vdd mid vss rppd w=0.5u l=230u b=0  $ 120 kOhm, 5 uA through the tap
+XRM2 mid vss vss rppd w=0.5u l=230u b=0  $ equal to the upper leg for vdd/2
+XCM mid vss cap_cmim w=26u l=26u  $ 1 pF takes the precharge charge
 XCW8 mid vss cparasitic c=2f
 
 * PRECHARGE SWITCHES
-XM1 pa1 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ about 2 kOhm with its PMOS, 0.2 ns against 100 fF
-XM2 pa1 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ pairs with the NMOS around mid-supply
-XM3 pa2 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ same as pa1
-XM4 pa2 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ same as pa1
-XM5 pb1 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ same as pa1
-XM6 pb1 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ same as pa1
-XM7 pb2 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ same as pa1
-XM8 pb2 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ same as pa1
+XM1 pa1 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ about 2 kOhm with its PMOS, 0.2 ns against 100 fF
+XM2 pa1 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ pairs with the NMOS around mid-supply
+XM3 pa2 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
+XM4 pa2 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
+XM5 pb1 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
+XM6 pb1 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
+XM7 pb2 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
+XM8 pb2 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
 
 * STRONGARM LATCH
-XM9 tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ clocked tail, no static current
-XM10 x1 pa2 tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u      $ wide for gain over the latch mismatch, 4 um2
-XM11 x2 pb2 tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u      $ matched to XM10
-XM12 o1 o2 x1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u        $ long regenerative pair, its offset is not divided by much gain
-XM13 o2 o1 x2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u        $ matched to XM12
-XM14 o1 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ long regenerative pair
-XM15 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ matched to XM14
-XM16 o1 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     $ reset, minimum load on the outputs
-XM17 o2 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     $ reset
-XM18 x1 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     $ reset of the inner nodes removes memory
-XM19 x2 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     $ reset of the inner nodes
+XM9 tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ clocked tail, no static current
+XM10 x1 pa2 tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ wide for gain over the latch mismatch, 4 um2
+XM11 x2 pb2 tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ matched to XM10
+XM12 o1 o2 x1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ long regenerative pair for lower mismatch
+XM13 o2 o1 x2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ matched to XM12
+XM14 o1 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ long regenerative pair
+XM15 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ matched to XM14
+XM16 o1 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ reset, minimum load on the outputs
+XM17 o2 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ reset
+XM18 x1 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ reset of the inner nodes removes memory
+XM19 x2 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ reset of the inner nodes
 XCW9 o1 vss cparasitic c=1f
 XCW10 o2 vss cparasitic c=1f
 XCW11 x1 vss cparasitic c=0.5f

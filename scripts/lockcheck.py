@@ -34,8 +34,8 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path} has a line that is not numbers: {error}") from error
     if not numpy.all(numpy.isfinite(table)):
         raise MeasurementError(f"{path} holds a value that is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not rise on every row")
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time falls between two rows")
     return {name: table[:, header.index(name)] for name in names}
 
 

@@ -89,6 +89,16 @@ rring ring_src ring_in 50
 xring_en ring_en ring_in vdd_drv 0 sg13g2_buf_1"""
 
 
+def pump_enable(start):
+    """The detector's flip-flops come out of the operating point in any state, so the pump
+    is enabled 1 ns before the first reference edge, which then sets their state."""
+    if start is None:
+        return "vpump cp_en 0 0"
+    return f"""vpump pump_src 0 pwl(0 0 {start} 0 {start + 0.1e-9} {vdd()})
+rpump pump_src pump_in 50
+xpump_en cp_en pump_in vdd_drv 0 sg13g2_buf_1"""
+
+
 def logic_reset():
     return f"""vrst rst_src 0 pwl(0 0 {RESET_TIME - 0.1e-9} 0 {RESET_TIME} {vdd()})
 rrst rst_src rst_in 50
@@ -125,6 +135,7 @@ def analysis(stop, waves, vectors, start_current, step=STEP):
 set num_threads=1
 run
 let clk_fb = {vectors['clk_fb']}
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata {waves} v(ref_clk) v(fb_clk) clk_fb v(vctrl)
@@ -136,7 +147,7 @@ quit
 """
 
 
-def core_deck(band, vctrl, pump_on, stop, ref_delay, waves, start_current):
+def core_deck(band, vctrl, pump_start, stop, ref_delay, waves, start_current):
     """The whole core on transistors with its drivers and loads, band and vctrl preset."""
     bits = " ".join(level((band >> bit) & 1) for bit in range(6))
     return f"""* goasc core on transistors
@@ -144,12 +155,13 @@ def core_deck(band, vctrl, pump_on, stop, ref_delay, waves, start_current):
 
 {supplies_and_reference(ref_delay)}
 {ring_enable(RING_START)}
+{pump_enable(pump_start)}
 
 * LOGIC
 {cosim_lines()}
 
 * CORE
-xcore vdd_core 0 ref_clk hi {level(pump_on)} lo ring_en hi
+xcore vdd_core 0 ref_clk hi cp_en lo ring_en hi
 + {bits} lo lo lo hi m0 m1 m2 m3 m4
 + fb_clk clk_out clk_out_b vctrl vctrl_low vctrl_high duty_high goasc_core
 
@@ -160,7 +172,8 @@ xlow_in vctrl_low 0 cparasitic c=3f
 xhigh_in vctrl_high 0 cparasitic c=3f
 xduty_in duty_high 0 cparasitic c=3f
 
-.ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}
+* A detector flop can leave the operating point latched high, so reset starts asserted.
+.ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl} v(xcore.xpfd.rst_b)=0
 .save v(ref_clk) v(fb_clk) v(xcore.clk_fb) v(vctrl) i(vcore)
 {analysis(stop, waves, {'clk_fb': 'v(xcore.clk_fb)'}, start_current)}"""
 
@@ -197,7 +210,7 @@ quit
 """
 
 
-def settle_deck(fit, divider_delay, ref_delay, waves, stop):
+def settle_deck(fit, vctrl, divider_delay, ref_delay, waves, stop):
     """Detector, pump, filter, bias and vwin on transistors; oscillator and divider fitted to them."""
     controls, frequencies = fit
     cntl = " ".join(f"{value:.5g}" for value in controls)
@@ -210,6 +223,7 @@ def settle_deck(fit, divider_delay, ref_delay, waves, stop):
 * TRANSISTOR BLOCKS
 xbias vdd_core 0 hi icp_ref ibias_vco ibias_aux bias
 xpfd vdd_core 0 ref_clk fb_clk up up_b dn dn_b pfd
+* The fitted divider stays quiet in reset, so the pump can run from the operating point.
 xcp vdd_core 0 icp_ref up up_b dn dn_b hi vctrl cp
 xlpf vdd_core 0 vctrl lo lpf
 xvwin vdd_core 0 vctrl ref_clk ibias_aux vctrl_low vctrl_high vwin
@@ -236,7 +250,7 @@ aout [fb_d vco_d] [fb_clk vco] logic_out
 .model divider d_cosim simulation="ivlng" sim_args=["{image('divider_model.vvp')}"] delay={divider_delay:.4g}
 .model logic_out dac_bridge out_low=0 out_high={vdd()} t_rise=47p t_fall=47p
 
-.ic v(vctrl)={controls[len(controls) // 2]} v(xlpf.nzero)={controls[len(controls) // 2]}
+.ic v(vctrl)={vctrl} v(xlpf.nzero)={vctrl} v(xpfd.rst_b)=0
 .save v(ref_clk) v(fb_clk) v(vco) v(vctrl) i(vcore)
 {analysis(stop, waves, {'clk_fb': 'v(vco)'}, stop * 0.75, SETTLE_STEP)}"""
 
@@ -279,20 +293,25 @@ def ring_frequency(band, vctrl):
 
 
 def preset():
-    """Band nearest the target at vdd/2 by binary search, the ring's curve there, and the preset vctrl."""
+    """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl.
+
+    Each half of the code, below and above the current-range bit, rises with the code, but the
+    step at the bit falls, so each half gets its own binary search.
+    """
     middle = vdd() / 2
-    low, high = 0, 63
     measured = {}
-    while low < high:
-        band = (low + high) // 2
-        measured[band] = ring_frequency(band, middle)
-        if measured[band] < TARGET_HZ:
-            low = band + 1
-        else:
-            high = band
-    for band in {max(low - 1, 0), low}:
-        measured.setdefault(band, ring_frequency(band, middle))
-    band = min((max(low - 1, 0), low), key=lambda code: abs(measured[code] - TARGET_HZ))
+    for low, high in ((32, 63), (0, 31)):
+        while low < high:
+            band = (low + high) // 2
+            measured[band] = ring_frequency(band, middle)
+            if measured[band] < TARGET_HZ:
+                low = band + 1
+            else:
+                high = band
+        for band in {low, max(low - 1, 0 if low < 32 else 32)}:
+            if band not in measured:
+                measured[band] = ring_frequency(band, middle)
+    band = min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
 
     controls = numpy.linspace(vdd() / 3, 2 * vdd() / 3, FIT_POINTS)
     frequencies = numpy.array([measured[band] if abs(v - middle) < 1e-9 else ring_frequency(band, v) for v in controls])
@@ -304,31 +323,33 @@ def preset():
 
 
 def transistor_start(band, vctrl):
-    """First feedback edge and the divider's delay, with the pump off."""
+    """Feedback edge to align with, past the divider's first period from its random start, and
+    the divider's delay, with the pump off."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     waves = folder / "start.txt"
-    ngspice("start.sp", core_deck(band, vctrl, False, RING_START + 35e-9, 1.0, waves, RING_START + 20e-9))
+    ngspice("start.sp", core_deck(band, vctrl, None, RING_START + 65e-9, 1.0, waves, RING_START + 20e-9))
     feedback = edges_of(waves, "v(fb_clk)", after=RESET_TIME)
     ring = edges_of(waves, "clk_fb")
-    if len(feedback) == 0:
-        raise BenchError("the divider gave no edge in the first 35 ns of the ring")
+    if len(feedback) < 3:
+        raise BenchError(f"the divider gave {len(feedback)} edges in the first 65 ns of the ring")
     if feedback[0] < RING_START:
         raise BenchError(f"the divider gave an edge at {feedback[0] * 1e9:.2f} ns, before the ring started")
-    earlier = ring[ring < feedback[0]]
+    earlier = ring[ring < feedback[2]]
     if len(earlier) == 0:
-        raise BenchError("no ring edge ahead of the first feedback edge")
-    return feedback[0], feedback[0] - earlier[-1]
+        raise BenchError("no ring edge ahead of the feedback edge")
+    return feedback[2], feedback[2] - earlier[-1]
 
 
-def settle(fit, divider_delay, folder):
+def settle(fit, vctrl, divider_delay, folder):
     """Behavioural oscillator and divider: find the first feedback edge, then settle from the phase error."""
     waves = folder / "settle.txt"
-    ngspice("settle_start.sp", settle_deck(fit, divider_delay, 1.0, waves, 100e-9))
+    ngspice("settle_start.sp", settle_deck(fit, vctrl, divider_delay, 1.0, waves, 100e-9))
     first = edges_of(waves, "v(fb_clk)", after=RESET_TIME)
     if len(first) == 0:
         raise BenchError("the fitted divider gave no edge")
-    ngspice("settle.sp", settle_deck(fit, divider_delay, first[0] - PHASE_ERROR, waves, SETTLE_TIME))
-    trace, result = lockcheck.measure(waves, folder / "modulus.log", LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME)
+    ngspice("settle.sp", settle_deck(fit, vctrl, divider_delay, first[0] - PHASE_ERROR, waves, SETTLE_TIME))
+    log = (folder / "modulus.log").replace(folder / "settle_modulus.log")
+    trace, result = lockcheck.measure(waves, log, LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME)
     columns = lockcheck.read_wrdata(waves, ["time", "v(vctrl)"])
     with open(folder / "lock.csv", "w") as table:
         table.write("time_s,residual_s\n")
@@ -345,12 +366,13 @@ def check(band, vctrl, first, folder):
     """
     waves = folder / "check.txt"
     stop = first + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    output = ngspice("check.sp", core_deck(band, vctrl, True, stop, first - CHECK_ERROR, waves, first))
-    trace, result = lockcheck.measure(waves, folder / "modulus.log", LATENCY, 10 * CHECK_ERROR, CHECK_CYCLES - 2, RESET_TIME)
+    output = ngspice("check.sp", core_deck(band, vctrl, first - CHECK_ERROR - 1e-9, stop, first - CHECK_ERROR, waves, first))
+    log = (folder / "modulus.log").replace(folder / "check_modulus.log")
+    trace, result = lockcheck.measure(waves, log, LATENCY, 10 * CHECK_ERROR, CHECK_CYCLES - 2, RESET_TIME)
     columns = lockcheck.read_wrdata(waves, ["time", "v(vctrl)"])
     steps = []
     for edge, error in zip(trace["time"], trace["phase_error"]):
-        if abs(error) < SIGN_THRESHOLD:
+        if edge < first - 0.1e-9 or abs(error) < SIGN_THRESHOLD:
             continue
         before = min(edge, edge - error) - 0.2e-9
         after = max(edge, edge - error) + 1.5e-9
@@ -400,7 +422,7 @@ def behavioural_loop(folder):
     band, vctrl = 32, vdd() / 2
     first, _ = transistor_start(band, vctrl)
     waves = folder / "loop.txt"
-    ngspice("loop.sp", core_deck(band, vctrl, True, SETTLE_TIME, first - PHASE_ERROR, waves, SETTLE_TIME * 0.75))
+    ngspice("loop.sp", core_deck(band, vctrl, first - PHASE_ERROR - 1e-9, SETTLE_TIME, first - PHASE_ERROR, waves, SETTLE_TIME * 0.75))
     _, result = lockcheck.measure(waves, folder / "modulus.log", LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
@@ -426,7 +448,7 @@ def main():
     try:
         band, vctrl, kvco, fit = preset()
         first, divider_delay = transistor_start(band, vctrl)
-        settled, vctrl_settled = settle(fit, divider_delay, folder)
+        settled, vctrl_settled = settle(fit, vctrl, divider_delay, folder)
         count_errors, steps, wrong, power = check(band, vctrl_settled, first, folder)
     except (BenchError, lockcheck.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")

@@ -13,10 +13,10 @@ import lockcheck  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: plot_lock.py RUN_FOLDER TITLE OUTPUT_PNG")
-    folder, title, output = Path(argv[1]), argv[2], Path(argv[3])
-    columns = lockcheck.read_wrdata(folder / "loop.txt", ["time", "v(vctrl)"])
+    if len(argv) != 5:
+        sys.exit("usage: plot_lock.py RUN_FOLDER WAVES TITLE OUTPUT_PNG")
+    folder, waves, title, output = Path(argv[1]), argv[2], argv[3], Path(argv[4])
+    columns = lockcheck.read_wrdata(folder / waves, ["time", "v(vctrl)"])
     table = numpy.loadtxt(folder / "lock.csv", delimiter=",", skiprows=1, ndmin=2)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
@@ -25,8 +25,8 @@ def main(argv):
     upper.set_title(title, fontsize=9)
     upper.grid(alpha=0.3)
     lower.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, ".", markersize=2)
-    lower.set_ylim(-600, 2400)
-    lower.axhspan(-150, 150, color="tab:green", alpha=0.15, label="lock bound")
+    lower.set_ylim(-1000, 4000)
+    lower.axhspan(-300, 300, color="tab:green", alpha=0.15, label="lock bound")
     lower.set_ylabel("residual phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)

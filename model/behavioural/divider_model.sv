@@ -25,9 +25,13 @@ module divider_model (
     end
 
     // The modulus present at the start of a period sets its length, so a value
-    // launched on an output edge counts in the period after it.
-    always @(posedge clk) begin
-        if (count == 5'd0) begin
+    // launched on an output edge counts in the period after it. In reset the
+    // output stays low, so no feedback edge comes ahead of the first reference edge.
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            out   <= 1'b0;
+            count <= 5'd0;
+        end else if (count == 5'd0) begin
             out     <= 1'b1;
             modulus <= m;
             count   <= m - 5'd1;
