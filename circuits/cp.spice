@@ -7,23 +7,23 @@ XMEN en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.1
 * REFERENCE MIRROR
 XMNR icp_ref icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=1 m=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ diode for the 10 uA icp_ref, long l against DIBL
 
-* DOWN SOURCE
-XMND down_source icp_ref vss vss sg13_lv_nmos w=7.4u l=2u ng=1 m=2 as=2.146p ad=2.146p ps=15.38u pd=15.38u $ 8 % narrower than XMNR, DIBL at its 0.46 V drain restores 10 uA at vctrl 0.6 V
-XSDS sd en down_source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 0.6 kOhm, 6 mV at 10 uA
+* SOURCES
+XMND down_source icp_ref vss vss sg13_lv_nmos w=7.4u l=2u ng=1 m=2 as=2.146p ad=2.146p ps=15.38u pd=15.38u $ 8 % narrower than XMNR, DIBL at its 0.53 V drain restores 10 uA at vctrl 0.6 V
+XMPU up_source vgu vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 10 uA within 0.25 V at vctrl 0.85 V on 1.14 V
+
+* SOURCE ROUTING
+* While disabled, both sources keep running into vdump past the steering pairs, so the
+* replica loop holds its operating point. A loop that sat at a rail would need about 1 us
+* to recover after release. The floating steering pairs only swap charge between vctrl
+* and vdump, which the loop holds equal.
+XSDS sd en down_source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 2.5 kOhm with body effect, 25 mV at 10 uA
 XSDE vdump en_b down_source vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ matches XSDD, so down_source keeps its enabled level
+XSUS su en_b up_source vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 2 kOhm with body effect, 20 mV at 10 uA
+XSUE vdump en up_source vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches XSUD, so up_source keeps its enabled level
 
 * DOWN SWITCHES
 XSDM vctrl dn sd vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ l=0.25u halves the threshold spread, which costs 1 ps per mV
 XSDD vdump dn_b sd vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ matches XSDM
-
-* UP SOURCE
-* While disabled, both sources run into vdump past the steering pairs, and the replica
-* loop keeps its operating point. Release then needs no recovery of vgu, which takes
-* about 1 us from a rail. The steering pairs float between vctrl and vdump, which the
-* loop holds equal, so detector edges move no charge into vctrl.
-XMPU up_source vgu vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 10 uA within 0.25 V at vctrl 0.85 V on 1.14 V
-XSUS su en_b up_source vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ about 0.8 kOhm, 8 mV at 10 uA
-XSUE vdump en up_source vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches XSUD, so up_source keeps its enabled level
 
 * UP SWITCHES
 XSUM vctrl up_b su vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice XSDM for the weaker pmos

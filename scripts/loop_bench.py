@@ -447,8 +447,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         band, vctrl, kvco, fit = preset()
-        first, divider_delay = transistor_start(band, vctrl)
+        _, divider_delay = transistor_start(band, vctrl)
         settled, vctrl_settled = settle(fit, vctrl, divider_delay, folder)
+
+        # The divider's first period depends on the operating point, so the check's reference
+        # is aligned by a start run from the same settled vctrl.
+        first, _ = transistor_start(band, vctrl_settled)
         count_errors, steps, wrong, power = check(band, vctrl_settled, first, folder)
     except (BenchError, lockcheck.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")

@@ -40,3 +40,18 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Ring drift of 0.26 %/K.** The bias current rises with temperature. A vgs/R branch whose current falls with temperature brings it to 0.10 %/K at tt.
 - **Overlap of -3.9 % at the band5 step at ff.** The current step was too large after the drift fix. The band5 current ratio is 1.97 and the bank units larger.
 - **Ring bench took 14 CPU-minutes.** Each vctrl step needed 6 to 9 ns to settle. Every vctrl level now runs from its own operating point.
+
+## Divider
+
+- **TSPC nodes floating at the operating point.** qb and mb float while clk is low, and at ss -40 C gmin stepping failed. A weak keeper holds mb.
+- **Second keeper too slow at ff.** A keeper on qb as well delayed q0, so the second cell's mod_out fell too late for the first cell at 3 GHz and 17 counted as 18. The qb keeper is gone, and out and the retiming clock sit behind a tap buffer that unloads mod1.
+- **A run with no data passed the checker.** With no transient data meas returned 0, which slipped past checks of `< 0`. The checks are `<= 0`, and the counting pass must reproduce the warm-up edge or the deck prints 999 errors.
+
+## Output buffer, sensor and vwin
+
+- **First trim far off centre.** A weak pull-up with NMOS-switched loads gave 75 % at code 8 and 1.7 % a step. The trim stage was rebalanced, with transmission-gate loads that stay linear at ss.
+- **Skewed driver offset.** The trim driver added +5.7 % at tt and +8.7 % at ss. A replica stage on the opposite phase cancels it.
+- **Duty of clk_out and clk_out_b summing to 97.7 %.** Slow output rises shifted the sensor's threshold. The final stages have a beta of 2.6.
+- **vwin offsets up to 31 mV.** Kickback on the taps and minimum-length latch devices. Long latch pairs, wide input pairs and a resistor-loaded preamplifier bring the largest of 20 samples to 11.5 mV.
+- **StrongARM outputs loading the SR latch.** The state-dependent load gave 5 mV of offset and up to 23 mV of hysteresis. Equal inverters now sit between them.
+- **No operating point at ss -40 C.** The off-state trim-load nodes floated. Each has a pull-down.
