@@ -31,9 +31,12 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # PLOTS
+# Run after make ring and make loop; the PNGs in doc/ are made here.
 plots:
 	$(PYTHON) scripts/plot_tuning.py
-	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_lock.py build/signoff/goasc.sim.loop/spec/loop/tt settle.txt \
+		"tt settling run: detector, pump, filter, bias, vwin on transistors; oscillator and divider fitted (schematic)" \
+		doc/lock_transient.png
 
 clean:
 	rm -rf build

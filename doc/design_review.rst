@@ -98,8 +98,9 @@ named as not built yet stands in signoff/pending until it exists.
      - serious
      - The ring bench measures between the taps computed from the supply, less 25 mV
        for comparator offset and ripple.
-     - ring bench at tt, ss and ff (range_low, range_high, band_overlap); vwin offset
-       from the duty helper's comparator run.
+     - ring bench at tt, ss and ff (range_low, range_high, band_overlap). The vwin
+       offset (largest 11.5 mV over 20 samples at tt, schematic) was measured by a
+       design deck that is not yet a CI bench (pending row vwin_offset_bench).
    * - S3
      - After a failed calibration a small command is ramped in place with the loop
        open, and a command during a search ends on a half-searched code.

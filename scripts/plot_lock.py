@@ -26,7 +26,7 @@ def main(argv):
     upper.grid(alpha=0.3)
     lower.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, ".", markersize=2)
     lower.set_ylim(-1000, 4000)
-    lower.axhspan(-300, 300, color="tab:green", alpha=0.15, label="lock bound")
+    lower.axhspan(-500, 500, color="tab:green", alpha=0.15, label="lock bound")
     lower.set_ylabel("residual phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)
