@@ -2,7 +2,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/goasc.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl test loop ring pfdcp duty divider signoff plots clean
+.PHONY: all setup rtl test loop ring pfdcp duty divider cp_enable signoff plots clean
 
 all: rtl
 
@@ -23,7 +23,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-loop ring pfdcp duty divider: rtl
+loop ring pfdcp duty divider cp_enable: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # SIGN-OFF

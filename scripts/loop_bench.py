@@ -59,7 +59,10 @@ def level(on):
 # DECK PARTS
 
 def includes(core=True):
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    # The cells' netlist carries only the kit cells that the blocks use, so the kit's library
+    # follows it for the drivers; its second copies of those cells are ignored.
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {STDCELLS}"]
     if core and not DIVIDER_BEHAVIOURAL:
         lines.append(f".include {ROOT / 'circuits/divider.spice'}")
     if core:
@@ -108,10 +111,15 @@ xrst rst_n rst_in vdd_drv 0 sg13g2_buf_1"""
 
 
 def image(name):
+    """The image, linked into the run folder: ngspice lowers the case of d_cosim paths."""
     path = ROOT / "build/rtl" / name
     if not path.is_file():
         raise BenchError(f"{path} is missing: run make rtl")
-    return path
+    link = Path(os.environ["SIGNOFF_DIR"]) / name.lower()
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(path)
+    return link.name
 
 
 def cosim_lines():

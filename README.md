@@ -33,7 +33,31 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic with estimated wire loads (no block is drawn or extracted yet). The block benches were run with `signoff sim ... BENCH --corner C` during design and again by `signoff run` in CI, which prints the figures that stand.
+
+| figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
+|---|---|---|---|---|---|
+| lowest band at the low window end (GHz) | 0.346 | 0.307 | 0.402 | at most 0.49 | ring bench, schematic |
+| highest band at the high window end (GHz) | 1.484 | 1.213 | 1.783 | at least 1.0 | ring bench, schematic |
+| smallest overlap of adjacent bands (%) | 8.06 | 3.96 | 10.97 | at least 3 | ring bench, schematic |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.531 | 1.232 | 1.872 | counted by the divider | ring bench, schematic |
+| Kvco / f (1/V) | 0.318 to 0.349 | 0.215 to 0.300 | 0.366 to 0.406 | 0.20 to 0.45 planned | ring bench, schematic |
+| static phase error, worst over vctrl 0.35 to 0.85 V (ps) | 12.0 | 16.8 | 16.6 | under 60 | pfdcp bench, schematic |
+| static phase error, worst of 20 mismatch samples (ps) | 54.1 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
+| duty cycle after trim at 1.0 GHz (%) | 49.81 | 50.54 | 50.30 | 50 +- 2 | duty bench (ring, buffer, sensor), schematic |
+| duty cycle after trim, 20 mismatch samples (%) | 49.12 to 51.00 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
+| divider miscounts over 29 moduli from 4 to 31 | 0 at 2.0 GHz | 0 at 1.3 GHz | 0 at 3.0 GHz | 0 | divider bench, schematic |
+| vctrl step when the pump leaves disable (mV) | 0.08 | 0.25 | 0.02 | within 3 | cp_enable bench at vctrl 0.6 V, schematic |
+| closed loop: lock from a 2 ns phase error, ratio 20.0, spread on | LOOP_TT | LOOP_SS | LOOP_FF | locked | loop bench, two runs (below), schematic |
+| power of the analog blocks at 1.0 GHz (mW) | POWER_TT | | | under 12 | loop bench, ten transistor cycles in lock, schematic |
+
+The closed loop on transistors at 1.0 GHz costs about 35 ms of CPU a time point in ngspice, about 2.5 hours for the 4 us settling run, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner and band (seven vctrl points across the window) and the divider counting in Icarus with the delay measured on the transistor divider. It starts 2 ns behind the reference and runs 4 us with the spread on. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl with the reference 0.3 ns ahead. It must show the divider's count equal to the logged modulus in every cycle and, in every cycle whose phase error exceeds 0.3 ns, a vctrl step of the sign that corrects it. `locked` is 1 only if both hold and the settling run keeps its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for at least 50 reference cycles to the end. The triangle's frequency ramp leaves a tracking lag in that residual (about 170 ps at tt and 280 ps at ss).
+
+![Lock transient](doc/lock_transient.png)
+
+![Tuning curves](doc/tuning_curve.png)
+
+The spread, peak reduction, phase margin, period jitter and relock rows need the real-number model, which is not built yet. The logic's sequencer, band search and its OpenROAD flow are not built yet either.
 
 Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
 
