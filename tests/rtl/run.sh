@@ -20,7 +20,7 @@ for bench in tb_mash111 tb_spread_triangle tb_goasc_fb tb_goasc_fb_cosim; do
     log="$out/$bench.log"
 
     # A bench that does not build, crashes or leaves no summary counts as one failure
-    if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$bench.vvp" ${sources[$bench]} "tests/rtl/$bench.sv" >"$log" 2>&1; then
+    if ! iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -o "$out/$bench.vvp" ${sources[$bench]} "tests/rtl/$bench.sv" >"$log" 2>&1; then
         echo "$bench: compile failed"
         cat "$log"
         failed=$((failed + 1))

@@ -16,8 +16,6 @@ module tb_goasc_fb;
 
     logic [28:0] history [LATENCY + 1];
 
-    int passed = 0;
-    int failed = 0;
 
     goasc_fb dut (
         .fb_clk       (fb_clk),
@@ -32,14 +30,7 @@ module tb_goasc_fb;
 
     always #5 fb_clk = ~fb_clk;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     function automatic logic [28:0] q24(input real value);
         return 29'($rtoi(value * ONE + 0.5));

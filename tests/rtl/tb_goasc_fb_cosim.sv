@@ -10,8 +10,6 @@ module tb_goasc_fb_cosim;
     wire  [4:0] m;
 
     int     launched [CYCLES + 1];
-    int     passed = 0;
-    int     failed = 0;
 
     goasc_fb_cosim #(
         .RATIO    (RATIO),
@@ -22,14 +20,7 @@ module tb_goasc_fb_cosim;
         .m  (m)
     );
 
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     // CLOCK AND RESET
     // 20 ns fb_clk, reset released before the first rising edge

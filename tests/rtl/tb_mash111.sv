@@ -11,8 +11,6 @@ module tb_mash111;
     logic [23:0]       frac   = '0;
     logic signed [3:0] y;
 
-    int passed = 0;
-    int failed = 0;
 
     mash111 dut (
         .fb_clk (fb_clk),
@@ -24,14 +22,7 @@ module tb_mash111;
 
     always #5 fb_clk = ~fb_clk;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     // Reset, then present the fraction before the first edge.
     task automatic restart(input logic [23:0] value);

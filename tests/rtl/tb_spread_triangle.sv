@@ -14,8 +14,6 @@ module tb_spread_triangle;
 
     logic [28:0] first_period [PERIOD];
 
-    int passed = 0;
-    int failed = 0;
 
     spread_triangle dut (
         .fb_clk    (fb_clk),
@@ -27,14 +25,7 @@ module tb_spread_triangle;
 
     always #5 fb_clk = ~fb_clk;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     // ONE RATIO
     // Samples are read after each edge. The triangle starts once the serial
