@@ -24,8 +24,9 @@ SETTLE_STEP = 100e-12                 # no analog oscillator in the settling run
 PHASE_ERROR = 2e-9                    # reference leads the first feedback edge
 SETTLE_TIME = 4e-6
 CHECK_CYCLES = 10
-CHECK_ERROR = 0.3e-9                  # reference lead at the start of the transistor check
-SIGN_THRESHOLD = 0.3e-9               # cycles with a smaller error are not judged for sign
+CHECK_ERROR = 0.5e-9                  # reference lead at the start of the transistor check
+PUMP_AFTER_REFERENCE = 3e-9           # pump enable after the check's first reference edge
+SIGN_THRESHOLD = 0.1e-9               # above the 60 ps static error, so the sign is the error's
 LATENCY = 1                           # periods from a modulus launch to its count
 # The triangle's frequency ramp leaves a tracking lag of 170 ps at tt and about 280 ps at ss
 # (lower Icp and Kvco), so lock holds the residual within half a VCO period.
@@ -95,8 +96,7 @@ xring_en ring_en ring_in vdd_drv 0 sg13g2_buf_1"""
 
 
 def pump_enable(start):
-    """The detector's flip-flops come out of the operating point in any state, so the pump
-    is enabled 1 ns before the first reference edge, which then sets their state."""
+    """Pump enable through a kit buffer at start, or held off with None."""
     if start is None:
         return "vpump cp_en 0 0"
     return f"""vpump pump_src 0 pwl(0 0 {start} 0 {start + 0.1e-9} {vdd()})
@@ -376,13 +376,16 @@ def check(band, vctrl, first, folder):
     """
     waves = folder / "check.txt"
     stop = first + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    output = ngspice("check.sp", core_deck(band, vctrl, first - CHECK_ERROR - 1e-9, stop, first - CHECK_ERROR, waves, first))
+    # Feedback edges from the divider's random first period leave the detector's dn set, and
+    # the first reference edge clears it with a reset, so the pump starts after that reset.
+    enable = first - CHECK_ERROR + PUMP_AFTER_REFERENCE
+    output = ngspice("check.sp", core_deck(band, vctrl, enable, stop, first - CHECK_ERROR, waves, first))
     log = (folder / "modulus.log").replace(folder / "check_modulus.log")
     trace, result = lockcheck.measure(waves, log, LATENCY, 10 * CHECK_ERROR, CHECK_CYCLES - 2, RESET_TIME)
     columns = lockcheck.read_wrdata(waves, ["time", "v(vctrl)"])
     steps = []
     for edge, error in zip(trace["time"], trace["phase_error"]):
-        if edge < first - 0.1e-9 or abs(error) < SIGN_THRESHOLD:
+        if edge < enable or abs(error) < SIGN_THRESHOLD:
             continue
         before = min(edge, edge - error) - 0.2e-9
         after = max(edge, edge - error) + 1.5e-9
