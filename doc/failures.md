@@ -11,6 +11,10 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Pump enabled out of a disabled operating point.** With the pump held off from the operating point until 1 ns before the first reference edge, vctrl fell by 50 mV over 0.4 us while the reference led, and the settling run needed 1.6 us to lock. With both source currents off, the replica amplifier had run to a rail and the up source was wrong until it recovered. The settling run now starts with the pump on, since its divider is quiet until the first reference edge; the pump's own fix is tracked with its enable bench.
 - **Band search on a code that is not monotonic.** The ring's frequency falls by 10 to 19 % where the current-range bit rises (codes 31 to 32), so a single binary search over 0 to 63 can stop in the wrong half. The loop bench searches each half on its own and takes the nearest code.
 
+- **Kit drivers missing under signoff.** The cells' netlist that signoff hands the loop bench holds only the kit cells that the blocks use, so the ring probe stopped on an unknown sg13g2_buf_4. The loop decks include the kit's standard-cell library after that netlist.
+- **Transistor check aligned from another operating point.** The start run that places the check's reference used the preset vctrl and the check the settled one, so the divider's random first period differed and the reference met the wrong edge (2.2 ns instead of 0.3 ns). A second start run from the settled vctrl aligns the check.
+- **Check judged no cycle.** With the pump enabled 1 ns before the first reference edge, the dn state left by the divider's first edges gave a 1 ns down pulse, and every later error stayed between 150 and 250 ps, under the 0.3 ns threshold, so no cycle was judged and locked read 0. The pump is now enabled 3 ns after that edge's reset, the reference leads by 0.5 ns, and cycles above 0.1 ns are judged.
+
 ## Logic
 
 - **Modulus right after reset.** Launch 5 after reset would have used the integer part of n_mod's reset value plus y, clipped to 6. The modulus now holds round(ratio) for one edge more than the modulator's depth.
