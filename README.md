@@ -48,7 +48,7 @@ Every figure below comes from a simulation of the schematic with estimated wire 
 | duty cycle after trim, 20 mismatch samples (%) | 49.12 to 51.00 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
 | divider miscounts over 29 moduli from 4 to 31 | 0 at 2.0 GHz | 0 at 1.3 GHz | 0 at 3.0 GHz | 0 | divider bench, schematic |
 | vctrl step when the pump leaves disable (mV) | 0.08 | 0.25 | 0.02 | within 3 | cp_enable bench at vctrl 0.6 V, schematic |
-| closed loop: lock from a 2 ns phase error, ratio 20.0, spread on | locked 1 (settle lock 0.22 us, residual -165 ps at the end; check: 0 miscounts, 0 wrong of 10 judged) | locked 1 (settle lock 0.32 us, residual -330 ps at the end; check: 0 miscounts, 0 wrong of 10 judged) | not finished | locked | loop bench, two runs (below), schematic |
+| closed loop: lock from a 2 ns phase error, ratio 20.0, spread on | locked 1 (settle lock 0.22 us, residual -165 ps at the end; check: 0 miscounts, 0 wrong of 10 judged) | locked 1 (settle lock 0.32 us, residual -330 ps at the end; check: 0 miscounts, 0 wrong of 10 judged) | not finished before this commit (settling run locked earlier) | locked | loop bench, two runs (below), schematic |
 | power of the analog blocks at 1.0 GHz (mW) | 2.9046 | | | under 12 | loop bench, ten transistor cycles in lock, schematic |
 
 The closed loop on transistors at 1.0 GHz costs about 35 ms of CPU a time point in ngspice, about 2.5 hours for the 4 us settling run, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner and band (seven vctrl points across the window) and the divider counting in Icarus with the delay measured on the transistor divider. It starts 2 ns behind the reference and runs 4 us with the spread on. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl with the reference 0.5 ns ahead and the pump enabled 3 ns after the first reference edge (the divider's first period after power-up is random, and the detector must be cleared by that edge first). It must show the divider's count equal to the logged modulus in every cycle and, in every cycle whose phase error exceeds 0.1 ns (above the 60 ps static error), a vctrl step of the sign that corrects it. The logic starts from reset in this run, so its modulus is still the rounded ratio for the ten cycles; the modulator's varying moduli are counted by the divider bench and act in the settling run. `locked` is 1 only if both hold and the settling run keeps its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for at least 50 reference cycles to the end. The triangle's frequency ramp leaves a tracking lag in that residual (about 170 ps at tt and 280 ps at ss).
