@@ -2,7 +2,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/goasc.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl test loop ring pfdcp duty divider cp_enable signoff plots clean
+.PHONY: all setup rtl test loop ring pfdcp duty divider cp_enable signoff crossings plots clean
 
 all: rtl
 
@@ -29,6 +29,11 @@ loop ring pfdcp duty divider cp_enable: rtl
 # SIGN-OFF
 signoff: rtl
 	signoff run $(CONFIG)
+
+# CROSSINGS
+# Longer sweeps outside CI; doc/crossings.md records their figures.
+crossings: rtl
+	bash scripts/crossings.sh
 
 # PLOTS
 # Run after make ring and make loop; the PNGs in doc/ are made here.
