@@ -1,4 +1,5 @@
 // Feedback-clock logic: spread triangle, MASH 1-1-1 and the divider modulus.
+`default_nettype none
 module goasc_fb #(
     parameter logic [4:0] M_RESET = 5'd20
 ) (
@@ -6,10 +7,12 @@ module goasc_fb #(
     input  logic        rst_n,
     input  logic [28:0] ratio,          // Q5.24, commanded
     input  logic        spread_en,
+    input  logic        hold,           // triangle to its top and held there
     input  logic        integer_mode,
     output logic [4:0]  m,
     output logic        saturated,
-    output logic [28:0] n_mod           // Q5.24, five edges ahead of m
+    output logic [28:0] n_mod,          // Q5.24, five edges ahead of m
+    output logic        at_top
 );
 
     // The modulus launched at an fb_clk edge belongs to the n_mod sample
@@ -23,8 +26,10 @@ module goasc_fb #(
         .fb_clk    (fb_clk),
         .rst_n     (rst_n),
         .spread_en (spread_en && !integer_mode),
+        .hold      (hold),
         .ratio     (ratio),
-        .n_mod     (n_mod)
+        .n_mod     (n_mod),
+        .at_top    (at_top)
     );
 
     // MODULATOR
@@ -52,3 +57,4 @@ module goasc_fb #(
     );
 
 endmodule
+`default_nettype wire

@@ -1,4 +1,5 @@
 // Third-order MASH 1-1-1 modulator with 24-bit accumulators.
+`default_nettype none
 module mash111 (
     input  logic              fb_clk,
     input  logic              rst_n,
@@ -89,3 +90,4 @@ module mash111 (
     end
 
 endmodule
+`default_nettype wire

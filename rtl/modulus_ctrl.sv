@@ -1,4 +1,5 @@
 // Divider modulus from the integer part and the modulator output, saturated to 6..24.
+`default_nettype none
 module modulus_ctrl #(
     parameter int          ALIGN   = 4,      // register stages of the modulator
     parameter logic [4:0]  M_RESET = 5'd20
@@ -63,3 +64,4 @@ module modulus_ctrl #(
     end
 
 endmodule
+`default_nettype wire

@@ -8,10 +8,24 @@ integer_mode=0
 log_file=modulus.log
 output=build/rtl/goasc_fb_cosim.vvp
 
+# Sources of goasc_ctrl, leaves first
+sources=(
+    rtl/reset_sync.sv rtl/sync_bit.sv
+    rtl/spread_triangle.sv rtl/mash111.sv rtl/modulus_ctrl.sv rtl/goasc_fb.sv
+    rtl/freq_counter.sv rtl/band_search.sv rtl/lock_detector.sv rtl/duty_trim.sv
+    rtl/ref_monitor.sv rtl/ratio_cdc.sv rtl/ratio_ramp.sv
+    rtl/goasc_regs.sv rtl/goasc_sequencer.sv rtl/goasc_ctrl.sv
+)
+
 fail() {
     echo "build_rtl: $*" >&2
     exit 1
 }
+
+if [[ ${1:-} == --list ]]; then
+    echo "${sources[@]}"
+    exit 0
+fi
 
 # ARGUMENTS
 for argument in "$@"; do
@@ -50,6 +64,19 @@ command -v iverilog >/dev/null || fail "iverilog not found"
 for library in ivlng.so ivlng.vpi libvvp.so; do
     [[ -e /usr/local/lib/ngspice/$library ]] || fail "/usr/local/lib/ngspice/$library not found, d_cosim can't run Icarus"
 done
+
+# LINT AND SYNTHESIS OF THE TOP
+command -v verilator >/dev/null || fail "verilator not found"
+command -v yosys >/dev/null     || fail "yosys not found"
+mkdir -p build/rtl
+verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module goasc_ctrl "${sources[@]}" \
+    >build/rtl/lint.log 2>&1 || { cat build/rtl/lint.log >&2; fail "verilator lint of goasc_ctrl failed"; }
+iverilog -g2012 -Wall -s goasc_ctrl -o build/rtl/goasc_ctrl.vvp "${sources[@]}" \
+    >build/rtl/goasc_ctrl.log 2>&1 || { cat build/rtl/goasc_ctrl.log >&2; fail "iverilog failed on goasc_ctrl"; }
+[[ ! -s build/rtl/goasc_ctrl.log ]] || { cat build/rtl/goasc_ctrl.log >&2; fail "iverilog warned on goasc_ctrl"; }
+TMPDIR=/tmp yosys -q -l build/rtl/synth.log \
+    -p "read_slang ${sources[*]} --top goasc_ctrl; synth -top goasc_ctrl; check -assert; select -assert-none t:\$_DLATCH* t:\$_SR_* t:\$dlatch* t:\$sr" \
+    >/dev/null 2>&1 || { tail -n 20 build/rtl/synth.log >&2; fail "yosys found goasc_ctrl unsynthesisable or with latches"; }
 
 # COMPILE
 # The wrapper goes first so that its timescale covers the modules after it.

@@ -30,10 +30,12 @@ module goasc_fb_cosim #(
         .rst_n        (rst_n),
         .ratio        (RATIO),
         .spread_en    (SPREAD),
+        .hold         (1'b0),
         .integer_mode (INTEGER_MODE),
         .m            (m),
         .saturated    (saturated),
-        .n_mod        (n_mod)
+        .n_mod        (n_mod),
+        .at_top       ()
     );
 
     // LOG FILE

@@ -22,10 +22,12 @@ module tb_goasc_fb;
         .rst_n        (rst_n),
         .ratio        (ratio),
         .spread_en    (spread_en),
+        .hold         (1'b0),
         .integer_mode (integer_mode),
         .m            (m),
         .saturated    (saturated),
-        .n_mod        (n_mod)
+        .n_mod        (n_mod),
+        .at_top       ()
     );
 
     always #5 fb_clk = ~fb_clk;

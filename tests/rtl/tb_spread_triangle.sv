@@ -10,7 +10,9 @@ module tb_spread_triangle;
     logic        rst_n     = 1'b0;
     logic        spread_en = 1'b0;
     logic [28:0] ratio     = '0;
+    logic        hold      = 1'b0;
     logic [28:0] n_mod;
+    logic        at_top;
 
     logic [28:0] first_period [PERIOD];
 
@@ -19,8 +21,10 @@ module tb_spread_triangle;
         .fb_clk    (fb_clk),
         .rst_n     (rst_n),
         .spread_en (spread_en),
+        .hold      (hold),
         .ratio     (ratio),
-        .n_mod     (n_mod)
+        .n_mod     (n_mod),
+        .at_top    (at_top)
     );
 
     always #5 fb_clk = ~fb_clk;

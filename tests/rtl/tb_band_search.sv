@@ -1,0 +1,223 @@
+// Self-checking testbench for band_search with a behavioural count source.
+`timescale 1ns/1ps
+module tb_band_search;
+
+    localparam int  WIDTH  = 12;
+    localparam real F_REF  = 0.05;      // GHz
+    localparam real SCALE  = 16.0;      // counts per unit of ring frequency over reference
+
+    logic             ref_clk = 1'b0;
+    logic             rst_n   = 1'b0;
+    logic             enable  = 1'b0;
+    logic             start   = 1'b0;
+    logic [WIDTH+3:0] target  = '0;     // four fraction bits
+    logic             step_up = 1'b0, step_down = 1'b0, load = 1'b0;
+    logic [5:0]       load_value = '0;
+    logic [5:0]       band;
+    logic             done, end_miss, no_clock, overflow;
+    logic             count_start;
+    logic             count_done    = 1'b0;
+    logic             count_timeout = 1'b0;
+    logic [WIDTH-1:0] count         = '0;
+
+    real table_ghz [64];
+    int  trials;
+    int  first_code;
+    bit  dead_ring  = 1'b0;
+    bit  runaway    = 1'b0;
+    bit  finished;                  // done seen, sampled between edges
+
+    band_search #(
+        .WIDTH (WIDTH)
+    ) dut (
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .enable        (enable),
+        .start         (start),
+        .target        (target),
+        .step_up       (step_up),
+        .step_down     (step_down),
+        .load          (load),
+        .load_value    (load_value),
+        .band          (band),
+        .done          (done),
+        .end_miss      (end_miss),
+        .no_clock      (no_clock),
+        .overflow      (overflow),
+        .count_start   (count_start),
+        .count_done    (count_done),
+        .count_timeout (count_timeout),
+        .count         (count)
+    );
+
+    always #10 ref_clk = ~ref_clk;
+
+    `include "checks.svh"
+
+    // COUNT SOURCE
+    // Answers each window 20 cycles later with 16 f_ring / f_ref, rounded.
+    always @(posedge ref_clk) begin
+        if (count_start) begin
+            if (trials == 0) first_code = band;
+            trials++;
+            repeat (20) @(posedge ref_clk);
+            count         <= dead_ring ? '0 : runaway ? '1 : WIDTH'($rtoi(SCALE * table_ghz[band] / F_REF + 0.5));
+            count_timeout <= dead_ring;
+            count_done    <= 1'b1;
+            @(posedge ref_clk);
+            count_done    <= 1'b0;
+            count_timeout <= 1'b0;
+        end
+    end
+
+    // A ring of two halves: the lower from LOW rising by STEP a code, the upper
+    // starting FOLD below code 31 and rising by UPPER_STEP.
+    task automatic make_table(input real low, input real step, input real fold, input real upper_step);
+        for (int c = 0; c < 32; c++)
+            table_ghz[c] = low * ((1.0 + step) ** c);
+        for (int c = 32; c < 64; c++)
+            table_ghz[c] = table_ghz[31] * (1.0 - fold) * ((1.0 + upper_step) ** (c - 32));
+    endtask
+
+    task automatic search(input real ratio);
+        int cycles;
+        target = (WIDTH + 4)'($rtoi(ratio * SCALE * 16.0));
+        trials = 0;
+        @(negedge ref_clk);
+        enable = 1'b1;
+        start  = 1'b1;
+        @(negedge ref_clk);
+        start = 1'b0;
+        finished = 1'b0;
+        for (cycles = 0; cycles < 2000 && !finished; cycles++) begin
+            @(negedge ref_clk);
+            finished = done;
+        end
+        enable = 1'b0;
+    endtask
+
+    // The nearest code by count among the neighbours in the same half, and
+    // an end miss only where no code in the table reaches the target.
+    function automatic string judge(input real ratio);
+        real   goal, error, other;
+        int    low, high;
+        bit    miss_expected, either;
+        string problems;
+        goal = ratio * F_REF;
+        miss_expected = goal < table_ghz[0] || goal > table_ghz[63];
+        // Within one count of an end code either answer is right
+        either = (goal - table_ghz[0]) ** 2 < (F_REF / SCALE) ** 2
+              || (goal - table_ghz[63]) ** 2 < (F_REF / SCALE) ** 2;
+        problems = "";
+        if (first_code != 32) problems = {problems, " first trial not at 32"};
+        if (trials > 7)       problems = {problems, $sformatf(" %0d trials", trials)};
+        if (either)
+            miss_expected = end_miss;
+        if (end_miss != miss_expected)
+            problems = {problems, $sformatf(" end_miss %0b", end_miss)};
+        if (miss_expected) begin
+            if (band != (goal < table_ghz[0] ? 6'd0 : 6'd63))
+                problems = {problems, $sformatf(" end code %0d", band)};
+        end else begin
+            error = table_ghz[band] - goal;
+            if (error < 0.0) error = -error;
+            low  = band[4:0] == 5'd0  ? band : band - 1;
+            high = band[4:0] == 5'd31 ? band : band + 1;
+            for (int c = low; c <= high; c++) begin
+                other = table_ghz[c] - goal;
+                if (other < 0.0) other = -other;
+                if (other < error - F_REF / SCALE)
+                    problems = {problems, $sformatf(" code %0d nearer than %0d", c, band)};
+            end
+        end
+        return problems;
+    endfunction
+
+    task automatic sweep(input string corner);
+        string problems;
+        int    searched, wrong, ends;
+        searched = 0;
+        wrong    = 0;
+        ends     = 0;
+        for (real ratio = 5.5; ratio <= 34.0; ratio += 0.23) begin
+            search(ratio);
+            problems = judge(ratio);
+            searched++;
+            ends += end_miss;
+            if (problems != "") begin
+                wrong++;
+                $display("%s ratio %.3f band %0d:%s", corner, ratio, band, problems);
+            end
+        end
+        check(wrong == 0 && ends > 0, $sformatf("%s: %0d of %0d searches wrong", corner, wrong, searched));
+        $display("%s: %0d searches, %0d at an end code that misses, %0d wrong", corner, searched, ends, wrong);
+    endtask
+
+    initial begin
+        #35 rst_n = 1'b1;
+
+        // TYPICAL, SLOW AND FAST TABLES
+        make_table(0.35, 0.035, 0.15, 0.020);
+        sweep("3.5 % steps, 15 % fold");
+        make_table(0.30, 0.045, 0.19, 0.025);
+        sweep("4.5 % steps, 19 % fold");
+        make_table(0.42, 0.030, 0.10, 0.015);
+        sweep("3 % steps, 10 % fold");
+
+        // BETWEEN TWO BANDS
+        // Codes 20 and 21 at 0.95 and 1.0 GHz: 0.962 GHz is nearer 20, 0.990 nearer 21.
+        make_table(0.95 / (1.05 ** 20), 0.05, 0.15, 0.02);
+        search(0.962 / F_REF);
+        check(band == 6'd20 && !end_miss, $sformatf("0.962 GHz between codes 20 and 21 ends on %0d", band));
+        search(0.990 / F_REF);
+        check(band == 6'd21 && !end_miss, $sformatf("0.990 GHz between codes 20 and 21 ends on %0d", band));
+
+        // RING STOPPED OR RUNNING AWAY
+        dead_ring = 1'b1;
+        search(15.0);
+        check(finished && no_clock && !overflow, "no answer from fb_clk gives no_clock");
+        dead_ring = 1'b0;
+        runaway   = 1'b1;
+        search(15.0);
+        check(finished && overflow && !no_clock, "saturated count gives overflow");
+        runaway = 1'b0;
+
+        // ABORT
+        @(negedge ref_clk);
+        enable = 1'b1;
+        start  = 1'b1;
+        @(negedge ref_clk);
+        start = 1'b0;
+        repeat (30) @(negedge ref_clk);
+        enable = 1'b0;
+        repeat (60) @(negedge ref_clk);
+        check(!done && !count_start, "a search stops when enable drops");
+
+        // STEPS AND LOAD
+        @(negedge ref_clk);
+        load_value = 6'd63;
+        load       = 1'b1;
+        @(negedge ref_clk);
+        load    = 1'b0;
+        step_up = 1'b1;
+        @(negedge ref_clk);
+        step_up = 1'b0;
+        check(band == 6'd63, "step up stops at 63");
+        load_value = 6'd0;
+        load       = 1'b1;
+        @(negedge ref_clk);
+        load      = 1'b0;
+        step_down = 1'b1;
+        @(negedge ref_clk);
+        step_down = 1'b0;
+        check(band == 6'd0, "step down stops at 0");
+        step_up = 1'b1;
+        @(negedge ref_clk);
+        step_up = 1'b0;
+        check(band == 6'd1, "step up from 0");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,479 @@
+// Self-checking testbench for goasc_ctrl around an idealised loop.
+`timescale 1ns/1ps
+module tb_goasc_ctrl;
+
+    localparam real ONE   = 16777216.0;
+    localparam real F_REF = 0.05;           // GHz
+    localparam real KVCO  = 0.3;            // 1/V, relative to the band frequency
+    localparam real SLOPE = 0.0085 / 625.0; // triangle, ratio units per fb_clk cycle per unit ratio
+
+    // ADDRESSES
+    localparam logic [2:0] RATIO  = 3'd0;
+    localparam logic [2:0] CTRL   = 3'd1;
+    localparam logic [2:0] STATUS = 3'd2;
+    localparam logic [2:0] BAND   = 3'd3;
+    localparam logic [2:0] TRIM   = 3'd4;
+
+    logic        ref_clk    = 1'b0;
+    logic        fb_clk     = 1'b0;
+    logic        rst_n      = 1'b1;
+    logic        test_mode  = 1'b0;
+    logic        reg_we     = 1'b0;
+    logic [2:0]  reg_addr   = 3'd0;
+    logic [31:0] reg_wdata  = '0;
+    logic        vctrl_low  = 1'b0;
+    logic        vctrl_high = 1'b0;
+    logic        duty_high  = 1'b0;
+
+    logic [31:0] reg_rdata;
+    logic        bias_en, preset_en, cp_en, ring_en, clk_en, locked;
+    logic [5:0]  band;
+    logic [3:0]  trim;
+    logic [4:0]  m;
+
+    // LOOP MODEL STATE
+    real vctrl       = 0.0;
+    real ring_scale  = 1.0;     // process and temperature on every band
+    real duty_offset = -3.7;    // percent, untrimmed duty less 50
+    bit  ref_running = 1'b1;
+    bit  phase_locked;
+    int  gated_while_open = 0;  // clk_en high with the loop not closed
+    int  pump_in_preset   = 0;
+
+    goasc_ctrl dut (
+        .ref_clk    (ref_clk),
+        .fb_clk     (fb_clk),
+        .rst_n      (rst_n),
+        .test_mode  (test_mode),
+        .reg_we     (reg_we),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_rdata  (reg_rdata),
+        .bias_en    (bias_en),
+        .preset_en  (preset_en),
+        .cp_en      (cp_en),
+        .ring_en    (ring_en),
+        .clk_en     (clk_en),
+        .band       (band),
+        .trim       (trim),
+        .m          (m),
+        .vctrl_low  (vctrl_low),
+        .vctrl_high (vctrl_high),
+        .duty_high  (duty_high),
+        .locked     (locked)
+    );
+
+    `include "checks.svh"
+
+    // BAND TABLE
+    // Lower half 0.40 GHz rising 4 % a code, upper half starting 15 % below code 31
+    // and rising 2 % a code, both at the preset voltage.
+    function automatic real band_ghz(input int code);
+        if (code < 32)
+            return 0.40 * (1.04 ** code);
+        return 0.85 * 0.40 * (1.04 ** 31) * (1.02 ** (code - 32));
+    endfunction
+
+    function automatic real ring_ghz(input int code, input real v);
+        return ring_scale * band_ghz(code) * (1.0 + KVCO * (v - 0.6));
+    endfunction
+
+    function automatic real ratio_in_force();
+        return real'(dut.ratio_fb) / ONE;
+    endfunction
+
+    function automatic real vctrl_needed();
+        return 0.6 + (ratio_in_force() * F_REF / (ring_scale * band_ghz(band)) - 1.0) / KVCO;
+    endfunction
+
+    // REFERENCE
+    always begin
+        #10;
+        if (ref_running)
+            ref_clk = ~ref_clk;
+    end
+
+    // FILTER AND FLAGS
+    // vctrl slews at 1 mV a reference cycle toward the point where the ring
+    // runs at the ratio, and is phase locked within 0.5 mV of it.
+    always @(posedge ref_clk) begin
+        real need;
+        need = vctrl_needed();
+        if (preset_en) begin
+            vctrl = 0.6;
+        end else if (cp_en) begin
+            if (need > 1.15) need = 1.15;
+            if (need < 0.05) need = 0.05;
+            if (vctrl < need - 0.001)      vctrl = vctrl + 0.001;
+            else if (vctrl > need + 0.001) vctrl = vctrl - 0.001;
+            else                           vctrl = need;
+        end
+        phase_locked = cp_en && vctrl == vctrl_needed();
+        vctrl_low  <= vctrl < 0.4;
+        vctrl_high <= vctrl > 0.8;
+        duty_high  <= duty_offset + 1.2 * (real'(trim) - 8.0) > 0.0;
+        if (clk_en && (!cp_en || preset_en)) gated_while_open++;
+        if (cp_en && preset_en) pump_in_preset++;
+    end
+
+    // DIVIDER OUTPUT
+    // In lock fb_clk follows the reference 0.2 ns late; otherwise it runs at the
+    // ring's own frequency divided by the modulus.
+    always begin
+        real period;
+        if (ring_en !== 1'b1 || $isunknown(m)) begin
+            fb_clk = 1'b0;
+            @(ref_clk);
+        end else if (phase_locked && ref_running) begin
+            // A reference that stops here must not stop the divider too
+            fork
+                @(posedge ref_clk);
+                #25;
+            join_any
+            disable fork;
+            #0.2 fb_clk = 1'b1;
+            #10  fb_clk = 1'b0;
+        end else begin
+            period = real'(m) / ring_ghz(band, vctrl);
+            fb_clk = 1'b1;
+            #(period / 2.0) fb_clk = 1'b0;
+            #(period / 2.0);
+        end
+    end
+
+    // REGISTER ACCESS
+    task automatic write(input logic [2:0] address, input logic [31:0] value);
+        @(negedge ref_clk);
+        reg_we    = 1'b1;
+        reg_addr  = address;
+        reg_wdata = value;
+        @(negedge ref_clk);
+        reg_we   = 1'b0;
+        reg_addr = RATIO;
+    endtask
+
+    task automatic read(input logic [2:0] address, output logic [31:0] value);
+        @(negedge ref_clk);
+        reg_addr = address;
+        @(negedge ref_clk);
+        value    = reg_rdata;
+        reg_addr = RATIO;
+    endtask
+
+    function automatic logic [31:0] q24(input real value);
+        return 32'($rtoi(value * ONE + 0.5));
+    endfunction
+
+    task automatic restart_at(input real value);
+        write(CTRL, 32'h0);
+        write(RATIO, q24(value));
+        write(CTRL, 32'h3);
+    endtask
+
+    task automatic wait_locked(input int limit, output int cycles);
+        cycles = 0;
+        while (!locked && cycles < limit) begin
+            @(posedge ref_clk);
+            cycles++;
+        end
+    endtask
+
+    // The chosen band must be the nearest at the preset, within one count.
+    function automatic bit nearest(input int code, input real ratio);
+        real target, error, other;
+        int  low, high;
+        target = ratio * F_REF;
+        error  = (ring_scale * band_ghz(code) - target) / target;
+        if (error < 0.0) error = -error;
+        low  = (code == 0 || code == 32) ? code : code - 1;
+        high = (code == 31 || code == 63) ? code : code + 1;
+        for (int c = low; c <= high; c++) begin
+            other = (ring_scale * band_ghz(c) - target) / target;
+            if (other < 0.0) other = -other;
+            if (other < error - 1.0 / (16.0 * ratio)) return 1'b0;
+        end
+        return 1'b1;
+    endfunction
+
+    // START-UP
+    task automatic run_start_up();
+        realtime bias_time, preset_time, pump_time, gate_time, lock_time;
+        int      cycles;
+        logic [31:0] status;
+
+        rst_n = 1'b0;
+        #50 rst_n = 1'b1;
+        write(RATIO, q24(20.0));
+        write(CTRL, 32'h3);
+        bias_time = $realtime;
+        wait (preset_en);
+        preset_time = $realtime;
+        wait (cp_en);
+        pump_time = $realtime;
+        check(!preset_en, "preset released when the pump starts");
+        wait (clk_en);
+        gate_time = $realtime;
+        check(!locked, "gate opens with locked still low (trim after lock)");
+        wait_locked(100000, cycles);
+        lock_time = $realtime;
+        check(locked, "start-up reaches lock");
+        check(preset_time - bias_time >= 2000.0, $sformatf("bias wait %.0f ns", preset_time - bias_time));
+        check(lock_time - gate_time >= 4 * 16 * 20.0, "duty trim runs between gate and lock");
+        check(trim == 4'd11, $sformatf("trim code %0d, expected 11", trim));
+        check(nearest(band, 20.0), $sformatf("band %0d nearest at 20.0", band));
+        check(vctrl > 0.4 && vctrl < 0.8, $sformatf("vctrl %.3f V in the window", vctrl));
+        read(STATUS, status);
+        check(status[7:0] == 8'h01, $sformatf("STATUS %02h in lock", status[7:0]));
+        $display("start-up: bias %.2f us, search %.2f us, lock %.2f us, band %0d, trim %0d, vctrl %.3f V",
+                 (preset_time - bias_time) / 1000.0, (pump_time - preset_time) / 1000.0,
+                 (lock_time - bias_time) / 1000.0, band, trim, vctrl);
+    endtask
+
+    // RAMP IN LOCK
+    task automatic run_ramp(input real value, input bit stays);
+        real     start, previous, now, worst;
+        int      cycles, unlocked, held_off;
+        bit      moving;
+        realtime begin_time;
+        start      = ratio_in_force();
+        begin_time = $realtime;
+        write(RATIO, q24(value));
+        previous = start;
+        worst    = 0.0;
+        unlocked = 0;
+        held_off = 0;
+        moving   = 1'b0;
+        for (cycles = 0; cycles < 200000; cycles++) begin
+            @(posedge fb_clk);
+            #0.1 now = ratio_in_force();
+            if (now != previous && locked) begin
+                moving = 1'b1;
+                if (dut.feedback.triangle.phase != 11'd0) held_off++;
+                if ((now - previous) / previous > worst)  worst = (now - previous) / previous;
+                if ((previous - now) / previous > worst)  worst = (previous - now) / previous;
+            end
+            if (!locked) unlocked++;
+            previous = now;
+            if (now == real'(q24(value)) / ONE && !dut.ramping) break;
+        end
+        check(worst <= SLOPE, $sformatf("ramp to %.3f, largest step %.3g of the ratio against %.3g",
+                                          value, worst, SLOPE));
+        check(moving && held_off == 0, $sformatf("ramp to %.3f with the triangle held at its top", value));
+        check(ratio_in_force() == real'(q24(value)) / ONE, $sformatf("ramp reaches %.3f", value));
+        if (stays)
+            check(unlocked == 0, $sformatf("locked stays high through the ramp to %.3f", value));
+        else
+            check(unlocked > 0, $sformatf("ramp to %.3f leaves the band and gates the output", value));
+        wait_locked(100000, cycles);
+        check(locked && nearest(band, value), $sformatf("lock at %.3f on band %0d", value, band));
+        $display("ramp %.3f to %.3f: %.1f us, band %0d, vctrl %.3f V",
+                 start, value, ($realtime - begin_time) / 1000.0, band, vctrl);
+    endtask
+
+    // DRIFT
+    // The ring drifts 0.05 % a microsecond, slow enough for the loop to track.
+    task automatic drift_to(input real scale, input int expected, input bit rising);
+        int start_band, cycles;
+        start_band = band;
+        for (cycles = 0; cycles < 20000 && band == start_band; cycles++) begin
+            @(posedge ref_clk);
+            if (rising && ring_scale < scale)  ring_scale = ring_scale + 1.0e-5;
+            if (!rising && ring_scale > scale) ring_scale = ring_scale - 1.0e-5;
+        end
+        check(band == expected, $sformatf("drift steps band %0d to %0d, expected %0d",
+                                          start_band, band, expected));
+        #1 check(!clk_en && !locked, "output gated during the drift step");
+        wait_locked(100000, cycles);
+        check(locked && vctrl > 0.4 && vctrl < 0.8,
+              $sformatf("relocked after the drift step, vctrl %.3f V", vctrl));
+    endtask
+
+    task automatic run_drift();
+        int          start_band;
+        logic [31:0] first, second;
+        start_band = band;
+        drift_to(1.10, start_band - 1, 1'b1);
+        read(STATUS, first);
+        read(STATUS, second);
+        check(first[4] && !second[4], "drift_step reads once and clears");
+        drift_to(0.97, start_band, 1'b0);
+        $display("drift: band %0d down at ring scale %.4f and back, vctrl %.3f V",
+                 start_band, ring_scale, vctrl);
+        ring_scale = 1.0;
+    endtask
+
+    // STOPPED REFERENCE
+    task automatic run_reference_stop();
+        int          fb_cycles, cycles;
+        logic [31:0] status;
+        @(posedge ref_clk);
+        #5 ref_running = 1'b0;
+        fb_cycles = 0;
+        while ((clk_en || locked || cp_en) && fb_cycles < 50) begin
+            @(posedge fb_clk);
+            fb_cycles++;
+        end
+        check(fb_cycles <= 8, $sformatf("stopped reference gates the output in %0d fb_clk cycles", fb_cycles));
+        repeat (200) @(posedge fb_clk);
+        check(!clk_en && !locked && !cp_en, "outputs stay low while the reference is absent");
+        ref_running = 1'b1;
+        repeat (5) @(posedge ref_clk);
+        read(STATUS, status);
+        check(status[7] && !status[0], "STATUS.ref_lost after the reference returns");
+        wait_locked(100000, cycles);
+        check(locked, "recalibrated and locked after the reference returns");
+        $display("stopped reference: gated after %0d fb_clk cycles, relocked", fb_cycles);
+    endtask
+
+    // REFUSED WRITES
+    task automatic run_refused();
+        logic [31:0] status, value;
+        write(RATIO, q24(25.0));
+        read(STATUS, status);
+        read(RATIO, value);
+        check(status[5] && value == q24(20.0), "RATIO 25.0 refused, ratio kept");
+        check(locked, "refused write leaves lock alone");
+        write(BAND, 32'd5);
+        read(STATUS, status);
+        check(status[5] && band != 6'd5, "BAND write refused outside test mode");
+        write(RATIO, q24(20.0));
+        read(STATUS, status);
+        check(!status[5], "an accepted write clears write_refused");
+    endtask
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    task automatic run_failure();
+        int          cycles, opened;
+        logic [31:0] status;
+        ring_scale = 0.40;
+        restart_at(20.0);
+        opened = 0;
+        for (cycles = 0; cycles < 300000 && !dut.cal_failed; cycles++) begin
+            @(posedge ref_clk);
+            if (clk_en || locked) opened++;
+        end
+        read(STATUS, status);
+        check(status[2] && !status[0], "calibration failed at a ring 60 % slow");
+        check(opened == 0, "gate never opened during the failed calibration");
+        check(!cp_en && !clk_en && band == 6'd63, "failure leaves the loop open at code 63");
+        ring_scale = 1.0;
+        write(RATIO, q24(10.0));
+        wait_locked(200000, cycles);
+        check(locked && nearest(band, 10.0), $sformatf("command after failure locks at 10.0 on band %0d", band));
+    endtask
+
+    // END CODE ACCEPTED IN CLOSED LOOP
+    task automatic run_end_code();
+        int          cycles;
+        logic [31:0] status;
+        ring_scale = 0.43;
+        restart_at(19.0);
+        wait_locked(300000, cycles);
+        read(STATUS, status);
+        check(locked && band == 6'd63 && !status[2],
+              $sformatf("code 63 slow at the preset accepted in closed loop, vctrl %.3f V", vctrl));
+
+        // The ring slows until vctrl passes the upper tap: no step can cure it
+        begin
+            int   gate_changes;
+            logic gate_last;
+            gate_changes = 0;
+            gate_last    = clk_en;
+            for (cycles = 0; cycles < 5000; cycles++) begin
+                @(posedge ref_clk);
+                if (ring_scale > 0.41) ring_scale = ring_scale - 1.0e-5;
+                if (clk_en != gate_last) gate_changes++;
+                gate_last = clk_en;
+            end
+            read(STATUS, status);
+            check(status[6] && locked && gate_changes == 0 && band == 6'd63,
+                  $sformatf("flag at code 63 sets end_flag with the output on, vctrl %.3f V, %0d gate changes",
+                            vctrl, gate_changes));
+        end
+        ring_scale = 1.0;
+        write(CTRL, 32'h3);
+        wait_locked(200000, cycles);
+    endtask
+
+    // DRIFT ACROSS THE FOLD
+    // The ring slows 0.25 % a microsecond from code 23 until the steps reach 31,
+    // where the next step would cross the fold and the search reruns instead.
+    task automatic run_fold();
+        int cycles, highest;
+        bit stepped_across;
+        restart_at(20.0);
+        wait_locked(100000, cycles);
+        highest        = band;
+        stepped_across = 1'b0;
+        for (cycles = 0; cycles < 30000 && !dut.search_running; cycles++) begin
+            @(posedge ref_clk);
+            if (ring_scale > 0.65) ring_scale = ring_scale - 5.0e-5;
+            if (band > highest && band < 32) highest = band;
+            if (band == 6'd32 && !dut.search_running) stepped_across = 1'b1;
+        end
+        check(dut.search_running && highest == 31 && !stepped_across,
+              $sformatf("steps up to %0d, then a search instead of a step across the fold", highest));
+        wait_locked(100000, cycles);
+        check(locked && band >= 6'd32, $sformatf("lock in the upper half on band %0d", band));
+        $display("fold: drift steps up to code %0d, then a search and lock on band %0d", highest, band);
+        ring_scale = 1.0;
+        restart_at(20.0);
+        wait_locked(100000, cycles);
+    endtask
+
+    // RELOCK FROM 0.5 TO 1.0 GHZ
+    task automatic run_relock();
+        int      cycles;
+        realtime begin_time;
+        restart_at(10.0);
+        wait_locked(100000, cycles);
+        begin_time = $realtime;
+        write(RATIO, q24(20.0));
+        @(negedge locked);
+        wait_locked(200000, cycles);
+        check(locked && nearest(band, 20.0), $sformatf("relock at 20.0 on band %0d", band));
+        $display("relock 10.0 to 20.0: %.1f us from the write to locked", ($realtime - begin_time) / 1000.0);
+    endtask
+
+    // COMMAND OUTSIDE LOCK
+    task automatic run_command_in_search();
+        int cycles;
+        write(CTRL, 32'h3);
+        wait (dut.search_running);
+        repeat (600) @(posedge ref_clk);
+        write(RATIO, q24(12.0));
+        for (cycles = 0; cycles < 200 && band != 6'd32; cycles++)
+            @(posedge ref_clk);
+        check(band == 6'd32 && preset_en, "write during search restarts at code 32");
+        wait_locked(200000, cycles);
+        check(locked && nearest(band, 12.0) && ratio_in_force() == real'(q24(12.0)) / ONE,
+              $sformatf("lock at 12.0 on band %0d after the restart", band));
+    endtask
+
+    // A hang leaves no summary line, which the runner counts as a failure
+    initial begin
+        #10ms;
+        $display("watchdog: no summary after 10 ms");
+        $finish(0);
+    end
+
+    initial begin
+        run_start_up();
+        run_refused();
+        run_ramp(19.5, 1'b1);
+        run_ramp(15.0, 1'b0);
+        run_drift();
+        run_reference_stop();
+        run_command_in_search();
+        run_failure();
+        run_end_code();
+        run_fold();
+        run_relock();
+        check(gated_while_open == 0, $sformatf("clk_en high with the loop open in %0d cycles", gated_while_open));
+        check(pump_in_preset == 0, "pump never on during the preset");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish(0);
+    end
+
+endmodule
