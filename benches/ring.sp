@@ -77,6 +77,12 @@ let f_max = 0
 let failed = 0
 let code = 0
 let win = 0
+let dcode = vector(2)
+let dtemp = vector(2)
+let f_cold = 0*vector(2)
+let f_hot = 0*vector(2)
+let j = 0
+let m = 0
 echo "band f_vlo_ghz f_mid_ghz f_vhi_ghz" > ring_table.txt
 
 * CONTROL LEVELS
@@ -174,10 +180,10 @@ while code < ncode
   echo "$&code $&g_lo $&g_mid $&g_hi" >> ring_table.txt
 
 * The next code is at most a band step faster, except where band5 rises and the bank
-* returns to full load.
+* returns to full load, up to 1.5 times slower.
   let tp = 1.02/freq[0]
   if code = ncode/2 - 1
-    let tp = 1.3/freq[0]
+    let tp = 1.6/freq[0]
   end
   let code = code + 1
 end
@@ -201,9 +207,76 @@ if failed = 0
   else
     let f_max = 3/(tb - ta)
   end
+  destroy all
+end
+
+* DRIFT AT A FIXED CODE
+* The mid code of each half runs at vdd/2 at both ends of the temperature range, last of
+* all because the option changes the temperature of every later run. The period estimate
+* comes from the corner's own sweep, and a run of 6.5 estimates holds a period a third longer.
+let dcode[0] = ncode/4
+let dcode[1] = 3*ncode/4
+let dtemp[0] = -40
+let dtemp[1] = 125
+while j < 2 and failed = 0
+  let code = dcode[j]
+  let k = 0
+  while k < 6
+    let bit[k] = vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+    let k = k + 1
+  end
+  let b = bit[0]
+  alter vb0 dc = $&b
+  let b = bit[1]
+  alter vb1 dc = $&b
+  let b = bit[2]
+  alter vb2 dc = $&b
+  let b = bit[3]
+  alter vb3 dc = $&b
+  let b = bit[4]
+  alter vb4 dc = $&b
+  let b = bit[5]
+  alter vb5 dc = $&b
+  let vlevel = level[1]
+  alter vctl dc = $&vlevel
+
+  let m = 0
+  while m < 2
+    let tdrift = dtemp[m]
+    option temp = $&tdrift
+    let tp = 1/f_mid[code]
+    let tstep = tp/50
+    let tstop = 6.5*tp
+    let tstart = tp
+    tran $&tstep $&tstop 0 $&tstep
+    let vm = vsup/2
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ring_out)=$&vm rise=1 td=$&tstart
+    meas tran tb when v(ring_out)=$&vm rise=4 td=$&tstart
+    if ta <= 0 or tb <= ta
+      let failed = 1
+      echo "ring bench: no oscillation at code $&code and $&tdrift C"
+      break
+    end
+    if m = 0
+      let f_cold[j] = 3/(tb - ta)
+    else
+      let f_hot[j] = 3/(tb - ta)
+    end
+    destroy all
+    let m = m + 1
+  end
+  let j = j + 1
 end
 
 * FIGURES
+if failed = 0
+  if vecmin(f_cold) <= 0 or vecmin(f_hot) <= 0
+    let failed = 1
+    echo "ring bench: drift runs gave no frequency"
+  end
+end
 if failed > 0
   echo "ring bench: failed, no figures printed"
   quit 1
@@ -245,6 +318,17 @@ let overlap_min_pct = vecmin(overlap)
 let kvco_per_f_min = vecmin(kvco)
 let kvco_per_f_max = vecmax(kvco)
 let ring_power_mw = power*1e3
+
+* Drift is the change from -40 to 125 C over the mean of the two, per kelvin. The code
+* with the larger magnitude is reported, signed on its own line.
+let drift = 100*(f_hot - f_cold)/(0.5*(f_hot + f_cold))/165
+let drift_pct_per_k = vecmax(abs(drift))
+let drift_signed_pct_per_k = drift[0]
+if abs(drift[1]) > abs(drift[0])
+  let drift_signed_pct_per_k = drift[1]
+end
+let drift_low_half = drift[0]
+let drift_high_half = drift[1]
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
 echo "overlap_min_pct = $&overlap_min_pct"
@@ -252,6 +336,10 @@ echo "f_max_ghz = $&f_max_ghz"
 echo "kvco_per_f_min = $&kvco_per_f_min"
 echo "kvco_per_f_max = $&kvco_per_f_max"
 echo "ring_power_mw = $&ring_power_mw"
+echo "drift_pct_per_k = $&drift_pct_per_k"
+echo "drift_signed_pct_per_k = $&drift_signed_pct_per_k"
+echo "drift_code16_pct_per_k = $&drift_low_half"
+echo "drift_code48_pct_per_k = $&drift_high_half"
 .endc
 
 .end

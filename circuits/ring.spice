@@ -10,44 +10,44 @@ Xbank_inv3 bank_on3 band3 vdd vss sg13g2_inv_1  $ static, a bit low switches its
 Xbank_inv4 bank_on4 band4 vdd vss sg13g2_inv_1  $ static, a bit low switches its capacitors in
 
 * V-TO-I
-XMref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ reference diode, 20 uA at 5 uA/um, long for matching
-XMfix fix_d ibias vss vss sg13_lv_nmos w=7.6u l=1u ng=2 as=2.204p ad=1.102p ps=8.18u pd=0.58u  $ 1.9x the reference, 38 uA of the fixed current
+XMref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ terminates the bias output, the ring draws none of its current
 XMvctl vi_d vctrl vi_s vss sg13_lv_nmos w=20u l=0.5u ng=6 as=3.867p ad=2.9p ps=8.407u pd=1.74u  $ wide, so the resistor and not vgs sets the slope
-XRdeg vi_s vss vss rppd w=0.5u l=24u b=0  $ 12 kOhm, 22 uA at vdd/2, sets Kvco/f near 0.3 /V
-XRfix pvco_r vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm from pvco, 17 uA
+XRdeg vi_s vss vss rppd w=0.5u l=26u b=0  $ 13 kOhm, 20 uA at vdd/2, sets Kvco/f near 0.3 /V
+XRfix pvco_r vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm from pvco, 18 uA, also starts the diode
 XMfix_en pvco en pvco_r vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, 1 % of XRfix
 XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.175p ad=1.45p ps=6.16u pd=1.16u  $ half of XMvctl, extra slope while band5 is high
-XRboost vb_s vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm, raises the slope about 40 %
+XRboost vb_s vss vss rppd w=0.5u l=55u b=0  $ 27 kOhm, raises the slope about 45 %
 XMboost_en pvco band5 vb_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ switch, 1 % of XRboost
 XMvctl_en pvco en vi_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, small against XRdeg
-XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=15u l=0.26u ng=4 as=3.262p ad=2.175p ps=8.66u pd=1.16u  $ diode, 165 uA at vdd/2, about 0.15 V overdrive
-XMdio_b pvco range_gate vdd vdd sg13_lv_pmos w=14.6u l=0.26u ng=4 as=3.175p ad=2.117p ps=8.46u pd=1.16u  $ second diode, parked by band5 for 2x stage current
+XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=19.4u l=0.26u ng=6 as=3.751p ad=2.813p ps=8.207u pd=1.74u  $ diode, alone while band5 is high, about 0.6 V vsg
+XMdio_b pvco range_gate vdd vdd sg13_lv_pmos w=28.7u l=0.26u ng=6 as=5.549p ad=4.161p ps=11.31u pd=1.74u  $ second diode, parked by band5 for 2.5x stage current
 XMrange_on range_gate band5 pvco vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ gate switch, carries no current
 XMrange_off range_gate band5_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ gate switch, carries no current
-XMcopy ngate pvco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ 0.54x the diode, 89 uA, sized with XMndio for equal stage currents
-XMndio ngate ngate vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ one quarter of a stage sink
+XMcopy ngate pvco vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ a quarter of the lower-half diode, sized with XMndio for equal stage currents
+XMndio ngate ngate vss vss sg13_lv_nmos w=6u l=0.26u ng=2 as=1.74p ad=0.87p ps=6.58u pd=0.58u  $ one eighth of a stage sink, so the copy branch costs half as much
 
 * TEMPERATURE BALANCE
-* XRct carries the vgs of XMct1, a current that falls with temperature. It cancels most of
-* the rise of the bias cell's current, which would otherwise move the ring by 0.26 %/K.
-XMct_p ct_g pvco vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 11 uA into XMct1, follows the diode
+* About four fifths of the diode current is vgs/R from XRct, which falls with temperature.
+* It offsets the rise of the vctrl branches and of the stages' own speed when hot. The beta
+* multiplier's current rises about 0.4 %/K, so none of it reaches the diode.
+XMct_p ct_g pvco vdd vdd sg13_lv_pmos w=1.5u l=0.26u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ 10 uA into XMct1, follows the diode
+XMct_pb ct_g range_gate vdd vdd sg13_lv_pmos w=1.5u l=0.26u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ second half, parked by band5 so that XMct1 keeps about the same current in both halves
 XMct1 ct_g ct_s vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ near weak inversion, 0.35 V vgs at 25 C
-XMct2 ct_d ct_g ct_s vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ follower, carries the 89 uA
-XRct ct_s vss vss rppd w=0.5u l=7.6u b=0  $ 3.9 kOhm, 89 uA at 25 C
-XMct_en pvco en ct_d vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, small against XRct
+XMct2 ct_d ct_g ct_s vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ follower, carries the 140 uA, wide for headroom under pvco at ss
+XRct ct_s vss vss rppd w=0.5u l=4.6u b=0  $ 2.5 kOhm, 140 uA at 25 C
+XMct_en pvco en ct_d vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=12.58u pd=0.58u  $ switch, small against XRct
 XMct_off ct_g en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ static pull, no drive needed
 
 * SHUTDOWN
 XMoff_p pvco en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ static pull, no drive needed
 XMoff_n ngate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ static pull, no drive needed
-XMfix_cut pvco en fix_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, the reference diode stays biased while disabled
 
 * STAGE 1
-XMps1 ps1 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 2.2x the diode, 360 uA, wide for saturation at ss
-XMpw1 n1 n3 ps1 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ switch, wide against the source so the current sets the delay
-XMnw1 n1 n3 ns1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ switch, wide against the source so the current sets the delay
-XMns1 ns1 ngate vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=5.8p ad=4.64p ps=10.32u pd=2.32u  $ 4x XMndio, matches the pmos source
-XCfix1 n1 vss cap_cmim w=4.2u l=4.2u  $ 28 fF, sets the bank ratio near 2
+XMps1 ps1 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.9x while band5 is high, wide for saturation at ss
+XMpw1 n1 n3 ps1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ switch, narrow because its gate is most of the previous stage load
+XMnw1 n1 n3 ns1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, narrow because its gate is most of the previous stage load
+XMns1 ns1 ngate vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.12p ad=6.96p ps=11.48u pd=3.48u  $ 8x XMndio, matches the pmos source
+XCfix1 n1 vss cap_cmim w=5u l=5u  $ 40 fF, holds the step at the top of each half near 4 %
 XCb1_0 n1 bank1_0 cap_cmim w=1.7u l=1.7u m=1  $ 1 x 4.6 fF, bit 0
 XMb1_0 bank1_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 11 ps
 XCb1_1 n1 bank1_1 cap_cmim w=1.7u l=1.7u m=2  $ 2 x 4.6 fF, bit 1
@@ -63,11 +63,11 @@ XMop1 tap1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 XMon1 tap1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * STAGE 2
-XMps2 ps2 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 2.2x the diode, 360 uA, wide for saturation at ss
-XMpw2 n2 n1 ps2 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ switch, wide against the source so the current sets the delay
-XMnw2 n2 n1 ns2 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ switch, wide against the source so the current sets the delay
-XMns2 ns2 ngate vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=5.8p ad=4.64p ps=10.32u pd=2.32u  $ 4x XMndio, matches the pmos source
-XCfix2 n2 vss cap_cmim w=4.2u l=4.2u  $ 28 fF, sets the bank ratio near 2
+XMps2 ps2 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.9x while band5 is high, wide for saturation at ss
+XMpw2 n2 n1 ps2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ switch, narrow because its gate is most of the previous stage load
+XMnw2 n2 n1 ns2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, narrow because its gate is most of the previous stage load
+XMns2 ns2 ngate vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.12p ad=6.96p ps=11.48u pd=3.48u  $ 8x XMndio, matches the pmos source
+XCfix2 n2 vss cap_cmim w=5u l=5u  $ 40 fF, holds the step at the top of each half near 4 %
 XCb2_0 n2 bank2_0 cap_cmim w=1.7u l=1.7u m=1  $ 1 x 4.6 fF, bit 0
 XMb2_0 bank2_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 11 ps
 XCb2_1 n2 bank2_1 cap_cmim w=1.7u l=1.7u m=2  $ 2 x 4.6 fF, bit 1
@@ -83,11 +83,11 @@ XMop2 tap2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 XMon2 tap2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * STAGE 3
-XMps3 ps3 pvco vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=10.44p ad=9.28p ps=12.64u pd=4.64u  $ 2.2x the diode, 360 uA, wide for saturation at ss
-XMpw3 n3 n2 ps3 vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ switch, wide against the source so the current sets the delay
-XMnw3 n3 n2 ns3 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ switch, wide against the source so the current sets the delay
-XMns3 ns3 ngate vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=5.8p ad=4.64p ps=10.32u pd=2.32u  $ 4x XMndio, matches the pmos source
-XCfix3 n3 vss cap_cmim w=4.2u l=4.2u  $ 28 fF, sets the bank ratio near 2
+XMps3 ps3 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.9x while band5 is high, wide for saturation at ss
+XMpw3 n3 n2 ps3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ switch, narrow because its gate is most of the previous stage load
+XMnw3 n3 n2 ns3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, narrow because its gate is most of the previous stage load
+XMns3 ns3 ngate vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.12p ad=6.96p ps=11.48u pd=3.48u  $ 8x XMndio, matches the pmos source
+XCfix3 n3 vss cap_cmim w=5u l=5u  $ 40 fF, holds the step at the top of each half near 4 %
 XCb3_0 n3 bank3_0 cap_cmim w=1.7u l=1.7u m=1  $ 1 x 4.6 fF, bit 0
 XMb3_0 bank3_0 bank_on0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ unit switch per unit cap, RC near 11 ps
 XCb3_1 n3 bank3_1 cap_cmim w=1.7u l=1.7u m=2  $ 2 x 4.6 fF, bit 1
@@ -135,7 +135,6 @@ XCWb3_4 bank3_4 vss cparasitic c=0.5f
 XCWpv pvco vss cparasitic c=8f
 XCWng ngate vss cparasitic c=8f
 XCWib ibias vss cparasitic c=2f
-XCWfx fix_d vss cparasitic c=1f
 XCWvd vi_d vss cparasitic c=1f
 XCWvs vi_s vss cparasitic c=2f
 XCWpr pvco_r vss cparasitic c=2f
