@@ -70,6 +70,7 @@ if vstart > 1e29 or vend > 1e29
   quit 1
 end
 let shiftmv = (vend - vstart) * 1e3
+let shiftabs = abs(shiftmv)
 
 * DISABLED PUMP POWER
 let icp = -1e30
@@ -110,7 +111,8 @@ end
 let upua = abs(iup) * 1e6
 let dnua = abs(idn) * 1e6
 
-set shift = $&shiftmv
+set shift = $&shiftabs
+set shiftsigned = $&shiftmv
 set power = $&powermw
 set upcurrent = $&upua
 set dncurrent = $&dnua
@@ -133,6 +135,7 @@ let heldmv = (vend - vstart) * 1e3
 
 * FIGURES
 echo vctrl_shift_mv = $shift
+echo vctrl_shift_signed_mv = $shiftsigned
 echo up_current_ua = $upcurrent
 echo dn_current_ua = $dncurrent
 echo disabled_shift_mv = $&heldmv
