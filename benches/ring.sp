@@ -62,10 +62,8 @@ XCWclkb clk_out_b vss cparasitic c=200f
 set num_threads=1
 let ncode = 64
 let f_lo = vector(ncode)
-let f_mid = vector(ncode)
 let f_hi = vector(ncode)
 let p_lo = vector(ncode)
-let p_mid = vector(ncode)
 let p_hi = vector(ncode)
 let level = vector(3)
 let freq = vector(3)
@@ -83,7 +81,7 @@ let f_cold = 0*vector(2)
 let f_hot = 0*vector(2)
 let j = 0
 let m = 0
-echo "band f_vlo_ghz f_mid_ghz f_vhi_ghz" > ring_table.txt
+echo "band f_vlo_ghz f_vhi_ghz" > ring_table.txt
 
 * CONTROL LEVELS
 op
@@ -133,7 +131,7 @@ while code < ncode
   alter vb5 dc = $&b
 
 * A run lasts 5.2 estimated periods. The count starts after one period and takes three, so a
-* period estimate up to 5 % short still fits.
+* period estimate up to 5 % short still fits. Only the two window ends are run.
   let win = 0
   while win < 3
     let vlevel = level[win]
@@ -162,22 +160,19 @@ while code < ncode
     let freq[win] = 3/(tb - ta)
     let pwr[win] = -ia*vsup
     destroy all
-    let win = win + 1
+    let win = win + 2
   end
   if failed > 0
     break
   end
 
   let f_lo[code] = freq[0]
-  let f_mid[code] = freq[1]
   let f_hi[code] = freq[2]
   let p_lo[code] = pwr[0]
-  let p_mid[code] = pwr[1]
   let p_hi[code] = pwr[2]
   let g_lo = freq[0]/1e9
-  let g_mid = freq[1]/1e9
   let g_hi = freq[2]/1e9
-  echo "$&code $&g_lo $&g_mid $&g_hi" >> ring_table.txt
+  echo "$&code $&g_lo $&g_hi" >> ring_table.txt
 
 * The next code is at most a band step faster, except where band5 rises and the bank
 * returns to full load, up to 1.5 times slower.
@@ -213,7 +208,8 @@ end
 * DRIFT AT A FIXED CODE
 * The mid code of each half runs at vdd/2 at both ends of the temperature range, last of
 * all because the option changes the temperature of every later run. The period estimate
-* comes from the corner's own sweep, and a run of 6.5 estimates holds a period a third longer.
+* comes from the corner's own sweep, the geometric mean of the two window ends, and a run of
+* 6.5 estimates holds a period a third longer.
 let dcode[0] = ncode/4
 let dcode[1] = 3*ncode/4
 let dtemp[0] = -40
@@ -244,7 +240,7 @@ while j < 2 and failed = 0
   while m < 2
     let tdrift = dtemp[m]
     option temp = $&tdrift
-    let tp = 1/f_mid[code]
+    let tp = 1/sqrt(f_lo[code]*f_hi[code])
     let tstep = tp/50
     let tstop = 6.5*tp
     let tstart = tp
@@ -299,10 +295,6 @@ while k < ncode
   if abs(f_lo[k] - 1e9) < best
     let best = abs(f_lo[k] - 1e9)
     let power = p_lo[k]
-  end
-  if abs(f_mid[k] - 1e9) < best
-    let best = abs(f_mid[k] - 1e9)
-    let power = p_mid[k]
   end
   if abs(f_hi[k] - 1e9) < best
     let best = abs(f_hi[k] - 1e9)

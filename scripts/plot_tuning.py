@@ -17,11 +17,11 @@ def main(argv):
     if not table.is_file():
         sys.exit(f"plot_tuning: no table at {table}, run the ring bench at tt first")
     rows = numpy.loadtxt(table, skiprows=1, ndmin=2)
-    if rows.shape[1] != 4 or len(rows) == 0:
-        sys.exit(f"plot_tuning: {table} does not hold band and three frequencies")
+    if rows.shape[1] != 3 or len(rows) == 0:
+        sys.exit(f"plot_tuning: {table} does not hold band and two frequencies")
 
     figure, axes = plt.subplots(figsize=(5.6, 3.6))
-    for column, label in ((1, "vlo"), (2, "vdd/2"), (3, "vhi")):
+    for column, label in ((1, "vlo"), (2, "vhi")):
         axes.plot(rows[:, 0], rows[:, column], ".-", markersize=3, linewidth=0.8, label=label)
     axes.axhline(0.49, color="grey", linestyle=":", linewidth=0.8)
     axes.axhline(1.0, color="grey", linestyle=":", linewidth=0.8)
