@@ -1,22 +1,56 @@
-Programmable divider counting a modulator-like modulus sequence
+Programmable divider counting a modulator-like modulus sequence at the ring's highest frequency
 
 .include circuits/divider.spice
 .option method=trap
 
-* INPUT RATE BY CORNER
-* The supply names the corner: 3 GHz at ff covers the ring's fastest band, 1.3 GHz at ss.
-.param fin = {vdd > 1.23 ? 3e9 : (vdd < 1.17 ? 1.3e9 : 2e9)}
+* INPUT RATE
+* The first run measures the ring's highest frequency, and the counting passes clock the
+* divider 10 % above it. Until then fin is 1 Hz, which holds the clock still.
+.param fin = 1
+.param ring_on = 1         $ 0 parks the ring for the counting passes
 .param tc = {1/fin}
-.param tr = 100p
+.param tr = {min(100p, 0.2/fin)}
 .param moff = 1n           $ modulus bits move this long after each out edge
 .param tseq = 1            $ first sequence edge, set by the warm-up pass
 .param t0 = {tseq + moff}
-.csparam fin = {fin}
 .csparam vdd = {vdd}
 
 * SUPPLIES
 Vdut vdut 0 {vdd}
 Vaux vaux 0 {vdd}
+Vosc vosc 0 {vdd}
+
+* RING AT ITS HIGHEST FREQUENCY
+* Top band and vctrl at vdd, loaded by the output buffer with its gate closed as in the ring
+* bench. The ring starts from the operating point with its first stage held low.
+Xbias_en bias_en vaux 0 sg13g2_tiehi
+Xbias vaux 0 bias_en icp_ref ibias_vco ibias_aux bias
+XMICP icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCWICP icp_ref 0 cparasitic c=8f
+XCWVCO ibias_vco 0 cparasitic c=8f
+Vctl vctl_src 0 {vdd}
+Rctl vctl_src vctrl 1k
+XCWCTL vctrl 0 cparasitic c=12f
+Vband band_src 0 {vdd}
+Rband band_src band_r 50
+Xb0 band0 band_r vaux 0 sg13g2_buf_1
+Xb1 band1 band_r vaux 0 sg13g2_buf_1
+Xb2 band2 band_r vaux 0 sg13g2_buf_1
+Xb3 band3 band_r vaux 0 sg13g2_buf_1
+Xb4 band4 band_r vaux 0 sg13g2_buf_1
+Xb5 band5 band_r vaux 0 sg13g2_buf_1
+Vring_en ring_en_src 0 {ring_on*vdd}
+Rring_en ring_en_src ring_en_r 50
+Xring_en ring_en ring_en_r vaux 0 sg13g2_buf_1
+Xring vosc 0 vctrl ibias_vco band0 band1 band2 band3 band4 band5 ring_en osc_out ring
+.ic v(xring.n1)=0
+XRLO ring_lo vaux 0 sg13g2_tielo
+XRHI ring_hi vaux 0 sg13g2_tiehi
+XRBUF vaux 0 osc_out ring_lo ring_lo ring_lo ring_hi ring_lo osc_clk_out osc_clk_out_b osc_clk_fb buffer
+XCWRO osc_out 0 cparasitic c=3f
+XCWRF osc_clk_fb 0 cparasitic c=10f
+XCWRC osc_clk_out 0 cparasitic c=200f
+XCWRB osc_clk_out_b 0 cparasitic c=200f
 
 * CLOCK THROUGH THE OUTPUT BUFFER
 Vclk clk_src 0 pulse(0 {vdd} 0 {tr} {tr} {0.5/fin - tr} {1/fin})
@@ -30,48 +64,39 @@ Vsense clk_fb clk 0
 
 * MODULUS SEQUENCE
 * Each word moves 1 ns after the out edge that opens the period before the one it sets.
-* Warm-up at 17, then 24 17 10 6 13 20 23 16 9 16 23 22 15 8 15 21 14 7 14 19 12 18 11 4 11 18 31 24.
-vm0 mdrv0 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0 {t0+17*tc} 0 {t0+17*tc+tr} {vdd}
-+ {t0+41*tc} {vdd} {t0+41*tc+tr} 0 {t0+68*tc} 0 {t0+68*tc+tr} {vdd} {t0+74*tc} {vdd} {t0+74*tc+tr} 0
-+ {t0+87*tc} 0 {t0+87*tc+tr} {vdd} {t0+107*tc} {vdd} {t0+107*tc+tr} 0
-+ {t0+130*tc} 0 {t0+130*tc+tr} {vdd} {t0+146*tc} {vdd} {t0+146*tc+tr} 0
-+ {t0+155*tc} 0 {t0+155*tc+tr} {vdd} {t0+171*tc} {vdd} {t0+171*tc+tr} 0
-+ {t0+194*tc} 0 {t0+194*tc+tr} {vdd} {t0+216*tc} {vdd} {t0+216*tc+tr} 0
-+ {t0+231*tc} 0 {t0+231*tc+tr} {vdd} {t0+254*tc} {vdd} {t0+254*tc+tr} 0
-+ {t0+275*tc} 0 {t0+275*tc+tr} {vdd} {t0+289*tc} {vdd} {t0+289*tc+tr} 0
-+ {t0+296*tc} 0 {t0+296*tc+tr} {vdd} {t0+310*tc} {vdd} {t0+310*tc+tr} 0
-+ {t0+341*tc} 0 {t0+341*tc+tr} {vdd} {t0+359*tc} {vdd} {t0+359*tc+tr} 0
-+ {t0+370*tc} 0 {t0+370*tc+tr} {vdd} {t0+374*tc} {vdd} {t0+374*tc+tr} 0
-+ {t0+385*tc} 0 {t0+385*tc+tr} {vdd} {t0+403*tc} {vdd} {t0+403*tc+tr} 0)
-vm1 mdrv1 0 pwl(0 0 {t0+41*tc} 0 {t0+41*tc+tr} {vdd} {t0+68*tc} {vdd} {t0+68*tc+tr} 0
-+ {t0+87*tc} 0 {t0+87*tc+tr} {vdd} {t0+107*tc} {vdd} {t0+107*tc+tr} 0
-+ {t0+155*tc} 0 {t0+155*tc+tr} {vdd} {t0+216*tc} {vdd} {t0+216*tc+tr} 0
-+ {t0+231*tc} 0 {t0+231*tc+tr} {vdd} {t0+239*tc} {vdd} {t0+239*tc+tr} 0
-+ {t0+254*tc} 0 {t0+254*tc+tr} {vdd} {t0+310*tc} {vdd} {t0+310*tc+tr} 0
-+ {t0+329*tc} 0 {t0+329*tc+tr} {vdd} {t0+359*tc} {vdd} {t0+359*tc+tr} 0
-+ {t0+370*tc} 0 {t0+370*tc+tr} {vdd} {t0+403*tc} {vdd} {t0+403*tc+tr} 0)
-vm2 mdrv2 0 pwl(0 0 {t0+58*tc} 0 {t0+58*tc+tr} {vdd} {t0+107*tc} {vdd} {t0+107*tc+tr} 0
-+ {t0+155*tc} 0 {t0+155*tc+tr} {vdd} {t0+216*tc} {vdd} {t0+216*tc+tr} 0
-+ {t0+231*tc} 0 {t0+231*tc+tr} {vdd} {t0+296*tc} {vdd} {t0+296*tc+tr} 0
-+ {t0+310*tc} 0 {t0+310*tc+tr} {vdd} {t0+329*tc} {vdd} {t0+329*tc+tr} 0
-+ {t0+359*tc} 0 {t0+359*tc+tr} {vdd} {t0+370*tc} {vdd} {t0+370*tc+tr} 0
-+ {t0+385*tc} 0 {t0+385*tc+tr} {vdd} {t0+403*tc} {vdd} {t0+403*tc+tr} 0)
+* Warm-up at 17, then 24 6 31 4 23 7 22 8 21 9 20 10 19 11 18 12 16 13 15 14: every modulus
+* from 6 to 24 and both extremes once, with the largest steps between neighbours.
+vm0 mdrv0 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0 {t0+41*tc} 0 {t0+41*tc+tr} {vdd}
++ {t0+47*tc} {vdd} {t0+47*tc+tr} 0 {t0+78*tc} 0 {t0+78*tc+tr} {vdd}
++ {t0+105*tc} {vdd} {t0+105*tc+tr} 0 {t0+134*tc} 0 {t0+134*tc+tr} {vdd}
++ {t0+163*tc} {vdd} {t0+163*tc+tr} 0 {t0+192*tc} 0 {t0+192*tc+tr} {vdd}
++ {t0+221*tc} {vdd} {t0+221*tc+tr} 0 {t0+262*tc} 0 {t0+262*tc+tr} {vdd}
++ {t0+291*tc} {vdd} {t0+291*tc+tr} 0)
+vm1 mdrv1 0 pwl(0 0 {t0+17*tc} 0 {t0+17*tc+tr} {vdd} {t0+47*tc} {vdd} {t0+47*tc+tr} 0
++ {t0+78*tc} 0 {t0+78*tc+tr} {vdd} {t0+112*tc} {vdd} {t0+112*tc+tr} 0
++ {t0+172*tc} 0 {t0+172*tc+tr} {vdd} {t0+232*tc} {vdd} {t0+232*tc+tr} 0
++ {t0+278*tc} 0 {t0+278*tc+tr} {vdd})
+vm2 mdrv2 0 pwl(0 0 {t0+17*tc} 0 {t0+17*tc+tr} {vdd} {t0+112*tc} {vdd} {t0+112*tc+tr} 0
++ {t0+134*tc} 0 {t0+134*tc+tr} {vdd} {t0+142*tc} {vdd} {t0+142*tc+tr} 0
++ {t0+163*tc} 0 {t0+163*tc+tr} {vdd} {t0+172*tc} {vdd} {t0+172*tc+tr} 0
++ {t0+232*tc} 0 {t0+232*tc+tr} {vdd} {t0+250*tc} {vdd} {t0+250*tc+tr} 0
++ {t0+262*tc} 0 {t0+262*tc+tr} {vdd})
 vm3 mdrv3 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+17*tc} {vdd} {t0+17*tc+tr} 0
-+ {t0+41*tc} 0 {t0+41*tc+tr} {vdd} {t0+58*tc} {vdd} {t0+58*tc+tr} 0 {t0+68*tc} 0 {t0+68*tc+tr} {vdd}
-+ {t0+74*tc} {vdd} {t0+74*tc+tr} 0 {t0+130*tc} 0 {t0+130*tc+tr} {vdd}
-+ {t0+146*tc} {vdd} {t0+146*tc+tr} 0 {t0+194*tc} 0 {t0+194*tc+tr} {vdd}
-+ {t0+239*tc} {vdd} {t0+239*tc+tr} 0 {t0+254*tc} 0 {t0+254*tc+tr} {vdd}
-+ {t0+275*tc} {vdd} {t0+275*tc+tr} 0 {t0+289*tc} 0 {t0+289*tc+tr} {vdd}
-+ {t0+296*tc} {vdd} {t0+296*tc+tr} 0 {t0+310*tc} 0 {t0+310*tc+tr} {vdd}
-+ {t0+329*tc} {vdd} {t0+329*tc+tr} 0 {t0+341*tc} 0 {t0+341*tc+tr} {vdd}
-+ {t0+359*tc} {vdd} {t0+359*tc+tr} 0 {t0+370*tc} 0 {t0+370*tc+tr} {vdd}
-+ {t0+374*tc} {vdd} {t0+374*tc+tr} 0 {t0+385*tc} 0 {t0+385*tc+tr} {vdd})
-vm4 mdrv4 0 pwl(0 {vdd} {t0+41*tc} {vdd} {t0+41*tc+tr} 0 {t0+74*tc} 0 {t0+74*tc+tr} {vdd}
-+ {t0+130*tc} {vdd} {t0+130*tc+tr} 0 {t0+146*tc} 0 {t0+146*tc+tr} {vdd}
-+ {t0+194*tc} {vdd} {t0+194*tc+tr} 0 {t0+239*tc} 0 {t0+239*tc+tr} {vdd}
-+ {t0+254*tc} {vdd} {t0+254*tc+tr} 0 {t0+296*tc} 0 {t0+296*tc+tr} {vdd}
-+ {t0+310*tc} {vdd} {t0+310*tc+tr} 0 {t0+329*tc} 0 {t0+329*tc+tr} {vdd}
-+ {t0+341*tc} {vdd} {t0+341*tc+tr} 0 {t0+374*tc} 0 {t0+374*tc+tr} {vdd})
++ {t0+41*tc} 0 {t0+41*tc+tr} {vdd} {t0+47*tc} {vdd} {t0+47*tc+tr} 0
++ {t0+112*tc} 0 {t0+112*tc+tr} {vdd} {t0+134*tc} {vdd} {t0+134*tc+tr} 0
++ {t0+142*tc} 0 {t0+142*tc+tr} {vdd} {t0+163*tc} {vdd} {t0+163*tc+tr} 0
++ {t0+172*tc} 0 {t0+172*tc+tr} {vdd} {t0+192*tc} {vdd} {t0+192*tc+tr} 0
++ {t0+202*tc} 0 {t0+202*tc+tr} {vdd} {t0+221*tc} {vdd} {t0+221*tc+tr} 0
++ {t0+232*tc} 0 {t0+232*tc+tr} {vdd} {t0+250*tc} {vdd} {t0+250*tc+tr} 0
++ {t0+262*tc} 0 {t0+262*tc+tr} {vdd})
+vm4 mdrv4 0 pwl(0 {vdd} {t0+17*tc} {vdd} {t0+17*tc+tr} 0 {t0+41*tc} 0 {t0+41*tc+tr} {vdd}
++ {t0+47*tc} {vdd} {t0+47*tc+tr} 0 {t0+78*tc} 0 {t0+78*tc+tr} {vdd} {t0+82*tc} {vdd} {t0+82*tc+tr} 0
++ {t0+105*tc} 0 {t0+105*tc+tr} {vdd} {t0+112*tc} {vdd} {t0+112*tc+tr} 0
++ {t0+134*tc} 0 {t0+134*tc+tr} {vdd} {t0+142*tc} {vdd} {t0+142*tc+tr} 0
++ {t0+163*tc} 0 {t0+163*tc+tr} {vdd} {t0+172*tc} {vdd} {t0+172*tc+tr} 0
++ {t0+192*tc} 0 {t0+192*tc+tr} {vdd} {t0+202*tc} {vdd} {t0+202*tc+tr} 0
++ {t0+221*tc} 0 {t0+221*tc+tr} {vdd} {t0+232*tc} {vdd} {t0+232*tc+tr} 0
++ {t0+250*tc} 0 {t0+250*tc+tr} {vdd} {t0+262*tc} {vdd} {t0+262*tc+tr} 0)
 Rm0 mdrv0 mr0 50
 Rm1 mdrv1 mr1 50
 Rm2 mdrv2 mr2 50
@@ -95,11 +120,49 @@ XCW2 logic_clk 0 cparasitic c=20f
 
 .control
 set num_threads=1
-let vhalf = vdd/2
-let tstep = 1/(50*fin)
+* Values that must outlive a run are made here, in the constant plot.
+let vsup = vdd
+let vhalf = vsup/2
+let f_max = 0
+let fin = 0
+let tstep = 0
+
+* RING'S HIGHEST FREQUENCY
+* Rising edges after the first nanosecond are counted from the samples, so the period's meas
+* cannot miss.
+tran 5p 4n
+let n = length(time)
+let last = n - 1
+let stop = n - 2
+let high = v(osc_out) gt vhalf
+let rises = (high[1,$&last] - high[0,$&stop]) gt 0
+let late = time[1,$&last] gt 1n
+let count = mean(rises*late)*length(rises)
+if count < 4
+  echo "ERROR: the ring gave $&count rising edges in 3 ns"
+  let count_errors = 999
+  print count_errors
+  quit 1
+end
+let edge_count = count - 1
+let ta = -1
+let tb = -1
+meas tran ta when v(osc_out)=$&vhalf rise=1 td=1n
+meas tran tb when v(osc_out)=$&vhalf rise=$&edge_count td=1n
+if ta <= 0 or tb <= ta
+  echo "ERROR: the ring's period was not read"
+  let count_errors = 999
+  print count_errors
+  quit 1
+end
+let f_max = (edge_count - 1)/(tb - ta)
+let fin = 1.1*f_max
+alterparam fin = $&fin
+alterparam ring_on = 0
+reset
 
 * WARM-UP PASS
-* Scalars that must outlive reset are kept as variables, because each tran opens a new plot.
+let tstep = 1/(50*fin)
 let twarm = 80/fin
 tran $&tstep $&twarm
 let e0 = -1
@@ -108,18 +171,17 @@ if e0 <= 0
   echo "ERROR: no third out edge in the warm-up"
   let count_errors = 999
   print count_errors
-  quit
+  quit 1
 end
 set first_edge = $&e0
 
 * SEQUENCE PASS
 alterparam tseq = $first_edge
 reset
-* The sequence spans 458 clk cycles.
-let tstop = $first_edge + (458 + 3)/fin
+* The sequence spans 320 clk cycles.
+let tstop = $first_edge + (320 + 3)/fin
 tran $&tstep $&tstop
-compose expected values 17 24 17 10 6 13 20 23 16 9 16 23 22 15 8 15 21 14 7 14 19 12 18 11 4 11 18 31 24
-let vhalf = vdd/2
+compose expected values 17 24 6 31 4 23 7 22 8 21 9 20 10 19 11 18 12 16 13 15 14
 let periods = length(expected)
 
 let again = -1
@@ -128,7 +190,7 @@ if abs(again - $first_edge) > 5e-12
   echo "ERROR: the sequence pass left the warm-up edge"
   let count_errors = 999
   print count_errors
-  quit
+  quit 1
 end
 
 * PERIOD COUNTS
@@ -161,13 +223,17 @@ while k < periods
   let k = k + 1
 end
 let count_errors = errors
+let f_max_ghz = f_max/1e9
+let fin_ghz = fin/1e9
+print f_max_ghz
+print fin_ghz
 print missing
 print count_errors
 
 * POWER OVER THE SEQUENCE
 let idut = 0
 meas tran idut avg i(Vdut) from=$&again to=$&previous
-let divider_power_mw = -idut*vdd*1e3
+let divider_power_mw = -idut*vsup*1e3
 print divider_power_mw
 
 * DELAY FROM CLK TO OUT
@@ -198,7 +264,7 @@ let q_from = e_clk - 0.25/fin
 let q_to = e_clk + 0.25/fin
 let charge = 0
 meas tran charge integ i(Vsense) from=$&q_from to=$&q_to
-let clk_cin_ff = charge/vdd*1e15
+let clk_cin_ff = charge/vsup*1e15
 print clk_cin_ff
 .endc
 .end

@@ -1,15 +1,7 @@
 GOASC duty cycle at 1.0 GHz after trim
 
-* Band and control voltage nearest 1.0 GHz at each corner, read from the ring bench's table
-* (tt band 48, ss band 53, ff band 36); the corner is told apart by its supply. The first run
-* checks the frequency and moves the band once if it is more than 1.5 % off.
-.param band_tt=48 vctrl_tt=0.574
-.param band_ss=53 vctrl_ss=0.617
-.param band_ff=36 vctrl_ff=0.638
-.param band={vdd < 1.17 ? band_ss : (vdd > 1.23 ? band_ff : band_tt)}
-.param vctrl_set={vdd < 1.17 ? vctrl_ss : (vdd > 1.23 ? vctrl_ff : vctrl_tt)}
-.param b0=0 b1=0 b2=0 b3=1
-* The bias cell's start-up and the parked ring need more Newton steps than the default.
+.csparam vdd = {vdd}
+* The bias cell's start-up needs more Newton steps than the default.
 .option method=trap itl1=1000
 
 * SUPPLIES
@@ -28,18 +20,20 @@ XCWVCO ibias_vco vss cparasitic c=8f
 XCWAUX ibias_aux vss cparasitic c=8f
 
 * CONTROL VOLTAGE
-Vctl vctl_src 0 {vctrl_set}
+Vctl vctl_src 0 {vdd/2}
 Rctl vctl_src vctrl 1k
 XCWCTL vctrl vss cparasitic c=12f
 
 * BAND CODE AND RING ENABLE
-Vr0 r0_src 0 {vdd*(floor(band/1) - 2*floor(band/2))}
-Vr1 r1_src 0 {vdd*(floor(band/2) - 2*floor(band/4))}
-Vr2 r2_src 0 {vdd*(floor(band/4) - 2*floor(band/8))}
-Vr3 r3_src 0 {vdd*(floor(band/8) - 2*floor(band/16))}
-Vr4 r4_src 0 {vdd*(floor(band/16) - 2*floor(band/32))}
-Vr5 r5_src 0 {vdd*(floor(band/32) - 2*floor(band/64))}
-Vring_en ring_en_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
+* The search sets the band sources. The ring is enabled from the operating point with its first
+* stage held low, so it runs at its own frequency from the first cycle.
+Vr0 r0_src 0 0
+Vr1 r1_src 0 0
+Vr2 r2_src 0 0
+Vr3 r3_src 0 0
+Vr4 r4_src 0 0
+Vr5 r5_src 0 0
+Vring_en ring_en_src 0 {vdd}
 Rr0 r0_src r0_r 50
 Rr1 r1_src r1_r 50
 Rr2 r2_src r2_r 50
@@ -58,6 +52,7 @@ Xring_en ring_en ring_en_r vdd vss sg13g2_buf_1
 * RING
 Xring vdd vss vctrl ibias_vco band0 band1 band2 band3 band4 band5 ring_en in ring
 XCWIN in vss cparasitic c=3f
+.ic v(xring.n1)=0
 
 * 50 MHZ REFERENCE
 Vref ref_src 0 pulse(0 {vdd} 4n 100p 100p 9.9n 20n)
@@ -66,10 +61,10 @@ XCWR ref_r vss cparasitic c=5f
 Xref ref ref_r vdd vss sg13g2_buf_2
 
 * TRIM CODE AND CLOCK ENABLE
-Vt0 t0_src 0 {b0*vdd}
-Vt1 t1_src 0 {b1*vdd}
-Vt2 t2_src 0 {b2*vdd}
-Vt3 t3_src 0 {b3*vdd}
+Vt0 t0_src 0 0
+Vt1 t1_src 0 0
+Vt2 t2_src 0 0
+Vt3 t3_src 0 0
 Ven en_src 0 {vdd}
 Rt0 t0_src t0_r 50
 Rt1 t1_src t1_r 50
@@ -96,13 +91,223 @@ XDH dh_load duty_high vdd vss sg13g2_inv_1
 .control
 set num_threads=1
 
-* SEARCH
-* Each trial is a fresh run from the operating point. The ring settles about 9 ns after its
-* enable, the sensor precharges while the reference is high (4 to 14 ns), integrates while
-* it is low and decides at 24 ns, and the duty is read from 10 ns on. The run is long
-* enough for 20 cycles down to 0.85 GHz, where a mismatched ring may land.
-* The duty is read from every trial, so the final code, which is always the last kept
-* trial, needs no run of its own unless no trial was kept.
+* SEARCH STATE
+* Values that must outlive a run are made here, in the constant plot, since every run's own
+* vectors are destroyed after it. The supply is read as vsup, because inside a run vdd is
+* the node's waveform.
+let vsup = vdd
+let v_mid = vsup/2
+let lvl = vsup/2
+let target = 1e-9
+let period_mid = 0*vector(64)
+let band = 63
+let vset = v_mid
+let stage = 0
+let searching = 1
+let trials = 0
+let period = 0
+let code_a = 0
+let period_a = 0
+let code_b = 0
+let period_b = 0
+let best_band = -1
+let best_error = 10
+let v_a = 0
+let error_a = 0
+let best_v = 0
+let error_now = 0
+let b = 0
+let v_next = 0
+
+* BAND AND CONTROL VOLTAGE SEARCH
+* Each trial runs 8 ns from the operating point and takes the ring's period from the rising
+* edges after 2 ns, since the first cycle after the operating point runs up to 4 % fast.
+* Stages 0 to 3 find the band nearest 1.0 GHz at vdd/2. The period is close to linear in the
+* code within each half, so a false position between the bracketing codes needs one or two
+* trials. The lower half (band5 low) is tried only when code 32 is already too fast. Stages 4
+* and 5 then move vctrl by secant on ln(period), and the first step assumes a Kvco/f of 0.3 /V,
+* the ring's value near mid-window.
+while searching > 0
+  let b = vsup*(band - 2*floor(band/2))
+  alter vr0 dc = $&b
+  let b = vsup*(floor(band/2) - 2*floor(band/4))
+  alter vr1 dc = $&b
+  let b = vsup*(floor(band/4) - 2*floor(band/8))
+  alter vr2 dc = $&b
+  let b = vsup*(floor(band/8) - 2*floor(band/16))
+  alter vr3 dc = $&b
+  let b = vsup*(floor(band/16) - 2*floor(band/32))
+  alter vr4 dc = $&b
+  let b = vsup*(floor(band/32) - 2*floor(band/64))
+  alter vr5 dc = $&b
+  alter vctl dc = $&vset
+  tran 20p 8n
+  let trials = trials + 1
+
+  * period from the counted edges, so that no meas can miss
+  let n = length(time)
+  let last = n - 1
+  let stop = n - 2
+  let high = v(in) gt lvl
+  let rises = (high[1,$&last] - high[0,$&stop]) gt 0
+  let late = time[1,$&last] gt 2n
+  let count = mean(rises*late)*length(rises)
+  if count >= 3
+    let edge_count = count - 1
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(in)=$&lvl rise=1 td=2n
+    meas tran tb when v(in)=$&lvl rise=$&edge_count td=2n
+    if ta <= 0 or tb <= ta
+      echo "duty bench: ring period not read at band $&band"
+      quit 1
+    end
+    let period = (tb - ta)/(edge_count - 1)
+  else
+    let period = 6n/(count + 0.5)
+  end
+  let error_now = ln(period/target)
+  if stage < 4
+    let period_mid[band] = period
+    if abs(error_now) < best_error
+      let best_error = abs(error_now)
+      let best_band = band
+    end
+  end
+  destroy all
+
+  * next band
+  if stage = 0
+    if period >= target
+      let stage = 4
+    else
+      let period_b = period
+      let band = 32
+      let stage = 1
+    end
+  else
+    if stage = 1
+      if period >= target
+        let code_a = 32
+        let period_a = period
+        let code_b = 63
+        let stage = 3
+      else
+        let band = 0
+        let stage = 2
+      end
+    else
+      if stage = 2
+        if band = 0
+          if period <= target
+            let stage = 4
+          else
+            let code_a = 0
+            let period_a = period
+            let band = 31
+          end
+        else
+          let code_b = 31
+          let period_b = period
+          let stage = 3
+          if period >= target
+            let stage = 4
+          end
+        end
+      else
+        if stage = 3
+          if period >= target
+            let code_a = band
+            let period_a = period
+          else
+            let code_b = band
+            let period_b = period
+          end
+          if abs(error_now) < 0.01
+            let stage = 4
+          end
+        end
+      end
+    end
+  end
+  if stage = 3
+    if code_b - code_a <= 1 or trials >= 8
+      let stage = 4
+    else
+      let band = floor(code_a + (target - period_a)*(code_b - code_a)/(period_b - period_a) + 0.5)
+      if band <= code_a
+        let band = code_a + 1
+      end
+      if band >= code_b
+        let band = code_b - 1
+      end
+    end
+  end
+
+  * control voltage
+  if stage = 5
+    if abs(error_now) < best_error
+      let best_error = abs(error_now)
+      let best_v = vset
+    end
+    if abs(error_now) < 0.002 or trials >= 14 or abs(error_now - error_a) < 1e-6
+      let searching = 0
+    else
+      let v_next = vset - error_now*(vset - v_a)/(error_now - error_a)
+      let v_a = vset
+      let error_a = error_now
+      let vset = v_next
+    end
+  end
+  if stage = 4
+    let band = best_band
+    let v_a = v_mid
+    let error_a = ln(period_mid[best_band]/target)
+    let best_error = abs(error_a)
+    let best_v = v_mid
+    if best_error < 0.002
+      let searching = 0
+    else
+      let vset = v_mid + error_a/0.3
+    end
+    let stage = 5
+  end
+  if vset > vsup
+    let vset = vsup
+  end
+  if vset < 0.2
+    let vset = 0.2
+  end
+end
+
+if best_error > 0.02
+  echo "duty bench: the ring does not reach 1.0 GHz at this corner (best band $&best_band, vctrl $&best_v)"
+  quit 1
+end
+let band = best_band
+let b = vsup*(band - 2*floor(band/2))
+alter vr0 dc = $&b
+let b = vsup*(floor(band/2) - 2*floor(band/4))
+alter vr1 dc = $&b
+let b = vsup*(floor(band/4) - 2*floor(band/8))
+alter vr2 dc = $&b
+let b = vsup*(floor(band/8) - 2*floor(band/16))
+alter vr3 dc = $&b
+let b = vsup*(floor(band/16) - 2*floor(band/32))
+alter vr4 dc = $&b
+let b = vsup*(floor(band/32) - 2*floor(band/64))
+alter vr5 dc = $&b
+alter vctl dc = $&best_v
+echo "duty bench: band $&best_band, vctrl $&best_v V after $&trials trials"
+
+* TRIM SEARCH
+* Each trial is a fresh run from the operating point. The sensor precharges while the reference
+* is high (4 to 14 ns), integrates while it is low and decides at 24 ns, and the duty is read
+* over 20 cycles from 10 ns on. The duty is read from every trial, so the final code, which is
+* always the last kept trial, needs no run of its own unless no trial was kept.
+* duty_high is read at 33 ns, because the logic samples it on the next edge of ref_clk. At ss a
+* small input takes over a nanosecond to regenerate, and both latch outputs dip meanwhile, so
+* duty_high can glitch low just after the decision.
 let code = 0
 let bit = 8
 let untrimmed = -1
@@ -113,7 +318,9 @@ let psen = -1
 let fb_rise = -1
 let fb_fall = -1
 let final = 0
-let tuned = 0
+let trial = 0
+let trim_level = 0
+let dh = 0
 while final < 2
   if bit >= 1
     let trial = code + bit
@@ -121,17 +328,15 @@ while final < 2
     let trial = code
     let final = 2
   end
-  let t3 = floor(trial/8)
-  let t2 = floor(trial/4) - 2*floor(trial/8)
-  let t1 = floor(trial/2) - 2*floor(trial/4)
-  let t0 = trial - 2*floor(trial/2)
-  alterparam b3=$&t3
-  alterparam b2=$&t2
-  alterparam b1=$&t1
-  alterparam b0=$&t0
-  reset
+  let trim_level = vsup*floor(trial/8)
+  alter vt3 dc = $&trim_level
+  let trim_level = vsup*(floor(trial/4) - 2*floor(trial/8))
+  alter vt2 dc = $&trim_level
+  let trim_level = vsup*(floor(trial/2) - 2*floor(trial/4))
+  alter vt1 dc = $&trim_level
+  let trim_level = vsup*(trial - 2*floor(trial/2))
+  alter vt0 dc = $&trim_level
   tran 20p 34n
-  let lvl = v(vdd)[0]/2
 
   * duty over 20 cycles, crossings at vdd/2
   let r1 = -1
@@ -172,8 +377,8 @@ while final < 2
     echo "duty bench: supply current not read"
     quit 1
   end
-  let lo = 0.2*v(vdd)[0]
-  let hi = 0.8*v(vdd)[0]
+  let lo = 0.2*vsup
+  let hi = 0.8*vsup
   let fb_up = -1
   let fb_down = -1
   let fbr = -1
@@ -190,60 +395,35 @@ while final < 2
     echo "duty bench: clk_fb edges not read"
     quit 1
   end
-
-  * band check on the first run
-  let retune = 0
-  if tuned = 0
-    let tuned = 1
-    if abs(trial_freq - 1) > 0.015
-      let vr = v(vdd)[0]
-      let band_now = floor(v(r0_src)[0]/vr + 0.5) + 2*floor(v(r1_src)[0]/vr + 0.5) + 4*floor(v(r2_src)[0]/vr + 0.5)
-      let band_now = band_now + 8*floor(v(r3_src)[0]/vr + 0.5) + 16*floor(v(r4_src)[0]/vr + 0.5) + 32*floor(v(r5_src)[0]/vr + 0.5)
-      let band_new = band_now - floor(ln(trial_freq)/ln(1.022) + 0.5)
-      if band_new < 0
-        let band_new = 0
-      end
-      if band_new > 63
-        let band_new = 63
-      end
-      if band_new ne band_now
-        alterparam band=$&band_new
-        let retune = 1
-        echo "duty bench: band $&band_now runs at $&trial_freq GHz, moved to band $&band_new"
-      end
-    end
+  if trial = 8
+    let untrimmed = trial_duty
   end
 
-  if retune = 0
-    if trial = 8
-      let untrimmed = trial_duty
+  * sensor decision
+  let dh = -10
+  meas tran dh find v(duty_high) at=33n
+  if dh < -1
+    echo "duty bench: duty_high was not read"
+    quit 1
+  end
+  if final = 2 or dh < lvl
+    let duty = trial_duty
+    let freq = trial_freq
+    let pbuf = -1000*ibuf*vsup
+    let psen = -1e6*isen*vsup
+    let fb_rise = 1e12*fbr
+    let fb_fall = 1e12*fbf
+  end
+  if final < 2
+    if dh < lvl
+      let code = trial
     end
-
-    * sensor decision
-    let dh = -10
-    meas tran dh find v(duty_high) at=25.5n
-    if dh < -1
-      echo "duty bench: duty_high was not read"
-      quit 1
-    end
-    if final = 2 or dh < lvl
-      let duty = trial_duty
-      let freq = trial_freq
-      let pbuf = -1000*ibuf*v(vdd)[0]
-      let psen = -1e6*isen*v(vdd)[0]
-      let fb_rise = 1e12*fbr
-      let fb_fall = 1e12*fbf
-    end
-    if final < 2
-      if dh < lvl
-        let code = trial
-      end
-      let bit = floor(bit/2)
-      if bit < 1 and code > 0
-        let final = 2
-      end
+    let bit = floor(bit/2)
+    if bit < 1 and code > 0
+      let final = 2
     end
   end
+  destroy all
 end
 
 if duty < 0 or untrimmed < 0
@@ -256,6 +436,8 @@ echo "duty_pct = $&duty"
 echo "trim_code = $&code"
 echo "duty_untrimmed_pct = $&untrimmed"
 echo "f_out_ghz = $&freq"
+echo "band_code = $&best_band"
+echo "vctrl_v = $&best_v"
 echo "buffer_power_mw = $&pbuf"
 echo "sensor_power_uw = $&psen"
 echo "clk_fb_rise_ps = $&fb_rise"

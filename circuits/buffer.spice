@@ -18,7 +18,9 @@ XCW3 fb1 vss cparasitic c=1f
 * GLITCH-FREE GATE
 * The flop takes clk_en on the rising edge and the gate's latch passes it only while clk_int is low,
 * so the gated clock can only start or stop in its low phase.
-XSYNC en_sync en_sync_n clk_int clk_en vdd vdd vss sg13g2_dfrbp_1
+* clk_en also drives the flop's reset, so a flop that powers up set is cleared while clk_en is low.
+* The reset acts only toward off, and the latch still holds through a high phase.
+XSYNC en_sync en_sync_n clk_int clk_en clk_en vdd vss sg13g2_dfrbp_1
 XGATE gated clk_int en_sync vdd vss sg13g2_lgcp_1
 XCW4 gated vss cparasitic c=2f
 

@@ -32,14 +32,14 @@ XCM mid vss cap_cmim w=26u l=26u  $ 1 pF takes the precharge charge
 XCW8 mid vss cparasitic c=2f
 
 * PRECHARGE SWITCHES
-XM1 pa1 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ about 2 kOhm with its PMOS, 0.2 ns against 100 fF
-XM2 pa1 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ pairs with the NMOS around mid-supply
-XM3 pa2 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
-XM4 pa2 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
-XM5 pb1 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
-XM6 pb1 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
-XM7 pb2 pre mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
-XM8 pb2 pre_n mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ same as pa1
+XM1 pa1 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ near threshold at mid-supply at ss -40 C, so wide enough to settle a 1 V start within the precharge
+XM2 pa1 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ pairs with the NMOS around mid-supply
+XM3 pa2 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
+XM4 pa2 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
+XM5 pb1 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
+XM6 pb1 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
+XM7 pb2 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
+XM8 pb2 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
 
 * STRONGARM LATCH
 XM9 tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ clocked tail, no static current

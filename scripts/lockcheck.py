@@ -65,6 +65,19 @@ def read_modulus_log(path):
     return numpy.array(moduli), numpy.array(accumulated)
 
 
+def ratio_in_force(log, slope, cycles=25):
+    """The fractional ratio that the last logged launches belong to, from the log alone.
+
+    Over a window the moduli less the growth of the accumulated sum average the n_mod samples
+    that they belong to, which sit half a window back on a ramp of `slope` a cycle.
+    """
+    moduli, accumulated = read_modulus_log(log)
+    if len(moduli) < cycles + 1:
+        raise MeasurementError(f"{log} holds {len(moduli)} cycles, fewer than the {cycles + 1} needed")
+    mean = numpy.mean(moduli[-cycles:]) - (accumulated[-1] - accumulated[-cycles - 1]) / cycles
+    return float(mean + slope * (cycles - 1) / 2)
+
+
 # EDGES
 
 def rising_edges(time, value, threshold):
@@ -78,12 +91,16 @@ def rising_edges(time, value, threshold):
 
 # JUDGEMENT
 
-def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, hold_cycles):
+def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, hold_cycles, priming=0):
     """Residual phase error after the modulator's own error, and the divider's counts.
 
     Period k of fb_clk counts the modulus launched at edge k - latency. The phase error
     pe[k] = t_fb[k] - t_ref[k] moves by (M - n_mod) VCO periods a cycle, so the residual
     pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, constant in lock.
+
+    The first `priming` launches are the rounded ratio while the modulator's pipe fills. At a
+    fractional ratio their sum is a phase step that the loop removes, not modulator error, so
+    the sum is taken from the first launch after them.
     """
     if len(ref_edges) < hold_cycles + 2 or len(fb_edges) < hold_cycles + 2:
         raise MeasurementError(f"too few edges: {len(ref_edges)} reference, {len(fb_edges)} feedback")
@@ -106,17 +123,24 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, h
     # residual after the modulator's accumulated error
     half = len(counts) // 2
     vco_period = ref_period * len(counts[half:]) / numpy.sum(counts[half:])
+    if not 0 <= priming < len(accumulated):
+        raise MeasurementError(f"the log holds {len(accumulated)} cycles, not more than the {priming} of priming")
+    modulator = accumulated - (accumulated[priming - 1] if priming else 0.0)
+    modulator[:priming] = 0.0
     previous = numpy.arange(len(fb_edges)) - 1 - latency
     inside = (previous >= 0) & (previous < len(accumulated))
-    offset = numpy.where(inside, accumulated[numpy.clip(previous, 0, len(accumulated) - 1)], 0.0)
+    offset = numpy.where(inside, modulator[numpy.clip(previous, 0, len(accumulated) - 1)], 0.0)
     residual = phase_error - vco_period * offset
 
     # lock from the last bad edge to the end
+    # Miscounts are counted over every logged period, because every miscount is also a bad
+    # edge and a count taken inside the lock window alone could never be other than 0.
     good = (numpy.abs(residual) <= bound) & ~count_wrong
     bad = numpy.nonzero(~good)[0]
     first = 0 if len(bad) == 0 else bad[-1] + 1
     held = len(fb_edges) - first
-    locked = held >= hold_cycles
+    count_errors = int(numpy.sum(count_wrong))
+    locked = held >= hold_cycles and count_errors == 0
     tail = slice(len(fb_edges) - hold_cycles, None)
     trace = {"time": fb_edges, "phase_error": phase_error, "residual": residual}
     return trace, {
@@ -125,12 +149,12 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, h
         "held_cycles": int(held),
         "residual_max_ps": float(numpy.max(numpy.abs(residual[first if locked else 0:]))) * 1e12,
         "static_offset_ps": float(numpy.mean(residual[tail])) * 1e12,
-        "count_errors": int(numpy.sum(count_wrong[first if locked else 0:])),
+        "count_errors": count_errors,
         "vco_period_ps": vco_period * 1e12,
     }
 
 
-def measure(waves, log, latency, bound, hold_cycles, reset_time):
+def measure(waves, log, latency, bound, hold_cycles, reset_time, priming=0):
     """Judge a wrdata file against the log; feedback edges before the logic's reset are not logged."""
     columns = read_wrdata(waves, ["time", "v(ref_clk)", "v(fb_clk)", "clk_fb"])
     moduli, accumulated = read_modulus_log(log)
@@ -141,7 +165,7 @@ def measure(waves, log, latency, bound, hold_cycles, reset_time):
         rising_edges(time, columns["v(ref_clk)"], threshold),
         fb_edges[fb_edges > reset_time],
         rising_edges(time, columns["clk_fb"], threshold),
-        moduli, accumulated, latency, bound, hold_cycles)
+        moduli, accumulated, latency, bound, hold_cycles, priming)
 
 
 def main(argv):
@@ -152,10 +176,11 @@ def main(argv):
     parser.add_argument("--bound-ps", type=float, required=True)
     parser.add_argument("--hold", type=int, required=True)
     parser.add_argument("--reset-ns", type=float, required=True)
+    parser.add_argument("--priming", type=int, default=0, help="launches of the rounded ratio after reset")
     arguments = parser.parse_args(argv[1:])
     try:
         _, result = measure(arguments.waves, arguments.log, arguments.latency, arguments.bound_ps * 1e-12,
-                            arguments.hold, arguments.reset_ns * 1e-9)
+                            arguments.hold, arguments.reset_ns * 1e-9, arguments.priming)
     except MeasurementError as error:
         sys.exit(f"lockcheck: {error}")
     for name, value in result.items():

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -10,6 +11,7 @@ from pathlib import Path
 import numpy
 
 import lockcheck
+import step_compare
 
 ROOT = Path.cwd()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -17,24 +19,28 @@ STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 REF_PERIOD = 20e-9
-RATIO = 20.0
+RATIO = 19.9
 TARGET_HZ = RATIO / REF_PERIOD
-STEP = 1 / (TARGET_HZ * 50)           # 50 steps a cycle of the ring
-SETTLE_STEP = 100e-12                 # no analog oscillator in the settling run; edges set the step
 PHASE_ERROR = 2e-9                    # reference leads the first feedback edge
-SETTLE_TIME = 4e-6
-CHECK_CYCLES = 10
-CHECK_ERROR = 0.5e-9                  # reference lead at the start of the transistor check
-PUMP_AFTER_REFERENCE = 3e-9           # pump enable after the check's first reference edge
-SIGN_THRESHOLD = 0.1e-9               # above the 60 ps static error, so the sign is the error's
+SETTLE_TIME = 1.6e-6                  # lock by 0.6 us still leaves the hold to the end
+TRIANGLE_SLOPE = 0.0085 / 625         # share of the ratio a cycle, down from the top
 LATENCY = 1                           # periods from a modulus launch to its count
+PRIMING = 5                           # launches of the rounded ratio while the modulator fills
 # The triangle's frequency ramp leaves a tracking lag of 170 ps at tt and about 280 ps at ss
 # (lower Icp and Kvco), so lock holds the residual within half a VCO period.
 LOCK_BOUND = 500e-12
 HOLD_CYCLES = 50                      # one microsecond of reference cycles
-RING_START = 20e-9
 RESET_TIME = 2.1e-9                   # the logic leaves reset here and logs every edge after it
-FIT_POINTS = 7                        # vctrl points of the oscillator fit across the window
+
+RING_START = 5e-9
+CHECK_CYCLES = 10                     # half with the reference ahead, half behind
+CHECK_LEAD = 0.5e-9                   # reference ahead at the check's first edge
+CHECK_LAG = 0.8e-9                    # reference behind after its step
+PUMP_AFTER_REFERENCE = 3e-9           # pump enable after the check's first reference edge
+SIGN_THRESHOLD = 0.1e-9               # above the 60 ps static error, so the sign is the error's
+
+WINDOW_MARGIN = 0.025                 # V inside the vwin thresholds for the fit's end points
+BRACKET = (-0.02, 0.01)               # V about the preset, the spread's side the wider
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vwin", "ring", "buffer", "sensor", "divider")
 CORNERS = {
@@ -53,11 +59,11 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def level(on):
-    return "hi" if on else "lo"
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
 
 
-# DECK PARTS
+# DECKS
 
 def includes(core=True):
     # The cells' netlist carries only the kit cells that the blocks use, so the kit's library
@@ -68,216 +74,32 @@ def includes(core=True):
         lines.append(f".include {ROOT / 'circuits/divider.spice'}")
     if core:
         lines.append(f".include {ROOT / 'circuits/goasc_core.spice'}")
-    return "\n".join(lines)
+    return lines
 
 
-def supplies_and_reference(ref_delay):
-    return f"""* SUPPLIES
-* The drivers have their own supply, so the core's current is the IP's alone.
-vcore vdd_core 0 {vdd()}
-vdrv vdd_drv 0 {vdd()}
-
-* REFERENCE
-vref ref_src 0 pulse(0 {vdd()} {ref_delay} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})
-rref ref_src ref_in 50
-xref ref_clk ref_in vdd_drv 0 sg13g2_buf_4
-
-* CONTROLS
-* Static codes come from kit tie cells, which cost the solver far less than buffers.
-xhi hi vdd_drv 0 sg13g2_tiehi
-xlo lo vdd_drv 0 sg13g2_tielo"""
+def band_bits(band):
+    return ".param " + " ".join(f"band{bit}={(band >> bit) & 1}" for bit in range(6))
 
 
-def ring_enable(start):
-    return f"""* The ring starts from its enable edge, not from the metastable operating point.
-vring ring_src 0 pwl(0 0 {start} 0 {start + 0.1e-9} {vdd()})
-rring ring_src ring_in 50
-xring_en ring_en ring_in vdd_drv 0 sg13g2_buf_1"""
+def parameters(**values):
+    return ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-def pump_enable(start):
-    """Pump enable through a kit buffer at start, or held off with None."""
-    if start is None:
-        return "vpump cp_en 0 0"
-    return f"""vpump pump_src 0 pwl(0 0 {start} 0 {start + 0.1e-9} {vdd()})
-rpump pump_src pump_in 50
-xpump_en cp_en pump_in vdd_drv 0 sg13g2_buf_1"""
-
-
-def logic_reset():
-    return f"""vrst rst_src 0 pwl(0 0 {RESET_TIME - 0.1e-9} 0 {RESET_TIME} {vdd()})
-rrst rst_src rst_in 50
-xrst rst_n rst_in vdd_drv 0 sg13g2_buf_1"""
-
-
-def image(name):
-    """The image, linked into the run folder: ngspice lowers the case of d_cosim paths."""
-    path = ROOT / "build/rtl" / name
-    if not path.is_file():
-        raise BenchError(f"{path} is missing: run make rtl")
-    link = Path(os.environ["SIGNOFF_DIR"]) / name.lower()
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(path)
-    return link.name
-
-
-def cosim_lines():
-    """Triangle, modulator and modulus in Icarus, clocked by fb_clk, into the divider through kit buffers."""
-    if DIVIDER_BEHAVIOURAL:
-        return "\n".join(f"rm{bit} m{bit} 0 1e6" for bit in range(5))
-    drivers = "\n".join(f"xm{bit} m{bit} m{bit}_drv vdd_drv 0 sg13g2_buf_1" for bit in range(5))
-    # Bridge delays stay off whole multiples of the step, which stop the run.
-    return f"""{logic_reset()}
-alogic_in [rst_n fb_clk] [d_rst_n d_fb] logic_in
-alogic [d_rst_n d_fb] [d_m4 d_m3 d_m2 d_m1 d_m0] logic
-alogic_out [d_m4 d_m3 d_m2 d_m1 d_m0] [m4_drv m3_drv m2_drv m1_drv m0_drv] logic_out
-.model logic_in adc_bridge in_low={vdd() / 2} in_high={vdd() / 2} rise_delay=13p fall_delay=13p
-.model logic d_cosim simulation="ivlng" sim_args=["{image('goasc_fb_cosim.vvp')}"] delay=17p
-.model logic_out dac_bridge out_low=0 out_high={vdd()} t_rise=47p t_fall=47p
-{drivers}"""
-
-
-def analysis(stop, waves, vectors, start_current, step=STEP):
-    return f""".options method=trap
-.tran {step} {stop} 0 {step}
-.control
-set num_threads=1
-run
-let clk_fb = {vectors['clk_fb']}
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-wrdata {waves} v(ref_clk) v(fb_clk) clk_fb v(vctrl)
-meas tran core_current avg i(vcore) from={start_current} to={stop}
-echo "core_current_a = $&core_current"
-quit
-.endc
-.end
-"""
-
-
-def core_deck(band, vctrl, pump_start, stop, ref_delay, waves, start_current):
-    """The whole core on transistors with its drivers and loads, band and vctrl preset."""
-    bits = " ".join(level((band >> bit) & 1) for bit in range(6))
-    return f"""* goasc core on transistors
-{includes()}
-
-{supplies_and_reference(ref_delay)}
-{ring_enable(RING_START)}
-{pump_enable(pump_start)}
-
-* LOGIC
-{cosim_lines()}
-
-* CORE
-xcore vdd_core 0 ref_clk hi cp_en lo ring_en hi
-+ {bits} lo lo lo hi m0 m1 m2 m3 m4
-+ fb_clk clk_out clk_out_b vctrl vctrl_low vctrl_high duty_high goasc_core
-
-* LOADS
-xload_p clk_out 0 cap_cmim w=11.5u l=11.5u
-xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
-xlow_in vctrl_low 0 cparasitic c=3f
-xhigh_in vctrl_high 0 cparasitic c=3f
-xduty_in duty_high 0 cparasitic c=3f
-
-* A detector flop can leave the operating point latched high, so reset starts asserted.
-.ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl} v(xcore.xpfd.rst_b)=0
-.save v(ref_clk) v(fb_clk) v(xcore.clk_fb) v(vctrl) i(vcore)
-{analysis(stop, waves, {'clk_fb': 'v(xcore.clk_fb)'}, start_current)}"""
-
-
-def probe_deck(band, vctrl, waves):
-    """Bias, ring and buffer alone, the buffer's clk_fb loaded as by the divider's first cell."""
-    bits = " ".join(level((band >> bit) & 1) for bit in range(6))
-    return f"""* goasc ring probe
-{includes(core=False)}
-
-{supplies_and_reference(1.0)}
-{ring_enable(1e-9)}
-
-xbias vdd_core 0 hi icp_ref ibias_vco ibias_aux bias
-xicp icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u
-xring vdd_core 0 vctrl_in ibias_vco {bits} ring_en ring_out ring
-xbuffer vdd_core 0 ring_out lo lo lo hi hi clk_out clk_out_b clk_fb buffer
-xload_fb clk_fb 0 cparasitic c=10f
-xload_p clk_out 0 cap_cmim w=11.5u l=11.5u
-xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
-vctrl vctrl_src 0 {vctrl}
-rctrl vctrl_src vctrl_in 1k
-.options method=trap
-.tran {STEP} 31n 0 {STEP}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {waves} v(clk_fb)
-quit
-.endc
-.end
-"""
-
-
-def settle_deck(fit, vctrl, divider_delay, ref_delay, waves, stop):
-    """Detector, pump, filter, bias and vwin on transistors; oscillator and divider fitted to them."""
-    controls, frequencies = fit
-    cntl = " ".join(f"{value:.5g}" for value in controls)
-    freq = " ".join(f"{value:.6g}" for value in frequencies)
-    return f"""* goasc settling run
-{includes(core=False)}
-
-{supplies_and_reference(ref_delay)}
-
-* TRANSISTOR BLOCKS
-xbias vdd_core 0 hi icp_ref ibias_vco ibias_aux bias
-xpfd vdd_core 0 ref_clk fb_clk up up_b dn dn_b pfd
-* The fitted divider stays quiet in reset, so the pump can run from the operating point.
-xcp vdd_core 0 icp_ref up up_b dn dn_b hi vctrl cp
-xlpf vdd_core 0 vctrl lo lpf
-xvwin vdd_core 0 vctrl ref_clk ibias_aux vctrl_low vctrl_high vwin
-xring_load ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u
-xw_vctrl vctrl 0 cparasitic c=12f
-xw_up up 0 cparasitic c=2f
-xw_up_b up_b 0 cparasitic c=2f
-xw_dn dn 0 cparasitic c=2f
-xw_dn_b dn_b 0 cparasitic c=2f
-xw_fb fb_clk 0 cparasitic c=10f
-xlow_in vctrl_low 0 cparasitic c=3f
-xhigh_in vctrl_high 0 cparasitic c=3f
-
-* OSCILLATOR, FITTED TO THE RING AT THIS CORNER AND BAND
-aosc vctrl vco_d oscillator
-.model oscillator d_osc cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
-
-* DIVIDER AND LOGIC IN ONE IMAGE, DELAY FITTED TO THE CELLS
-{logic_reset()}
-areset_in [rst_n] [d_rst_n] logic_in
-adivider [d_rst_n vco_d] [fb_d] divider
-aout [fb_d vco_d] [fb_clk vco] logic_out
-.model logic_in adc_bridge in_low={vdd() / 2} in_high={vdd() / 2} rise_delay=13p fall_delay=13p
-.model divider d_cosim simulation="ivlng" sim_args=["{image('divider_model.vvp')}"] delay={divider_delay:.4g}
-.model logic_out dac_bridge out_low=0 out_high={vdd()} t_rise=47p t_fall=47p
-
-.ic v(vctrl)={vctrl} v(xlpf.nzero)={vctrl} v(xpfd.rst_b)=0
-.save v(ref_clk) v(fb_clk) v(vco) v(vctrl) i(vcore)
-{analysis(stop, waves, {'clk_fb': 'v(vco)'}, stop * 0.75, SETTLE_STEP)}"""
-
-
-# RUNS
-
-def ngspice(name, text):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / name).write_text(text)
+def ngspice(deck, include, lines, log):
+    """Copy a deck from benches/ beside its include file and run it in the run folder."""
+    run_folder = folder()
+    shutil.copyfile(ROOT / "benches" / f"{deck}.sp", run_folder / f"{deck}.sp")
+    (run_folder / include).write_text("\n".join([f"* written by scripts/loop_bench.py for benches/{deck}.sp"] + lines) + "\n")
     init = ["set num_threads=1", "set ng_nomodcheck"]
     init += [f"osdi {OSDI / model}" for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return run.stdout
+    (run_folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run_folder, capture_output=True, text=True)
+    output = (run.stdout + run.stderr).replace("\r", "\n")
+    output = "\n".join(line for line in output.splitlines() if not line.startswith("Reference value"))
+    (run_folder / log).write_text(output)
+    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck}.sp; see {run_folder / log}")
+    return output
 
 
 def printed(output, name):
@@ -293,55 +115,126 @@ def edges_of(waves, column, after=0.0):
     return edges[edges > after]
 
 
+def build_image(name, top, sources, values):
+    """Icarus image of the feedback-clock logic in the run folder; rtl/ supplies the modules."""
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(folder() / name),
+               "-y", str(ROOT / "rtl"), "-Y", ".sv"]
+    command += [f"-P{top}.{key}={value}" for key, value in values.items()]
+    run = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"iverilog failed on {name}: {run.stderr.strip()}")
+
+
+def q24(ratio):
+    return int(round(ratio * 2**24))
+
+
+def core_image(ratio, log):
+    build_image("core.vvp", "goasc_fb_cosim", [ROOT / "rtl/cosim/goasc_fb_cosim.sv"],
+                {"RATIO": q24(ratio), "SPREAD": 0, "LOG_FILE": f'"{log}"'})
+
+
+def settle_image():
+    # The divider model instantiates the wrapper with its defaults, so a small top sets them.
+    top = folder() / "settle_top.sv"
+    top.write_text(f"""`timescale 1ns/1ps
+module settle_top (
+    input  wire [1:0] in,
+    output wire [0:0] out
+);
+    divider_model core (.in(in), .out(out));
+    defparam core.logic_under_test.RATIO    = 29'd{q24(RATIO)};
+    defparam core.logic_under_test.SPREAD   = 1'b1;
+    defparam core.logic_under_test.LOG_FILE = "settle_modulus.log";
+endmodule
+""")
+    build_image("settle.vvp", "settle_top",
+                [top, ROOT / "model/behavioural/divider_model.sv", ROOT / "rtl/cosim/goasc_fb_cosim.sv"], {})
+
+
+# PRESET
+
 def ring_frequency(band, vctrl):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    ngspice("probe.sp", probe_deck(band, vctrl, folder / "probe.txt"))
-    edges = edges_of(folder / "probe.txt", "v(clk_fb)", after=11e-9)
-    if len(edges) < 8:
-        raise BenchError(f"the ring gave {len(edges)} edges at band {band}, vctrl {vctrl:.3f}")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    output = ngspice("loop_probe", "probe.inc", includes(core=False) + [band_bits(band), parameters(vctrl=vctrl)],
+                     "probe.log")
+    return printed(output, "ring_hz")
 
 
 def preset():
     """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl.
 
-    Each half of the code, below and above the current-range bit, rises with the code, but the
-    step at the bit falls, so each half gets its own binary search.
+    The frequency falls where the current-range bit rises (codes 31 to 32), so one trial at
+    code 32 picks the half and a binary search inside it finds the first code at or above
+    the target; the nearer of it and the code below is taken.
     """
     middle = vdd() / 2
-    measured = {}
-    for low, high in ((32, 63), (0, 31)):
-        while low < high:
-            band = (low + high) // 2
-            measured[band] = ring_frequency(band, middle)
-            if measured[band] < TARGET_HZ:
-                low = band + 1
-            else:
-                high = band
-        for band in {low, max(low - 1, 0 if low < 32 else 32)}:
-            if band not in measured:
-                measured[band] = ring_frequency(band, middle)
-    band = min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
+    measured = {32: ring_frequency(32, middle)}
+    low, high = (0, 31) if measured[32] >= TARGET_HZ else (33, 63)
+    while low < high:
+        band = (low + high) // 2
+        measured[band] = ring_frequency(band, middle)
+        if measured[band] < TARGET_HZ:
+            low = band + 1
+        else:
+            high = band
+    if low not in measured:
+        measured[low] = ring_frequency(low, middle)
+    below = low - 1
+    if below >= 0 and below not in measured:
+        measured[below] = ring_frequency(below, middle)
+    band = min((code for code in (low, below) if code >= 0), key=lambda code: abs(measured[code] - TARGET_HZ))
 
-    controls = numpy.linspace(vdd() / 3, 2 * vdd() / 3, FIT_POINTS)
-    frequencies = numpy.array([measured[band] if abs(v - middle) < 1e-9 else ring_frequency(band, v) for v in controls])
+    # Window ends for the transient, and two points close about the operating point, where
+    # the fitted oscillator's straight segments must hold the ring's frequency best.
+    ends = numpy.array([vdd() / 3 + WINDOW_MARGIN, middle, 2 * vdd() / 3 - WINDOW_MARGIN])
+    curve = {middle: measured[band]}
+    for v in (ends[0], ends[2]):
+        curve[v] = ring_frequency(band, v)
+    controls = numpy.array(sorted(curve))
+    frequencies = numpy.array([curve[v] for v in controls])
     if numpy.any(numpy.diff(frequencies) <= 0):
         raise BenchError(f"the ring's curve at band {band} does not rise with vctrl: {frequencies}")
+    estimate = float(numpy.interp(TARGET_HZ, frequencies, controls))
+    for offset in BRACKET:
+        v = round(estimate + offset, 4)
+        if all(abs(v - known) > 0.005 for known in curve):
+            curve[v] = ring_frequency(band, v)
+    controls = numpy.array(sorted(curve))
+    frequencies = numpy.array([curve[v] for v in controls])
+    if numpy.any(numpy.diff(frequencies) <= 0):
+        raise BenchError(f"the ring's curve at band {band} does not rise with vctrl: {frequencies}")
+    if not frequencies[0] < TARGET_HZ < frequencies[-1]:
+        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz inside the window")
     vctrl = float(numpy.interp(TARGET_HZ, frequencies, controls))
-    kvco = float(numpy.interp(vctrl, controls[1:], numpy.diff(frequencies) / numpy.diff(controls)))
+    near = numpy.argsort(numpy.abs(controls - vctrl))[:2]
+    kvco = float(numpy.diff(frequencies[sorted(near)])[0] / numpy.diff(controls[sorted(near)])[0])
     return band, vctrl, kvco, (controls, frequencies)
 
 
-def transistor_start(band, vctrl):
-    """Feedback edge to align with, past the divider's first period from its random start, and
-    the divider's delay, with the pump off."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    waves = folder / "start.txt"
-    ngspice("start.sp", core_deck(band, vctrl, None, RING_START + 65e-9, 1.0, waves, RING_START + 20e-9))
-    feedback = edges_of(waves, "v(fb_clk)", after=RESET_TIME)
-    ring = edges_of(waves, "clk_fb")
+# RUNS
+
+def core_run(band, vctrl, nzero, ring_on, pump_on, ref_first, ref_count, ref_shift, power_from, stop):
+    lines = includes() + [band_bits(band), parameters(
+        vctrl_start=vctrl, nzero_start=nzero, ring_on=ring_on, pump_on=pump_on, ref_first=ref_first,
+        ref_count=ref_count, ref_shift=ref_shift, power_from=power_from, tstop=stop)]
+    return ngspice("loop_core", "core.inc", lines, "core.log")
+
+
+def transistor_start(band, vctrl, nzero, ratio):
+    """The third feedback edge from the ring's start, past the divider's random first period,
+    and the divider's delay, with the pump and reference off.
+
+    The divider's state at the operating point depends on every initial condition, so the
+    start run must use exactly those of the run that it aligns.
+    """
+    core_image(ratio, "core_modulus.log")
+    stop = RING_START + 3.5 * REF_PERIOD
+    core_run(band, vctrl, nzero, RING_START, 1.0, 1.0, 1, 0.0, RING_START, stop)
+    shutil.copyfile(folder() / "core.txt", folder() / "start.txt")
+    feedback = edges_of(folder() / "start.txt", "v(fb_clk)", after=RESET_TIME)
+    ring = edges_of(folder() / "start.txt", "clk_fb")
     if len(feedback) < 3:
-        raise BenchError(f"the divider gave {len(feedback)} edges in the first 65 ns of the ring")
+        raise BenchError(f"the divider gave {len(feedback)} edges in the first {stop * 1e9:.0f} ns")
     if feedback[0] < RING_START:
         raise BenchError(f"the divider gave an edge at {feedback[0] * 1e9:.2f} ns, before the ring started")
     earlier = ring[ring < feedback[2]]
@@ -350,50 +243,148 @@ def transistor_start(band, vctrl):
     return feedback[2], feedback[2] - earlier[-1]
 
 
-def settle(fit, vctrl, divider_delay, folder):
+def settle(fit, vctrl, delay):
     """Behavioural oscillator and divider: find the first feedback edge, then settle from the phase error."""
-    waves = folder / "settle.txt"
-    ngspice("settle_start.sp", settle_deck(fit, vctrl, divider_delay, 1.0, waves, 100e-9))
-    first = edges_of(waves, "v(fb_clk)", after=RESET_TIME)
+    controls, frequencies = fit
+    oscillator = (".model oscillator d_osc cntl_array=[" + " ".join(f"{v:.5g}" for v in controls) + "] freq_array=["
+                  + " ".join(f"{f:.6g}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p")
+    settle_image()
+
+    def run(ref_first, stop):
+        lines = includes(core=False) + [oscillator, parameters(vctrl_start=vctrl, ref_first=ref_first,
+                                                                divider_delay=delay, tstop=stop)]
+        return ngspice("loop_settle", "settle.inc", lines, "settle.log")
+
+    run(1.0, 100e-9)
+    first = edges_of(folder() / "settle.txt", "v(fb_clk)", after=RESET_TIME)
     if len(first) == 0:
         raise BenchError("the fitted divider gave no edge")
-    ngspice("settle.sp", settle_deck(fit, vctrl, divider_delay, first[0] - PHASE_ERROR, waves, SETTLE_TIME))
-    log = (folder / "modulus.log").replace(folder / "settle_modulus.log")
-    trace, result = lockcheck.measure(waves, log, LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME)
-    columns = lockcheck.read_wrdata(waves, ["time", "v(vctrl)"])
-    with open(folder / "lock.csv", "w") as table:
-        table.write("time_s,residual_s\n")
-        for edge, residual in zip(trace["time"], trace["residual"]):
-            table.write(f"{edge:.6e},{residual:.6e}\n")
-    return result, float(columns["v(vctrl)"][-1])
+    run(first[0] - PHASE_ERROR, SETTLE_TIME)
+    waves, log = folder() / "settle.txt", folder() / "settle_modulus.log"
+    columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)", "v(xlpf.nzero)"])
+    if columns["time"][-1] < 0.999 * SETTLE_TIME:
+        raise BenchError(f"the settling run stopped at {columns['time'][-1] * 1e6:.3f} us")
+    trace, result = lockcheck.measure(waves, log, LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME, PRIMING)
+    with open(folder() / "lock.csv", "w") as table:
+        table.write(step_compare.SETTLE_HEADER + "\n")
+        for edge, error, residual in zip(trace["time"], trace["phase_error"], trace["residual"]):
+            table.write(f"{edge:.6e},{error:.6e},{error - residual:.6e}\n")
+
+    # operating point just ahead of the last reference edge, with the pump idle
+    references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], vdd() / 2)
+    quiet = references[-1] - 0.5e-9
+    state = {name: float(numpy.interp(quiet, columns["time"], columns[name])) for name in ("v(vctrl)", "v(xlpf.nzero)")}
+    moduli, _ = lockcheck.read_modulus_log(log)
+    if len(moduli) > 600:
+        raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
+    ratio = lockcheck.ratio_in_force(log, -TRIANGLE_SLOPE * RATIO)
+    return result, state["v(vctrl)"], state["v(xlpf.nzero)"], ratio
 
 
-def check(band, vctrl, first, folder):
-    """Ten reference cycles on transistors from lock: right counts and corrections of the right sign.
+def check(band, vctrl, nzero, ratio, first):
+    """Ten reference cycles on transistors from the settled point, reference ahead then behind.
 
     The pump acts on the raw phase error, modulator steps included, so in every cycle whose
     error is well clear of the static offset vctrl must step the way that error asks.
     """
-    waves = folder / "check.txt"
-    stop = first + (CHECK_CYCLES + 0.5) * REF_PERIOD
+    core_image(ratio, "core_modulus.log")
+    ahead = CHECK_CYCLES // 2 + 1
+    # The logic restarts with the rounded ratio for its first launches, so the feedback edges
+    # fall behind by the difference each period until the modulator takes over. The step
+    # moves the reference past that drift to the lag wanted.
+    drift = (round(ratio) - ratio) / ratio * REF_PERIOD * (PRIMING - 1)
+    shift = CHECK_LEAD + drift + CHECK_LAG
+    start = first - CHECK_LEAD
+    stop = start + (CHECK_CYCLES + 0.5) * REF_PERIOD + shift
     # Feedback edges from the divider's random first period leave the detector's dn set, and
     # the first reference edge clears it with a reset, so the pump starts after that reset.
-    enable = first - CHECK_ERROR + PUMP_AFTER_REFERENCE
-    output = ngspice("check.sp", core_deck(band, vctrl, enable, stop, first - CHECK_ERROR, waves, first))
-    log = (folder / "modulus.log").replace(folder / "check_modulus.log")
-    trace, result = lockcheck.measure(waves, log, LATENCY, 10 * CHECK_ERROR, CHECK_CYCLES - 2, RESET_TIME)
-    columns = lockcheck.read_wrdata(waves, ["time", "v(vctrl)"])
-    steps = []
+    enable = start + PUMP_AFTER_REFERENCE
+    output = core_run(band, vctrl, nzero, RING_START, enable, start, ahead, shift, enable, stop)
+    shutil.copyfile(folder() / "core.txt", folder() / "check.txt")
+    shutil.copyfile(folder() / "core_modulus.log", folder() / "check_modulus.log")
+    trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY,
+                                      10 * REF_PERIOD, 3, RESET_TIME, PRIMING)
+    columns = lockcheck.read_wrdata(folder() / "check.txt", ["time", "v(vctrl)"])
+    judged = {"lead": 0, "lag": 0}
+    wrong = {"lead": 0, "lag": 0}
     for edge, error in zip(trace["time"], trace["phase_error"]):
         if edge < enable or abs(error) < SIGN_THRESHOLD:
             continue
         before = min(edge, edge - error) - 0.2e-9
         after = max(edge, edge - error) + 1.5e-9
         step = numpy.interp(after, columns["time"], columns["v(vctrl)"]) - numpy.interp(before, columns["time"], columns["v(vctrl)"])
-        steps.append((error, step))
-    wrong = sum(1 for error, step in steps if (error > 0) != (step > 0))
-    return result["count_errors"], steps, wrong, -printed(output, "core_current_a") * vdd()
+        sign = "lead" if error > 0 else "lag"
+        judged[sign] += 1
+        wrong[sign] += int((error > 0) != (step > 0))
+    return result["count_errors"], judged, wrong, printed(output, "core_power_w")
 
+
+# BLOCKS AND MODEL STEP
+
+def blocks():
+    """The model bench's block measurements, run in their own subfolder of the run folder."""
+    try:
+        import measure_blocks
+    except ImportError as error:
+        raise BenchError(f"the block measurements are missing: {error}") from None
+    run_folder = folder() / "blocks"
+    try:
+        measure_blocks.prepare(run_folder)
+    except measure_blocks.MeasureError as error:
+        raise BenchError(f"block measurement: {error}") from None
+    return measure_blocks, run_folder
+
+
+def divider_delay():
+    measure_blocks, run_folder = blocks()
+    try:
+        return measure_blocks.measure_divider(run_folder)
+    except measure_blocks.MeasureError as error:
+        raise BenchError(f"divider delay: {error}") from None
+
+
+def model_step(band, vctrl, fit, delay, vco_period):
+    """The model's step run from the loop bench's band, vctrl and fit, against lock.csv.
+
+    Pump, overlap, filter and divider delay come from the model bench's decks at this
+    corner. None while the model has no step run.
+    """
+    if not (ROOT / "model/run_model.py").is_file():
+        return None
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+
+    measure_blocks, run_folder = blocks()
+    try:
+        cp_vctrl, cp_up, cp_dn, overlap = measure_blocks.measure_pump(run_folder)
+        levels, (r, c1, c2), _ = measure_blocks.measure_filter(run_folder)
+    except measure_blocks.MeasureError as error:
+        raise BenchError(f"block measurement for the model: {error}") from None
+    controls, frequencies = fit
+    spaced = lambda values, form: " ".join(format(float(value), form) for value in values)
+    lines = [f"corner {os.environ.get('SIGNOFF_CORNER', 'tt')}", f"vdd {levels['vdd']:.6g}",
+             f"ref_period {REF_PERIOD:.6g}", f"vwin_low {levels['vwin_low']:.6g}",
+             f"vwin_high {levels['vwin_high']:.6g}", f"preset {levels['preset']:.6g}",
+             f"ring_vctrl {spaced(controls, '.6g')}",
+             "# Every code carries the band of the loop bench's fit, since a step run never leaves it."]
+    lines += [f"ring_band {code} {spaced(frequencies, '.7e')}" for code in range(64)]
+    lines += [f"cp_vctrl {spaced(cp_vctrl, '.6g')}", f"cp_up {spaced(cp_up, '.6e')}", f"cp_dn {spaced(cp_dn, '.6e')}",
+              f"pfd_overlap {overlap:.6e}", f"lpf_r {r:.6e}", f"lpf_c1 {c1:.6e}", f"lpf_c2 {c2:.6e}",
+              f"divider_delay {delay:.6e}",
+              "# A step run never trims the duty, so the table is flat.",
+              "duty_trim " + " ".join(["50"] * 16)]
+    table = folder() / "model_step.txt"
+    table.write_text("\n".join(lines) + "\n")
+    try:
+        run_model.step_run(table, folder(), band, vctrl, ratio=RATIO, phase_ns=PHASE_ERROR * 1e9,
+                           run_us=SETTLE_TIME * 1e6 + 0.1)
+    except run_model.ModelError as error:
+        raise BenchError(f"model step run: {error}") from None
+    return step_compare.compare(step_compare.read_settle(folder() / "lock.csv"),
+                                step_compare.read_model(folder() / "step_cycles.txt", vco_period))
+
+
+# STANDALONE RUNS
 
 def standalone(corner, behavioural):
     """Run folder, header and netlist for a run outside signoff, some core blocks behavioural."""
@@ -402,47 +393,49 @@ def standalone(corner, behavioural):
     if unknown or corner not in CORNERS:
         sys.exit(f"loop bench: unknown corner {corner} or blocks {sorted(unknown)}")
     tag = "-".join(["behavioural"] + sorted(behavioural)) if behavioural else "transistors"
-    folder = ROOT / "build/loop" / f"{corner}-{tag}"
-    folder.mkdir(parents=True, exist_ok=True)
+    run_folder = ROOT / "build/loop" / f"{corner}-{tag}"
+    run_folder.mkdir(parents=True, exist_ok=True)
     mos, res, cap, hbt, dio, supply, temp = CORNERS[corner]
     models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-    (folder / "header.spice").write_text("\n".join([
+    (run_folder / "header.spice").write_text("\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{mos}", f".lib {models}/cornerMOShv.lib mos_{mos}",
         f".lib {models}/cornerRES.lib res_{res}", f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}", f".lib {models}/cornerDIO.lib dio_{dio}",
         f".temp {temp}", f".param vdd={supply}", ""]))
-    parts = [f".include {STDCELLS}"]
+    # The cells are copied, as signoff does, so that a circuit edited during the run's
+    # hour cannot reach its later decks.
+    sources = []
     for block in BLOCKS:
         if block == "divider":
-            parts += [f".include {ROOT / 'circuits' / cell}.spice" for cell in ("div23_tspc", "div23")]
+            sources += [ROOT / "circuits" / f"{cell}.spice" for cell in ("div23_tspc", "div23")]
             continue
         folder_of = ROOT / ("model/behavioural" if block in behavioural else "circuits")
         name = "others" if block in behavioural and block in ("bias", "vwin", "sensor") else block
-        line = f".include {folder_of / name}.spice"
-        if line not in parts:
-            parts.append(line)
+        if folder_of / f"{name}.spice" not in sources:
+            sources.append(folder_of / f"{name}.spice")
     if "divider" in behavioural:
-        parts.append(f".include {ROOT / 'model/behavioural/divider.spice'}")
-    (folder / "netlist.spice").write_text("\n".join(parts) + "\n")
-    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(folder / "netlist.spice"), SIGNOFF_VDD=str(supply),
+        sources.append(ROOT / "model/behavioural/divider.spice")
+    parts = [f".include {STDCELLS}"] + [f"* {source}\n{source.read_text()}" for source in sources]
+    (run_folder / "netlist.spice").write_text("\n".join(parts) + "\n")
+    os.environ.update(SIGNOFF_DIR=str(run_folder), SIGNOFF_HEADER=str(run_folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(run_folder / "netlist.spice"), SIGNOFF_VDD=str(supply),
                       SIGNOFF_CORNER=corner, SIGNOFF_TEMP=str(temp))
     DIVIDER_BEHAVIOURAL = "divider" in behavioural
 
 
-def behavioural_loop(folder):
+def behavioural_loop():
     """The whole core with some blocks behavioural, for closing the loop block by block."""
     band, vctrl = 32, vdd() / 2
-    first, _ = transistor_start(band, vctrl)
-    waves = folder / "loop.txt"
-    ngspice("loop.sp", core_deck(band, vctrl, first - PHASE_ERROR - 1e-9, SETTLE_TIME, first - PHASE_ERROR, waves, SETTLE_TIME * 0.75))
-    _, result = lockcheck.measure(waves, folder / "modulus.log", LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME)
+    first, _ = transistor_start(band, vctrl, vctrl, RATIO)
+    start = first - PHASE_ERROR
+    core_run(band, vctrl, vctrl, RING_START, start - 1e-9, start, 1, 0.0, SETTLE_TIME * 0.75, SETTLE_TIME)
+    _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, LOCK_BOUND,
+                                  HOLD_CYCLES, RESET_TIME, PRIMING)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
 
 def main():
-    started = time.time()
     if "SIGNOFF_NETLIST" not in os.environ:
         arguments = sys.argv[1:]
         corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
@@ -453,39 +446,49 @@ def main():
         standalone(corner, behavioural)
         if behavioural:
             try:
-                behavioural_loop(Path(os.environ["SIGNOFF_DIR"]))
+                behavioural_loop()
             except (BenchError, lockcheck.MeasurementError) as error:
                 sys.exit(f"loop bench: {error}")
             return
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    started = time.time()
     try:
         band, vctrl, kvco, fit = preset()
-        _, divider_delay = transistor_start(band, vctrl)
-        settled, vctrl_settled = settle(fit, vctrl, divider_delay, folder)
-
-        # The divider's first period depends on the operating point, so the check's reference
-        # is aligned by a start run from the same settled vctrl.
-        first, _ = transistor_start(band, vctrl_settled)
-        count_errors, steps, wrong, power = check(band, vctrl_settled, first, folder)
+        delay = divider_delay()
+        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
+        first, core_delay = transistor_start(band, vctrl_settled, nzero_settled, ratio)
+        count_errors, judged, wrong, power = check(band, vctrl_settled, nzero_settled, ratio, first)
     except (BenchError, lockcheck.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
 
-    right_sign = int(len(steps) >= 3 and wrong == 0)
-    locked = int(settled["locked"] and count_errors == 0 and right_sign)
-    cpu = os.times()
+    signs = all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged)
+    locked = int(settled["locked"] and count_errors == 0 and signs)
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.4f}")
     print(f"vctrl_settled = {vctrl_settled:.4f}")
     print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
-    print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
     for name, value in settled.items():
         if value == value:
             print(f"settle_{name} = {value:.6g}")
+    print(f"check_ratio = {ratio:.6f}")
     print(f"check_count_errors = {count_errors}")
-    print(f"check_sign_cycles = {len(steps)}")
-    print(f"check_sign_wrong = {wrong}")
+    for sign in ("lead", "lag"):
+        print(f"check_judged_{sign} = {judged[sign]}")
+        print(f"check_wrong_{sign} = {wrong[sign]}")
     print(f"locked = {locked}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}", flush=True)
+
+    # MODEL COMPARISON
+    try:
+        compared = model_step(band, vctrl, fit, delay, settled["vco_period_ps"] * 1e-12)
+    except (BenchError, step_compare.MeasurementError) as error:
+        sys.exit(f"loop bench: {error}")
+    if compared is None:
+        print("loop bench: the model has no step run yet, so step_error_pct is not printed", file=sys.stderr)
+    else:
+        print(step_compare.report(*compared))
+    cpu = os.times()
     print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 

@@ -18,13 +18,16 @@ def main(argv):
     folder, waves, title, output = Path(argv[1]), argv[2], argv[3], Path(argv[4])
     columns = lockcheck.read_wrdata(folder / waves, ["time", "v(vctrl)"])
     table = numpy.loadtxt(folder / "lock.csv", delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[1] != 3:
+        sys.exit(f"plot_lock: {folder / 'lock.csv'} needs time, phase error and modulator columns")
+    residual = table[:, 1] - table[:, 2]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     upper.plot(columns["time"] * 1e6, columns["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
     upper.set_title(title, fontsize=9)
     upper.grid(alpha=0.3)
-    lower.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, ".", markersize=2)
+    lower.plot(table[:, 0] * 1e6, residual * 1e12, ".", markersize=2)
     lower.set_ylim(-1000, 4000)
     lower.axhspan(-500, 500, color="tab:green", alpha=0.15, label="lock bound")
     lower.set_ylabel("residual phase error (ps)")

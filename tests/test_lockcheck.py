@@ -34,10 +34,13 @@ def mash111(fraction, cycles):
     return numpy.array(out)
 
 
-def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, delay=150e-12):
+def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, delay=150e-12, priming=0):
     """Edges of a loop whose own phase error decays from kick to static."""
     moduli = 19 + mash111(RATIO - 19, cycles)
+    moduli[:priming] = round(RATIO)
     accumulated = numpy.cumsum(moduli - RATIO)
+    modulator = accumulated - (accumulated[priming - 1] if priming else 0.0)
+    modulator[:priming] = 0.0
 
     # oscillator edge index that starts each feedback period
     used = numpy.concatenate([numpy.full(latency, 20), moduli])[:cycles]
@@ -51,7 +54,7 @@ def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, del
     # ideal reference placed so that the loop's own error ends at static
     ideal_fb = vco_ideal[start] + delay
     previous = numpy.arange(len(fb_edges)) - 1 - latency
-    offset = numpy.where(previous >= 0, accumulated[numpy.clip(previous, 0, None)], 0.0)
+    offset = numpy.where(previous >= 0, modulator[numpy.clip(previous, 0, None)], 0.0)
     ref0 = ideal_fb[-1] - VCO_PERIOD * offset[-1] - static
     ref_edges = ref0 - REF_PERIOD * (len(fb_edges) - 1 - numpy.arange(len(fb_edges) + 2))
     q24 = numpy.round(accumulated * 2**24).astype(int)
@@ -85,6 +88,41 @@ def test_modulator_error_must_be_subtracted_with_its_sign():
     assert flipped["residual_max_ps"] > 1000
 
 
+def test_priming_launches_stay_in_the_residual():
+    ref, fb, vco, moduli, accumulated = make_run(priming=5)
+    assert list(moduli[:5]) == [20] * 5
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50, priming=5)
+    assert result["locked"] == 1
+    assert result["static_offset_ps"] == pytest.approx(30, abs=1)
+
+    # without it the five launches of 20 at 19.83 read as 0.85 VCO periods of offset
+    _, ignored = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    assert ignored["locked"] == 0
+    assert ignored["static_offset_ps"] == pytest.approx(30 - 850, abs=2)
+
+
+def test_ratio_in_force_follows_the_ramp(tmp_path):
+    # first-order modulator on a falling ratio, each launch logged against its own sample
+    slope = -19.9 * 0.0085 / 625
+    cycles = 180
+    ratio = 19.9 + slope * numpy.maximum(numpy.arange(cycles) - 25, 0)
+    phase, moduli = 0.0, []
+    for target in ratio:
+        modulus = int(numpy.floor(target + phase + 0.5))
+        phase += target - modulus
+        moduli.append(modulus)
+    accumulated = numpy.round(numpy.cumsum(numpy.array(moduli) - ratio) * 2**24).astype(int)
+    log = tmp_path / "modulus.log"
+    log.write_text("".join(f"{k + 1} {m} {a}\n" for k, (m, a) in enumerate(zip(moduli, accumulated))))
+    assert lockcheck.ratio_in_force(log, slope) == pytest.approx(ratio[-1], abs=2e-4)
+
+    # the half window of ramp is 3.2e-3 here, so a lost or doubled slope term shows
+    assert abs(lockcheck.ratio_in_force(log, 0.0) - ratio[-1]) > 3e-3
+    assert abs(lockcheck.ratio_in_force(log, 2 * slope) - ratio[-1]) > 3e-3
+    with pytest.raises(lockcheck.MeasurementError):
+        lockcheck.ratio_in_force(log, slope, cycles=cycles)
+
+
 def test_residual_beyond_bound_is_not_lock():
     ref, fb, vco, moduli, accumulated = make_run(static=150e-12)
     _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
@@ -99,6 +137,22 @@ def test_a_late_miscount_breaks_lock():
     _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, bound=100e-12, hold_cycles=50)
     assert result["locked"] == 0
     assert result["count_errors"] == 1
+
+
+def test_an_early_miscount_is_counted_outside_the_lock_window():
+    ref, fb, vco, moduli, accumulated = make_run(cycles=12, kick=0.0)
+    assert len(fb) == 13
+    _, clean = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=8)
+    assert clean["locked"] == 1
+    assert clean["count_errors"] == 0
+
+    # period 3 runs from edge 2 to edge 3 and counts the modulus launched at edge 1
+    wrong = moduli.copy()
+    wrong[1] += 1
+    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, bound=100e-12, hold_cycles=8)
+    assert result["held_cycles"] >= 8
+    assert result["count_errors"] == 1
+    assert result["locked"] == 0
 
 
 def test_wrong_latency_is_seen_in_the_counts():

@@ -1,0 +1,128 @@
+GOASC loop bench: the whole core on transistors, band and vctrl preset
+
+* Run from a folder that holds core.inc and the image core.vvp. core.inc includes the
+* corner's header and netlist, the kit's cells, the divider and goasc_core, and sets
+* band0 to band5, vctrl_start, nzero_start (the filter's C1 node), ring_on, pump_on,
+* ref_first, ref_count, ref_shift, power_from and tstop. The reference gives ref_count
+* edges from ref_first, then moves by ref_shift and runs on. A start run puts the pump and
+* the reference beyond tstop.
+.include core.inc
+
+* SUPPLIES
+* The drivers have their own supply, so the core's current is the IP's alone.
+vcore vdd_core 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+
+* REFERENCE
+vref_early ref_mid 0 pulse(0 {vdd} {ref_first} 100p 100p {10n - 100p} 20n {ref_count})
+vref_late ref_src ref_mid pulse(0 {vdd} {ref_first + ref_count * 20n + ref_shift} 100p 100p {10n - 100p} 20n)
+rref ref_src ref_in 50
+xref ref_clk ref_in vdd_drv 0 sg13g2_buf_4
+
+* CONTROLS
+* Static codes come from kit tie cells, which cost the solver far less than buffers.
+xhi hi vdd_drv 0 sg13g2_tiehi
+xlo lo vdd_drv 0 sg13g2_tielo
+vring ring_src 0 pwl(0 0 {ring_on} 0 {ring_on + 0.1n} {vdd})
+rring ring_src ring_in 50
+xring_en ring_en ring_in vdd_drv 0 sg13g2_buf_1
+vpump pump_src 0 pwl(0 0 {pump_on} 0 {pump_on + 0.1n} {vdd})
+rpump pump_src pump_in 50
+xpump_en cp_en pump_in vdd_drv 0 sg13g2_buf_1
+
+* BAND CODE
+.if (band0 == 1)
+xband0 band0 vdd_drv 0 sg13g2_tiehi
+.else
+xband0 band0 vdd_drv 0 sg13g2_tielo
+.endif
+.if (band1 == 1)
+xband1 band1 vdd_drv 0 sg13g2_tiehi
+.else
+xband1 band1 vdd_drv 0 sg13g2_tielo
+.endif
+.if (band2 == 1)
+xband2 band2 vdd_drv 0 sg13g2_tiehi
+.else
+xband2 band2 vdd_drv 0 sg13g2_tielo
+.endif
+.if (band3 == 1)
+xband3 band3 vdd_drv 0 sg13g2_tiehi
+.else
+xband3 band3 vdd_drv 0 sg13g2_tielo
+.endif
+.if (band4 == 1)
+xband4 band4 vdd_drv 0 sg13g2_tiehi
+.else
+xband4 band4 vdd_drv 0 sg13g2_tielo
+.endif
+.if (band5 == 1)
+xband5 band5 vdd_drv 0 sg13g2_tiehi
+.else
+xband5 band5 vdd_drv 0 sg13g2_tielo
+.endif
+
+* LOGIC
+* Triangle, modulator and modulus in Icarus, clocked by fb_clk, into the divider through
+* kit buffers. The bridge delays stay off whole multiples of the time step.
+vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rst_src rst_in 50
+xrst rst_n rst_in vdd_drv 0 sg13g2_buf_1
+alogic_in [rst_n fb_clk] [d_rst_n d_fb] logic_in
+alogic [d_rst_n d_fb] [d_m4 d_m3 d_m2 d_m1 d_m0] logic
+alogic_out [d_m4 d_m3 d_m2 d_m1 d_m0] [m4_drv m3_drv m2_drv m1_drv m0_drv] logic_out
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=13p fall_delay=13p
+.model logic d_cosim simulation="ivlng" sim_args=["core.vvp"] delay=17p
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=47p t_fall=47p
+xm0 m0 m0_drv vdd_drv 0 sg13g2_buf_1
+xm1 m1 m1_drv vdd_drv 0 sg13g2_buf_1
+xm2 m2 m2_drv vdd_drv 0 sg13g2_buf_1
+xm3 m3 m3_drv vdd_drv 0 sg13g2_buf_1
+xm4 m4 m4_drv vdd_drv 0 sg13g2_buf_1
+
+* CORE
+xcore vdd_core 0 ref_clk hi cp_en lo ring_en hi
++ band0 band1 band2 band3 band4 band5 lo lo lo hi m0 m1 m2 m3 m4
++ fb_clk clk_out clk_out_b vctrl vctrl_low vctrl_high duty_high goasc_core
+
+* LOADS
+* 200 fF on each output, and a gate input on each logic output.
+xload_p clk_out 0 cap_cmim w=11.5u l=11.5u
+xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
+xlow_in vctrl_low 0 cparasitic c=3f
+xhigh_in vctrl_high 0 cparasitic c=3f
+xduty_in duty_high 0 cparasitic c=3f
+
+* START STATE
+* A detector flop can leave the operating point latched high, so its reset starts asserted.
+.ic v(vctrl)={vctrl_start} v(xcore.xlpf.nzero)={nzero_start} v(xcore.xpfd.rst_b)=0
+
+* Trap with 50 steps a cycle of the ring, at the default tolerances. The settling run's 1 aC
+* charge tolerance takes this deck from 2.9 to 19 CPU-seconds a nanosecond, and the check
+* judges only errors of 0.1 ns and more.
+.options method=trap
+.tran 20p {tstop} 0 20p
+.save v(ref_clk) v(fb_clk) v(xcore.clk_fb) v(vctrl) i(vcore)
+.csparam power_from={power_from}
+.csparam power_to={tstop}
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+run
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+let clk_fb = v(xcore.clk_fb)
+wrdata core.txt v(ref_clk) v(fb_clk) clk_fb v(vctrl)
+let core_current = 1
+meas tran core_current avg i(vcore) from=$&power_from to=$&power_to
+if core_current >= 0
+  echo loop_core: no core current measured
+  quit 1
+end
+let core_power_w = -core_current * supply
+echo "core_power_w = $&core_power_w"
+quit 0
+.endc
+.end

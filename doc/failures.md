@@ -59,3 +59,74 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **vwin offsets up to 31 mV.** Kickback on the taps and minimum-length latch devices. Long latch pairs, wide input pairs and a resistor-loaded preamplifier bring the largest of 20 samples to 11.5 mV.
 - **StrongARM outputs loading the SR latch.** The state-dependent load gave 5 mV of offset and up to 23 mV of hysteresis. Equal inverters now sit between them.
 - **No operating point at ss -40 C.** The off-state trim-load nodes floated. Each has a pull-down.
+
+## Real-number model and logic bench
+
+- **Filter read between events was stale.** The filter is integrated only when an event calls for it, so a check that read vctrl after 100 ns of pump current saw the value from before the pulse. Every reader of vctrl and the C1 node now brings the filter up to date first.
+- **Residual swung by 45 ns over a triangle period.** During band search the divider runs at modulus 16 against a ratio near 20, so the modulator's accumulated error carries a large constant, and that constant times the period, which moves by 0.85 % over the triangle, was taken as phase error. The judged residual now counts the accumulated error from the start of the judged span and is read about its own mean.
+- **Pump steps of 20 ps cost half the CPU time.** The same phase error to within 1 fs comes from 0.25 ns steps, since the pump current changes little over one pulse.
+- **Unknown outputs on every cycle.** Icarus 13 returns 1 for $isunknown of a concatenation, so the X check fired on known values. The XOR reduction compared with 1'bx stands in.
+- **String parsing in Icarus 13.** A case statement on string keys compared the wrong widths, and the "\r" escape is read as the letter r, which split every word at that letter. The parameter reader compares with if and else and matches whitespace by its byte value.
+- **Register writes lost after reset.** A RATIO write in the first reference cycle after reset release fell inside the logic's reset synchroniser, so the run locked at the reset ratio of 20.0 instead of 10.0. The model waits 8 reference cycles after release, and every RATIO write is read back.
+- **Reference lost at low ratios before lock.** With the monitor armed from the pump enable, the modulator's moduli of 6 to 13 at ratio 9.915 gave feedback periods of 15 and 23 ns, which sampled the reference's toggle flop twice on one level and raised ref_lost just after the loop closed, so band search restarted without end (logic_end_low). The monitor is now armed from the lock detector's frequency lock, where feedback edges sit half a reference period from every toggle.
+- **Ramp judged before it ended.** The 2.9 % step-up case judged the spread while the ratio was still ramping and read 0.74 %. The case waits for STATUS.busy to fall before it judges a triangle period.
+
+## Logic top (goasc_ctrl)
+
+- **Band search ended on the farther code.** The search target was the ratio times 16 truncated to whole counts, so a sweep of 124 ratios over a band table with 4 % steps ended twice on the neighbour that was up to 1.4 counts (0.9 %) farther away. The target now keeps four fraction bits and the counts are compared in that fixed point.
+- **Triangle step made from the old ratio.** The serial step product runs all the time, so a spread enabled within 48 fb_clk cycles of a jump of the ratio took a product that mixed both ratios, and the first period at 9.915 after 15.2 stepped 1.5 times the slope. The product now restarts while the spread is off.
+- **Ramp end test on the ratio mux.** The ramp's test for its last step drove the 29-bit ratio mux through a fanout of 42, 5.4 ns against the 3.5 ns of fb_clk in a Yosys and OpenSTA estimate at the slow corner. The distance is now counted down a cycle ahead of the ratio, so the test drives two flops, and it compares 13 bits since a step stays under 2^13.
+- **fb_clk paths over 3.5 ns in a flow probe.** The kit's stock flow, run to clock-tree synthesis at the slow corner, gave fb_clk a minimum period of 3.7 to 4.2 ns. The step gain bit came from a 24-entry lookup in front of the product adder, and the triangle's add or subtract mode and its phase compares drove about 80 flops through buffers. Both are now looked up or decoded a cycle ahead, and the same probe gives 3.37 to 3.49 ns.
+
+## Noise budget
+
+- **Noise analysis stopped on convergence.** `.noise` in a frozen ring deck ended with "Too many iterations without convergence" although `op` had converged. Its input source had no AC value, and the message does not say so. Every noise deck now names a quiet input source with `ac 1`.
+- **Pump read 76 uA with up held on.** In a static up state the down source has nothing to draw from vdump, so the replica amplifier drove vgu to its rail. Icp and the overlap are read from a transient with real detector pulses, and the noise state with both sources steered to vctrl holds vgu at its idle value, as its 4 pF capacitor does through a 1 ns pulse.
+- **Resistors missing from the ring's noise.** Whole devices were found by names without spaces, which dropped every rppd ("body 1/f noise" among its parts), and the ring read 0.2 dB quiet. A whole device is now a name that the names of its parts extend.
+- **Buffer run 4.5 times slower with random currents.** A random value held for one time step put a breakpoint at every step. Each value is held for two steps at 100 steps a cycle, and the currents are 10 times the buffer's noise, so the interpolation error (0.05 ps) stays small.
+- **Buffer delay near a whole period.** Pairing each clk_out edge with the last ring_out edge before it failed, because the delay from ring_out to clk_out is about 0.9 ns at 1.0 GHz. The pairing is fixed at the first edge, a quarter period back, and kept edge by edge.
+
+## Ring headroom and drift
+
+- **Top band 17 % slower cold than hot at ss.** At 1.14 V the top band reached 1.004 GHz at -40 C and 1.213 GHz at 125 C. The beta multiplier's 38 uA share of the diode current nearly doubles over the range, and at a fixed current the stages still run about 0.05 %/K faster when hot. The beta multiplier no longer feeds the diode. About four fifths of the diode current is now vgs/R from XRct, which falls with temperature.
+- **Switch gates were most of each node's load.** Wider switches made the ring slower at every corner. Narrower switches (16 and 8 um) and wider sources (96 um, lower overdrive) raised the top band at ss -40 C by about 20 %.
+- **Upper half drifted more than the lower half.** XMct_p mirrors the diode per finger, so its current doubled with band5 and XMct1 left weak inversion, which flattened the vgs/R current. A second half of XMct_p is parked by band5 like the second diode.
+- **Drift of -0.19 %/K at ff with XMct1 four times wider.** Deep weak inversion made the vgs/R current fall too steeply. XMct1 stays at 4 um.
+- **Kvco/f of 0.50 at code 32, ff 125 C,** with the boost branch made as strong as the vctrl branch, once the vctrl branches were a larger share of the upper half. The boost keeps its first device with a 27 kOhm resistor.
+- **Steps of 4.8 % at the top of the lower half.** With the lighter switch gates one bank unit was a larger share of the fast codes. The fixed capacitor is 40 fF, and the largest step is 4.2 %.
+- **Ring power of 1.54 mW at 1 GHz.** The copy branch that sets ngate carried 2.5 times the diode current while band5 was high. It now mirrors 8:1 into the stage sinks instead of 4:1.
+- **Drift figures printed empty.** The drift runs' vectors were made in the last transient's plot, and destroy all deleted them, so the figures were blank while the deck still exited 0. They are now made before the first analysis, and the deck fails when a drift run gives no frequency.
+
+## Loop bench repairs
+
+- **Miscounts hidden by the lock window.** The lock judgement counted miscounts only after the last bad edge, and a miscount is itself a bad edge, so a locked run always read 0. Miscounts are now counted over every logged period, and any one clears locked.
+- **Residual offset by the modulator's first launches.** At ratio 19.9 the logic launches the rounded ratio for its first five edges while the modulator's pipe fills, and their sum of 0.5 VCO periods stayed in the logged error, so a locked loop would read a residual 0.5 ns off. That sum is a phase step that the loop removes, and the residual now counts the modulator's error from the first launch after it, in the loop bench and in the step comparison alike.
+- **Tight tolerances six times slower.** With chgtol=1e-18 and reltol=1e-4 the settling run took 243 CPU-seconds for 300 ns instead of 48, and the whole core 19 CPU-seconds a nanosecond instead of 2.9. The settling run keeps them. The whole-core deck keeps the defaults, because its ten cycles would take 80 CPU-minutes, and it judges only errors of 0.1 ns and more. At ss the settling run's static residual moved by only 4 ps between the two (-61.3 ps with the defaults, -57.3 ps with the tight tolerances).
+- **Check aligned from a start run with other initial conditions.** A start run placed before the settling run used one vctrl for both filter nodes, while the check started from the settled vctrl and C1 voltage, 4 mV apart. The divider left the operating point in another state, its third edge came 2 ns later, and the check began with a 2.3 ns lead and slipped, judging no lagging cycle. The start run now follows the settling run with exactly the check's initial conditions, and the settling run takes the divider's delay from the model bench's divider deck.
+- **Check's lag half unbalanced by the restart.** The check's logic starts from reset and launches the rounded ratio for four periods, so the feedback edges drift late and every early error leads. The reference steps halfway through by the lead, that drift and the wanted lag.
+- **Circuits edited during a standalone run.** A standalone loop run included the cells from circuits/ at each deck, so a ring edited halfway through gave a fit and a check from two different rings. Standalone runs now copy the cells into the run folder at the start, as signoff does.
+
+## Model bench
+
+- **Block decks included themselves.** The decks include header.spice and netlist.spice, the names under which signoff writes its own header and netlist into the run folder, so the first bench run overwrote them with includes of themselves. The decks run in a subfolder of their own.
+- **Sweep vectors lost between runs.** Vectors made in a `.control` loop after an analysis belong to that analysis's plot and go with `destroy all`, so the ring sweep lost its control levels after the first run. Every loop vector is made before the first analysis.
+- **Block measurements over their CPU budget.** Ten ring codes at five levels took 160 s, and the divider's delay at 250 MHz over 140 ns took 110 s. The ring table comes from four codes of each half, and the divider runs at 500 MHz and modulus 6 over 56 ns (30 s).
+- **Ring table fit near its limit at ss.** After the ring was resized, a straight line in the bank units missed a measured point by 1.44 % at ss against the 1.5 % limit, because the switches' resistance bends the period. Each half is now a quadratic in the units (0.37 % at ss).
+- **Filter fit lost C1 when it was a thousand times too small.** The fit that was exact at 100 Hz and 10 MHz gave 20 MOhm and 17 pF, 865 % off the admittance. The fit is now linear least squares in R C1, C1 + C2 and R C1 C2, which gives C1 of 11 fF and a phase margin of -5.5 degrees at tt for that slip.
+- **Two-tone test expected 3.01 dB.** Each tone is a 50 % gate whose 40 kHz lines fall inside the 120 kHz filter, so the reading is 3.98 dB. The test sums those lines.
+
+## Detector and pump under mismatch, vwin offset bench
+
+- **Static phase error of 71.9 ps under mismatch at ss -40 C.** Three of 20 samples were over 60 ps, all at vctrl 0.85 V. With mismatch switched off group by group on the worst samples, the detector's kit flops (clock-to-Q difference of XFU and XFD) moved the figure most, by 20 to 45 ps, ahead of the replica amplifier, the nmos steering pair and the bias. The groups do not add up sample by sample. Not fixed yet, because the flops have no size to change and every pump-side change below either missed or broke another corner.
+- **Wider replica amplifier pair broke ss 125 C.** A 16 um nmos pair with a 2 um long up source at four times the area gave 62.2 ps on the worst cold sample (nominal 21.3 ps) and 47.3 ps on the worst tt sample, but 309.8 ps at ss 125 C and vctrl 0.85 V. The wider pair alone gives 270 ps there. The up source alone gives 25.5 ps at ss 125 C against 16.8 ps and still 62 to 65 ps on the worst cold samples. Both were withdrawn.
+- **Larger steering switches upset the low end of the window.** Every nmos steering pair tried in place of 1 um by 0.25 um (2 by 0.5, 2 by 0.25, 1.5 by 0.25 and 1.4 by 0.35 um, and 2 by 0.25 um with doubled down drivers) raised the nominal at vctrl 0.35 V and ss -40 C from 20 ps to between 55 and 150 ps, and a 4 by 0.5 um pmos pair raised it to 146 ps.
+- **vwin offset bench lost its thresholds.** ngspice drops the vectors of the operating point when a transient starts, so the bench keeps half the supply and both taps as variables.
+
+## Output gate, duty and divider benches
+
+- **Stray output pulse at ring start.** The gate's synchroniser had its reset tied high, so a flop that powered up set let the first ring edge through as one full clk_out pulse while clk_en was low (2 edges in the gate bench). clk_en now drives the flop's reset as well as its input, and the count is 0 at every corner.
+- **Duty bench tuned from a table.** Band and vctrl came from a table keyed on the supply, tuned at ss 125 C and ff -40 C, and at ss -40 C the ring started far off and ran out of cycles. At tt the table had already gone stale (band 48 ran at 0.939 GHz). The bench now finds the band and vctrl for 1.0 GHz from the ring's measured period at its own corner.
+- **Sensor precharge incomplete at ss -40 C.** The 1 um precharge switches sit near threshold at mid-supply, so after the 10 ns precharge the averages still held about 38 mV of their start, with clk_out static before the gate opened. The first decisions read 48.8 % as high and the trim ended at 47.1 %. The switches are 4 um wide, leaving about 1 mV.
+- **duty_high read during regeneration.** At ss 125 C a 4.7 mV input took over a nanosecond to regenerate, both latch outputs dipped, and duty_high glitched low at the bench's read point 1.5 ns after the decision. The logic samples it on the next ref_clk edge, and the bench now reads it at 33 ns.
+- **Duty read at 0.986 GHz at ff 125 C.** The search took the ring's period from 1 ns on, and the first cycle after the operating point runs up to 4 % fast, so the vctrl it chose gave 0.986 GHz in the trim runs. The period is now read after 2 ns.
+- **Divider bench clocked from a table.** The input rate came from the supply (1.3, 2.0 or 3.0 GHz), not from the ring at the corner. The bench now measures the ring's highest frequency (top band, vctrl at vdd) and counts at 1.1 times it.
