@@ -34,7 +34,7 @@ runs=(
 run_one() {
     local bench=$1 corner=$2 at=$3 samples=$4
     local name="${bench}_${corner}_${at//[=,]/_}_s${samples}"
-    local args=(--corner "$corner" --samples "$samples" --out "$out/$name")
+    local args=(--corner "$corner" --samples "$samples" -j 1 --out "$out/$name")
     local item
     IFS=, read -ra items <<< "$at"
     for item in "${items[@]}"; do

@@ -167,6 +167,7 @@ def run_case(case, base_rows, folder):
 def main(argv):
     parser = argparse.ArgumentParser(description="logic bench around the real-number model")
     parser.add_argument("--params", default=str(PARAMS), help="typical corner's parameter file")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when any case fails")
     parser.add_argument("cases", nargs="*", help="case names (default: every logic_*.txt in tests/cases)")
     arguments = parser.parse_args(argv[1:])
     started = time.process_time()
@@ -211,7 +212,7 @@ def main(argv):
     print(f"cases = {len(cases)}")
     print(f"failures = {failed_cases}")
     print(f"cpu_s = {cpu + time.process_time() - started:.1f}")
-    return 0
+    return 1 if arguments.strict and failed_cases else 0
 
 
 if __name__ == "__main__":
