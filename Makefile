@@ -2,7 +2,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/goasc.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl test loop ring pfdcp duty divider cp_enable signoff crossings plots clean
+.PHONY: all setup rtl test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset noise signoff crossings plots clean
 
 all: rtl
 
@@ -23,8 +23,14 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-loop ring pfdcp duty divider cp_enable: rtl
+loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# NOISE BUDGET
+# The model bench runs it at ss; this target runs it alone and redraws its plot.
+noise:
+	$(PYTHON) scripts/noise_budget.py --corner ss
+	$(PYTHON) scripts/plot_phase_noise.py
 
 # SIGN-OFF
 signoff: rtl

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, and a second
-reading of the plan added three cases (S1 to S3). Each row gives the failing case,
-its severity, the fix that the design carries, and the run that covers it. A run
-named as not built yet stands in signoff/pending until it exists.
+reading of the plan added three cases (S1 to S3). The first loop was then reviewed
+(L1 to L9), and so was the plan for the logic and the model (M1 to M5). Each row gives
+the failing case, its severity, the fix that the design carries, and the test or run
+that covers it. A run named as not built yet, or a finding still open, stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +26,15 @@ named as not built yet stands in signoff/pending until it exists.
        bit for headroom, a TSPC first cell rated to the ring's highest frequency.
      - ring bench at tt, ss and ff (range_high, and f_max_ghz printed); divider bench
        at f_max at ff, held by the goal on divider.count_errors. The extracted ring in
-       the ring bench is not built yet.
+       the ring bench is not built yet. The divider bench measures the ring's f_max at
+       its own corner and counts every modulus at 1.1 times it (row divider_count).
    * - R2
      - ss with R +12 %, C +10 %, high Icp and Kvco / f of 0.45 gave 44 to 52 degrees.
      - blocker
      - Closed-loop bandwidth 1.0 MHz, Icp from vdd across an rppd matched to the filter
        R, detector delay in every margin.
-     - phase_margin row of the model, not built yet (pending).
+     - phase_margin row of the model bench at tt, ss and ff, over every band, ratio and
+       lock point, with the half-period delay; model_agreement on the loop bench.
    * - R3
      - A 5-bit bank over 3:1 has steps of 6 to 14 % at the top, and a sign-only search
        may stop one band off.
@@ -44,21 +48,23 @@ named as not built yet stands in signoff/pending until it exists.
      - Bias drift of 0.3 to 0.8 %/K uses the window in 5 to 12 K.
      - serious
      - Ring drift within 0.1 %/K at a fixed code, vwin flags step the band in lock.
-     - Drift printout of the ring bench and the logic bench's vwin case, not built yet
-       (pending).
+     - Ring bench prints drift_pct_per_k at codes 16 and 48 (own row ring_drift, at
+       most 0.1 %/K, at tt, ss and ff); logic bench cases logic_drift_step and
+       logic_drift_fold_up.
    * - R5
      - At ss the top band reaches 1.0 GHz only above the preset voltage, so every code
        compares slow and calibration fails although the loop would lock.
      - serious
      - At an end code still off, close the loop and accept the band if vctrl settles
        inside the vwin taps; otherwise flag failure and wait.
-     - Logic bench cases at both range ends and the failing case, not built yet.
+     - Logic bench cases logic_end_low, logic_end_high and logic_cal_fail (the ring
+       model too slow for the command).
    * - R6
      - The tile is clocked during search, relock and failure.
      - serious
      - Glitch-free gate after the clk_fb tap, open only in lock.
      - The buffer carries the gate and the duty bench measures through it. The logic
-       bench's assertion on clk_en is not built yet.
+       bench asserts clk_en low whenever the loop is open, in every case.
    * - R7
      - At ss the detector's flip-flops overlap up and down for about 1.1 ns, so 60 ps
        needs the currents matched within 5.5 %.
@@ -71,7 +77,8 @@ named as not built yet stands in signoff/pending until it exists.
      - Modulator ripple through C2 gave 2.4 to 3.3 ps at Kvco / f of 0.45.
      - serious
      - Lower crossover, Icp x R held, C2 kept at 1.8 pF or more.
-     - period_jitter row with the modulator's line, not built yet.
+     - period_jitter row of the model bench at ss, with the modulator's line printed on
+       its own (jitter_modulator_ps).
    * - R9
      - The plan's run times came to 245 core-minutes.
      - serious
@@ -82,15 +89,19 @@ named as not built yet stands in signoff/pending until it exists.
      - A peak detector reads 7 dB less reduction than an average-power one.
      - serious
      - Rows judge the average-power reading, the model prints both.
-     - Model's EMI script and its tests, not built yet.
+     - scripts/emi.py and tests/test_emi.py (ideal triangle 15.81 / 13.30 dB average
+       power and 8.28 / 5.66 dB peak detector, a tone reads 0 dB, two tones, a garbled
+       edge file fails); peak_reduction rows at tt, ss and ff, with the peak-detector
+       reading printed beside them.
    * - S1
      - Duty trim runs while the gate still holds clk_out static, so the sensor sees no
        clock and the search runs to an end code.
      - serious
      - Trim after lock with the gate open and STATUS.locked still low, then assert
        locked.
-     - Logic bench with the sensor model behind the gate, not built yet (pending row
-       duty_trim_after_lock).
+     - Logic bench case logic_duty_trim, whose check that the trim moves only with the
+       gate open and locked low passes; its check of the trimmed duty misses (the trim's
+       range, pending row of logic_bench).
    * - S2
      - The ring was measured over 0.35 to 0.85 V while the logic accepts only vctrl
        between the vwin taps (0.40 and 0.80 V, 0.38 and 0.76 V at ss), so a passing
@@ -99,12 +110,141 @@ named as not built yet stands in signoff/pending until it exists.
      - The ring bench measures between the taps computed from the supply, less 25 mV
        for comparator offset and ripple.
      - ring bench at tt, ss and ff (range_low, range_high, band_overlap). The vwin
-       offset (largest 11.5 mV over 20 samples at tt, schematic) was measured by a
-       design deck that is not yet a CI bench (pending row vwin_offset_bench).
+       offset is held by the vwin_offset bench with the real bias, 20 samples at tt
+       (own row vwin_offset, at most 25 mV).
    * - S3
      - After a failed calibration a small command is ramped in place with the loop
        open, and a command during a search ends on a half-searched code.
      - serious
      - In-place ramps only from confirmed lock; any other accepted RATIO write restarts
        band search from its first step.
-     - Logic bench cases, not built yet (pending row command_outside_lock).
+     - Logic bench cases logic_command_in_search, logic_command_in_ramp and
+       logic_cal_fail.
+   * - L1
+     - A miscount in one of the first cycles of the transistor check reads locked with
+       no miscount, because miscounts were counted only after the last bad edge.
+     - serious
+     - Miscounts are counted over every logged period, independent of the lock
+       window, and any miscount clears locked.
+     - tests/test_lockcheck.py (13 edges, hold of 8, a miscount in period 3 gives one
+       miscount and locked 0); loop bench at tt, ss and ff.
+   * - L2
+     - The check started off the operating point of its ratio and judged only lagging
+       errors, so a pump without a working down path would pass.
+     - serious
+     - The settling run and the check both run at 19.9 with the moduli varying. The
+       check starts from the settled vctrl and filter node at the ratio then in force
+       (19.9 less the settled triangle offset, the triangle held, since the co-simulated
+       logic cannot be started mid-triangle), with the reference 0.5 ns ahead for half
+       the check and about 0.8 ns behind for the rest; locked needs three judged cycles
+       of each sign and no wrong sign.
+     - Loop bench at tt, ss and ff prints check_judged_lead, check_judged_lag,
+       check_wrong_lead and check_wrong_lag.
+   * - L3
+     - The gate's synchroniser could power up at 1 and pass one clk_out pulse while
+       clk_en is low.
+     - serious
+     - The synchroniser's reset is driven by clk_en, which clears it only toward
+       off.
+     - gate_start bench at tt, ss and ff (own row gate_stray_edges, 0 edges); the
+       fault buffer_sync_reset_tied_high puts the slip back and the row catches it (2
+       edges at tt).
+   * - L4
+     - The loop decks kept the default 10 fC charge tolerance, which moves the pump's
+       zero-charge skew by about 90 ps.
+     - moderate
+     - The loop decks set chgtol=1e-18 and reltol=1e-4, as the pfdcp deck does.
+     - Settling run at ss on the ring of the time, default tolerances against the
+       pfdcp ones: residual -61.3 and -57.3 ps at the end, largest 467 and 446 ps. The
+       ten-cycle transistor check keeps the default tolerances for its CPU time (pending
+       row loop_check_tolerances).
+   * - L5
+     - The wire-loaded ring reached 1.213 GHz at ss 125 C and 1.004 GHz at ss -40 C,
+       too little headroom for the drawn ring.
+     - serious
+     - The ring's diode current comes from a branch whose current falls with
+       temperature, in place of the beta multiplier's; wider stage sources and narrower
+       switches. The filter was recomputed from the measured Kvco / f (0.218 to 0.42)
+       and stays at 28 kOhm, 42 pF and 1.8 pF (worst margin 59.9 degrees with R within
+       12 % and C within 10 %).
+     - Ring bench: top band 1.369 GHz at ss 125 C and 1.322 GHz at ss -40 C
+       (range_high_cold), largest band step 4.21 %, smallest overlap 3.90 % at ss.
+   * - L6
+     - A 'tool:' row claimed that the divider and pump-enable benches could not run in
+       CI.
+     - moderate
+     - Own rows in the sign-off configuration for divider.count_errors,
+       cp_enable.vctrl_shift_mv and the vwin offset bench (20 samples); the tool row is
+       removed.
+     - Own rows divider_count, cp_enable_shift and vwin_offset in every CI run.
+   * - L7
+     - No lock run reached the triangle's turning points.
+     - moderate
+     - The model runs two whole triangle periods at every corner and asserts lock
+       through the turning points.
+     - Model bench at tt, ss and ff: spread runs of two whole triangle periods after
+       lock, at 1.0 and 0.5 GHz, with lock asserted through the turning points and the
+       largest residual printed; logic bench cases logic_end_low and logic_end_high
+       (expect_judged over two periods).
+   * - L8
+     - The duty and divider benches took their band and frequency from a table keyed
+       on the supply, and the duty bench ran out of cycles at ss -40 C.
+     - moderate
+     - The duty bench searches band and vctrl for 1.0 GHz from the ring's measured
+       period at its corner, and the divider bench measures the ring's f_max at its
+       corner and counts at 1.1 times it.
+     - duty_cycle_cold (ss -40 C) and the duty and divider crossings in
+       doc/crossings.md.
+   * - L9
+     - Static phase error under mismatch at ss -40 C reached 71.9 ps on the worst of 20
+       samples.
+     - serious
+     - Not fixed. Switching mismatch off one device group at a time showed the
+       detector's kit flops dominate (their clock-to-Q difference, 20 to 45 ps on the
+       worst samples), then the replica amplifier, the steering pair and the bias.
+       Resizing the steering pair, the amplifier or the up source moved the error to
+       other corners (up to 310 ps at ss 125 C).
+     - pfdcp at ss -40 C with 20 samples through make crossings: 71.9 ps worst
+       (pending row static_phase_error_mismatch_cold); static_phase_error_cold
+       (nominal) in CI.
+   * - M1
+     - A frequency command in lock applied as a step gave 6.2 ns of phase error and
+       overshoot above the new top with the clock still valid.
+     - serious
+     - A write in confirmed lock is ramped in the fb_clk domain no faster than the
+       triangle's slope, the triangle held at its top; a vwin flag during the ramp
+       reruns the search with the output gated.
+     - Logic bench cases logic_step_up (2.9 % up, the output never above the new
+       top) and logic_leave_band.
+   * - M2
+     - Search and drift steps across the fold at codes 31 and 32 land 10 to 19 % slow.
+     - serious
+     - Two rising searches, the half picked by one trial at code 32; drift steps stay
+       inside their half, and a step across the fold reruns the search.
+     - Logic bench cases logic_fold_ss_below, logic_fold_ss_above,
+       logic_fold_ff_below, logic_fold_ff_above and logic_drift_fold_up, on band tables
+       scaled to the ss and ff ring figures.
+   * - M3
+     - An end code accepted before the spread ran could gate and ungate the output
+       every triangle period.
+     - serious
+     - End-code acceptance with the spread running for a whole triangle period; at an
+       end code an incurable flag sets a status bit and leaves the output on.
+     - Logic bench cases logic_end_low, logic_end_high and logic_end_flag, which
+       run two triangle periods after lock and count gate changes.
+   * - M4
+     - A stopped reference froze the logic with clk_en and locked still high.
+     - serious
+     - A reference monitor in the fb_clk domain clears clk_en and locked and disables
+       the pump within 8 fb_clk cycles; calibration reruns when the reference returns.
+     - Logic bench case logic_ref_loss (clk_en, locked and the pump down within 8
+       feedback cycles, vctrl held, relock when the reference returns); the fault
+       logic_gate_after_reference_loss is caught by that case.
+   * - M5
+     - A comparison up to lock alone could not see the filter.
+     - serious
+     - The comparison runs over the whole settling run on the residual and takes the
+       largest of the gap, the first-crossing difference and the settling difference.
+     - Loop bench prints step_error_pct and its three parts at every corner, from
+       scripts/step_compare.py (tests/test_step_compare.py); the circuit fault that
+       moves a model row is not a [[fault]] yet (pending).

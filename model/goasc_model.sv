@@ -361,9 +361,8 @@ module goasc_model;
 
     // REFERENCE LOSS
     // The feedback-clock monitor must gate the output, drop locked and stop the
-    // pump within 8 feedback cycles of the first missing reference edge. Two
-    // more cycles are allowed for its synchroniser.
-    localparam int REF_LOSS_CYCLES = 10;
+    // pump within 8 feedback cycles of the first missing reference edge.
+    localparam int REF_LOSS_CYCLES = 8;
     int  fb_since_loss;
     real vctrl_at_loss;
 
