@@ -64,7 +64,7 @@ xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
 * No pump here, so the default tolerances stand. The tight ones of the loop decks cost
 * 3.5 times the time for a 0.05 % change of frequency.
 .options method=trap
-.tran 20p 24n 0 20p
+.tran 20p 44n 0 20p
 .csparam half={vdd / 2}
 
 .control
@@ -72,13 +72,15 @@ set num_threads=1
 run
 
 * FREQUENCY
-* Four periods after 10 ns of start-up, so a band down to 0.45 GHz still fits.
+* Four periods after 30 ns. The ring's mirrors start from off at its enable and settle in about
+* 25 ns at ss (821 MHz read at 10 ns against 1324 MHz settled, band 63 at vdd/2), and a band
+* down to 0.45 GHz still fits.
 let first = -1
 let fifth = -1
-meas tran first when v(clk_fb)=$&half rise=1 td=10n
-meas tran fifth when v(clk_fb)=$&half rise=5 td=10n
+meas tran first when v(clk_fb)=$&half rise=1 td=30n
+meas tran fifth when v(clk_fb)=$&half rise=5 td=30n
 if first <= 0 or fifth <= first
-  echo loop_probe: fewer than five clk_fb edges after 10 ns
+  echo loop_probe: fewer than five clk_fb edges after 30 ns
   quit 1
 end
 let ring_hz = 4 / (fifth - first)
