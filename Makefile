@@ -46,7 +46,7 @@ crossings: rtl
 plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py build/signoff/goasc.sim.loop/spec/loop/tt settle.txt \
-		"tt settling run: detector, pump, filter, bias, vwin on transistors; oscillator and divider fitted (schematic)" \
+		"tt settling run, ratio 19.9, spread on (schematic, oscillator fitted)" \
 		doc/lock_transient.png
 
 clean:

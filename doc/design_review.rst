@@ -50,7 +50,7 @@ signoff/pending.
      - Ring drift within 0.1 %/K at a fixed code, vwin flags step the band in lock.
      - Ring bench prints drift_pct_per_k at codes 16 and 48 (own row ring_drift, at
        most 0.1 %/K, at tt, ss and ff); logic bench cases logic_drift_step and
-       logic_drift_fold_up.
+       logic_drift_fold_up (the latter a listed miss, see signoff/pending).
    * - R5
      - At ss the top band reaches 1.0 GHz only above the preset voltage, so every code
        compares slow and calibration fails although the loop would lock.
@@ -222,8 +222,8 @@ signoff/pending.
      - Two rising searches, the half picked by one trial at code 32; drift steps stay
        inside their half, and a step across the fold reruns the search.
      - Logic bench cases logic_fold_ss_below, logic_fold_ss_above,
-       logic_fold_ff_below, logic_fold_ff_above and logic_drift_fold_up, on band tables
-       scaled to the ss and ff ring figures.
+       logic_fold_ff_below, logic_fold_ff_above and logic_drift_fold_up (a listed miss,
+       see signoff/pending), on band tables scaled to the ss and ff ring figures.
    * - M3
      - An end code accepted before the spread ran could gate and ungate the output
        every triangle period.
@@ -246,5 +246,6 @@ signoff/pending.
      - The comparison runs over the whole settling run on the residual and takes the
        largest of the gap, the first-crossing difference and the settling difference.
      - Loop bench prints step_error_pct and its three parts at every corner, from
-       scripts/step_compare.py (tests/test_step_compare.py); the circuit fault that
+       scripts/step_compare.py (tests/test_step_compare.py): 13.4, 15.6 and 6.5 % at
+       tt, ss and ff in the clean-clone CI run (model_agreement). The circuit fault that
        moves a model row is not a [[fault]] yet (pending).

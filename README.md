@@ -9,7 +9,8 @@ GOASC is a spread-spectrum clock generator for one tile of a many-core processor
               └── fb_clk ◄── DIVIDER ◄──clk_fb── VWIN  │       DUTY SENSOR ──► duty_high
                                ▲ m[4:0] 6..24     └──► vctrl_low, vctrl_high
             BIAS: beta multiplier, and icp from a vdd/rppd reference matched to the filter R
-            LOGIC: spread triangle, MASH 1-1-1 and modulus (built); sequencer and calibration (not yet)
+            LOGIC (goasc_ctrl): registers, sequencer, band search, duty trim, lock and reference
+                   monitors, ratio ramp, spread triangle, MASH 1-1-1 and modulus
 ```
 
 ## Getting started
@@ -19,7 +20,7 @@ make setup loop
 make test
 ```
 
-The first command installs the Debian packages that the scripts import, builds the logic for co-simulation and runs the closed loop on transistors at the typical corner. The second runs the project's own tests (the logic's Icarus testbenches and the measurement scripts). CI runs `.ci/run`, which does both and then `signoff run signoff/goasc.toml`.
+The first command installs the Debian packages that the scripts import, builds the logic for co-simulation and runs the closed loop on transistors at the typical corner. The second runs the project's own tests (the logic's Icarus testbenches, the model's block tests and the measurement scripts). CI runs `.ci/run`, which does both and then `signoff run signoff/goasc.toml`.
 
 ## Tools
 
@@ -33,33 +34,63 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-Every figure below comes from a simulation of the schematic with estimated wire loads, since no block is drawn or extracted yet. The ring, pfdcp and duty figures are those of `signoff run signoff/goasc.toml` in a clean clone (the same figures as the design runs of `signoff sim`). The divider and cp_enable figures come from `make divider` and `make cp_enable` runs during design, because signoff runs only the benches that a specification row names. The loop figures come from the loop bench run at each corner by `scripts/loop_bench.py`, the same script that signoff runs.
+Every figure below comes from the schematic with estimated wire loads, since no block is drawn or extracted yet. Unless a row says otherwise, it is the figure of `signoff run signoff/goasc.toml` in a clean clone (the run of `.ci/run`) on circuits, benches, logic and model identical to this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
-| lowest band at the low window end (GHz) | 0.346 | 0.307 | 0.402 | at most 0.49 | ring bench, schematic |
-| highest band at the high window end (GHz) | 1.484 | 1.213 | 1.783 | at least 1.0 | ring bench, schematic |
-| smallest overlap of adjacent bands (%) | 8.06 | 3.96 | 10.97 | at least 3 | ring bench, schematic |
-| highest ring frequency, top band, vctrl at vdd (GHz) | 1.531 | 1.232 | 1.872 | counted by the divider | ring bench, schematic |
-| Kvco / f (1/V) | 0.318 to 0.349 | 0.215 to 0.300 | 0.366 to 0.406 | 0.20 to 0.45 planned | ring bench, schematic |
-| static phase error, worst over vctrl 0.35 to 0.85 V (ps) | 12.0 | 16.8 | 16.6 | under 60 | pfdcp bench, schematic |
+| lowest band at the low window end (GHz) | 0.379 | 0.306 | 0.463 | at most 0.49 | ring bench, schematic |
+| highest band at the high window end (GHz) | 1.802 | 1.369 (1.322 at -40 C) | 2.306 | at least 1.0 | ring bench, schematic |
+| smallest overlap of adjacent bands (%) | 5.48 | 3.90 | 6.73 | at least 3 | ring bench, schematic |
+| ring drift at codes 16 and 48 (%/K) | 0.006 | 0.029 | 0.041 | at most 0.1 | ring bench, schematic |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.859 | 1.395 | 2.414 | counted by the divider | ring bench, schematic |
+| Kvco / f (1/V) | 0.260 to 0.313 | 0.218 to 0.299 | 0.277 to 0.367 | 0.20 to 0.45 planned | ring bench, schematic |
+| divider miscounts, every modulus at 1.1 times the ring's f_max | 0 at 2.050 GHz | 0 at 1.536 GHz | 0 at 2.664 GHz | 0 | divider bench, schematic |
+| static phase error, worst over the window (ps) | 12.0 | 16.8 (30.5 at -40 C) | 16.6 | under 60 | pfdcp bench, schematic |
 | static phase error, worst of 20 mismatch samples (ps) | 54.1 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | 49.81 | 50.54 | 50.30 | 50 +- 2 | duty bench (ring, buffer, sensor), schematic |
-| duty cycle after trim, 20 mismatch samples (%) | 49.12 to 51.00 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
-| divider miscounts over 29 moduli from 4 to 31 | 0 at 2.0 GHz | 0 at 1.3 GHz | 0 at 3.0 GHz | 0 | divider bench, schematic |
-| vctrl step when the pump leaves disable (mV) | 0.08 | 0.25 | 0.02 | within 3 | cp_enable bench at vctrl 0.6 V, schematic |
-| closed loop: lock from a 2 ns phase error, ratio 20.0, spread on | locked 1 (settle lock 0.22 us, residual -165 ps at the end; check: 0 miscounts, 0 wrong of 10 judged) | locked 1 (settle lock 0.32 us, residual -330 ps at the end; check: 0 miscounts, 0 wrong of 10 judged) | not finished before this commit (settling run locked earlier) | locked | loop bench, two runs (below), schematic |
-| power of the analog blocks at 1.0 GHz (mW) | 2.9046 | | | under 12 | loop bench, ten transistor cycles in lock, schematic |
+| duty cycle after trim at 1.0 GHz (%) | 50.80 | 50.39 (49.74 at -40 C) | 50.30 | 50 +- 2 | duty bench, schematic |
+| duty cycle after trim, 20 mismatch samples (%) | 49.21 to 51.26 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
+| clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, schematic |
+| vctrl step when the pump leaves disable (mV) | 0.08 | 0.25 | 0.02 | within 3 | cp_enable bench, schematic |
+| window comparator offset, worst of 20 samples (mV) | 6.92 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
+| down-spread at 1.0 / 0.5 GHz (%) | 0.853 / 0.861 | 0.855 / 0.861 | 0.851 / 0.863 | 0.75 to 0.95 | model bench, model |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.18 / 13.62 | 16.33 / 13.57 | 16.19 / 13.56 | at least 12 / 10 | model bench, model |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.56 / 5.96 | 8.46 / 5.92 | 8.55 / 5.97 | printed beside it | model bench, model |
+| phase margin, worst band, ratio and lock point (deg) | 64.0 | 61.6 | 63.6 | at least 55 | model bench, linear loop from measured blocks |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.15 | | under 4 | model bench, noise budget (estimate) |
+| relock from 0.5 to 1.0 GHz (us) | 143.9 | 161.2 | 172.8 | 5, stretch | model bench, model |
+| closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 64 cycles held, residual up to 410 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.38 us, 61 held, up to 455 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.30 us, 65 held, up to 414 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs, schematic |
+| model against the settling run on a 2 ns phase step (%) | 13.4 | 15.6 | 6.5 | within 20 | loop bench, model and schematic |
+| power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | loop bench, ten transistor cycles, schematic |
+| logic bench failures (21 cases) | 2 | | | 0 | logic bench, model around the RTL |
+| outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 
-The closed loop on transistors at 1.0 GHz costs about 35 ms of CPU a time point in ngspice, about 2.5 hours for the 4 us settling run, so the loop bench uses the two runs that the specification allows in its place. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner and band (seven vctrl points across the window) and the divider counting in Icarus with the delay measured on the transistor divider. It starts 2 ns behind the reference and runs 4 us with the spread on. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl with the reference 0.5 ns ahead and the pump enabled 3 ns after the first reference edge (the divider's first period after power-up is random, and the detector must be cleared by that edge first). It must show the divider's count equal to the logged modulus in every cycle and, in every cycle whose phase error exceeds 0.1 ns (above the 60 ps static error), a vctrl step of the sign that corrects it. The logic starts from reset in this run, so its modulus is still the rounded ratio for the ten cycles; the modulator's varying moduli are counted by the divider bench and act in the settling run. `locked` is 1 only if both hold and the settling run keeps its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for at least 50 reference cycles to the end. The triangle's frequency ramp leaves a tracking lag in that residual (about 170 ps at tt and 280 ps at ss).
+The period-jitter estimate at ss splits into the ring (0.66 ps), the modulator's quantization through the loop (0.38 ps, 0.73 ps at Kvco / f of 0.45), the pump, filter and reference (0.015 ps) and the buffer (0.86 ps). It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
+
+The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
+
+The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (five vctrl points, two of them close about the lock point) and the divider counting in Icarus with the delay of the transistor divider. It starts 2 ns behind the reference at a ratio of 19.9 with the spread on, and runs 1.6 us with the pump's charge tolerances. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. `locked` is 1 only if the settling run holds its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for 50 reference cycles to the end with every count right, and the check counts right in every cycle and corrects the right way in at least three judged cycles of each sign.
 
 ![Lock transient](doc/lock_transient.png)
 
 ![Tuning curves](doc/tuning_curve.png)
 
-The spread, peak reduction, phase margin, period jitter and relock rows need the real-number model, which is not built yet. The logic's sequencer, band search and its OpenROAD flow are not built yet either.
+![Phase noise by source](doc/phase_noise.png)
 
-Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
+The crossings (slow and cold, fast and hot at low supply, typical at both temperature ends) are recorded in doc/crossings.md. Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
+
+## Logic
+
+goasc_ctrl is the logic top in `rtl/`. Its registers sit on ref_clk behind a plain synchronous write and read port, and the triangle, modulator, modulus, ratio ramp and reference monitor run on fb_clk.
+
+| register | address | bits | meaning |
+|---|---|---|---|
+| RATIO | 0 | 28:0 | commanded ratio, Q5.24; a write outside 9.915 to 20.0 is refused, changes nothing and sets STATUS.write_refused |
+| CTRL | 1 | 2:0 | enable, spread enable, integer mode; any write restarts calibration |
+| STATUS | 2 | 7:0 | locked, busy, calibration failed, search running, drift step, write refused, end flag, reference lost |
+| BAND | 3 | 5:0 | band code in force, writable in test mode |
+| TRIM | 4 | 3:0 | duty trim in force, writable in test mode |
+
+Start-up runs bias enable (2 us), preset of vctrl, band search with the pump off, lock with the spread running, duty trim with the gate open and STATUS.locked still low, then STATUS.locked. The band search picks the half of the code by one trial at code 32 and searches that half by a signed count of 256 reference cycles, ending on the nearer of the last two codes. clk_en is low whenever the loop is not in its internal lock. In lock, a vwin flag steps the band toward the centre inside its half, a RATIO write is ramped at 0.84 of the triangle's slope, and a stopped reference gates the output and the pump within 8 feedback cycles.
 
 ## Files
 
@@ -67,9 +98,9 @@ Rows not met yet, and every part of the specification not built yet, are listed 
 |---|---|
 | circuits/ | one subcircuit a block, plus the levels `divider.spice` and `goasc_core.spice` |
 | benches/ | ngspice decks of the block benches |
-| rtl/ | triangle, modulator and modulus logic, and its `d_cosim` wrapper |
-| scripts/ | loop bench driver, lock judgement, RTL build, plots |
-| model/ | linear loop script and the behavioural blocks used to close the loop before the transistors |
+| rtl/ | goasc_ctrl and its modules, and the `d_cosim` wrapper of the feedback-clock logic |
+| scripts/ | model and loop bench driver, block measurements, lock judgement, step comparison, EMI and noise scripts, RTL build, crossings, plots |
+| model/ | real-number model of the loop around goasc_ctrl, its driver, the phase-margin script, the typical corner's parameter table, and the behavioural blocks used to close the loop before the transistors |
 | signoff/ | configuration, locked limits and the list of open items |
-| tests/ | tests of the measurement scripts and the logic |
-| doc/ | design review, failures, plots |
+| tests/ | tests of the measurement scripts, the logic's testbenches and reset test, the logic bench and its cases, and the planted faults |
+| doc/ | design review, failures, crossings, plots |
