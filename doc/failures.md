@@ -130,3 +130,10 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **duty_high read during regeneration.** At ss 125 C a 4.7 mV input took over a nanosecond to regenerate, both latch outputs dipped, and duty_high glitched low at the bench's read point 1.5 ns after the decision. The logic samples it on the next ref_clk edge, and the bench now reads it at 33 ns.
 - **Duty read at 0.986 GHz at ff 125 C.** The search took the ring's period from 1 ns on, and the first cycle after the operating point runs up to 4 % fast, so the vctrl it chose gave 0.986 GHz in the trim runs. The period is now read after 2 ns.
 - **Divider bench clocked from a table.** The input rate came from the supply (1.3, 2.0 or 3.0 GHz), not from the ring at the corner. The bench now measures the ring's highest frequency (top band, vctrl at vdd) and counts at 1.1 times it.
+
+## Integration and CI
+
+- **Loop fitted to a ring still starting.** The loop probe read the ring 10 ns after its enable, but the resized ring's mirrors start from off and take about 25 ns to settle at ss (821 MHz read at 10 ns, 1324 MHz settled, band 63 at vdd/2). The fitted oscillator had a false Kvco / f of 5.7 to 9.6 /V, the search took band 63 at ss, and the loop did not lock. The probe now reads after 30 ns.
+- **Model allowed 10 feedback cycles for a lost reference.** The model's check of the reference monitor gave two cycles for the synchroniser over the 8 that the logic must meet. It now holds 8, and the logic meets it.
+- **Open row left under a met figure.** model_agreement was listed in signoff/pending while the loop bench, once lock returned, met it at every corner (13.4, 15.6 and 6.5 %), and signoff failed the run on the stale row. The row is removed.
+- **CPU time read in a pipe.** `times | tail` ran the builtin in a subshell, which has no children, so CI printed 0.0 CPU-minutes. The times are now written to a file by the shell itself.
