@@ -29,6 +29,7 @@ The first command installs the Debian packages that the scripts import, builds t
 | signoff | the project's sign-off: it runs the benches at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and `d_cosim` | every bench and the closed loop |
 | Icarus Verilog 13 | the logic's testbenches, and the logic inside the loop through `d_cosim` (`ivlng`) |
+| Verilator 5 and Yosys | lint and a synthesis check of goasc_ctrl in `make rtl` |
 | IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | device models, rppd, cap_cmim, cparasitic and the standard cells |
 | Python 3 with NumPy, pytest and Matplotlib (Debian packages) | loop bench driver, lock judgement, plots |
 
