@@ -89,7 +89,8 @@ module goasc_sequencer #(
     logic                    ref_lost_last;
 
     logic low_flag, high_flag, any_flag;
-    logic confirmed, command, ref_lost_rise;
+    logic confirmed, settled, step_down, step_up;
+    logic command, ref_lost_rise;
     logic rerun_search, ramp_command, restart;
 
     // FLAG FILTER
@@ -115,8 +116,15 @@ module goasc_sequencer #(
 
     // RESTART CONDITIONS
     // A flag in lock that a step inside the half cannot cure reruns the search,
-    // except at the two end codes, where it only raises end_flag.
+    // except at the two end codes, where it only raises end_flag. A ring that still
+    // drifts can raise a flag while the loop acquires or trims, so the flags are also
+    // judged where lock would be declared, and the output stays gated for the step.
     assign confirmed     = state == LOCKED || state == RAMP;
+    assign settled       = state == LOCKED
+                        || (state == ACQUIRE && in_lock && !ratio_pending && !end_pending)
+                        || (state == TRIM && trim_done);
+    assign step_down     = low_flag && band != 6'd0;
+    assign step_up       = high_flag && !low_flag && band != 6'd63;
     assign command       = ratio_write || ctrl_write;
     assign ref_lost_rise = ref_lost_seen && !ref_lost_last;
     assign ramp_command  = ratio_write && confirmed && !integer_mode;
@@ -125,7 +133,7 @@ module goasc_sequencer #(
         rerun_search = 1'b0;
         if (state == RAMP)
             rerun_search = any_flag;
-        else if (state == LOCKED)
+        else if (settled)
             rerun_search = (low_flag && band == 6'd32) || (high_flag && band == 6'd31);
     end
 
@@ -136,6 +144,15 @@ module goasc_sequencer #(
                       || (lock_lost && (state == TRIM || confirmed))
                       || (search_done && search_overflow)
                       || rerun_search);
+
+    // One band code toward the middle of the window, with the output gated
+    task automatic take_step();
+        state      <= STEP;
+        timer      <= TIMER_WIDTH'(STEP_CYCLES - 1);
+        band_down  <= step_down;
+        band_up    <= step_up;
+        drift_step <= 1'b1;
+    endtask
 
     // STATE
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -239,6 +256,8 @@ module goasc_sequencer #(
                             if (end_pending) begin
                                 state <= WATCH;
                                 timer <= TIMER_WIDTH'(ACCEPT_CYCLES - 1);
+                            end else if (step_down || step_up) begin
+                                take_step();
                             end else if (after_step) begin
                                 state <= LOCKED;
                             end else begin
@@ -279,31 +298,18 @@ module goasc_sequencer #(
                     end
 
                     TRIM: begin
-                        if (trim_done)
+                        if (trim_done && (step_down || step_up))
+                            take_step();
+                        else if (trim_done)
                             state <= LOCKED;
                     end
 
                     // Drift steps toward the middle of the window
                     LOCKED: begin
-                        if (low_flag) begin
-                            if (band == 6'd0) begin
-                                end_flag <= 1'b1;
-                            end else begin
-                                state      <= STEP;
-                                timer      <= TIMER_WIDTH'(STEP_CYCLES - 1);
-                                band_down  <= 1'b1;
-                                drift_step <= 1'b1;
-                            end
-                        end else if (high_flag) begin
-                            if (band == 6'd63) begin
-                                end_flag <= 1'b1;
-                            end else begin
-                                state      <= STEP;
-                                timer      <= TIMER_WIDTH'(STEP_CYCLES - 1);
-                                band_up    <= 1'b1;
-                                drift_step <= 1'b1;
-                            end
-                        end
+                        if (step_down || step_up)
+                            take_step();
+                        else if (any_flag)
+                            end_flag <= 1'b1;
                     end
 
                     // The word and its ack cross separately from ramp_busy, so the
