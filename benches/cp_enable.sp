@@ -49,7 +49,10 @@ XLAUX2 vdd ibias_aux 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u 
 .control
 set num_threads=1
 save v(vdd) v(vctrl) v(up) v(dn) i(vddcp) @n.xcp.xsum.nsg13_lv_pmos[ids] @n.xcp.xsdm.nsg13_lv_nmos[ids]
-tran 20p 400n 0 100p
+
+* The edges set their own steps, so the 1 ns maximum step only thins the quiet half
+* cycles, where vctrl moves by microvolts.
+tran 20p 280n 0 1n
 
 * SUPPLY
 let vmid = 1e30
@@ -61,10 +64,12 @@ end
 let half = vmid / 2
 
 * VCTRL SHIFT
+* vctrl is read 260 ns after release, about five times R and C2 of the filter. The net
+* charge of the aligned edges keeps ramping it after that, by about 0.3 uV a nanosecond at ss.
 let vstart = 1e30
 let vend = 1e30
 meas tran vstart find v(vctrl) at=19n
-meas tran vend find v(vctrl) at=400n
+meas tran vend find v(vctrl) at=280n
 if vstart > 1e29 or vend > 1e29
   echo cp_enable: vctrl measurement failed, no figures printed
   quit 1
@@ -83,17 +88,17 @@ let powermw = -icp * vmid * 1e3
 
 * SOURCE CURRENTS
 * Aligned edges cancel in vctrl, so each source is read at its own steering switch,
-* over the middle half of the 15th pulse.
+* over the middle half of the 12th pulse.
 let tuprise = 1e30
 let tupfall = 1e30
 let tdnrise = 1e30
 let tdnfall = 1e30
-meas tran tuprise when v(up)=$&half rise=15
-meas tran tupfall when v(up)=$&half fall=15
-meas tran tdnrise when v(dn)=$&half rise=15
-meas tran tdnfall when v(dn)=$&half fall=15
+meas tran tuprise when v(up)=$&half rise=12
+meas tran tupfall when v(up)=$&half fall=12
+meas tran tdnrise when v(dn)=$&half rise=12
+meas tran tdnfall when v(dn)=$&half fall=12
 if tuprise > 1e29 or tupfall > 1e29 or tdnrise > 1e29 or tdnfall > 1e29
-  echo cp_enable: no detector pulse near 300 ns, no figures printed
+  echo cp_enable: no detector pulse near 240 ns, no figures printed
   quit 1
 end
 let upfrom = tuprise + (tupfall - tuprise) / 4
@@ -122,11 +127,11 @@ alterparam ten = 1e-6
 alterparam skew = 2e-9
 reset
 save v(vctrl)
-tran 20p 221n 0 100p
+tran 20p 81n 0 1n
 let vstart = 1e30
 let vend = 1e30
 meas tran vstart find v(vctrl) at=19n
-meas tran vend find v(vctrl) at=220n
+meas tran vend find v(vctrl) at=80n
 if vstart > 1e29 or vend > 1e29
   echo cp_enable: disabled vctrl measurement failed, no figures printed
   quit 1

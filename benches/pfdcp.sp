@@ -48,7 +48,7 @@ Vaux2 vdd auxd2 0
 * A bench source holds vctrl at each window point through 2 kOhm on top of the filter.
 * The charge figures integrate the pump's own output current through Vout, so the
 * holding source never enters them.
-Vset vsets 0 {vset}
+Vset vsets 0 dc {vset}
 Rset vsets vctrl 2k
 
 * START STATE
@@ -68,10 +68,11 @@ set num_threads=1
 set failed = 0
 set spe_worst = 0
 set mismatch_worst = 0
+* The run stops once the leading fb pulse has been read, before its reset at 45 ns.
+* Vset is altered in place, so the deck is not parsed again for each point.
 foreach v 0.35 0.475 0.6 0.725 0.85
-  alterparam vset = $v
-  reset
-  tran 10p 52n 0 100p
+  alter vset dc = $v
+  tran 10p 45n 0 100p
 
   * charge, currents and overlap
   let vmid = 1e30

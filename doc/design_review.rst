@@ -199,14 +199,13 @@ signoff/pending.
      - Static phase error under mismatch at ss -40 C reached 71.9 ps on the worst of 20
        samples.
      - serious
-     - Not fixed. Switching mismatch off one device group at a time showed the
-       detector's kit flops dominate (their clock-to-Q difference, 20 to 45 ps on the
-       worst samples), then the replica amplifier, the steering pair and the bias.
-       Resizing the steering pair, the amplifier or the up source moved the error to
-       other corners (up to 310 ps at ss 125 C).
-     - pfdcp at ss -40 C with 20 samples through make crossings: 71.9 ps worst
-       (pending row static_phase_error_mismatch_cold); static_phase_error_cold
-       (nominal) in CI.
+     - The detector's kit flops dominated (their clock-to-Q difference, 20 to 45 ps on
+       the worst samples), so the detector is now two precharged flops of 2 um devices
+       with a shared reset, and two of its output drivers are sized so that the pump's
+       cold offset sits near 15 ps. Resizing the pump's steering pair, amplifier or up
+       source had only moved the error to other corners (up to 310 ps at ss 125 C).
+     - pfdcp at ss -40 C with 20 samples (signoff sim, schematic): 55.7 ps worst, 14.9 ps
+       nominal; static_phase_error_cold (nominal) in CI; the crossings record.
    * - M1
      - A frequency command in lock applied as a step gave 6.2 ns of phase error and
        overshoot above the new top with the clock still valid.

@@ -137,3 +137,12 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Model allowed 10 feedback cycles for a lost reference.** The model's check of the reference monitor gave two cycles for the synchroniser over the 8 that the logic must meet. It now holds 8, and the logic meets it.
 - **Open row left under a met figure.** model_agreement was listed in signoff/pending while the loop bench, once lock returned, met it at every corner (13.4, 15.6 and 6.5 %), and signoff failed the run on the stale row. The row is removed.
 - **CPU time read in a pipe.** `times | tail` ran the builtin in a subshell, which has no children, so CI printed 0.0 CPU-minutes. The times are now written to a file by the shell itself.
+
+## Detector on transistors
+
+- **Transistor flops alone left the cold corner at 70.4 ps.** With the kit flops replaced by precharged flops of 2 um devices and the drivers unchanged, ss -40 C gave 32.2 ps nominal and 70.4 ps on the worst of 20 samples, 3 over 60 ps. Every worst sample drew more down charge than up at vctrl 0.85 V, so the spread sat on a one-sided offset. XUBP went from 1.2 to 0.6 um and XDNN from 0.8 to 1.2 um, which lengthens the up charge after reset and shortens the down charge. The cold nominal is now 14.9 ps and the worst sample 55.7 ps, at the cost of 35.1 ps nominal at ss 125 C (16.8 ps before).
+- **Switching mismatch off by group moved the rest of the deck.** Setting mm_ok=0 on the detector's own devices in one sample changed the pump's up and down currents in the same run, because the kit draws its random values in netlist order. Single-sample group results are not an attribution. Compare the spread of 20 seeds per group instead.
+- **A 1 ns maximum step moved pfdcp's figure by 11 ps.** At tt and vctrl 0.6 V the figure was 24.6 ps with a 1 ns maximum step, against 13.3 ps at 100 ps and 13.28 ps at 10 ps. The error sat in the quiet 8 ns after the aligned edges, where the net charge is a small difference of two pulse charges. The deck keeps the 100 ps step, ends at 45 ns once the leading fb pulse is read, and alters Vset in place, which saves about a fifth of its CPU time.
+- **pfdcp's figure follows the step sequence by up to 2 ps.** Giving ref a PWL source and moving the skewed cycles earlier left the measured cycle's edges unchanged, yet moved the tt figure at vctrl 0.35 V from 0.7 to 2.6 ps and at 0.6 V from 13.3 to 14.2 ps. The sources and the first 45 ns of the stimulus are kept as they were, so the shorter run repeats the longer one's figures to 0.004 ps.
+- **Looser tolerances move pfdcp's figure by tens of picoseconds.** With reltol=1e-3 the nominal figure went from 13.3 to 20.7 ps at tt, from 35.1 to 57.5 ps at ss and from 14.9 to 31.4 ps at ss -40 C. With chgtol=1e-17 as well it was 56.4, 35.1 and 54.3 ps. The benches keep chgtol=1e-18 and reltol=1e-4.
+- **Detector edges set the CPU time of pfdcp and cp_enable.** Each aligned edge with its reset takes about 450 time points at these tolerances and each falling clock edge about 160, while a quiet nanosecond takes 10. pfdcp needs five detector events for each vctrl point, so it gained only a fifth. cp_enable's vctrl settles with R and C2 of the filter (about 50 ns) and then ramps with the aligned-edge charge, so its run now stops 13 cycles after release instead of 19 and its disabled run after 3 cycles instead of 10. The shift reads 0.02 to 0.04 mV lower than before.
