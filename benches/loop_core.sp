@@ -2,10 +2,9 @@ GOASC loop bench: the whole core on transistors, band and vctrl preset
 
 * Run from a folder that holds core.inc and the image core.vvp. core.inc includes the
 * corner's header and netlist, the kit's cells, the divider and goasc_core, and sets
-* band0 to band5, vctrl_start, nzero_start (the filter's C1 node), ring_on, pump_on,
-* ref_first, ref_count, ref_shift, power_from and tstop. The reference gives ref_count
-* edges from ref_first, then moves by ref_shift and runs on. A start run puts the pump and
-* the reference beyond tstop.
+* band0 to band5, vctrl_start, nzero_start (the filter's C1 node), ring_on, ref_lead,
+* pump_after, modulus, ref_count, ref_shift, span and tstop. The reference gives ref_count
+* edges, then moves by ref_shift and runs on, and the run ends span after its first edge.
 .include core.inc
 
 * SUPPLIES
@@ -14,8 +13,9 @@ vcore vdd_core 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 
 * REFERENCE
-vref_early ref_mid 0 pulse(0 {vdd} {ref_first} 100p 100p {10n - 100p} 20n {ref_count})
-vref_late ref_src ref_mid pulse(0 {vdd} {ref_first + ref_count * 20n + ref_shift} 100p 100p {10n - 100p} 20n)
+* Both sources and the pump's enable start parked and are placed once the run is aligned.
+vref_early ref_mid 0 pulse(0 {vdd} 1 100p 100p {10n - 100p} 20n {ref_count})
+vref_late ref_src ref_mid pulse(0 {vdd} 1 100p 100p {10n - 100p} 20n)
 rref ref_src ref_in 50
 xref ref_clk ref_in vdd_drv 0 sg13g2_buf_4
 
@@ -26,7 +26,7 @@ xlo lo vdd_drv 0 sg13g2_tielo
 vring ring_src 0 pwl(0 0 {ring_on} 0 {ring_on + 0.1n} {vdd})
 rring ring_src ring_in 50
 xring_en ring_en ring_in vdd_drv 0 sg13g2_buf_1
-vpump pump_src 0 pwl(0 0 {pump_on} 0 {pump_on + 0.1n} {vdd})
+vpump pump_src 0 pwl(0 0 1 0 1.1 {vdd})
 rpump pump_src pump_in 50
 xpump_en cp_en pump_in vdd_drv 0 sg13g2_buf_1
 
@@ -103,20 +103,84 @@ xduty_in duty_high 0 cparasitic c=3f
 .options method=trap
 .tran 20p {tstop} 0 20p
 .save v(ref_clk) v(fb_clk) v(xcore.clk_fb) v(vctrl) i(vcore)
-.csparam power_from={power_from}
-.csparam power_to={tstop}
+.csparam ring_on={ring_on}
+.csparam ref_lead={ref_lead}
+.csparam pump_after={pump_after}
+.csparam modulus={modulus}
+.csparam ref_count={ref_count}
+.csparam ref_shift={ref_shift}
+.csparam span={span}
 .csparam supply={vdd}
 
 .control
 set num_threads=1
+let vhalf = supply/2
+let reset_time = 2.1n
+
+* ALIGNMENT
+* The divider's first period after reset depends on every initial condition, so the run
+* stops in 2 ns steps until it has the second logged feedback edge and 13 ring periods
+* after it. The third edge follows one period at the priming modulus later.
+let look = ring_on + 20n
+let tries = 0
+let aligned = 0
+stop when time = $&look
 run
+while tries < 60
+  let n = length(time)
+  let last = n - 1
+  let stop = n - 2
+  let fb_high = v(fb_clk) gt vhalf
+  let fb_rises = ((fb_high[1,$&last] - fb_high[0,$&stop]) gt 0) * (time[1,$&last] gt reset_time)
+  if mean(fb_rises)*length(fb_rises) >= 2
+    meas tran second when v(fb_clk)=$&vhalf rise=2 td=$&reset_time
+    let ring_high = v(xcore.clk_fb) gt vhalf
+    let ring_rises = ((ring_high[1,$&last] - ring_high[0,$&stop]) gt 0) * (time[1,$&last] gt second)
+    if mean(ring_rises)*length(ring_rises) >= 13
+      meas tran ring_a when v(xcore.clk_fb)=$&vhalf rise=1 td=$&second
+      meas tran ring_b when v(xcore.clk_fb)=$&vhalf rise=11 td=$&second
+      let aligned = 1
+      break
+    end
+  end
+  delete all
+  let look = look + 2n
+  let tries = tries + 1
+  stop when time = $&look
+  resume
+end
+if aligned = 0
+  echo "ERROR: no second feedback edge and ring periods after it by $&look s"
+  quit 1
+end
+let ring_period = (ring_b - ring_a)/10
+let third = second + modulus*ring_period
+let ref_first = third - ref_lead
+let ref_later = ref_first + ref_count*20n + ref_shift
+let pump_on = ref_first + pump_after
+let pump_high = pump_on + 0.1n
+let run_end = ref_first + span
+if min(ref_first, pump_on) < look + 0.5n
+  echo "ERROR: the third feedback edge, predicted at $&third s, comes too soon"
+  quit 1
+end
+echo "ref_first = $&ref_first"
+echo "pump_on = $&pump_on"
+alter @vref_early[pulse] = [ 0 $&supply $&ref_first 100p 100p 9.9n 20n $&ref_count ]
+alter @vref_late[pulse] = [ 0 $&supply $&ref_later 100p 100p 9.9n 20n ]
+alter @vpump[pwl] = [ 0 0 $&pump_on 0 $&pump_high $&supply ]
+delete all
+stop when time = $&run_end
+resume
+
+* WAVES AND POWER
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
 let clk_fb = v(xcore.clk_fb)
 wrdata core.txt v(ref_clk) v(fb_clk) clk_fb v(vctrl)
 let core_current = 1
-meas tran core_current avg i(vcore) from=$&power_from to=$&power_to
+meas tran core_current avg i(vcore) from=$&pump_on to=$&run_end
 if core_current >= 0
   echo loop_core: no core current measured
   quit 1

@@ -22,17 +22,20 @@ REF_PERIOD = 20e-9
 RATIO = 19.9
 TARGET_HZ = RATIO / REF_PERIOD
 PHASE_ERROR = 2e-9                    # reference leads the first feedback edge
-SETTLE_TIME = 1.6e-6                  # lock by 0.6 us still leaves the hold to the end
+SETTLE_TIME = 1.2e-6                  # lock by 0.5 us still leaves the hold to the end
 TRIANGLE_SLOPE = 0.0085 / 625         # share of the ratio a cycle, down from the top
 LATENCY = 1                           # periods from a modulus launch to its count
 PRIMING = 5                           # launches of the rounded ratio while the modulator fills
 # The triangle's frequency ramp leaves a tracking lag of 170 ps at tt and about 280 ps at ss
 # (lower Icp and Kvco), so lock holds the residual within half a VCO period.
 LOCK_BOUND = 500e-12
-HOLD_CYCLES = 50                      # one microsecond of reference cycles
+HOLD_CYCLES = 35                      # twice the loop's settling time
 RESET_TIME = 2.1e-9                   # the logic leaves reset here and logs every edge after it
+FIRST_EDGE_STOP = 40e-9               # the fitted divider's first edge comes near 5 ns
 
 RING_START = 5e-9
+ALIGN_BOUND = 160e-9                  # the core run finds its third feedback edge within this
+ALIGN_TOLERANCE = 50e-12              # on the reference's lead, well inside SIGN_THRESHOLD
 CHECK_CYCLES = 10                     # half with the reference ahead, half behind
 CHECK_LEAD = 0.5e-9                   # reference ahead at the check's first edge
 CHECK_LAG = 0.8e-9                    # reference behind after its step
@@ -213,34 +216,29 @@ def preset():
 
 # RUNS
 
-def core_run(band, vctrl, nzero, ring_on, pump_on, ref_first, ref_count, ref_shift, power_from, stop):
+def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, span, ratio):
+    """The whole core from the preset with the reference aligned in the run to the third
+    feedback edge; the first reference edge and the pump's enable as placed."""
+    stop = RING_START + ALIGN_BOUND + span
     lines = includes() + [band_bits(band), parameters(
-        vctrl_start=vctrl, nzero_start=nzero, ring_on=ring_on, pump_on=pump_on, ref_first=ref_first,
-        ref_count=ref_count, ref_shift=ref_shift, power_from=power_from, tstop=stop)]
-    return ngspice("loop_core", "core.inc", lines, "core.log")
+        vctrl_start=vctrl, nzero_start=nzero, ring_on=RING_START, ref_lead=ref_lead, pump_after=pump_after,
+        modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, span=span, tstop=stop)]
+    output = ngspice("loop_core", "core.inc", lines, "core.log")
+    reference = printed(output, "ref_first")
 
-
-def transistor_start(band, vctrl, nzero, ratio):
-    """The third feedback edge from the ring's start, past the divider's random first period,
-    and the divider's delay, with the pump and reference off.
-
-    The divider's state at the operating point depends on every initial condition, so the
-    start run must use exactly those of the run that it aligns.
-    """
-    core_image(ratio, "core_modulus.log")
-    stop = RING_START + 3.5 * REF_PERIOD
-    core_run(band, vctrl, nzero, RING_START, 1.0, 1.0, 1, 0.0, RING_START, stop)
-    shutil.copyfile(folder() / "core.txt", folder() / "start.txt")
-    feedback = edges_of(folder() / "start.txt", "v(fb_clk)", after=RESET_TIME)
-    ring = edges_of(folder() / "start.txt", "clk_fb")
-    if len(feedback) < 3:
-        raise BenchError(f"the divider gave {len(feedback)} edges in the first {stop * 1e9:.0f} ns")
-    if feedback[0] < RING_START:
-        raise BenchError(f"the divider gave an edge at {feedback[0] * 1e9:.2f} ns, before the ring started")
+    # The third edge was predicted from the ring's period, so the lead is checked on the waves.
+    feedback = edges_of(folder() / "core.txt", "v(fb_clk)", after=RESET_TIME)
+    ring = edges_of(folder() / "core.txt", "clk_fb")
+    if len(feedback) < 3 or feedback[0] < RING_START:
+        raise BenchError(f"the divider's first edges are wrong: {feedback[:3] * 1e9} ns")
+    lead = feedback[2] - reference
+    if abs(lead - ref_lead) > ALIGN_TOLERANCE:
+        raise BenchError(f"the reference leads the third feedback edge by {lead * 1e12:.1f} ps, "
+                         f"not {ref_lead * 1e12:.0f} ps")
     earlier = ring[ring < feedback[2]]
     if len(earlier) == 0:
         raise BenchError("no ring edge ahead of the feedback edge")
-    return feedback[2], feedback[2] - earlier[-1]
+    return output, reference, printed(output, "pump_on"), feedback[2] - earlier[-1]
 
 
 def settle(fit, vctrl, delay):
@@ -255,7 +253,7 @@ def settle(fit, vctrl, delay):
                                                                 divider_delay=delay, tstop=stop)]
         return ngspice("loop_settle", "settle.inc", lines, "settle.log")
 
-    run(1.0, 100e-9)
+    run(1.0, FIRST_EDGE_STOP)
     first = edges_of(folder() / "settle.txt", "v(fb_clk)", after=RESET_TIME)
     if len(first) == 0:
         raise BenchError("the fitted divider gave no edge")
@@ -281,7 +279,7 @@ def settle(fit, vctrl, delay):
     return result, state["v(vctrl)"], state["v(xlpf.nzero)"], ratio
 
 
-def check(band, vctrl, nzero, ratio, first):
+def check(band, vctrl, nzero, ratio):
     """Ten reference cycles on transistors from the settled point, reference ahead then behind.
 
     The pump acts on the raw phase error, modulator steps included, so in every cycle whose
@@ -294,12 +292,11 @@ def check(band, vctrl, nzero, ratio, first):
     # moves the reference past that drift to the lag wanted.
     drift = (round(ratio) - ratio) / ratio * REF_PERIOD * (PRIMING - 1)
     shift = CHECK_LEAD + drift + CHECK_LAG
-    start = first - CHECK_LEAD
-    stop = start + (CHECK_CYCLES + 0.5) * REF_PERIOD + shift
+    span = (CHECK_CYCLES + 0.5) * REF_PERIOD + shift
     # Feedback edges from the divider's random first period leave the detector's dn set, and
     # the first reference edge clears it with a reset, so the pump starts after that reset.
-    enable = start + PUMP_AFTER_REFERENCE
-    output = core_run(band, vctrl, nzero, RING_START, enable, start, ahead, shift, enable, stop)
+    output, _, enable, core_delay = core_run(band, vctrl, nzero, CHECK_LEAD, PUMP_AFTER_REFERENCE, ahead, shift,
+                                             span, ratio)
     shutil.copyfile(folder() / "core.txt", folder() / "check.txt")
     shutil.copyfile(folder() / "core_modulus.log", folder() / "check_modulus.log")
     trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY,
@@ -316,7 +313,7 @@ def check(band, vctrl, nzero, ratio, first):
         sign = "lead" if error > 0 else "lag"
         judged[sign] += 1
         wrong[sign] += int((error > 0) != (step > 0))
-    return result["count_errors"], judged, wrong, printed(output, "core_power_w")
+    return result["count_errors"], judged, wrong, printed(output, "core_power_w"), core_delay
 
 
 # BLOCKS AND MODEL STEP
@@ -426,9 +423,8 @@ def standalone(corner, behavioural):
 def behavioural_loop():
     """The whole core with some blocks behavioural, for closing the loop block by block."""
     band, vctrl = 32, vdd() / 2
-    first, _ = transistor_start(band, vctrl, vctrl, RATIO)
-    start = first - PHASE_ERROR
-    core_run(band, vctrl, vctrl, RING_START, start - 1e-9, start, 1, 0.0, SETTLE_TIME * 0.75, SETTLE_TIME)
+    core_image(RATIO, "core_modulus.log")
+    core_run(band, vctrl, vctrl, PHASE_ERROR, -1e-9, 1, 0.0, SETTLE_TIME, RATIO)
     _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, LOCK_BOUND,
                                   HOLD_CYCLES, RESET_TIME, PRIMING)
     for name, value in result.items():
@@ -455,8 +451,7 @@ def main():
         band, vctrl, kvco, fit = preset()
         delay = divider_delay()
         settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
-        first, core_delay = transistor_start(band, vctrl_settled, nzero_settled, ratio)
-        count_errors, judged, wrong, power = check(band, vctrl_settled, nzero_settled, ratio, first)
+        count_errors, judged, wrong, power, core_delay = check(band, vctrl_settled, nzero_settled, ratio)
     except (BenchError, lockcheck.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
 

@@ -69,7 +69,7 @@ The period-jitter estimate at ss splits into the ring (0.66 ps), the modulator's
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (five vctrl points, two of them close about the lock point) and the divider counting in Icarus with the delay of the transistor divider. It starts 2 ns behind the reference at a ratio of 19.9 with the spread on, and runs 1.6 us with the pump's charge tolerances. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. `locked` is 1 only if the settling run holds its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for 50 reference cycles to the end with every count right, and the check counts right in every cycle and corrects the right way in at least three judged cycles of each sign.
+The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (five vctrl points, two of them close about the lock point) and the divider counting in Icarus with the delay of the transistor divider. It starts 2 ns behind the reference at a ratio of 19.9 with the spread on, and runs 1.2 us with the pump's charge tolerances. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes, so no separate start run is needed. `locked` is 1 only if the settling run holds its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for 35 reference cycles to the end with every count right, and the check counts right in every cycle and corrects the right way in at least three judged cycles of each sign.
 
 ![Lock transient](doc/lock_transient.png)
 
