@@ -516,7 +516,9 @@ module goasc_model;
         end else if (command == "write") begin
             write_register(address(tokens[1]), 32'($rtoi(number(2))));
         end else if (command == "ctrl") begin
-            write_register(CTRL, {29'd0, number(3) != 0.0, number(2) != 0.0, number(1) != 0.0});
+            // ctrl ENABLE SPREAD INTEGER [TABLE]
+            value = fields > 4 ? int'(number(4) != 0.0) : 0;
+            write_register(CTRL, {28'd0, value != 0, number(3) != 0.0, number(2) != 0.0, number(1) != 0.0});
         end else if (command == "test_mode") begin
             @(negedge ref_clk) test_mode = number(1) != 0.0;
         end else if (command == "wait") begin

@@ -13,9 +13,9 @@ MODEL_SOURCES = ["model/goasc_analog.sv", "model/loop_monitor.sv"]
 TOPS = {"goasc_model": "model/goasc_model.sv", "goasc_step": "model/goasc_step.sv"}
 TRIANGLE_US = 25.0                      # 1250 fb_clk cycles at 50 MHz
 LOCK_TIMEOUT_US = 60.0
-# A write in lock is ramped at the triangle's slope until vwin sees the band run out, so a
-# doubling of the ratio takes far longer than a cold start.
-RELOCK_TIMEOUT_US = 400.0
+# Calibration with the table sweeps all 64 codes before the band search, about 200 us.
+TABLE_LOCK_TIMEOUT_US = 260.0
+RELOCK_TIMEOUT_US = 60.0
 BUILT = {}                              # images compiled by this process, by folder
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -138,18 +138,18 @@ def spread_run(params, folder, ratio, periods=2):
 
 
 def relock_run(params, folder):
-    """Lock at 10.0, then a RATIO write of 20.0 timed to STATUS.locked at the new frequency."""
+    """Lock at 10.0 with the table calibrated, then a RATIO write of 20.0 timed to STATUS.locked at the new frequency."""
     script = "\n".join([
         "ratio 10.0",
-        "ctrl 1 1 0",
-        f"wait_for locked 1 {LOCK_TIMEOUT_US}",
+        "ctrl 1 1 0 1",
+        f"wait_for locked 1 {TABLE_LOCK_TIMEOUT_US}",
         "wait 5",
         "mark",
         "ratio 20.0",
         f"wait_lock_at {RELOCK_TIMEOUT_US}",
         "print_since_mark relock_us",
         ""])
-    found, failed = script_run(params, folder, "relock", script, LOCK_TIMEOUT_US + RELOCK_TIMEOUT_US + 20)
+    found, failed = script_run(params, folder, "relock", script, TABLE_LOCK_TIMEOUT_US + RELOCK_TIMEOUT_US + 20)
     return found, failed
 
 

@@ -1,14 +1,17 @@
-// Band search at the preset voltage: pick the half at code 32, then a rising search inside it.
+// Band search at the preset voltage, on live counts or on a table of every code's count.
 `default_nettype none
 module band_search #(
-    parameter int GAP      = 4,     // ref_clk cycles for the ring to settle on a new code
-    parameter int WIDTH    = 12,
-    parameter int FRACTION = 4      // fraction bits of the target
+    parameter int GAP         = 4,      // ref_clk cycles for the ring to settle on a new code
+    parameter int WIDTH       = 12,
+    parameter int FRACTION    = 4,      // fraction bits of the target
+    parameter int TABLE_SHIFT = 1       // octaves between a sweep window and a trial window
 ) (
     input  logic             ref_clk,
     input  logic             rst_n,
     input  logic             enable,        // low aborts a search
     input  logic             start,
+    input  logic             table_mode,    // a start sweeps every code into the table first
+    input  logic             lookup,        // search on the table's counts, no window counted
     input  logic [WIDTH+FRACTION-1:0] target,   // count expected at the commanded ratio
     input  logic             step_up,
     input  logic             step_down,
@@ -19,7 +22,10 @@ module band_search #(
     output logic             end_miss,      // with done
     output logic             no_clock,      // with done, a window had no answer
     output logic             overflow,      // with done, a window count saturated
+    output logic             table_valid,
+    output logic             target_far,    // the target lies beyond any reach of the present band
     output logic             count_start,
+    output logic             count_short,   // the window of a sweep
     input  logic             count_done,
     input  logic             count_timeout,
     input  logic [WIDTH-1:0] count
@@ -27,8 +33,12 @@ module band_search #(
 
     localparam int GAP_WIDTH = $clog2(GAP + 1);
 
+    // A band spans at most 9 % either side of its count at the preset (Kvco / f of
+    // 0.45 /V over the vwin thresholds), so a target 1/8 away cannot be reached.
+    localparam int REACH_SHIFT = 3;
+
     typedef enum logic [2:0] {IDLE, SETTLE, MEASURE, DECIDE, FINISH} phase_t;
-    typedef enum logic [1:0] {HALF_TRIAL, BIT_TRIALS, ZERO_TRIAL} stage_t;
+    typedef enum logic [1:0] {HALF_TRIAL, BIT_TRIALS, ZERO_TRIAL, SWEEP} stage_t;
 
     phase_t               phase;
     stage_t               stage;
@@ -42,11 +52,32 @@ module band_search #(
     logic [WIDTH-1:0]     result;
     logic                 is_slow;
     logic [WIDTH+FRACTION:0] slow_error, fast_error;
+    logic                 from_table;           // trials read the table
+    logic [WIDTH-1:0]     counts [64];          // count of each code at the preset
+    logic [WIDTH+FRACTION:0] band_level, distance;
 
     // Counts are compared with the target in its own fixed point.
     assign is_slow    = {result, FRACTION'(0)} <= target;
     assign slow_error = {1'b0, target} - {1'b0, slow_count, FRACTION'(0)};
     assign fast_error = {1'b0, fast_count, FRACTION'(0)} - {1'b0, target};
+
+    assign count_short = stage == SWEEP;
+
+    // REACH OF THE PRESENT BAND
+    assign band_level = {1'b0, counts[band], FRACTION'(0)};
+    assign distance   = band_level > {1'b0, target} ? band_level - {1'b0, target}
+                                                    : {1'b0, target} - band_level;
+    assign target_far = distance > (band_level >> REACH_SHIFT);
+
+    // TABLE
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int code = 0; code < 64; code++)
+                counts[code] <= '0;
+        end else if (phase == DECIDE && stage == SWEEP) begin
+            counts[band] <= result << TABLE_SHIFT;
+        end
+    end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,6 +98,8 @@ module band_search #(
             no_clock    <= 1'b0;
             overflow    <= 1'b0;
             count_start <= 1'b0;
+            from_table  <= 1'b0;
+            table_valid <= 1'b0;
         end else begin
             done        <= 1'b0;
             count_start <= 1'b0;
@@ -75,17 +108,20 @@ module band_search #(
                 phase <= IDLE;
             else case (phase)
                 IDLE: begin
-                    if (start) begin
+                    if (start || lookup) begin
                         phase      <= SETTLE;
-                        stage      <= HALF_TRIAL;
+                        stage      <= stage_t'(start && table_mode ? SWEEP : HALF_TRIAL);
                         wait_count <= GAP_WIDTH'(GAP);
-                        band       <= 6'd32;
+                        band       <= start && table_mode ? 6'd0 : 6'd32;
+                        from_table <= lookup && !start;
                         accepted   <= '0;
                         have_slow  <= 1'b0;
                         have_fast  <= 1'b0;
                         end_miss   <= 1'b0;
                         no_clock   <= 1'b0;
                         overflow   <= 1'b0;
+                        if (start)
+                            table_valid <= 1'b0;
                     end else if (load) begin
                         band <= load_value;
                     end else if (step_up && band != 6'd63) begin
@@ -96,7 +132,10 @@ module band_search #(
                 end
 
                 SETTLE: begin
-                    if (wait_count == '0) begin
+                    if (from_table) begin
+                        phase  <= DECIDE;
+                        result <= counts[band];
+                    end else if (wait_count == '0) begin
                         phase       <= MEASURE;
                         count_start <= 1'b1;
                     end else begin
@@ -122,6 +161,18 @@ module band_search #(
                     phase      <= SETTLE;
                     wait_count <= GAP_WIDTH'(GAP);
                     case (stage)
+                        // Every code in turn, then the search on the table
+                        SWEEP: begin
+                            if (band == 6'd63) begin
+                                stage       <= HALF_TRIAL;
+                                band        <= 6'd32;
+                                from_table  <= 1'b1;
+                                table_valid <= 1'b1;
+                            end else begin
+                                band <= band + 6'd1;
+                            end
+                        end
+
                         // Code 32 already fast at the preset means the lower half.
                         HALF_TRIAL: begin
                             upper      <= is_slow;
@@ -154,7 +205,7 @@ module band_search #(
                             end
                         end
 
-                        default: begin
+                        ZERO_TRIAL: begin
                             have_slow  <= is_slow;
                             slow_count <= result;
                             phase      <= FINISH;

@@ -2,6 +2,7 @@
 `default_nettype none
 module freq_counter #(
     parameter int WINDOW  = 256,    // ref_clk cycles
+    parameter int SHORT   = 32,     // ref_clk cycles of a short window
     parameter int TIMEOUT = 64,     // ref_clk cycles after the window for the answer
     parameter int WIDTH   = 12
 ) (
@@ -10,6 +11,8 @@ module freq_counter #(
     input  logic             fb_clk,
     input  logic             fb_rst_n,
     input  logic             start,         // ref_clk pulse, ignored while busy
+    input  logic             short_window,  // with start
+    input  logic             abort,         // closes an open window early
     output logic             busy,
     output logic             done,          // ref_clk pulse
     output logic             timed_out,     // with done, fb_clk gave no answer
@@ -61,12 +64,12 @@ module freq_counter #(
                     if (start) begin
                         phase <= OPEN;
                         gate  <= 1'b1;
-                        timer <= TIMER_WIDTH'(WINDOW - 1);
+                        timer <= short_window ? TIMER_WIDTH'(SHORT - 1) : TIMER_WIDTH'(WINDOW - 1);
                     end
                 end
                 OPEN: begin
                     answer_seen <= answer_sync;
-                    if (timer == '0) begin
+                    if (timer == '0 || abort) begin
                         phase <= WAIT;
                         gate  <= 1'b0;
                         timer <= TIMER_WIDTH'(TIMEOUT - 1);

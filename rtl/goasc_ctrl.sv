@@ -4,8 +4,11 @@ module goasc_ctrl #(
     parameter int         BIAS_CYCLES     = 100,    // ref_clk, 2 us
     parameter int         PRESET_CYCLES   = 25,     // ref_clk
     parameter int         SEARCH_WINDOW   = 256,    // ref_clk cycles a band trial
+    parameter int         TABLE_WINDOW    = 128,    // ref_clk cycles a code in the table sweep
     parameter int         LOCK_WINDOW     = 128,    // ref_clk cycles a lock count
     parameter int         LOCK_CONFIRM    = 4,      // windows in a row
+    parameter int         SHORT_WINDOW    = 32,     // ref_clk cycles a lock count in a relock from the table
+    parameter int         SHORT_CONFIRM   = 3,
     parameter int         ACQUIRE_WINDOWS = 32,
     parameter int         ACCEPT_CYCLES   = 1300,   // ref_clk, end-code acceptance
     parameter int         STEP_CYCLES     = 100,    // ref_clk, settling after a drift step
@@ -49,7 +52,7 @@ module goasc_ctrl #(
 
     // REGISTERS
     logic [28:0] ratio;
-    logic        enable, spread_en, integer_mode;
+    logic        enable, spread_en, integer_mode, table_mode;
     logic        ratio_write, ctrl_write, band_write, trim_write, status_read;
     logic        busy, cal_failed, search_running, drift_step, end_flag, ref_lost_status;
     logic        locked_ref;
@@ -75,6 +78,7 @@ module goasc_ctrl #(
         .enable         (enable),
         .spread_en      (spread_en),
         .integer_mode   (integer_mode),
+        .table_mode     (table_mode),
         .ratio_write    (ratio_write),
         .ctrl_write     (ctrl_write),
         .band_write     (band_write),
@@ -84,8 +88,9 @@ module goasc_ctrl #(
 
     // SEQUENCER
     logic search_done, search_end_miss, search_no_clock, search_overflow;
-    logic search_enable, search_start, band_up, band_down;
-    logic in_lock, lock_lost, window_done, lock_enable;
+    logic search_enable, search_start, search_lookup, band_up, band_down;
+    logic table_valid, target_far;
+    logic in_lock, lock_lost, window_done, lock_enable, lock_fast;
     logic trim_done, trim_enable, trim_start;
     logic ratio_pending, ramp_busy_sync, send, send_ramp;
     logic ref_lost_fb, ref_lost_sync, ref_lost_ack;
@@ -102,6 +107,7 @@ module goasc_ctrl #(
         .rst_n           (ref_rst_n),
         .enable          (enable),
         .integer_mode    (integer_mode),
+        .table_mode      (table_mode),
         .ratio_write     (ratio_write),
         .ctrl_write      (ctrl_write),
         .status_read     (status_read),
@@ -120,14 +126,18 @@ module goasc_ctrl #(
         .search_end_miss (search_end_miss),
         .search_no_clock (search_no_clock),
         .search_overflow (search_overflow),
+        .table_valid     (table_valid),
+        .target_far      (target_far),
         .search_enable   (search_enable),
         .search_start    (search_start),
+        .search_lookup   (search_lookup),
         .band_up         (band_up),
         .band_down       (band_down),
         .in_lock         (in_lock),
         .lock_lost       (lock_lost),
         .window_done     (window_done),
         .lock_enable     (lock_enable),
+        .lock_fast       (lock_fast),
         .trim_done       (trim_done),
         .trim_enable     (trim_enable),
         .trim_start      (trim_start),
@@ -146,19 +156,22 @@ module goasc_ctrl #(
     );
 
     // BAND SEARCH
-    logic                   search_count_start, search_count_done, search_count_timeout;
+    logic                   search_count_start, search_count_short, search_count_done, search_count_timeout;
     logic [COUNT_WIDTH-1:0] search_count;
     logic [COUNT_WIDTH+3:0] search_target;      // four fraction bits
 
     assign search_target = (COUNT_WIDTH + 4)'(ratio >> (TARGET_SHIFT - 4));
 
     band_search #(
-        .WIDTH (COUNT_WIDTH)
+        .WIDTH       (COUNT_WIDTH),
+        .TABLE_SHIFT ($clog2(SEARCH_WINDOW / TABLE_WINDOW))
     ) search (
         .ref_clk       (ref_clk),
         .rst_n         (ref_rst_n),
         .enable        (search_enable),
         .start         (search_start),
+        .table_mode    (table_mode),
+        .lookup        (search_lookup),
         .target        (search_target),
         .step_up       (band_up),
         .step_down     (band_down),
@@ -169,7 +182,10 @@ module goasc_ctrl #(
         .end_miss      (search_end_miss),
         .no_clock      (search_no_clock),
         .overflow      (search_overflow),
+        .table_valid   (table_valid),
+        .target_far    (target_far),
         .count_start   (search_count_start),
+        .count_short   (search_count_short),
         .count_done    (search_count_done),
         .count_timeout (search_count_timeout),
         .count         (search_count)
@@ -177,35 +193,44 @@ module goasc_ctrl #(
 
     freq_counter #(
         .WINDOW (SEARCH_WINDOW),
+        .SHORT  (TABLE_WINDOW),
         .WIDTH  (COUNT_WIDTH)
     ) search_counter (
-        .ref_clk   (ref_clk),
-        .ref_rst_n (ref_rst_n),
-        .fb_clk    (fb_clk),
-        .fb_rst_n  (fb_rst_n),
-        .start     (search_count_start),
-        .busy      (),
-        .done      (search_count_done),
-        .timed_out (search_count_timeout),
-        .count     (search_count)
+        .ref_clk      (ref_clk),
+        .ref_rst_n    (ref_rst_n),
+        .fb_clk       (fb_clk),
+        .fb_rst_n     (fb_rst_n),
+        .start        (search_count_start),
+        .short_window (search_count_short),
+        .abort        (1'b0),
+        .busy         (),
+        .done         (search_count_done),
+        .timed_out    (search_count_timeout),
+        .count        (search_count)
     );
 
     // LOCK DETECTOR
-    logic                   lock_count_start, lock_count_busy, lock_count_done, lock_count_timeout;
+    logic                   lock_count_start, lock_count_short, lock_count_abort;
+    logic                   lock_count_busy, lock_count_done, lock_count_timeout;
     logic [COUNT_WIDTH-1:0] lock_count;
 
     lock_detector #(
-        .WINDOW  (LOCK_WINDOW),
-        .CONFIRM (LOCK_CONFIRM),
-        .WIDTH   (COUNT_WIDTH)
+        .WINDOW        (LOCK_WINDOW),
+        .CONFIRM       (LOCK_CONFIRM),
+        .SHORT         (SHORT_WINDOW),
+        .SHORT_CONFIRM (SHORT_CONFIRM),
+        .WIDTH         (COUNT_WIDTH)
     ) lock (
         .ref_clk       (ref_clk),
         .rst_n         (ref_rst_n),
         .enable        (lock_enable),
+        .fast          (lock_fast),
         .in_lock       (in_lock),
         .lost          (lock_lost),
         .window_done   (window_done),
         .count_start   (lock_count_start),
+        .count_short   (lock_count_short),
+        .count_abort   (lock_count_abort),
         .count_busy    (lock_count_busy),
         .count_done    (lock_count_done),
         .count_timeout (lock_count_timeout),
@@ -214,17 +239,20 @@ module goasc_ctrl #(
 
     freq_counter #(
         .WINDOW (LOCK_WINDOW),
+        .SHORT  (SHORT_WINDOW),
         .WIDTH  (COUNT_WIDTH)
     ) lock_counter (
-        .ref_clk   (ref_clk),
-        .ref_rst_n (ref_rst_n),
-        .fb_clk    (fb_clk),
-        .fb_rst_n  (fb_rst_n),
-        .start     (lock_count_start),
-        .busy      (lock_count_busy),
-        .done      (lock_count_done),
-        .timed_out (lock_count_timeout),
-        .count     (lock_count)
+        .ref_clk      (ref_clk),
+        .ref_rst_n    (ref_rst_n),
+        .fb_clk       (fb_clk),
+        .fb_rst_n     (fb_rst_n),
+        .start        (lock_count_start),
+        .short_window (lock_count_short),
+        .abort        (lock_count_abort),
+        .busy         (lock_count_busy),
+        .done         (lock_count_done),
+        .timed_out    (lock_count_timeout),
+        .count        (lock_count)
     );
 
     // DUTY TRIM

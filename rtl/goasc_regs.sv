@@ -21,6 +21,7 @@ module goasc_regs (
     output logic        enable,
     output logic        spread_en,
     output logic        integer_mode,
+    output logic        table_mode,     // calibrate a table of every band
     output logic        ratio_write,    // pulse, accepted write
     output logic        ctrl_write,     // pulse
     output logic        band_write,     // pulse, test mode
@@ -61,6 +62,7 @@ module goasc_regs (
             enable        <= 1'b0;
             spread_en     <= 1'b0;
             integer_mode  <= 1'b0;
+            table_mode    <= 1'b0;
             write_refused <= 1'b0;
             ratio_write   <= 1'b0;
             ctrl_write    <= 1'b0;
@@ -79,6 +81,7 @@ module goasc_regs (
                     enable       <= reg_wdata[0];
                     spread_en    <= reg_wdata[1];
                     integer_mode <= reg_wdata[2];
+                    table_mode   <= reg_wdata[3];
                 end
             end
         end
@@ -95,7 +98,7 @@ module goasc_regs (
         end else begin
             case (reg_addr)
                 RATIO:   reg_rdata <= {3'b000, ratio};
-                CTRL:    reg_rdata <= {29'd0, integer_mode, spread_en, enable};
+                CTRL:    reg_rdata <= {28'd0, table_mode, integer_mode, spread_en, enable};
                 STATUS:  reg_rdata <= {24'd0, ref_lost, end_flag, write_refused, drift_step,
                                        search_running, cal_failed, busy, locked};
                 BAND:    reg_rdata <= {26'd0, band};

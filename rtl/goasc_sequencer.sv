@@ -14,6 +14,7 @@ module goasc_sequencer #(
     // REGISTERS
     input  logic       enable,
     input  logic       integer_mode,
+    input  logic       table_mode,
     input  logic       ratio_write,
     input  logic       ctrl_write,
     input  logic       status_read,
@@ -38,8 +39,11 @@ module goasc_sequencer #(
     input  logic       search_end_miss,
     input  logic       search_no_clock,
     input  logic       search_overflow,
+    input  logic       table_valid,
+    input  logic       target_far,
     output logic       search_enable,
     output logic       search_start,
+    output logic       search_lookup,
     output logic       band_up,
     output logic       band_down,
 
@@ -48,6 +52,7 @@ module goasc_sequencer #(
     input  logic       lock_lost,
     input  logic       window_done,
     output logic       lock_enable,
+    output logic       lock_fast,
 
     // DUTY TRIM
     input  logic       trim_done,
@@ -86,12 +91,14 @@ module goasc_sequencer #(
     logic [1:0]              ramp_wait;
     logic                    end_pending;       // the search ended on an end code that misses
     logic                    after_step;        // relock after a drift step, no trim
+    logic                    fast;              // relock on the table's band, short lock windows
     logic                    ref_lost_last;
 
     logic low_flag, high_flag, any_flag;
     logic confirmed, settled, step_down, step_up;
     logic command, ref_lost_rise;
     logic rerun_search, ramp_command, restart;
+    logic table_ready, relock_write, relock_flag, relock;
 
     // FLAG FILTER
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -127,7 +134,8 @@ module goasc_sequencer #(
     assign step_up       = high_flag && !low_flag && band != 6'd63;
     assign command       = ratio_write || ctrl_write;
     assign ref_lost_rise = ref_lost_seen && !ref_lost_last;
-    assign ramp_command  = ratio_write && confirmed && !integer_mode;
+    assign table_ready   = table_mode && table_valid;
+    assign ramp_command  = ratio_write && confirmed && !integer_mode && !(table_ready && target_far);
 
     always_comb begin
         rerun_search = 1'b0;
@@ -137,13 +145,20 @@ module goasc_sequencer #(
             rerun_search = (low_flag && band == 6'd32) || (high_flag && band == 6'd31);
     end
 
+    // With a table, a write that is not ramped and a ramp that runs out of its band
+    // take the band from the table. Every other cause sweeps the table again, since
+    // the ring may have moved.
+    assign relock_write = ratio_write && !ramp_command && table_ready;
+    assign relock_flag  = state == RAMP && any_flag && table_ready;
+    assign relock       = state != IDLE && state != BIAS && (relock_write || relock_flag);
+
     assign restart = state != IDLE && state != BIAS && (
                          ctrl_write
-                      || (ratio_write && !ramp_command)
+                      || (ratio_write && !ramp_command && !table_ready)
                       || ref_lost_rise
                       || (lock_lost && (state == TRIM || confirmed))
                       || (search_done && search_overflow)
-                      || rerun_search);
+                      || (rerun_search && !relock_flag));
 
     // One band code toward the middle of the window, with the output gated
     task automatic take_step();
@@ -163,6 +178,7 @@ module goasc_sequencer #(
             ramp_wait       <= '0;
             end_pending     <= 1'b0;
             after_step      <= 1'b0;
+            fast            <= 1'b0;
             ref_lost_last   <= 1'b0;
             ref_lost_ack    <= 1'b0;
             cal_failed      <= 1'b0;
@@ -170,6 +186,7 @@ module goasc_sequencer #(
             end_flag        <= 1'b0;
             ref_lost_status <= 1'b0;
             search_start    <= 1'b0;
+            search_lookup   <= 1'b0;
             trim_start      <= 1'b0;
             band_up         <= 1'b0;
             band_down       <= 1'b0;
@@ -177,6 +194,7 @@ module goasc_sequencer #(
             send_ramp       <= 1'b0;
         end else begin
             search_start  <= 1'b0;
+            search_lookup <= 1'b0;
             trim_start    <= 1'b0;
             band_up       <= 1'b0;
             band_down     <= 1'b0;
@@ -198,11 +216,12 @@ module goasc_sequencer #(
 
             if (!enable) begin
                 state <= IDLE;
-            end else if (restart) begin
+            end else if (restart || relock) begin
                 state     <= PRESET;
                 timer     <= TIMER_WIDTH'(PRESET_CYCLES - 1);
                 send      <= 1'b1;
                 send_ramp <= 1'b0;
+                fast      <= !restart;
             end else if (ramp_command) begin
                 state     <= RAMP;
                 ramp_wait <= 2'd3;
@@ -223,6 +242,7 @@ module goasc_sequencer #(
                             timer     <= TIMER_WIDTH'(PRESET_CYCLES - 1);
                             send      <= 1'b1;
                             send_ramp <= 1'b0;
+                            fast      <= 1'b0;
                         end else begin
                             timer <= timer - 1'b1;
                         end
@@ -230,8 +250,9 @@ module goasc_sequencer #(
 
                     PRESET: begin
                         if (timer == '0) begin
-                            state        <= SEARCH;
-                            search_start <= 1'b1;
+                            state         <= SEARCH;
+                            search_start  <= !fast;
+                            search_lookup <= fast;
                         end else begin
                             timer <= timer - 1'b1;
                         end
@@ -266,13 +287,15 @@ module goasc_sequencer #(
                             end
                         end else if (window_done) begin
                             // A band that the search chose and that will not lock has
-                            // failed. After a drift step the search gets another try.
+                            // failed. After a drift step or a band from the table the
+                            // search gets another try.
                             if (windows == WINDOW_WIDTH'(ACQUIRE_WINDOWS - 1)) begin
-                                if (after_step) begin
+                                if (after_step || fast) begin
                                     state     <= PRESET;
                                     timer     <= TIMER_WIDTH'(PRESET_CYCLES - 1);
                                     send      <= 1'b1;
                                     send_ramp <= 1'b0;
+                                    fast      <= 1'b0;
                                 end else begin
                                     state      <= FAILED;
                                     cal_failed <= 1'b1;
@@ -343,6 +366,7 @@ module goasc_sequencer #(
     assign search_enable  = state == SEARCH;
     assign trim_enable    = state == TRIM;
     assign lock_enable    = state == ACQUIRE || state == WATCH || state == TRIM || confirmed;
+    assign lock_fast      = fast && state == ACQUIRE;
     assign search_running = state == SEARCH;
     assign busy           = state != IDLE && state != LOCKED && state != FAILED;
 

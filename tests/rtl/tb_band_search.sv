@@ -10,18 +10,22 @@ module tb_band_search;
     logic             rst_n   = 1'b0;
     logic             enable  = 1'b0;
     logic             start   = 1'b0;
+    logic             table_mode = 1'b0;
+    logic             lookup  = 1'b0;
     logic [WIDTH+3:0] target  = '0;     // four fraction bits
     logic             step_up = 1'b0, step_down = 1'b0, load = 1'b0;
     logic [5:0]       load_value = '0;
     logic [5:0]       band;
     logic             done, end_miss, no_clock, overflow;
-    logic             count_start;
+    logic             table_valid, target_far;
+    logic             count_start, count_short;
     logic             count_done    = 1'b0;
     logic             count_timeout = 1'b0;
     logic [WIDTH-1:0] count         = '0;
 
     real table_ghz [64];
     int  trials;
+    int  short_trials;
     int  first_code;
     bit  dead_ring  = 1'b0;
     bit  runaway    = 1'b0;
@@ -34,6 +38,8 @@ module tb_band_search;
         .rst_n         (rst_n),
         .enable        (enable),
         .start         (start),
+        .table_mode    (table_mode),
+        .lookup        (lookup),
         .target        (target),
         .step_up       (step_up),
         .step_down     (step_down),
@@ -44,7 +50,10 @@ module tb_band_search;
         .end_miss      (end_miss),
         .no_clock      (no_clock),
         .overflow      (overflow),
+        .table_valid   (table_valid),
+        .target_far    (target_far),
         .count_start   (count_start),
+        .count_short   (count_short),
         .count_done    (count_done),
         .count_timeout (count_timeout),
         .count         (count)
@@ -55,13 +64,17 @@ module tb_band_search;
     `include "checks.svh"
 
     // COUNT SOURCE
-    // Answers each window 20 cycles later with 16 f_ring / f_ref, rounded.
+    // Answers each window 20 cycles later with 16 f_ring / f_ref, rounded, or
+    // half that for a short window.
     always @(posedge ref_clk) begin
+        real scale;
         if (count_start) begin
             if (trials == 0) first_code = band;
             trials++;
+            short_trials += count_short;
+            scale = count_short ? SCALE / 2.0 : SCALE;
             repeat (20) @(posedge ref_clk);
-            count         <= dead_ring ? '0 : runaway ? '1 : WIDTH'($rtoi(SCALE * table_ghz[band] / F_REF + 0.5));
+            count         <= dead_ring ? '0 : runaway ? '1 : WIDTH'($rtoi(scale * table_ghz[band] / F_REF + 0.5));
             count_timeout <= dead_ring;
             count_done    <= 1'b1;
             @(posedge ref_clk);
@@ -96,9 +109,47 @@ module tb_band_search;
         enable = 1'b0;
     endtask
 
+    // A search on the table: no window counted, one cycle a trial
+    task automatic table_search(input real ratio, output int cycles);
+        target = (WIDTH + 4)'($rtoi(ratio * SCALE * 16.0));
+        trials = 0;
+        @(negedge ref_clk);
+        enable = 1'b1;
+        lookup = 1'b1;
+        @(negedge ref_clk);
+        lookup   = 1'b0;
+        finished = 1'b0;
+        for (cycles = 0; cycles < 2000 && !finished; cycles++) begin
+            @(negedge ref_clk);
+            finished = done;
+        end
+        enable = 1'b0;
+    endtask
+
+    // Every code swept into the table, then the search on it
+    task automatic table_fill(input real ratio);
+        int cycles;
+        target       = (WIDTH + 4)'($rtoi(ratio * SCALE * 16.0));
+        trials       = 0;
+        short_trials = 0;
+        @(negedge ref_clk);
+        enable     = 1'b1;
+        table_mode = 1'b1;
+        start      = 1'b1;
+        @(negedge ref_clk);
+        start    = 1'b0;
+        finished = 1'b0;
+        for (cycles = 0; cycles < 5000 && !finished; cycles++) begin
+            @(negedge ref_clk);
+            finished = done;
+        end
+        enable     = 1'b0;
+        table_mode = 1'b0;
+    endtask
+
     // The nearest code by count among the neighbours in the same half, and
     // an end miss only where no code in the table reaches the target.
-    function automatic string judge(input real ratio);
+    function automatic string judge(input real ratio, input real counts = 1.0);
         real   goal, error, other;
         int    low, high;
         bit    miss_expected, either;
@@ -106,11 +157,11 @@ module tb_band_search;
         goal = ratio * F_REF;
         miss_expected = goal < table_ghz[0] || goal > table_ghz[63];
         // Within one count of an end code either answer is right
-        either = (goal - table_ghz[0]) ** 2 < (F_REF / SCALE) ** 2
-              || (goal - table_ghz[63]) ** 2 < (F_REF / SCALE) ** 2;
+        either = (goal - table_ghz[0]) ** 2 < (counts * F_REF / SCALE) ** 2
+              || (goal - table_ghz[63]) ** 2 < (counts * F_REF / SCALE) ** 2;
         problems = "";
-        if (first_code != 32) problems = {problems, " first trial not at 32"};
-        if (trials > 7)       problems = {problems, $sformatf(" %0d trials", trials)};
+        if (trials > 0 && first_code != 32) problems = {problems, " first trial not at 32"};
+        if (trials > 7)                     problems = {problems, $sformatf(" %0d trials", trials)};
         if (either)
             miss_expected = end_miss;
         if (end_miss != miss_expected)
@@ -126,7 +177,7 @@ module tb_band_search;
             for (int c = low; c <= high; c++) begin
                 other = table_ghz[c] - goal;
                 if (other < 0.0) other = -other;
-                if (other < error - F_REF / SCALE)
+                if (other < error - counts * F_REF / SCALE)
                     problems = {problems, $sformatf(" code %0d nearer than %0d", c, band)};
             end
         end
@@ -153,16 +204,64 @@ module tb_band_search;
         $display("%s: %0d searches, %0d at an end code that misses, %0d wrong", corner, searched, ends, wrong);
     endtask
 
+    // TABLE
+    // The sweep's windows are half as long, so a count of the table is worth two
+    // of a live trial and the nearest code is judged within two counts.
+    task automatic table_check(input string corner);
+        string problems;
+        int    searched, wrong, slow, far_wrong, cycles, longest;
+        logic [5:0] live_band;
+        search(15.0);
+        live_band = band;
+        table_fill(15.0);
+        check(finished && table_valid && trials == 64 && short_trials == 64,
+              $sformatf("%s: sweep of %0d windows, %0d short, table valid %b", corner, trials, short_trials, table_valid));
+        check(band == live_band, $sformatf("%s: table search at 15.0 on %0d, live search on %0d", corner, band, live_band));
+        searched  = 0;
+        wrong     = 0;
+        slow      = 0;
+        far_wrong = 0;
+        longest   = 0;
+        for (real ratio = 5.5; ratio <= 34.0; ratio += 0.23) begin
+            table_search(ratio, cycles);
+            problems = judge(ratio, 2.0);
+            searched++;
+            if (cycles > longest) longest = cycles;
+            if (trials != 0 || cycles > 20) slow++;
+            if (problems != "") begin
+                wrong++;
+                $display("%s table ratio %.3f band %0d:%s", corner, ratio, band, problems);
+            end
+
+            // Reach of the band just found
+            if (!end_miss) begin
+                target = (WIDTH + 4)'($rtoi(ratio * 1.05 * SCALE * 16.0));
+                #1 if (target_far) far_wrong++;
+                target = (WIDTH + 4)'($rtoi(table_ghz[band] / F_REF * 1.16 * SCALE * 16.0));
+                #1 if (!target_far) far_wrong++;
+                target = (WIDTH + 4)'($rtoi(table_ghz[band] / F_REF * 0.86 * SCALE * 16.0));
+                #1 if (!target_far) far_wrong++;
+            end
+        end
+        check(wrong == 0 && slow == 0, $sformatf("%s: %0d of %0d table searches wrong, %0d counted a window or took over 20 cycles",
+                                                 corner, wrong, searched, slow));
+        check(far_wrong == 0, $sformatf("%s: %0d wrong reach decisions", corner, far_wrong));
+        $display("%s: %0d table searches, longest %0d cycles, %0d wrong", corner, searched, longest, wrong);
+    endtask
+
     initial begin
         #35 rst_n = 1'b1;
 
         // TYPICAL, SLOW AND FAST TABLES
         make_table(0.35, 0.035, 0.15, 0.020);
         sweep("3.5 % steps, 15 % fold");
+        table_check("3.5 % steps, 15 % fold");
         make_table(0.30, 0.045, 0.19, 0.025);
         sweep("4.5 % steps, 19 % fold");
+        table_check("4.5 % steps, 19 % fold");
         make_table(0.42, 0.030, 0.10, 0.015);
         sweep("3 % steps, 10 % fold");
+        table_check("3 % steps, 10 % fold");
 
         // BETWEEN TWO BANDS
         // Codes 20 and 21 at 0.95 and 1.0 GHz: 0.962 GHz is nearer 20, 0.990 nearer 21.

@@ -39,6 +39,7 @@ module tb_goasc_ctrl;
     bit  phase_locked;
     int  gated_while_open = 0;  // clk_en high with the loop not closed
     int  pump_in_preset   = 0;
+    int  band_windows     = 0;  // windows counted by the band search
 
     goasc_ctrl dut (
         .ref_clk    (ref_clk),
@@ -114,6 +115,7 @@ module tb_goasc_ctrl;
         duty_high  <= duty_offset + 1.2 * (real'(trim) - 8.0) > 0.0;
         if (clk_en && (!cp_en || preset_en)) gated_while_open++;
         if (cp_en && preset_en) pump_in_preset++;
+        if (dut.search_count_start) band_windows++;
     end
 
     // DIVIDER OUTPUT
@@ -450,6 +452,92 @@ module tb_goasc_ctrl;
               $sformatf("lock at 12.0 on band %0d after the restart", band));
     endtask
 
+    // TABLE OF BAND COUNTS
+    // Calibration sweeps every code into the table, a command far from the band takes
+    // its band from the table with the output gated, and a near one is still ramped.
+    task automatic run_table();
+        int          cycles, wrong_counts, gate_opened, live_windows, windows_before;
+        logic        trimmed;
+        real         expected, difference;
+        realtime     begin_time, calibration_time, relock_time;
+        logic [31:0] value;
+        write(CTRL, 32'h0);
+        write(RATIO, q24(10.0));
+        begin_time = $realtime;
+        write(CTRL, 32'hB);
+        wait_locked(400000, cycles);
+        calibration_time = $realtime - begin_time;
+        read(CTRL, value);
+        check(value == 32'hB, $sformatf("CTRL reads %0h with the table bit", value));
+        check(locked && dut.table_valid && nearest(band, 10.0),
+              $sformatf("calibration with the table locks at 10.0 on band %0d", band));
+
+        // Each code's count at the preset, two counts of 16 f / f_ref allowed
+        wrong_counts = 0;
+        for (int code = 0; code < 64; code++) begin
+            expected   = 16.0 * ring_scale * band_ghz(code) / F_REF;
+            difference = real'(dut.search.counts[code]) - expected;
+            if (difference > 2.0 || difference < -2.0) wrong_counts++;
+        end
+        check(wrong_counts == 0, $sformatf("%0d table counts off", wrong_counts));
+
+        // Command from 0.5 to 1.0 GHz
+        begin_time = $realtime;
+        write(RATIO, q24(20.0));
+        @(negedge locked);
+        gate_opened  = 0;
+        live_windows = 0;
+        // The gate opens for the trim, and locked follows one cycle after the trim ends.
+        trimmed = 1'b0;
+        for (cycles = 0; cycles < 1000 && !locked; cycles++) begin
+            @(posedge ref_clk);
+            if (clk_en && !locked && !dut.trim_enable && !trimmed) gate_opened++;
+            trimmed = dut.trim_enable;
+            if (dut.search_count_start) live_windows++;
+        end
+        relock_time = $realtime - begin_time;
+        check(locked && nearest(band, 20.0) && relock_time < 5000.0,
+              $sformatf("relock from the table at 20.0 on band %0d in %.2f us", band, relock_time / 1000.0));
+        check(gate_opened == 0 && live_windows == 0,
+              $sformatf("relock from the table: gate open %0d cycles outside the trim before lock, %0d band windows counted",
+                        gate_opened, live_windows));
+        $display("table: calibration %.1f us, relock 10.0 to 20.0 in %.2f us on band %0d",
+                 calibration_time / 1000.0, relock_time / 1000.0, band);
+
+        // A stale table: the ring slows 8 % during the preset, so the band from the
+        // table locks only outside the vwin thresholds and a drift step must follow
+        begin
+            int   outside;
+            logic [5:0] table_band;
+            write(RATIO, q24(10.0));
+            wait (preset_en);
+            ring_scale = 0.92;
+            wait (dut.search_done);
+            #1 table_band = band;
+            outside = 0;
+            for (cycles = 0; cycles < 20000 && !(locked && band != table_band); cycles++) begin
+                @(posedge ref_clk);
+                if (locked && (vctrl < 0.4 || vctrl > 0.8)) outside++;
+            end
+            check(locked && band == table_band + 6'd1 && outside == 0 && vctrl > 0.4 && vctrl < 0.8,
+                  $sformatf("stale table: band %0d from the table, lock on %0d at %.3f V, %0d cycles locked outside",
+                            table_band, band, vctrl, outside));
+            ring_scale = 1.0;
+            write(CTRL, 32'h0);
+            write(RATIO, q24(20.0));
+            write(CTRL, 32'hB);
+            wait_locked(400000, cycles);
+        end
+
+        // Near command ramped, far one ramped until its band runs out
+        run_ramp(19.5, 1'b1);
+        windows_before = band_windows;
+        run_ramp(17.6, 1'b0);
+        check(band_windows == windows_before, "the band after the ramp came from the table");
+        write(CTRL, 32'h3);
+        wait_locked(100000, cycles);
+    endtask
+
     // A hang leaves no summary line, which the runner counts as a failure
     initial begin
         #10ms;
@@ -469,6 +557,7 @@ module tb_goasc_ctrl;
         run_end_code();
         run_fold();
         run_relock();
+        run_table();
         check(gated_while_open == 0, $sformatf("clk_en high with the loop open in %0d cycles", gated_while_open));
         check(pump_in_preset == 0, "pump never on during the preset");
 

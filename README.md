@@ -86,12 +86,14 @@ goasc_ctrl is the logic top in `rtl/`. Its registers sit on ref_clk behind a pla
 | register | address | bits | meaning |
 |---|---|---|---|
 | RATIO | 0 | 28:0 | commanded ratio, Q5.24; a write outside 9.915 to 20.0 is refused, changes nothing and sets STATUS.write_refused |
-| CTRL | 1 | 2:0 | enable, spread enable, integer mode; any write restarts calibration |
+| CTRL | 1 | 3:0 | enable, spread enable, integer mode, band table; any write restarts calibration |
 | STATUS | 2 | 7:0 | locked, busy, calibration failed, search running, drift step, write refused, end flag, reference lost |
 | BAND | 3 | 5:0 | band code in force, writable in test mode |
 | TRIM | 4 | 3:0 | duty trim in force, writable in test mode |
 
 Start-up runs bias enable (2 us), preset of vctrl, band search with the pump off, lock with the spread running, duty trim with the gate open and STATUS.locked still low, then STATUS.locked. The band search picks the half of the code by one trial at code 32 and searches that half by a signed count of 256 reference cycles, ending on the nearer of the last two codes. clk_en is low whenever the loop is not in its internal lock. In lock, a vwin flag steps the band toward the centre inside its half, a RATIO write is ramped at 0.84 of the triangle's slope, and a stopped reference gates the output and the pump within 8 feedback cycles.
+
+With CTRL.band table set, calibration first counts every band code at the preset voltage (about 200 us in the model instead of about 47 us) and searches the stored counts. A later RATIO write whose count is more than an eighth away from the band in force cannot be held by that band, so it is not ramped: the output is gated, the band is taken from the table, vctrl is preset, lock is confirmed over three windows of 32 reference cycles and the duty is trimmed again. A write nearer the band is ramped as before, and a ramp that raises a vwin flag also takes its band from the table. This gives the relock from 0.5 to 1.0 GHz in under 5 us. The table is not refreshed in lock, so after a large temperature change a relock may need drift steps, and a CTRL write recalibrates it.
 
 ## Files
 

@@ -146,3 +146,15 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **pfdcp's figure follows the step sequence by up to 2 ps.** Giving ref a PWL source and moving the skewed cycles earlier left the measured cycle's edges unchanged, yet moved the tt figure at vctrl 0.35 V from 0.7 to 2.6 ps and at 0.6 V from 13.3 to 14.2 ps. The sources and the first 45 ns of the stimulus are kept as they were, so the shorter run repeats the longer one's figures to 0.004 ps.
 - **Looser tolerances move pfdcp's figure by tens of picoseconds.** With reltol=1e-3 the nominal figure went from 13.3 to 20.7 ps at tt, from 35.1 to 57.5 ps at ss and from 14.9 to 31.4 ps at ss -40 C. With chgtol=1e-17 as well it was 56.4, 35.1 and 54.3 ps. The benches keep chgtol=1e-18 and reltol=1e-4.
 - **Detector edges set the CPU time of pfdcp and cp_enable.** Each aligned edge with its reset takes about 450 time points at these tolerances and each falling clock edge about 160, while a quiet nanosecond takes 10. pfdcp needs five detector events for each vctrl point, so it gained only a fifth. cp_enable's vctrl settles with R and C2 of the filter (about 50 ns) and then ramps with the aligned-edge charge, so its run now stops 13 cycles after release instead of 19 and its disabled run after 3 cycles instead of 10. The shift reads 0.02 to 0.04 mV lower than before.
+
+## Relock from the table
+
+- **Summed error of the short windows held to one count.** The first fast relock summed the errors of its 32-cycle windows and held the sum to one count. With the loop phase locked within 1.2 ns, the model at tt still counted 32, 33, 33, 33, 32, 32 and 31, because each window has its own edge ambiguity of one count, and the relock took 6.95 us. Three windows now need each error within one count and their sum within two.
+- **Lock window from the locked state still open.** The lock counter kept counting the 128-cycle window that it had opened in lock after the detector was disabled, so the first short window of a relock started about 0.7 us into acquisition. The counter now closes an open window when the detector is disabled.
+- **Table at the trial's resolution took 342 us.** Sweeping all 64 codes with the band search's own 256-cycle window put start-up with the table at about 360 us. The sweep now counts 128 cycles a code and stores the count doubled, so calibration with the table locks in about 196 us.
+- **A table at every start-up quadrupled the start-up time.** The sweep of all 64 codes alone takes about 180 us, against about 47 us for the whole start-up with the band search, so every start-up case of the logic bench ran past its 60 us wait. The table is calibrated only when CTRL bit 3 is set, so a tile that does not need fast relocks keeps the short start-up.
+
+## Loop bench and sequencer, second pass
+
+- **A drifting ring locked with vctrl above the window.** In the logic bench's case at the fold, the ring model kept slowing while the loop acquired and trimmed after the search, so lock was declared at vctrl 0.828 V, above the 0.8 V threshold, and the drift step came only after. The sequencer now judges the vwin flags where lock would be declared (end of acquisition and end of trim) and takes the step with the output still gated.
+- **The core check ran its first 75 ns twice.** A start run found the divider's third feedback edge, and the check repeated the same start from the same initial conditions to place its reference. The check now stops after the second edge and 13 ring periods, predicts the third from the ring's period and the priming modulus, moves the reference and the pump's enable there and resumes. At tt the reference's source edge came 0.0023 ns from where the start run had put it, and the bench checks the lead on the waves.
