@@ -55,7 +55,9 @@ XCWIN in vss cparasitic c=3f
 .ic v(xring.n1)=0
 
 * 50 MHZ REFERENCE
-Vref ref_src 0 pulse(0 {vdd} 4n 100p 100p 9.9n 20n)
+* The first falling edge of ref comes at 26 ns, 2 ns after four trials of the band search,
+* so a search of three or four trials leaves the trim no idle cycle.
+Vref ref_src 0 pulse(0 {vdd} 16n 100p 100p 9.9n 20n)
 Rref ref_src ref_r 50
 XCWR ref_r vss cparasitic c=5f
 Xref ref ref_r vdd vss sg13g2_buf_2
@@ -92,9 +94,7 @@ XDH dh_load duty_high vdd vss sg13g2_inv_1
 set num_threads=1
 
 * SEARCH STATE
-* Values that must outlive a run are made here, in the constant plot, since every run's own
-* vectors are destroyed after it. The supply is read as vsup, because inside a run vdd is
-* the node's waveform.
+* The supply is read as vsup, because inside the run vdd is the node's waveform.
 let vsup = vdd
 let v_mid = vsup/2
 let lvl = vsup/2
@@ -118,15 +118,24 @@ let best_v = 0
 let error_now = 0
 let b = 0
 let v_next = 0
+let t_start = 0
+let t_end = 0
+let running = 0
+
+* ONE RUN
+* The whole search and trim is one transient from a single operating point. The run stops at
+* the end of each trial, the sources are altered and the run resumes, so no trial pays for an
+* operating point or for a fresh start of the ring. The trim code starts at 8.
+alter vt3 dc = $&vsup
 
 * BAND AND CONTROL VOLTAGE SEARCH
-* Each trial runs 8 ns from the operating point and takes the ring's period from the rising
-* edges after 2 ns, since the first cycle after the operating point runs up to 4 % fast.
-* Stages 0 to 3 find the band nearest 1.0 GHz at vdd/2. The period is close to linear in the
-* code within each half, so a false position between the bracketing codes needs one or two
-* trials. The lower half (band5 low) is tried only when code 32 is already too fast. Stages 4
-* and 5 then move vctrl by secant on ln(period), and the first step assumes a Kvco/f of 0.3 /V,
-* the ring's value near mid-window.
+* Each trial runs 6 ns and takes the ring's period from the rising edges after its first 2 ns.
+* The ring takes two to three cycles to settle after a band or vctrl step, and the first cycle
+* after the operating point runs up to 4 % fast. Stages 0 to 3 find the band nearest 1.0 GHz at
+* vdd/2. The period is close to linear in the code within each half, so a false position between
+* the bracketing codes needs one or two trials. The lower half (band5 low) is tried only when
+* code 32 is already too fast. Stages 4 and 5 then move vctrl by secant on ln(period), and the
+* first step assumes a Kvco/f of 0.3 /V, the ring's value near mid-window.
 while searching > 0
   let b = vsup*(band - 2*floor(band/2))
   alter vr0 dc = $&b
@@ -141,7 +150,16 @@ while searching > 0
   let b = vsup*(floor(band/32) - 2*floor(band/64))
   alter vr5 dc = $&b
   alter vctl dc = $&vset
-  tran 20p 8n
+  let t_start = t_end + 2n
+  let t_end = t_end + 6n
+  delete all
+  stop when time > $&t_end
+  if running = 0
+    let running = 1
+    tran 20p 300n
+  else
+    resume
+  end
   let trials = trials + 1
 
   * period from the counted edges, so that no meas can miss
@@ -150,21 +168,22 @@ while searching > 0
   let stop = n - 2
   let high = v(in) gt lvl
   let rises = (high[1,$&last] - high[0,$&stop]) gt 0
-  let late = time[1,$&last] gt 2n
+  let late = time[1,$&last] gt t_start
   let count = mean(rises*late)*length(rises)
+  * The last counted edge is left out, since meas once missed it at the end of the data.
   if count >= 3
     let edge_count = count - 1
     let ta = -1
     let tb = -1
-    meas tran ta when v(in)=$&lvl rise=1 td=2n
-    meas tran tb when v(in)=$&lvl rise=$&edge_count td=2n
-    if ta <= 0 or tb <= ta
+    meas tran ta when v(in)=$&lvl rise=1 td=$&t_start
+    meas tran tb when v(in)=$&lvl rise=$&edge_count td=$&t_start
+    if ta <= t_start or tb <= ta
       echo "duty bench: ring period not read at band $&band"
       quit 1
     end
     let period = (tb - ta)/(edge_count - 1)
   else
-    let period = 6n/(count + 0.5)
+    let period = 4n/(count + 0.5)
   end
   let error_now = ln(period/target)
   if stage < 4
@@ -174,7 +193,6 @@ while searching > 0
       let best_band = band
     end
   end
-  destroy all
 
   * next band
   if stage = 0
@@ -301,13 +319,17 @@ alter vctl dc = $&best_v
 echo "duty bench: band $&best_band, vctrl $&best_v V after $&trials trials"
 
 * TRIM SEARCH
-* Each trial is a fresh run from the operating point. The sensor precharges while the reference
-* is high (4 to 14 ns), integrates while it is low and decides at 24 ns, and the duty is read
-* over 20 cycles from 10 ns on. The duty is read from every trial, so the final code, which is
-* always the last kept trial, needs no run of its own unless no trial was kept.
-* duty_high is read at 33 ns, because the logic samples it on the next edge of ref_clk. At ss a
-* small input takes over a nanosecond to regenerate, and both latch outputs dip meanwhile, so
-* duty_high can glitch low just after the decision.
+* The sensor precharges while ref is high and integrates while it is low, and decides on the
+* rising edge. The first integration starts on the first falling edge of ref at least 2 ns after
+* the final band and vctrl, so the ring has settled. Each trial code is then set 9 ns after a
+* decision, when the logic samples duty_high on the next edge of ref_clk, and 1 ns before the
+* next integration starts. At ss a small input takes over a nanosecond to regenerate, and both
+* latch outputs dip meanwhile, so duty_high can glitch low just after the decision.
+* The duty is read over the 10 cycles of each integration, so the final code, which is always
+* the last kept trial, needs a window of its own only when no trial was kept.
+let ref_fall = 26n
+* The 0.01 keeps a search that ends exactly 2 ns before a falling edge from waiting a whole cycle.
+let window = ref_fall + 20n*ceil((t_end + 2n - ref_fall)/20n - 0.01)
 let code = 0
 let bit = 8
 let untrimmed = -1
@@ -318,39 +340,29 @@ let psen = -1
 let fb_rise = -1
 let fb_fall = -1
 let final = 0
-let trial = 0
+let trial = 8
 let trim_level = 0
 let dh = 0
-while final < 2
-  if bit >= 1
-    let trial = code + bit
-  else
-    let trial = code
-    let final = 2
-  end
-  let trim_level = vsup*floor(trial/8)
-  alter vt3 dc = $&trim_level
-  let trim_level = vsup*(floor(trial/4) - 2*floor(trial/8))
-  alter vt2 dc = $&trim_level
-  let trim_level = vsup*(floor(trial/2) - 2*floor(trial/4))
-  alter vt1 dc = $&trim_level
-  let trim_level = vsup*(trial - 2*floor(trial/2))
-  alter vt0 dc = $&trim_level
-  tran 20p 34n
+let t_read = 0
+while final < 3
+  let t_read = window + 19n
+  delete all
+  stop when time > $&t_read
+  resume
 
-  * duty over 20 cycles, crossings at vdd/2
+  * duty over 10 cycles, crossings at vdd/2
   let r1 = -1
-  meas tran r1 when v(clk_out)=$&lvl rise=1 td=10n
+  meas tran r1 when v(clk_out)=$&lvl rise=1 td=$&window
   if r1 < 0
     echo "duty bench: no rising edge at clk_out"
     quit 1
   end
   let high = 0
   let k = 1
-  while k <= 20
+  while k <= 10
     let rk = -1
     let fk = -1
-    meas tran rk when v(clk_out)=$&lvl rise=$&k td=10n
+    meas tran rk when v(clk_out)=$&lvl rise=$&k td=$&window
     meas tran fk when v(clk_out)=$&lvl fall=$&k td=$&r1
     if rk < 0 or fk < 0
       echo "duty bench: clk_out stopped"
@@ -360,19 +372,21 @@ while final < 2
     let k = k + 1
   end
   let rlast = -1
-  meas tran rlast when v(clk_out)=$&lvl rise=21 td=10n
-  if rlast < 0
+  meas tran rlast when v(clk_out)=$&lvl rise=11 td=$&window
+  if rlast < 0 or rlast > t_read
     echo "duty bench: clk_out stopped"
     quit 1
   end
   let trial_duty = 100*high/(rlast - r1)
-  let trial_freq = 20e-9/(rlast - r1)
+  let trial_freq = 10e-9/(rlast - r1)
 
   * power and feedback edges
   let ibuf = 1
   let isen = 1
+  let sen_from = window - 10n
+  let sen_to = window + 10n
   meas tran ibuf avg i(Vbuf) from=$&r1 to=$&rlast
-  meas tran isen avg i(Vsen) from=4n to=24n
+  meas tran isen avg i(Vsen) from=$&sen_from to=$&sen_to
   if ibuf > 0 or isen > 0
     echo "duty bench: supply current not read"
     quit 1
@@ -401,7 +415,7 @@ while final < 2
 
   * sensor decision
   let dh = -10
-  meas tran dh find v(duty_high) at=33n
+  meas tran dh find v(duty_high) at=$&t_read
   if dh < -1
     echo "duty bench: duty_high was not read"
     quit 1
@@ -414,16 +428,36 @@ while final < 2
     let fb_rise = 1e12*fbr
     let fb_fall = 1e12*fbf
   end
-  if final < 2
+
+  * next trial
+  if final = 2
+    let final = 3
+  else
     if dh < lvl
       let code = trial
     end
     let bit = floor(bit/2)
-    if bit < 1 and code > 0
+    if bit >= 1
+      let trial = code + bit
+    else
+      let trial = 0
       let final = 2
+      if code > 0
+        let final = 3
+      end
     end
   end
-  destroy all
+  if final < 3
+    let trim_level = vsup*floor(trial/8)
+    alter vt3 dc = $&trim_level
+    let trim_level = vsup*(floor(trial/4) - 2*floor(trial/8))
+    alter vt2 dc = $&trim_level
+    let trim_level = vsup*(floor(trial/2) - 2*floor(trial/4))
+    alter vt1 dc = $&trim_level
+    let trim_level = vsup*(trial - 2*floor(trial/2))
+    alter vt0 dc = $&trim_level
+    let window = window + 20n
+  end
 end
 
 if duty < 0 or untrimmed < 0

@@ -51,7 +51,8 @@ HELD = ("s1", "s2", "s3", "sp", "sg")
 # BUFFER PATH
 # Nodes from ring_out to clk_out, each crossing in turn on the way to a rising clk_out edge.
 PATH = {"ring_out": "ring_out", "n1": "xbuffer.n1", "clk_int": "xbuffer.clk_int", "net3": "xbuffer.xgate.net3",
-        "gated": "xbuffer.gated", "gated_n": "xbuffer.gated_n", "held": "xbuffer.held", "slow": "xbuffer.slow",
+        "gated": "xbuffer.gated", "gated_n": "xbuffer.gated_n", "held": "xbuffer.held", "coarse": "xbuffer.coarse",
+        "coarse_n": "xbuffer.coarse_n", "slow": "xbuffer.slow",
         "rise": "xbuffer.rise", "pre_out": "xbuffer.pre_out", "clk_out": "clk_out"}
 # The random currents are 10 times the buffer's noise, so that their jitter stands well above
 # the edge interpolation error (0.05 ps at 100 steps a cycle). Gains of 3, 10 and 30 gave the

@@ -158,3 +158,11 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 
 - **A drifting ring locked with vctrl above the window.** In the logic bench's case at the fold, the ring model kept slowing while the loop acquired and trimmed after the search, so lock was declared at vctrl 0.828 V, above the 0.8 V threshold, and the drift step came only after. The sequencer now judges the vwin flags where lock would be declared (end of acquisition and end of trim) and takes the step with the output still gated.
 - **The core check ran its first 75 ns twice.** A start run found the divider's third feedback edge, and the check repeated the same start from the same initial conditions to place its reference. The check now stops after the second edge and 13 ring periods, predicts the third from the ring's period and the priming modulus, moves the reference and the pump's enable there and resumes. At tt the reference's source edge came 0.0023 ns from where the start run had put it, and the bench checks the lead on the waves.
+
+
+## Output buffer trim and duty bench time
+
+- **Trim range off centre.** At tt, 50 % fell near code 4.4 of the 16 trim codes, so a buffer 3 % high could not be trimmed back. A larger load on the offset replica moved the centre but broke ss 125 C: with 14 units there and up to 15 on the trim node, neither weak pull-up reached full swing within a half period (the trim node swung 0.22 to 0.92 V at code 15) and the duty stopped rising above code 9. The weak PMOS also set the step, so ff spanned only 5 % while ss stepped up to 1.05 % a code. Every offset and trim node now switches its slow edge through an rppd resistor behind a wide device, the offset is split over two nodes and bit 3 has a node of its own. In the model bench 50 % falls near code 8.3 at tt, and the range is 44.7 to 54.2 % at tt, 42.7 to 54.2 % at ss and 46.9 to 54.5 % at ff, in steps of 0.37 to 0.85 %.
+- **Sensor decision follows the clock's phase.** With code 9 held (50.5 %) at tt, band 43 and the same vctrl, the latch input read +9.2, +6.0 and -2.8 mV with ref moved by 0, 0.25 and 0.5 ns, against about 12 mV for each 1 % of duty. Integration starts from mid-supply on the falling edge of ref, and the partial first clock cycle carries weight in the two-pole average, so the clock's phase at that edge moves the decision by up to about 1 % of duty. The duty benches start the ring at different phases, which is why the one-run bench and the former one ended a trim step apart at ss. The sensor is unchanged and this is still open.
+- **Duty bench spent its time on operating points.** Each of the eight trials started from its own operating point (about 3.4 s with the bias cell's gmin stepping) and ran 8 or 34 ns. The bench now runs one transient, stops at the end of each trial, alters the band, vctrl and trim sources and resumes, with the sensor deciding once a reference cycle as the logic has it. On the same loaded machine a run takes 57 to 67 CPU-seconds against 77 to 86 before. The four sensor decisions alone take 80 ns of the full circuit, about 32 s, so 30 s a run is out of reach with the ring, buffer and sensor all on transistors.
+- **Ring period missed at the end of a trial.** In one mismatch sample meas did not find the last rising edge that the sample count had seen at the end of the data, and the bench stopped. The period is read from the edges before it.
