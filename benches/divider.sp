@@ -7,7 +7,7 @@ Programmable divider counting a modulator-like modulus sequence at the ring's hi
 * The first run measures the ring's highest frequency, and the counting passes clock the
 * divider 10 % above it. Until then fin is 1 Hz, which holds the clock still.
 .param fin = 1
-.param ring_on = 1         $ 0 parks the ring for the counting passes
+.param ring_pass = 1       $ 1 builds the ring alone, 0 the divider with its clock and loads
 .param tc = {1/fin}
 .param tr = {min(100p, 0.2/fin)}
 .param moff = 1n           $ modulus bits move this long after each out edge
@@ -16,13 +16,15 @@ Programmable divider counting a modulator-like modulus sequence at the ring's hi
 .csparam vdd = {vdd}
 
 * SUPPLIES
-Vdut vdut 0 {vdd}
 Vaux vaux 0 {vdd}
-Vosc vosc 0 {vdd}
 
 * RING AT ITS HIGHEST FREQUENCY
 * Top band and vctrl at vdd, loaded by the output buffer with its gate closed as in the ring
 * bench. The ring starts from the operating point with its first stage held low.
+* The ring is left out of the counting passes. Parked there, it took a quarter of every step,
+* and its .ic held n1 low against the hold device, which left no operating point at ff 125 C.
+.if (ring_pass == 1)
+Vosc vosc 0 {vdd}
 Xbias_en bias_en vaux 0 sg13g2_tiehi
 Xbias vaux 0 bias_en icp_ref ibias_vco ibias_aux bias
 XMICP icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -39,7 +41,7 @@ Xb2 band2 band_r vaux 0 sg13g2_buf_1
 Xb3 band3 band_r vaux 0 sg13g2_buf_1
 Xb4 band4 band_r vaux 0 sg13g2_buf_1
 Xb5 band5 band_r vaux 0 sg13g2_buf_1
-Vring_en ring_en_src 0 {ring_on*vdd}
+Vring_en ring_en_src 0 {vdd}
 Rring_en ring_en_src ring_en_r 50
 Xring_en ring_en ring_en_r vaux 0 sg13g2_buf_1
 Xring vosc 0 vctrl ibias_vco band0 band1 band2 band3 band4 band5 ring_en osc_out ring
@@ -51,9 +53,15 @@ XCWRO osc_out 0 cparasitic c=3f
 XCWRF osc_clk_fb 0 cparasitic c=10f
 XCWRC osc_clk_out 0 cparasitic c=200f
 XCWRB osc_clk_out_b 0 cparasitic c=200f
+.save v(osc_out)
+
+.else
+Vdut vdut 0 {vdd}
 
 * CLOCK THROUGH THE OUTPUT BUFFER
-Vclk clk_src 0 pulse(0 {vdd} 0 {tr} {tr} {0.5/fin - tr} {1/fin})
+* A sine drives the kit buffer, so the source adds no breakpoints and the step stays at 50 a
+* cycle. The buffers square it, and the divider sees the output buffer's own edges.
+Vclk clk_src 0 sin({vdd/2} {vdd/2} {fin} 0 0 -90)
 Rclk clk_src clk_r 50
 XDRV ring_out clk_r vaux 0 sg13g2_buf_4
 XTLO lo vaux 0 sg13g2_tielo
@@ -117,6 +125,9 @@ XDET2 dn dn_n out vaux vaux vaux 0 sg13g2_dfrbp_1
 XLCK logic_clk out vaux 0 sg13g2_buf_2
 XCW1 out 0 cparasitic c=10f
 XCW2 logic_clk 0 cparasitic c=20f
+.save v(out) v(clk) v(xdut.q0) i(Vdut) i(Vsense)
+
+.endif
 
 .control
 set num_threads=1
@@ -158,15 +169,24 @@ end
 let f_max = (edge_count - 1)/(tb - ta)
 let fin = 1.1*f_max
 alterparam fin = $&fin
-alterparam ring_on = 0
+alterparam ring_pass = 0
 reset
 
 * WARM-UP PASS
+* The warm-up runs at the sequence pass's step, so that both passes see the same first out
+* edges. At 10 steps a cycle the divider left its power-up state otherwise at ss, and the third
+* edge moved by 2 ns. The pass stops at 50 clk cycles and runs again to 80 only when the third
+* edge comes later.
 let tstep = 1/(50*fin)
-let twarm = 80/fin
-tran $&tstep $&twarm
 let e0 = -1
+let twarm = 50/fin
+tran $&tstep $&twarm
 meas tran e0 when v(out)=$&vhalf rise=3
+if e0 <= 0
+  let twarm = 80/fin
+  tran $&tstep $&twarm
+  meas tran e0 when v(out)=$&vhalf rise=3
+end
 if e0 <= 0
   echo "ERROR: no third out edge in the warm-up"
   let count_errors = 999

@@ -166,3 +166,9 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Sensor decision follows the clock's phase.** With code 9 held (50.5 %) at tt, band 43 and the same vctrl, the latch input read +9.2, +6.0 and -2.8 mV with ref moved by 0, 0.25 and 0.5 ns, against about 12 mV for each 1 % of duty. Integration starts from mid-supply on the falling edge of ref, and the partial first clock cycle carries weight in the two-pole average, so the clock's phase at that edge moves the decision by up to about 1 % of duty. The duty benches start the ring at different phases, which is why the one-run bench and the former one ended a trim step apart at ss. The sensor is unchanged and this is still open.
 - **Duty bench spent its time on operating points.** Each of the eight trials started from its own operating point (about 3.4 s with the bias cell's gmin stepping) and ran 8 or 34 ns. The bench now runs one transient, stops at the end of each trial, alters the band, vctrl and trim sources and resumes, with the sensor deciding once a reference cycle as the logic has it. On the same loaded machine a run takes 57 to 67 CPU-seconds against 77 to 86 before. The four sensor decisions alone take 80 ns of the full circuit, about 32 s, so 30 s a run is out of reach with the ring, buffer and sensor all on transistors.
 - **Ring period missed at the end of a trial.** In one mismatch sample meas did not find the last rising edge that the sample count had seen at the end of the data, and the bench stopped. The period is read from the edges before it.
+
+## Divider bench time and the fast hot crossing
+
+- **No operating point at ff, 1.14 V, 125 C.** The counting passes kept the ring in the deck, parked with its enable low, and the .ic that starts the ring still held its first stage at 0 V against the hold device that pulls that node to vdd when the ring is parked. After the first reset, gmin and source stepping both failed at ff 125 C, so the warm-up gave no out edge. The same deck without the .ic found its operating point by gmin stepping. The fault was in the bench, not in the divider. The ring is now built only for the run that measures it, and its .ic goes with it.
+- **Divider bench took 13 to 18 CPU-minutes a corner.** The parked ring with its bias and output buffer made up about a quarter of the transistors at every step, the pulse clock's four breakpoints a cycle added a quarter more steps, and the warm-up ran 80 cycles at the full step. The counting passes now hold only the divider, its clock path and its loads, a sine drives the clock buffers, and the warm-up stops at 50 cycles unless the third out edge comes later. A corner takes 6 to 8 CPU-minutes. The sequence pass alone is about 350 clk cycles at 50 steps, with close to four Newton iterations a step over some 625 PSP transistors, so the bench stays above 3 minutes.
+- **Coarse warm-up moved the first edges.** A warm-up at 10 steps a clk cycle left the divider's power-up state otherwise at ss, and its third out edge came 2 ns after the one the sequence pass found, so the sequence pass stopped. The warm-up keeps the sequence pass's step.
