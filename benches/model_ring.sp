@@ -22,12 +22,12 @@ Rctl vctl_src vctrl 1k
 XCWvctrl vctrl vss cparasitic c=12f
 
 * BAND CODE AND ENABLE
-Vb0 b0_src 0 0
-Vb1 b1_src 0 0
-Vb2 b2_src 0 0
-Vb3 b3_src 0 0
-Vb4 b4_src 0 0
-Vb5 b5_src 0 0
+Vb0 b0_src 0 pwl(0 0)
+Vb1 b1_src 0 pwl(0 0)
+Vb2 b2_src 0 pwl(0 0)
+Vb3 b3_src 0 pwl(0 0)
+Vb4 b4_src 0 pwl(0 0)
+Vb5 b5_src 0 pwl(0 0)
 Rb0 b0_src b0_r 50
 Rb1 b1_src b1_r 50
 Rb2 b2_src b2_r 50
@@ -58,35 +58,54 @@ XCWclkb clk_out_b vss cparasitic c=200f
 
 .control
 set num_threads=1
+* Plain Newton never reaches this deck's operating point, so every run skips it and starts
+* with gmin stepping, which saves about 100 iterations a run.
+option noopiter
 
 * Four codes of each half and five control levels from 50 mV below vdd/3 to 50 mV above
 * 2 vdd/3. The period follows the number of bank units switched in almost linearly, so
 * these codes carry the whole table.
 compose codes values 0 11 21 31 32 43 53 63
+compose shape_low values 1 0.806 0.62 0.44
+compose shape_high values 1 0.813 0.638 0.469
 let ncodes = length(codes)
+let nchunk = 4
 let nlevels = 5
-let bit = vector(6)
 let failed = 0
 * Vectors made before the first analysis live in the constant plot and survive destroy all.
 let vsup = 0
 let vfirst = 0
 let vstep = 0
 let vm = 0
-let ta = -1
-let tb = -1
-let slowest = 0
-let tcode = 0
-let tp = 0
-let index = 0
-let code = 0
-let k = 0
-let b = 0
+let freq = vector(ncodes*nlevels)
+let probe = vector(2)
+let estimate = vector(nchunk)
+let lead = vector(nchunk)
+let switch = vector(nchunk + 1)
+let period = vector(nchunk)
+let pwl_bit = vector(4*nchunk)
+let job = 0
 let level = 0
+let half = 0
+let first = 0
+let count = 0
+let code = 0
 let vlevel = 0
+let tries = 0
+let done = 0
+let missing = 0
+let coarse = 0
 let tstep = 0
 let tstop = 0
-let tstart = 0
-let freq = 0
+let window = 0
+let window_end = 0
+let best = -1
+let best_end = -1
+let t1 = -1
+let i = 0
+let k = 0
+let b = 0
+let b_old = 0
 echo "code vctrl_v freq_hz" > model_ring.txt
 
 op
@@ -94,86 +113,208 @@ let vsup = v(vdd)
 destroy all
 let vfirst = vsup/3 - 0.05
 let vstep = (vsup/3 + 0.1)/(nlevels - 1)
-
-* PERIOD ESTIMATE
-* The slowest point, code 0 at the lowest level, from a generous run; every later estimate
-* is a period already measured that is no shorter than the one to come.
-alter vctl dc = $&vfirst
 let vm = vsup/2
-tran 80p 20n 0 80p
-let ta = -1
-let tb = -1
-meas tran ta when v(ring_out)=$&vm rise=1 td=1n
-meas tran tb when v(ring_out)=$&vm rise=3 td=1n
-if ta < 0 or tb < 0
-  echo "model ring: no oscillation at code 0"
-  quit 1
-end
-let slowest = 1.05*(tb - ta)/2
-let tcode = slowest
-destroy all
 
-* SWEEP
-let index = 0
-while index < ncodes
-  let code = codes[index]
-  let k = 0
-  while k < 6
-    let bit[k] = vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
-    let k = k + 1
+* JOBS
+* Jobs 0 and 1 read the first code of each half alone at the lowest level for the period
+* estimates. Every later job steps the four codes of one half at one level in one run.
+let njob = 2 + 2*nlevels
+while job < njob and failed = 0
+  let count = nchunk
+  let half = job - 2*floor(job/2)
+  let level = floor(job/2) - 1
+  if job < 2
+    let count = 1
+    let level = 0
   end
-  let b = bit[0]
-  alter vb0 dc = $&b
-  let b = bit[1]
-  alter vb1 dc = $&b
-  let b = bit[2]
-  alter vb2 dc = $&b
-  let b = bit[3]
-  alter vb3 dc = $&b
-  let b = bit[4]
-  alter vb4 dc = $&b
-  let b = bit[5]
-  alter vb5 dc = $&b
+  let first = nchunk*half
+  let vlevel = vfirst + level*vstep
+  alter vctl dc = $&vlevel
 
-* The upper half starts below the top of the lower half, so it starts from the slowest period.
-  if code = 32
-    let tcode = slowest
+* PERIOD ESTIMATES
+* Within a half the codes keep nearly the same period ratios at every corner, and a level
+* step shortens the period by about 3.5 %.
+  if job = 0
+    let estimate[0] = 2n
   end
-  let tp = tcode
-  let level = 0
-  while level < nlevels
-    let vlevel = vfirst + level*vstep
-    alter vctl dc = $&vlevel
-    let tstep = tp/50
-    let tstop = 5.2*tp
-    let tstart = tp
-    tran $&tstep $&tstop 0 $&tstep
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(ring_out)=$&vm rise=1 td=$&tstart
-    meas tran tb when v(ring_out)=$&vm rise=4 td=$&tstart
-    if ta < 0 or tb < 0
-      let failed = 1
-      echo "model ring: no oscillation at code $&code level $&vlevel"
-      break
+  if job = 1
+    let estimate[0] = 0.48*probe[0]
+  end
+  if job > 1 and level = 0
+    let i = 0
+    while i < count
+      if half = 0
+        let estimate[i] = probe[0]*shape_low[i]
+      else
+        let estimate[i] = probe[1]*shape_high[i]
+      end
+      let i = i + 1
     end
-    let freq = 3/(tb - ta)
-    echo "$&code $&vlevel $&freq" >> model_ring.txt
-    let tp = 1/freq
-    if level = 0
-      let tcode = tp
+  end
+  if level > 0
+    let i = 0
+    while i < count
+      let estimate[i] = 0.965/freq[nlevels*(first + i) + level - 1]
+      let i = i + 1
+    end
+  end
+
+* RUN
+* Every run starts from the operating point with the first stage held low. The ring's
+* mirrors need about 4 ns from there to reach their running level, and a step of several
+* bank bits disturbs the ring for more than a period (0.16 % in the second period at ff).
+* So the first code of a run waits 4 ns or two periods and every later code one and a half
+* periods. A reading is then the first whole period on any edge of the three stages. A run
+* that misses a reading is repeated with longer estimates, and one whose fastest period came
+* out under 50 steps is repeated with the measured periods.
+  let tries = 0
+  let done = 0
+  while tries < 4 and done = 0
+    let switch[0] = 0
+    let i = 0
+    while i < count
+      let lead[i] = 1.5*estimate[i]
+      if i = 0
+        let lead[i] = 2*estimate[i]
+      end
+      if i = 0 and lead[i] < 4n
+        let lead[i] = 4n
+      end
+      let switch[i+1] = switch[i] + lead[i] + 1.2*estimate[i]
+      if job < 2
+        let switch[i+1] = switch[i] + lead[i] + 2.2*estimate[i]
+      end
+      let i = i + 1
+    end
+
+    let k = 0
+    while k < 6
+      let pwl_bit = vector(4*count)
+      let i = 0
+      while i < count
+        let code = codes[first+i]
+        let b = vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+        if i = 0
+          let pwl_bit[0] = 0
+          let pwl_bit[1] = b
+        else
+          let pwl_bit[4*i-2] = switch[i]
+          let pwl_bit[4*i-1] = b_old
+          let pwl_bit[4*i] = switch[i] + 20p
+          let pwl_bit[4*i+1] = b
+        end
+        let b_old = b
+        let i = i + 1
+      end
+      let pwl_bit[4*count-2] = switch[count] + 20p
+      let pwl_bit[4*count-1] = b
+      if k = 0
+        alter @vb0[pwl] = [ $&pwl_bit ]
+      end
+      if k = 1
+        alter @vb1[pwl] = [ $&pwl_bit ]
+      end
+      if k = 2
+        alter @vb2[pwl] = [ $&pwl_bit ]
+      end
+      if k = 3
+        alter @vb3[pwl] = [ $&pwl_bit ]
+      end
+      if k = 4
+        alter @vb4[pwl] = [ $&pwl_bit ]
+      end
+      if k = 5
+        alter @vb5[pwl] = [ $&pwl_bit ]
+      end
+      let k = k + 1
+    end
+
+    let tstep = 0.97*vecmin(estimate[0,count-1])/50
+    let tstop = switch[count]
+    tran $&tstep $&tstop 0 $&tstep
+
+    let missing = 0
+    let coarse = 0
+    let i = 0
+    while i < count
+      let window = switch[i] + lead[i]
+      let window_end = switch[i+1]
+      let best = -1
+      foreach node xring.n1 xring.n2 xring.n3
+        foreach edge rise fall
+          let t1 = -1
+          meas tran t1 when v($node)=$&vm $edge=1 td=$&window
+          if t1 > 0 and (best < 0 or t1 < best)
+            let best = t1
+            set best_node = $node
+            set best_edge = $edge
+          end
+        end
+      end
+      let best_end = -1
+      if best > 0 and best < window_end
+        meas tran best_end when v($best_node)=$&vm $best_edge=2 td=$&window
+      end
+      if best_end <= best or best_end > window_end
+        let missing = 1
+        break
+      end
+      let period[i] = best_end - best
+      if period[i] < 50*tstep
+        let coarse = 1
+      end
+      let i = i + 1
     end
     destroy all
-    let level = level + 1
+
+    if missing > 0
+      let estimate = 1.15*estimate
+    else
+      if coarse > 0
+        let i = 0
+        while i < count
+          let estimate[i] = period[i]
+          let i = i + 1
+        end
+      else
+        let done = 1
+      end
+    end
+    let tries = tries + 1
   end
-  if failed > 0
+  if done = 0
+    let failed = 1
+    echo "model ring: no reading from code $&code, level $&vlevel V"
     break
   end
-  let index = index + 1
+
+* RESULTS
+  if job < 2
+    let probe[half] = period[0]
+  else
+    let i = 0
+    while i < count
+      let freq[nlevels*(first + i) + level] = 1/period[i]
+      let i = i + 1
+    end
+  end
+  let job = job + 1
 end
 
 if failed > 0
   quit 1
+end
+let index = 0
+while index < ncodes
+  let code = codes[index]
+  let level = 0
+  while level < nlevels
+    let vlevel = vfirst + level*vstep
+    let value = freq[nlevels*index + level]
+    echo "$&code $&vlevel $&value" >> model_ring.txt
+    let level = level + 1
+  end
+  let index = index + 1
 end
 echo "model ring: done"
 quit 0

@@ -21,12 +21,12 @@ Rctl vctl_src vctrl 1k
 XCWvctrl vctrl vss cparasitic c=12f
 
 * BAND CODE AND ENABLE
-Vb0 b0_src 0 0
-Vb1 b1_src 0 0
-Vb2 b2_src 0 0
-Vb3 b3_src 0 0
-Vb4 b4_src 0 0
-Vb5 b5_src 0 0
+Vb0 b0_src 0 pwl(0 0)
+Vb1 b1_src 0 pwl(0 0)
+Vb2 b2_src 0 pwl(0 0)
+Vb3 b3_src 0 pwl(0 0)
+Vb4 b4_src 0 pwl(0 0)
+Vb5 b5_src 0 pwl(0 0)
 Rb0 b0_src b0_r 50
 Rb1 b1_src b1_r 50
 Rb2 b2_src b2_r 50
@@ -43,7 +43,7 @@ Xen ring_en vdd vss sg13g2_tiehi
 
 * DEVICE UNDER TEST
 * Every run starts from the operating point with the first stage held low, so the ring
-* starts at once with its mirrors already settled.
+* starts at once.
 Xring vdd_ring vss vctrl ibias_vco band0 band1 band2 band3 band4 band5 ring_en ring_out ring
 .ic v(xring.n1)=0
 
@@ -60,28 +60,52 @@ XCWclkb clk_out_b vss cparasitic c=200f
 
 .control
 set num_threads=1
+* Plain Newton never reaches this deck's operating point, so every run skips it and starts
+* with gmin stepping, which saves about 100 iterations a run.
+option noopiter
 let ncode = 64
+let nchunk = 8
 let f_lo = vector(ncode)
 let f_hi = vector(ncode)
 let p_lo = vector(ncode)
 let p_hi = vector(ncode)
 let level = vector(3)
-let freq = vector(3)
-let pwr = vector(3)
-let bit = vector(6)
 let vsup = 0
-let tp = 4n
+let vm = 0
 let f_max = 0
 let failed = 0
-let code = 0
-let win = 0
-let dcode = vector(2)
-let dtemp = vector(2)
 let f_cold = 0*vector(2)
 let f_hot = 0*vector(2)
-let j = 0
-let m = 0
-echo "band f_vlo_ghz f_vhi_ghz" > ring_table.txt
+let estimate = vector(nchunk)
+let lead = vector(nchunk)
+let switch = vector(nchunk + 1)
+let period = vector(nchunk)
+let current = vector(nchunk)
+let pwl_bit = vector(4*nchunk)
+let job = 0
+let kind = 0
+let first = 0
+let count = 0
+let code = 0
+let vlevel = 0
+let tdrift = 0
+let ratio = 0
+let tries = 0
+let done = 0
+let missing = 0
+let coarse = 0
+let tstep = 0
+let tstop = 0
+let window = 0
+let window_end = 0
+let best = -1
+let best_end = -1
+let t1 = -1
+let ia = 1
+let i = 0
+let k = 0
+let b = 0
+let b_old = 0
 
 * CONTROL LEVELS
 op
@@ -89,181 +113,248 @@ let vsup = v(vdd)
 let level[0] = vsup/3 + 0.025
 let level[1] = vsup/2
 let level[2] = 2*vsup/3 - 0.025
-destroy all
-
-* PERIOD ESTIMATE
-* A first run of the lowest code at vlo with a generous period sets the time step of the sweep.
-let vlevel = level[0]
-alter vctl dc = $&vlevel
-let tstep = tp/50
-let tstop = 5.2*tp
-tran $&tstep $&tstop 0 $&tstep
 let vm = vsup/2
-let ta = -1
-let tb = -1
-meas tran ta when v(ring_out)=$&vm rise=1 td=1n
-meas tran tb when v(ring_out)=$&vm rise=3 td=1n
-if ta < 0 or tb < 0
-  echo "ring bench: no oscillation in the lowest code"
-  quit 1
-end
-let tp = 1.03*(tb - ta)/2
 destroy all
 
-* BAND SWEEP
-while code < ncode
-  let k = 0
-  while k < 6
-    let bit[k] = vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
-    let k = k + 1
-  end
-  let b = bit[0]
-  alter vb0 dc = $&b
-  let b = bit[1]
-  alter vb1 dc = $&b
-  let b = bit[2]
-  alter vb2 dc = $&b
-  let b = bit[3]
-  alter vb3 dc = $&b
-  let b = bit[4]
-  alter vb4 dc = $&b
-  let b = bit[5]
-  alter vb5 dc = $&b
+* JOBS
+* Kind 0 is a single reading of the first code of a half at vlo, which gives the period
+* estimate for the sweep. Kinds 1 and 2 step eight codes at vlo and at vhi in one run. Kind 3
+* is the top band at vctrl = vdd, and kinds 4 and 5 are a drift code at -40 and 125 C, last of
+* all because the temperature option holds for every later run.
+compose job_first values 0 0 0 8 8 16 16 24 24 32 32 32 40 40 48 48 56 56 63 16 16 48 48
+compose job_kind values 0 1 2 1 2 1 2 1 2 0 1 2 1 2 1 2 1 2 3 4 5 4 5
+let njob = length(job_kind)
 
-* A run lasts 5.2 estimated periods. The count starts after one period and takes three, so a
-* period estimate up to 5 % short still fits. Only the two window ends are run.
-  let win = 0
-  while win < 3
-    let vlevel = level[win]
-    alter vctl dc = $&vlevel
-    let tstep = tp/50
-    let tstop = 5.2*tp
-    let tstart = tp
-    tran $&tstep $&tstop 0 $&tstep
-    let vm = vsup/2
-    let ta = -1
-    let tb = -1
-    let ia = 1
-    meas tran ta when v(ring_out)=$&vm rise=1 td=$&tstart
-    meas tran tb when v(ring_out)=$&vm rise=4 td=$&tstart
-    if ta < 0 or tb < 0
-      let failed = 1
-      echo "ring bench: no oscillation at code $&code window $&win"
-      break
-    end
-    meas tran ia avg i(vring) from=$&ta to=$&tb
-    if ia > 0
-      let failed = 1
-      echo "ring bench: ring current not read at code $&code window $&win"
-      break
-    end
-    let freq[win] = 3/(tb - ta)
-    let pwr[win] = -ia*vsup
-    destroy all
-    let win = win + 2
+while job < njob and failed = 0
+  let kind = job_kind[job]
+  let first = job_first[job]
+  let count = 1
+  if kind = 1 or kind = 2
+    let count = nchunk
   end
-  if failed > 0
+
+* PERIOD ESTIMATES
+* Along a half the period falls almost linearly with the code, so the chunk below
+* extrapolates it. The first chunk of a half takes 1.8 % a code from its probe, and vhi keeps
+* the ratio to vlo of the code below.
+  let vlevel = level[0]
+  if kind = 0
+    let estimate[0] = 2n
+    if first > 0
+      let estimate[0] = 1/f_lo[first-1]
+    end
+  end
+  if kind = 1
+    let i = 0
+    while i < count
+      if first = 0 or first = ncode/2
+        let estimate[i] = 0.982^i/f_lo[first]
+      else
+        let estimate[i] = 1/f_lo[first-1] + (i + 1)*(1/f_lo[first-1] - 1/f_lo[first-nchunk])/(nchunk - 1)
+      end
+      let i = i + 1
+    end
+  end
+  if kind = 2
+    let vlevel = level[2]
+    let ratio = 0.9
+    if first <> 0 and first <> ncode/2
+      let ratio = f_lo[first-1]/f_hi[first-1]
+    end
+    let i = 0
+    while i < count
+      let estimate[i] = ratio/f_lo[first+i]
+      let i = i + 1
+    end
+  end
+  if kind = 3
+    let vlevel = vsup
+    let estimate[0] = 0.95/f_hi[first]
+  end
+  if kind = 4 or kind = 5
+    let vlevel = level[1]
+    let estimate[0] = 0.95/sqrt(f_lo[first]*f_hi[first])
+    let tdrift = -40
+    if kind = 5
+      let tdrift = 125
+    end
+    option temp = $&tdrift
+  end
+  alter vctl dc = $&vlevel
+
+* RUN
+* The ring's mirrors need about 4 ns from the operating point to reach their running level,
+* while a code step disturbs the ring for about one period. So the first code of a run waits
+* 4 ns or two periods (6 ns for a single reading, which sets f_max or the drift) and every
+* later code one period. A reading is then the first whole period on any edge of the three
+* stages. A run that misses a reading is repeated with longer estimates, and one whose
+* fastest period came out under 50 steps is repeated with the measured periods.
+  let tries = 0
+  let done = 0
+  while tries < 4 and done = 0
+    let switch[0] = 0
+    let i = 0
+    while i < count
+      let lead[i] = estimate[i]
+      if i = 0
+        let lead[i] = 2*estimate[i]
+      end
+      if i = 0 and lead[i] < 4n
+        let lead[i] = 4n
+      end
+      if kind > 2 and estimate[i] < 6n
+        let lead[i] = 6n
+      end
+      let switch[i+1] = switch[i] + lead[i] + 1.2*estimate[i]
+      if count = 1
+        let switch[i+1] = switch[i] + lead[i] + 2.2*estimate[i]
+      end
+      let i = i + 1
+    end
+
+    let k = 0
+    while k < 6
+      let pwl_bit = vector(4*count)
+      let i = 0
+      while i < count
+        let code = first + i
+        let b = vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+        if i = 0
+          let pwl_bit[0] = 0
+          let pwl_bit[1] = b
+        else
+          let pwl_bit[4*i-2] = switch[i]
+          let pwl_bit[4*i-1] = b_old
+          let pwl_bit[4*i] = switch[i] + 20p
+          let pwl_bit[4*i+1] = b
+        end
+        let b_old = b
+        let i = i + 1
+      end
+      let pwl_bit[4*count-2] = switch[count] + 20p
+      let pwl_bit[4*count-1] = b
+      if k = 0
+        alter @vb0[pwl] = [ $&pwl_bit ]
+      end
+      if k = 1
+        alter @vb1[pwl] = [ $&pwl_bit ]
+      end
+      if k = 2
+        alter @vb2[pwl] = [ $&pwl_bit ]
+      end
+      if k = 3
+        alter @vb3[pwl] = [ $&pwl_bit ]
+      end
+      if k = 4
+        alter @vb4[pwl] = [ $&pwl_bit ]
+      end
+      if k = 5
+        alter @vb5[pwl] = [ $&pwl_bit ]
+      end
+      let k = k + 1
+    end
+
+    let tstep = 0.97*vecmin(estimate[0,count-1])/50
+    let tstop = switch[count]
+    tran $&tstep $&tstop 0 $&tstep
+
+    let missing = 0
+    let coarse = 0
+    let i = 0
+    while i < count
+      let window = switch[i] + lead[i]
+      let window_end = switch[i+1]
+      let best = -1
+      foreach node xring.n1 xring.n2 xring.n3
+        foreach edge rise fall
+          let t1 = -1
+          meas tran t1 when v($node)=$&vm $edge=1 td=$&window
+          if t1 > 0 and (best < 0 or t1 < best)
+            let best = t1
+            set best_node = $node
+            set best_edge = $edge
+          end
+        end
+      end
+      let best_end = -1
+      if best > 0 and best < window_end
+        meas tran best_end when v($best_node)=$&vm $best_edge=2 td=$&window
+      end
+      if best_end <= best or best_end > window_end
+        let missing = 1
+        break
+      end
+      let period[i] = best_end - best
+      let ia = 1
+      meas tran ia avg i(vring) from=$&best to=$&best_end
+      let current[i] = ia
+      if period[i] < 50*tstep
+        let coarse = 1
+      end
+      let i = i + 1
+    end
+    destroy all
+
+    if missing > 0
+      let estimate = 1.15*estimate
+    else
+      if coarse > 0
+        let i = 0
+        while i < count
+          let estimate[i] = period[i]
+          let i = i + 1
+        end
+      else
+        let done = 1
+      end
+    end
+    let tries = tries + 1
+  end
+  if done = 0
+    let failed = 1
+    echo "ring bench: no reading from code $&first, vctrl $&vlevel V"
+    break
+  end
+  if vecmax(current[0,count-1]) >= 0
+    let failed = 1
+    echo "ring bench: ring current not read from code $&first"
     break
   end
 
-  let f_lo[code] = freq[0]
-  let f_hi[code] = freq[2]
-  let p_lo[code] = pwr[0]
-  let p_hi[code] = pwr[2]
-  let g_lo = freq[0]/1e9
-  let g_hi = freq[2]/1e9
+* RESULTS
+  let i = 0
+  while i < count
+    let code = first + i
+    if kind < 2
+      let f_lo[code] = 1/period[i]
+      let p_lo[code] = -current[i]*vsup
+    end
+    if kind = 2
+      let f_hi[code] = 1/period[i]
+      let p_hi[code] = -current[i]*vsup
+    end
+    let i = i + 1
+  end
+  if kind = 3
+    let f_max = 1/period[0]
+  end
+  let k = floor(first/32)
+  if kind = 4
+    let f_cold[k] = 1/period[0]
+  end
+  if kind = 5
+    let f_hot[k] = 1/period[0]
+  end
+  let job = job + 1
+end
+
+echo "band f_vlo_ghz f_vhi_ghz" > ring_table.txt
+let code = 0
+while code < ncode and failed = 0
+  let g_lo = f_lo[code]/1e9
+  let g_hi = f_hi[code]/1e9
   echo "$&code $&g_lo $&g_hi" >> ring_table.txt
-
-* The next code is at most a band step faster, except where band5 rises and the bank
-* returns to full load, up to 1.5 times slower.
-  let tp = 1.02/freq[0]
-  if code = ncode/2 - 1
-    let tp = 1.6/freq[0]
-  end
   let code = code + 1
-end
-
-* HIGHEST BAND AT VCTRL = VDD
-if failed = 0
-  let tp = 1/f_hi[ncode-1]
-  alter vctl dc = $&vsup
-  let tstep = tp/50
-  let tstop = 5.2*tp
-  let tstart = tp
-  tran $&tstep $&tstop 0 $&tstep
-  let vm = vsup/2
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(ring_out)=$&vm rise=1 td=$&tstart
-  meas tran tb when v(ring_out)=$&vm rise=4 td=$&tstart
-  if ta < 0 or tb < 0
-    let failed = 1
-    echo "ring bench: no oscillation at the top code with vctrl at vdd"
-  else
-    let f_max = 3/(tb - ta)
-  end
-  destroy all
-end
-
-* DRIFT AT A FIXED CODE
-* The mid code of each half runs at vdd/2 at both ends of the temperature range, last of
-* all because the option changes the temperature of every later run. The period estimate
-* comes from the corner's own sweep, the geometric mean of the two window ends, and a run of
-* 6.5 estimates holds a period a third longer.
-let dcode[0] = ncode/4
-let dcode[1] = 3*ncode/4
-let dtemp[0] = -40
-let dtemp[1] = 125
-while j < 2 and failed = 0
-  let code = dcode[j]
-  let k = 0
-  while k < 6
-    let bit[k] = vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
-    let k = k + 1
-  end
-  let b = bit[0]
-  alter vb0 dc = $&b
-  let b = bit[1]
-  alter vb1 dc = $&b
-  let b = bit[2]
-  alter vb2 dc = $&b
-  let b = bit[3]
-  alter vb3 dc = $&b
-  let b = bit[4]
-  alter vb4 dc = $&b
-  let b = bit[5]
-  alter vb5 dc = $&b
-  let vlevel = level[1]
-  alter vctl dc = $&vlevel
-
-  let m = 0
-  while m < 2
-    let tdrift = dtemp[m]
-    option temp = $&tdrift
-    let tp = 1/sqrt(f_lo[code]*f_hi[code])
-    let tstep = tp/50
-    let tstop = 6.5*tp
-    let tstart = tp
-    tran $&tstep $&tstop 0 $&tstep
-    let vm = vsup/2
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(ring_out)=$&vm rise=1 td=$&tstart
-    meas tran tb when v(ring_out)=$&vm rise=4 td=$&tstart
-    if ta <= 0 or tb <= ta
-      let failed = 1
-      echo "ring bench: no oscillation at code $&code and $&tdrift C"
-      break
-    end
-    if m = 0
-      let f_cold[j] = 3/(tb - ta)
-    else
-      let f_hot[j] = 3/(tb - ta)
-    end
-    destroy all
-    let m = m + 1
-  end
-  let j = j + 1
 end
 
 * FIGURES

@@ -172,3 +172,12 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **No operating point at ff, 1.14 V, 125 C.** The counting passes kept the ring in the deck, parked with its enable low, and the .ic that starts the ring still held its first stage at 0 V against the hold device that pulls that node to vdd when the ring is parked. After the first reset, gmin and source stepping both failed at ff 125 C, so the warm-up gave no out edge. The same deck without the .ic found its operating point by gmin stepping. The fault was in the bench, not in the divider. The ring is now built only for the run that measures it, and its .ic goes with it.
 - **Divider bench took 13 to 18 CPU-minutes a corner.** The parked ring with its bias and output buffer made up about a quarter of the transistors at every step, the pulse clock's four breakpoints a cycle added a quarter more steps, and the warm-up ran 80 cycles at the full step. The counting passes now hold only the divider, its clock path and its loads, a sine drives the clock buffers, and the warm-up stops at 50 cycles unless the third out edge comes later. A corner takes 6 to 8 CPU-minutes. The sequence pass alone is about 350 clk cycles at 50 steps, with close to four Newton iterations a step over some 625 PSP transistors, so the bench stays above 3 minutes.
 - **Coarse warm-up moved the first edges.** A warm-up at 10 steps a clk cycle left the divider's power-up state otherwise at ss, and its third out edge came 2 ns after the one the sequence pass found, so the sequence pass stopped. The warm-up keeps the sequence pass's step.
+
+## Ring bench and model ring run time
+
+- **Ring read while its mirrors still moved.** The ring bench and the model's ring deck read three periods from the first or second rising edge after the operating point. The mirrors move from the operating point to their running level with a time constant near 1.3 ns, so the fast codes read up to 0.6 % off a reading taken after 10 ns (at tt, code 48 at vlo 0.62 % slow and code 31 0.60 % fast), and f_high and f_max read 0.45 % low. Whether the count began on the first or the second edge depended on where the period estimate fell, which moved single codes by another 0.4 % (code 7 at vlo, tt). Both decks now step several codes in one run, wait 4 ns or two periods before the first reading and at least a period after every code step, and read one whole period. The ring bench is within 0.19 % of the 10 ns readings at the sampled codes at tt, ss and ss -40 C.
+- **A code step disturbs the next period.** Right after a step the first whole period was up to 0.6 % off at tt and up to 1.2 % at ff for the model's larger steps, and the second was settled to 0.02 % for single-code steps but still 0.16 % off after 43 to 53 at ff. The ring bench waits one period and the model deck one and a half.
+- **Model ring's upper half started with the wrong step.** The deck ran code 32 at its lowest level with the period of code 0, about twice its own, so that run had about 25 steps a cycle and read 2.9 % slow at ss. Every run now has at least 50 steps in its fastest period, or it is repeated with the measured periods.
+- **Smallest band overlap at ss was overstated.** With settled readings overlap_min_pct at ss is 3.69 % instead of 3.90 %, still over the 3 % limit.
+- **Ring power figure follows the reading nearest 1.0 GHz.** With settled readings the nearest window at tt is code 45 at vlo (0.9985 GHz, 1.246 mW) instead of code 40 at vhi (1.392 mW), so ring_power_mw moved by 10 % with no change in the ring.
+- **Ring run time still over budget.** The stepped runs take the ring bench to 0.46 of its former iterations (0.42 of its CPU time, about 2.8 CPU-minutes a corner in CI) and the model ring to 0.67 (about 1.3 CPU-minutes), against budgets of 2.5 and 1. The 4 ns start of each run and the wait after each step are what remains, and shorter waits moved readings by 0.2 to 0.4 %.
