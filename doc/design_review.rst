@@ -212,9 +212,12 @@ signoff/pending.
      - serious
      - A write in confirmed lock is ramped in the fb_clk domain no faster than the
        triangle's slope, the triangle held at its top; a vwin flag during the ramp
-       reruns the search with the output gated.
+       reruns the search with the output gated. With the band table (CTRL bit 3) a
+       write that the table shows to leave the band is not ramped: the output is
+       gated and the band comes from the table.
      - Logic bench cases logic_step_up (2.9 % up, the output never above the new
-       top) and logic_leave_band.
+       top), logic_leave_band, logic_ramp_table (a write inside the band is still
+       ramped with locked high) and logic_leave_band_table.
    * - M2
      - Search and drift steps across the fold at codes 31 and 32 land 10 to 19 % slow.
      - serious
