@@ -34,6 +34,8 @@ Vh_net3 xbuffer.xgate.net3 0 {v_net3}
 Vh_gated xbuffer.gated 0 {v_gated}
 Vh_gated_n xbuffer.gated_n 0 {v_gated_n}
 Vh_held xbuffer.held 0 {v_held}
+Vh_coarse xbuffer.coarse 0 {v_coarse}
+Vh_coarse_n xbuffer.coarse_n 0 {v_coarse_n}
 Vh_slow xbuffer.slow 0 {v_slow}
 Vh_rise xbuffer.rise 0 {v_rise}
 Vh_pre_out xbuffer.pre_out 0 {v_pre_out}

@@ -86,6 +86,7 @@ set wr_vecnames
 set numdgt=12
 wrdata ring_waves.txt v(ring_out) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.pvco) v(xring.ngate)
 + v(xbuffer.n1) v(xbuffer.clk_int) v(xbuffer.xgate.net3) v(xbuffer.gated) v(xbuffer.gated_n) v(xbuffer.held)
++ v(xbuffer.coarse) v(xbuffer.coarse_n)
 + v(xbuffer.slow) v(xbuffer.rise) v(xbuffer.pre_out) v(clk_out)
 rusage cputime
 quit 0
