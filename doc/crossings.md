@@ -6,26 +6,26 @@ The corners in CI put the slow process with the low supply at 125 C and the fast
 
 | bench | crossing | figure | limit | result |
 |---|---|---|---|---|
-| ring | ss, 1.14 V, -40 C | f_low 0.297 GHz, f_high 1.322 GHz, overlap 4.15 %, f_max 1.360 GHz, drift 0.029 %/K | 0.49, 1.0, 3 %, 0.1 %/K | met |
-| ring | ff, 1.14 V, 125 C | f_low 0.430 GHz, f_high 2.090 GHz, overlap 6.48 %, f_max 2.150 GHz, Kvco/f up to 0.408 /V, drift 0.013 %/K | as above | met |
-| ring | tt, 1.2 V, -40 C | f_low 0.377 GHz, f_high 1.790 GHz, overlap 5.34 %, f_max 1.856 GHz | as above | met |
-| ring | tt, 1.2 V, 125 C | f_low 0.369 GHz, f_high 1.805 GHz, overlap 6.14 %, f_max 1.857 GHz | as above | met |
-| pfdcp | ss, 1.14 V, -40 C, nominal | 30.5 ps | under 60 ps | met |
-| pfdcp | ss, 1.14 V, -40 C, 20 samples | 11.8 to 71.9 ps, 3 of 20 samples over 60 ps (worst sample 20) | under 60 ps | missed |
-| pfdcp | ff, 1.14 V, 125 C | 18.8 ps | under 60 ps | met |
-| pfdcp | tt, 1.2 V, -40 C | 19.9 ps | under 60 ps | met |
-| pfdcp | tt, 1.2 V, 125 C | 13.8 ps | under 60 ps | met |
-| duty | ss, 1.14 V, -40 C | 49.74 % | 48 to 52 % | met |
-| duty | ff, 1.14 V, 125 C | 50.42 % | 48 to 52 % | met |
-| duty | tt, 1.2 V, -40 C | 50.30 % | 48 to 52 % | met |
-| duty | tt, 1.2 V, 125 C | 51.06 % | 48 to 52 % | met |
+| ring | ss, 1.14 V, -40 C | f_low 0.298 GHz, f_high 1.323 GHz, overlap 3.97 %, f_max 1.363 GHz, drift 0.028 %/K | 0.49, 1.0, 3 %, 0.1 %/K | met |
+| ring | ff, 1.14 V, 125 C | f_low 0.431 GHz, f_high 2.100 GHz, overlap 6.63 %, f_max 2.154 GHz, Kvco/f up to 0.400 /V, drift 0.013 %/K | as above | met |
+| ring | tt, 1.2 V, -40 C | f_low 0.377 GHz, f_high 1.794 GHz, overlap 5.61 %, f_max 1.866 GHz | as above | met |
+| ring | tt, 1.2 V, 125 C | f_low 0.370 GHz, f_high 1.813 GHz, overlap 6.17 %, f_max 1.861 GHz | as above | met |
+| pfdcp | ss, 1.14 V, -40 C, nominal | 14.9 ps | under 60 ps | met |
+| pfdcp | ss, 1.14 V, -40 C, 20 samples | 6.3 to 55.7 ps | under 60 ps | met |
+| pfdcp | ff, 1.14 V, 125 C | 31.3 ps | under 60 ps | met |
+| pfdcp | tt, 1.2 V, -40 C | 8.1 ps | under 60 ps | met |
+| pfdcp | tt, 1.2 V, 125 C | 24.3 ps | under 60 ps | met |
+| duty | ss, 1.14 V, -40 C | 49.65 % | 48 to 52 % | met |
+| duty | ff, 1.14 V, 125 C | 49.88 % | 48 to 52 % | met |
+| duty | tt, 1.2 V, -40 C | 50.62 % | 48 to 52 % | met |
+| duty | tt, 1.2 V, 125 C | 49.85 % | 48 to 52 % | met |
 | divider | ss, 1.14 V, -40 C | 0 miscounts at 1.498 GHz (1.1 times the ring's f_max of 1.362 GHz) | 0 miscounts | met |
-| divider | ff, 1.14 V, 125 C | no figure: the deck's operating point failed ("timestep too small" after gmin and source stepping), so the warm-up gave no divider edge | 0 miscounts | failed to run |
+| divider | ff, 1.14 V, 125 C | 0 miscounts at 2.365 GHz (1.1 times the ring's f_max of 2.150 GHz) | 0 miscounts | met |
 | vwin_offset | ss, 1.14 V, -40 C | 0.61 mV | 25 mV | met |
 | vwin_offset | ff, 1.14 V, 125 C | 1.16 mV | 25 mV | met |
 
 ## Open
 
-- The detector under mismatch at ss -40 C misses 60 ps (signoff/pending, static_phase_error_mismatch_cold). Switching mismatch off one device group at a time showed the kit flops of the detector to dominate through their clock-to-Q difference. Resizing the pump's steering pair, its replica amplifier or its up source moved the error to other corners, up to 310 ps at ss 125 C, so those changes were reverted.
-- The divider bench does not find an operating point at ff, 1.14 V, 125 C. The same deck runs at ff -40 C in CI.
+- The detector under mismatch at ss -40 C holds 55.7 ps on its worst sample, 4.3 ps inside the limit. Its two output drivers trade this corner against ss 125 C (35.1 ps nominal there), so the margin cannot be moved to the cold corner without spending the hot one.
+- The divider bench's earlier failure at ff, 1.14 V, 125 C was the bench's own: its counting passes kept the parked ring with the initial condition that starts it, against the ring's hold device. The ring now sits only in the run that measures it.
 - The passives against the transistors (res and cap corners crossed with the process) were not run, because `signoff sim` takes them with the corner and has no option to cross them.
