@@ -35,37 +35,37 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn or extracted yet. Unless a row says otherwise, it is the figure of `signoff run signoff/goasc.toml` in a clean clone (the run of `.ci/run`) on circuits, benches, logic and model identical to this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner.
+Every figure below comes from the schematic with estimated wire loads, since no block is drawn or extracted yet. Unless a row says otherwise, it is the figure of `signoff run signoff/goasc.toml` in a clean clone (the run of `.ci/run`) on circuits, benches, logic and model identical to this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. That run took 40 minutes on 8 cores and 177 CPU-minutes, 78 of them in the loop bench.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
-| lowest band at the low window end (GHz) | 0.379 | 0.306 | 0.463 | at most 0.49 | ring bench, schematic |
-| highest band at the high window end (GHz) | 1.802 | 1.369 (1.322 at -40 C) | 2.306 | at least 1.0 | ring bench, schematic |
-| smallest overlap of adjacent bands (%) | 5.48 | 3.90 | 6.73 | at least 3 | ring bench, schematic |
-| ring drift at codes 16 and 48 (%/K) | 0.006 | 0.029 | 0.041 | at most 0.1 | ring bench, schematic |
-| highest ring frequency, top band, vctrl at vdd (GHz) | 1.859 | 1.395 | 2.414 | counted by the divider | ring bench, schematic |
-| Kvco / f (1/V) | 0.260 to 0.313 | 0.218 to 0.299 | 0.277 to 0.367 | 0.20 to 0.45 planned | ring bench, schematic |
+| lowest band at the low window end (GHz) | 0.380 | 0.307 | 0.463 | at most 0.49 | ring bench, schematic |
+| highest band at the high window end (GHz) | 1.809 | 1.372 (1.323 at -40 C) | 2.318 | at least 1.0 | ring bench, schematic |
+| smallest overlap of adjacent bands (%) | 5.92 | 3.69 | 7.53 | at least 3 | ring bench, schematic |
+| ring drift at codes 16 and 48 (%/K) | 0.006 | 0.028 | 0.042 | at most 0.1 | ring bench, schematic |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.868 | 1.397 | 2.427 | counted by the divider | ring bench, schematic |
+| Kvco / f (1/V) | 0.270 to 0.305 | 0.214 to 0.288 | 0.298 to 0.351 | 0.20 to 0.45 planned | ring bench, schematic |
 | divider miscounts, every modulus at 1.1 times the ring's f_max | 0 at 2.050 GHz | 0 at 1.536 GHz | 0 at 2.664 GHz | 0 | divider bench, schematic |
-| static phase error, worst over the window (ps) | 12.0 | 16.8 (30.5 at -40 C) | 16.6 | under 60 | pfdcp bench, schematic |
-| static phase error, worst of 20 mismatch samples (ps) | 54.1 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | 50.80 | 50.39 (49.74 at -40 C) | 50.30 | 50 +- 2 | duty bench, schematic |
-| duty cycle after trim, 20 mismatch samples (%) | 49.21 to 51.26 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
+| static phase error, worst over the window (ps) | 13.3 | 35.1 (14.9 at -40 C) | 7.9 | under 60 | pfdcp bench, schematic |
+| static phase error, worst of 20 mismatch samples (ps) | 36.8 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
+| duty cycle after trim at 1.0 GHz (%) | 50.46 | 49.34 (49.65 at -40 C) | 49.51 | 50 +- 2 | duty bench, schematic |
+| duty cycle after trim, 20 mismatch samples (%) | 49.07 to 51.41 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
 | clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, schematic |
-| vctrl step when the pump leaves disable (mV) | 0.08 | 0.25 | 0.02 | within 3 | cp_enable bench, schematic |
+| vctrl step when the pump leaves disable (mV) | 0.20 | 0.41 | 0.11 | within 3 | cp_enable bench, schematic |
 | window comparator offset, worst of 20 samples (mV) | 6.92 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
-| down-spread at 1.0 / 0.5 GHz (%) | 0.853 / 0.861 | 0.855 / 0.861 | 0.851 / 0.863 | 0.75 to 0.95 | model bench, model |
-| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.18 / 13.62 | 16.33 / 13.57 | 16.19 / 13.56 | at least 12 / 10 | model bench, model |
-| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.56 / 5.96 | 8.46 / 5.92 | 8.55 / 5.97 | printed beside it | model bench, model |
-| phase margin, worst band, ratio and lock point (deg) | 64.0 | 61.6 | 63.6 | at least 55 | model bench, linear loop from measured blocks |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.15 | | under 4 | model bench, noise budget (estimate) |
-| relock from 0.5 to 1.0 GHz (us) | 143.9 | 161.2 | 172.8 | 5, stretch | model bench, model |
-| closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 64 cycles held, residual up to 410 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.38 us, 61 held, up to 455 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.30 us, 65 held, up to 414 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs, schematic |
-| model against the settling run on a 2 ns phase step (%) | 13.4 | 15.6 | 6.5 | within 20 | loop bench, model and schematic |
-| power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | loop bench, ten transistor cycles, schematic |
-| logic bench failures (21 cases) | 2 | | | 0 | logic bench, model around the RTL |
+| down-spread at 1.0 / 0.5 GHz (%) | 0.853 / 0.861 | 0.857 / 0.861 | 0.851 / 0.863 | 0.75 to 0.95 | model bench, model |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.22 / 13.63 | 16.30 / 13.61 | 16.20 / 13.56 | at least 12 / 10 | model bench, model |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.54 / 5.96 | 8.46 / 5.93 | 8.60 / 5.97 | printed beside it | model bench, model |
+| phase margin, worst band, ratio and lock point (deg) | 64.2 | 63.5 | 63.6 | at least 55 | model bench, linear loop from measured blocks |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.17 | | under 4 | model bench, noise budget (estimate) |
+| relock from 0.5 to 1.0 GHz with the band table (us) | 4.57 | 4.59 | 4.59 | 5, stretch | model bench, model |
+| closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 412 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.38 us, 41 held, up to 460 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.30 us, 45 held, up to 412 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs, schematic |
+| model against the settling run on a 2 ns phase step (%) | 10.7 | 13.7 | 8.0 | within 20 | loop bench, model and schematic |
+| power of the analog blocks at 1.0 GHz (mW) | 2.98 | | | under 12 | loop bench, ten transistor cycles, schematic |
+| logic bench failures (25 cases) | 1 | | | 0 | logic bench, model around the RTL |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 
-The period-jitter estimate at ss splits into the ring (0.66 ps), the modulator's quantization through the loop (0.38 ps, 0.73 ps at Kvco / f of 0.45), the pump, filter and reference (0.015 ps) and the buffer (0.86 ps). It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
+The period-jitter estimate at ss splits into the ring (0.66 ps), the modulator's quantization through the loop (0.37 ps, 0.72 ps at Kvco / f of 0.45), the pump, filter and reference (0.014 ps) and the buffer (0.89 ps). It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
