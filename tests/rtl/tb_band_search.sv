@@ -92,6 +92,15 @@ module tb_band_search;
             table_ghz[c] = table_ghz[31] * (1.0 - fold) * ((1.0 + upper_step) ** (c - 32));
     endtask
 
+    // Negative ref_clk edges until done, at most limit of them
+    task automatic wait_done(input int limit, output int cycles);
+        finished = 1'b0;
+        for (cycles = 0; cycles < limit && !finished; cycles++) begin
+            @(negedge ref_clk);
+            finished = done;
+        end
+    endtask
+
     task automatic search(input real ratio);
         int cycles;
         target = (WIDTH + 4)'($rtoi(ratio * SCALE * 16.0));
@@ -101,11 +110,7 @@ module tb_band_search;
         start  = 1'b1;
         @(negedge ref_clk);
         start = 1'b0;
-        finished = 1'b0;
-        for (cycles = 0; cycles < 2000 && !finished; cycles++) begin
-            @(negedge ref_clk);
-            finished = done;
-        end
+        wait_done(2000, cycles);
         enable = 1'b0;
     endtask
 
@@ -118,11 +123,7 @@ module tb_band_search;
         lookup = 1'b1;
         @(negedge ref_clk);
         lookup   = 1'b0;
-        finished = 1'b0;
-        for (cycles = 0; cycles < 2000 && !finished; cycles++) begin
-            @(negedge ref_clk);
-            finished = done;
-        end
+        wait_done(2000, cycles);
         enable = 1'b0;
     endtask
 
@@ -138,11 +139,7 @@ module tb_band_search;
         start      = 1'b1;
         @(negedge ref_clk);
         start    = 1'b0;
-        finished = 1'b0;
-        for (cycles = 0; cycles < 5000 && !finished; cycles++) begin
-            @(negedge ref_clk);
-            finished = done;
-        end
+        wait_done(5000, cycles);
         enable     = 1'b0;
         table_mode = 1'b0;
     endtask
