@@ -2,7 +2,10 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/goasc.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset noise signoff crossings plots clean
+# The kit's Python with the klayout module.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset noise signoff crossings plots clean
 
 all: rtl
 
@@ -18,12 +21,22 @@ build/rtl/divider_model.vvp: model/behavioural/divider_model.sv rtl/cosim/goasc_
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s divider_model -o $@ $^
 
+# LAYOUT
+# gds draws the ring from the kit's cells; layout also extracts it and writes the netlist with
+# each transistor's fingers as one device. build/layout/ and build/extracted/ are never committed.
+gds:
+	$(PYTHON_EXE) layout/ring.py
+
+layout: gds
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice build/extracted/ring_fingers.spice
+
 # TESTS
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset: rtl
+loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset: rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # NOISE BUDGET
@@ -33,7 +46,7 @@ noise:
 	$(PYTHON) scripts/plot_phase_noise.py
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # CROSSINGS
@@ -44,6 +57,7 @@ crossings: rtl
 # PLOTS
 # Run after make ring and make loop; the PNGs in doc/ are made here.
 plots:
+	$(PYTHON_EXE) layout/ring.py --png doc/ring_layout.png
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py build/signoff/goasc.sim.loop/spec/loop/tt settle.txt \
 		"tt settling run, ratio 19.9, spread on (schematic, oscillator fitted)" \

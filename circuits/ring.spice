@@ -103,52 +103,7 @@ XMop3 out n3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u p
 XMon3 out n3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * WIRE LOADS
-* The stages sit in a row, each beside its own bank, with the V-to-I and the decode at the
-* left end, so pvco, ngate and the bank lines run about 60 um along the row.
-XCWn1 n1 vss cparasitic c=5f
-XCWp1 ps1 vss cparasitic c=2f
-XCWs1 ns1 vss cparasitic c=2f
-XCWt1 tap1 vss cparasitic c=1f
-XCWb1_0 bank1_0 vss cparasitic c=0.5f
-XCWb1_1 bank1_1 vss cparasitic c=0.5f
-XCWb1_2 bank1_2 vss cparasitic c=0.5f
-XCWb1_3 bank1_3 vss cparasitic c=0.5f
-XCWb1_4 bank1_4 vss cparasitic c=0.5f
-XCWn2 n2 vss cparasitic c=5f
-XCWp2 ps2 vss cparasitic c=2f
-XCWs2 ns2 vss cparasitic c=2f
-XCWt2 tap2 vss cparasitic c=1f
-XCWb2_0 bank2_0 vss cparasitic c=0.5f
-XCWb2_1 bank2_1 vss cparasitic c=0.5f
-XCWb2_2 bank2_2 vss cparasitic c=0.5f
-XCWb2_3 bank2_3 vss cparasitic c=0.5f
-XCWb2_4 bank2_4 vss cparasitic c=0.5f
-XCWn3 n3 vss cparasitic c=5f
-XCWp3 ps3 vss cparasitic c=2f
-XCWs3 ns3 vss cparasitic c=2f
-XCWt3 out vss cparasitic c=1f
-XCWb3_0 bank3_0 vss cparasitic c=0.5f
-XCWb3_1 bank3_1 vss cparasitic c=0.5f
-XCWb3_2 bank3_2 vss cparasitic c=0.5f
-XCWb3_3 bank3_3 vss cparasitic c=0.5f
-XCWb3_4 bank3_4 vss cparasitic c=0.5f
-XCWpv pvco vss cparasitic c=8f
-XCWng ngate vss cparasitic c=8f
-XCWib ibias vss cparasitic c=2f
-XCWvd vi_d vss cparasitic c=1f
-XCWvs vi_s vss cparasitic c=2f
-XCWpr pvco_r vss cparasitic c=2f
-XCWbd vb_d vss cparasitic c=1f
-XCWbs vb_s vss cparasitic c=2f
-XCWcg ct_g vss cparasitic c=1f
-XCWcs ct_s vss cparasitic c=2f
-XCWcd ct_d vss cparasitic c=1f
-XCWrg range_gate vss cparasitic c=1f
-XCWen en_b vss cparasitic c=3f
-XCWr5 band5_b vss cparasitic c=1f
-XCWb0 bank_on0 vss cparasitic c=6f
-XCWb1 bank_on1 vss cparasitic c=6f
-XCWb2 bank_on2 vss cparasitic c=6f
-XCWb3 bank_on3 vss cparasitic c=6f
-XCWb4 bank_on4 vss cparasitic c=6f
+* The ring is drawn (layout/ring.py) and its wiring capacitance comes from the extraction of
+* the drawn ring, so this schematic carries none of its own.
+
 .ends ring

@@ -75,6 +75,22 @@ def standalone(corner, folder):
                       SIGNOFF_TEMP=str(temp))
 
 
+# Measures that a deck's own search expects to miss now and then: it retries those readings with
+# longer estimates, so ngspice's message for them is no failure. Any other error is.
+MAY_FAIL = {"model_ring": ("t1", "best_end")}
+
+
+def unexpected_error(name, output):
+    """True if ngspice printed an error other than a measure that the deck may miss."""
+    for line in output.splitlines():
+        if not re.match(r"\s*error", line, re.IGNORECASE):
+            continue
+        missed = re.match(r"\s*Error: measure\s+(\S+)\s", line)
+        if not (missed and missed.group(1) in MAY_FAIL.get(name, ())):
+            return True
+    return False
+
+
 def run_deck(name, folder, params=None):
     """Copy benches/NAME.sp into the folder with its .param lines set, run it and check its sentinel."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
@@ -86,7 +102,7 @@ def run_deck(name, folder, params=None):
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(output)
-    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+    if run.returncode != 0 or unexpected_error(name, output):
         raise MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
     if f"{name.replace('_', ' ')}: done" not in output:
         raise MeasureError(f"{name}.sp ended without its sentinel; see {folder / (name + '.log')}")

@@ -184,3 +184,13 @@ def test_duty_is_interpolated_between_measured_trims(tmp_path):
     path.write_text("trim duty_pct freq_hz\n" + "\n".join(rows[:-1]) + "\n")
     with pytest.raises(measure_blocks.MeasureError):
         measure_blocks.read_duty(path)
+
+
+def test_a_missed_search_measure_is_no_failure():
+    output = "best_end = 1e-9\nError: measure  best_end  when(WHEN) : out of interval\nmodel ring: done\n"
+    assert not measure_blocks.unexpected_error("model_ring", output)
+
+
+def test_any_other_error_fails():
+    assert measure_blocks.unexpected_error("model_ring", "Error: unknown subckt: xring\n")
+    assert measure_blocks.unexpected_error("model_pump", "Error: measure  best_end  when(WHEN) : out of interval\n")
