@@ -32,14 +32,16 @@ XCM mid vss cap_cmim w=26u l=26u  $ 1 pF takes the precharge charge
 XCW8 mid vss cparasitic c=2f
 
 * PRECHARGE SWITCHES
-XM1 pa1 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ near threshold at mid-supply at ss -40 C, so wide enough to settle a 1 V start within the precharge
-XM2 pa1 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ pairs with the NMOS around mid-supply
-XM3 pa2 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
-XM4 pa2 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
-XM5 pb1 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
-XM6 pb1 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
-XM7 pb2 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
-XM8 pb2 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa1
+* Only the second node of each average is precharged. The first runs on through every cycle, so
+* it holds the running average with its 1 GHz ripple, and the second integrates it from
+* mid-supply while ref is low. When both nodes restarted from the tap, the clock's phase at the
+* start of integration moved the decision by up to 1 % of duty (0.1 % now, by a linear model of
+* the two sections); a trim step 11 ns before the decision leaves about 8 % of the old code in the
+* first node.
+XM3 pa2 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ near threshold at mid-supply at ss -40 C, so wide enough to settle a 1 V start within the precharge
+XM4 pa2 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ pairs with the NMOS around mid-supply
+XM7 pb2 pre mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa2
+XM8 pb2 pre_n mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ same as pa2
 
 * STRONGARM LATCH
 XM9 tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ clocked tail, no static current
