@@ -187,4 +187,4 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Stage nodes carried about 45 fF of wiring against 6 fF estimated.** The first drawing laid one TopMetal1 sheet over each capacitor array and ran the three stage-node tracks side by side in the channel between the nmos and pmos rows. Magic gave each stage node 44 to 48 fF of wiring: about 12 fF to the substrate, 9 to 10 fF to the bank bottom plates under the sheet, and 8 to 9 fF between the stage-node tracks themselves, which swing in opposite phase. The ring's top at ss -40 C fell to 1.080 GHz (ring configuration's bench), against 1.323 GHz on the wire-loaded schematic. Second drawing: TopMetal1 strips over the unit columns only, joined above the array, and an empty track on each side of every stage-node track: 43 to 45 fF, 1.104 GHz. Third: the left section's own nets moved onto the tracks left empty under the stages, which shortens the channel and every drop across it: 40 to 42 fF, 1.125 GHz at ss -40 C and 1.165 GHz at ss 125 C. The bank bottom-plate coupling stays (TopMetal1 must cross the plates' margins between units), and most of what remains is wire to the substrate and the n-well over the channel's height.
 - **The extracted ring made the benches several times slower.** Magic gives every gate finger as a device of its own, 290 transistors against the schematic's 56, and the ring bench at tt took 563 s against about 170 s on the schematic. scripts/merge_fingers.py writes the same netlist with each transistor's parallel fingers as one device with a multiplier and the fingers' mean junction areas and perimeters; the ring configuration's bench gave the same top frequency to five digits on both netlists (1.12523 GHz at ss -40 C). One device of ng fingers with the summed areas and perimeters ran the ring 7 % faster and is not used.
 - **The model's ring deck missed a reading on the slower ring.** Its period estimates still follow the schematic's shape along the codes, so one reading fell outside its window; the deck repeats such readings with longer estimates, but ngspice's 'Error: measure' line for the miss made the block measurement fail. The measurement script now accepts that message for the deck's two search measures alone.
-- **Duty trim missed 48 % under mismatch on the extracted ring.** Sample 16 at tt ended at trim code 5, 47.81 %. The same sample with the reference moved by 0.25, 0.5 and 0.75 ns ended at codes 6, 8 and 6 (48.40, 49.85, 48.43 %): the sensor's phase dependence, open since the duty bench was merged into one run, decided it. Both nodes of each average restarted from mid-supply every cycle, so the partial clock cycle at the start of integration carried weight. A linear model of the two RC sections gave +-0.95 % of duty at 1 GHz for that scheme, and +-0.11 % with the first node left running and only the second precharged, with 8 % of the previous trim step left at the decision. The first node's precharge switches are gone.
+- **Duty trim missed 48 % under mismatch on the extracted ring.** Sample 16 at tt ended at trim code 5, 47.81 %. The same sample with the reference moved by 0.25, 0.5 and 0.75 ns ended at codes 6, 8 and 6 (48.40, 49.85, 48.43 %): the sensor's phase dependence, open since the duty bench was merged into one run, decided it. Both nodes of each average restarted from mid-supply every cycle, so the partial clock cycle at the start of integration carried weight. A linear model of the two RC sections gave +-0.95 % of duty at 1 GHz for that scheme, and +-0.11 % with the first node left running and only the second precharged, with 8 % of the previous trim step left at the decision. The first node's precharge switches are gone. With them gone, sample 16 ends at codes 9, 9, 9 and 8 (50.41, 50.42, 50.41, 49.79 %) with the reference at 0, 0.25, 0.5 and 0.75 ns, and the 20 samples at tt span 49.14 to 50.41 % (duty bench, extracted ring).
