@@ -2,12 +2,14 @@
 # Block benches at the crossings that the corners do not reach: slow and cold, fast and hot at low
 # supply, typical at both ends of the temperature range. Each run keeps its own folder under
 # build/crossings, and the figures of every run, failures too, are collected in build/crossings/summary.txt.
+# BENCHES="ring duty" runs the lines of those benches alone (default: every line).
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
 config=signoff/goasc.toml
 out=build/crossings
 jobs=${JOBS:-2}
+benches=${BENCHES:-}
 mkdir -p "$out"
 : > "$out/summary.txt"
 
@@ -52,6 +54,9 @@ run_one() {
 running=0
 for line in "${runs[@]}"; do
     read -r bench corner at samples <<< "$line"
+    if [ -n "$benches" ] && [[ " $benches " != *" $bench "* ]]; then
+        continue
+    fi
     run_one "$bench" "$corner" "$at" "$samples" &
     running=$((running + 1))
     if [ "$running" -ge "$jobs" ]; then
@@ -61,5 +66,5 @@ for line in "${runs[@]}"; do
 done
 wait
 
-cat "$out"/*.summary > "$out/summary.txt"
+cat "$out"/*.summary > "$out/summary.txt"   # with BENCHES set, earlier runs' summaries stay in
 cat "$out/summary.txt"

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 import lockcheck
+import measure_blocks
 import step_compare
 
 ROOT = Path.cwd()
@@ -406,10 +407,15 @@ def standalone(corner, behavioural):
         if block == "divider":
             sources += [ROOT / "circuits" / f"{cell}.spice" for cell in ("div23_tspc", "div23")]
             continue
-        folder_of = ROOT / ("model/behavioural" if block in behavioural else "circuits")
-        name = "others" if block in behavioural and block in ("bias", "vwin", "sensor") else block
-        if folder_of / f"{name}.spice" not in sources:
-            sources.append(folder_of / f"{name}.spice")
+        if block not in behavioural:
+            try:
+                sources.append(measure_blocks.cell_source(block))
+            except measure_blocks.MeasureError as error:
+                sys.exit(f"loop bench: {error}")
+            continue
+        name = "others" if block in ("bias", "vwin", "sensor") else block
+        if ROOT / "model/behavioural" / f"{name}.spice" not in sources:
+            sources.append(ROOT / "model/behavioural" / f"{name}.spice")
     if "divider" in behavioural:
         sources.append(ROOT / "model/behavioural/divider.spice")
     parts = [f".include {STDCELLS}"] + [f"* {source}\n{source.read_text()}" for source in sources]

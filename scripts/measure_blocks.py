@@ -58,6 +58,19 @@ def prepare(folder):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
+# The ring is drawn: a run outside signoff takes its extracted netlist, as signoff does, which
+# make layout writes.
+EXTRACTED = {"ring": ROOT / "build/extracted/ring_fingers.spice"}
+
+
+def cell_source(cell):
+    """The netlist of a block for a run outside signoff: the extracted one for a drawn block."""
+    path = EXTRACTED.get(cell, ROOT / "circuits" / f"{cell}.spice")
+    if not path.exists():
+        raise MeasureError(f"{path} is missing; make layout writes it")
+    return path
+
+
 def standalone(corner, folder):
     """Header and netlist of one corner for a run outside signoff."""
     if corner not in CORNERS:
@@ -69,7 +82,7 @@ def standalone(corner, folder):
         f".lib {MODELS}/cornerRES.lib res_{extreme}", f".lib {MODELS}/cornerCAP.lib cap_{extreme}",
         f".lib {MODELS}/cornerHBT.lib hbt_{extreme}", f".lib {MODELS}/cornerDIO.lib dio_{process}",
         f".temp {temp}", f".param vdd={supply}", ""]))
-    (folder / "cells.spice").write_text("".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS))
+    (folder / "cells.spice").write_text("".join(f".include {cell_source(cell)}\n" for cell in CELLS))
     os.environ.update(SIGNOFF_HEADER=str(folder / "corner.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(supply),
                       SIGNOFF_TEMP=str(temp))

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy
 
+import measure_blocks
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -711,7 +713,11 @@ def standalone(corner, folder):
         f".lib {MODELS}/cornerRES.lib res_{res}", f".lib {MODELS}/cornerCAP.lib cap_{cap}",
         f".lib {MODELS}/cornerHBT.lib hbt_{hbt}", f".lib {MODELS}/cornerDIO.lib dio_{dio}",
         f".temp {temp}", f".param vdd={supply}", ""]))
-    (folder / "netlist.spice").write_text("".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS))
+    try:
+        sources = [measure_blocks.cell_source(cell) for cell in CELLS]
+    except measure_blocks.MeasureError as error:
+        raise BudgetError(str(error)) from None
+    (folder / "netlist.spice").write_text("".join(f".include {source}\n" for source in sources))
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "netlist.spice"),
             "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(supply), "SIGNOFF_CORNER": corner,
             "SIGNOFF_TEMP": str(temp)}

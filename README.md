@@ -20,7 +20,7 @@ make setup loop
 make test
 ```
 
-The first command installs the Debian packages that the scripts import, builds the logic for co-simulation and runs the closed loop on transistors at the typical corner. The second runs the project's own tests (the logic's Icarus testbenches, the model's block tests and the measurement scripts). CI runs `.ci/run`, which does both and then `signoff run signoff/goasc.toml`.
+The first command installs the Debian packages that the scripts import, builds the logic for co-simulation, draws and extracts the ring (`make layout`) and runs the closed loop on transistors at the typical corner. The second runs the project's own tests (the logic's Icarus testbenches, the model's block tests and the measurement scripts). CI runs `.ci/run`, which does both and then `signoff run` on each configuration: `signoff/goasc.toml` (every bench, the model, the loop and the logic) and `signoff/ring.toml` (the drawn ring's DRC, LVS, extraction and its extracted top row).
 
 ## Tools
 
@@ -30,7 +30,9 @@ The first command installs the Debian packages that the scripts import, builds t
 | ngspice 45 with XSPICE and `d_cosim` | every bench and the closed loop |
 | Icarus Verilog 13 | the logic's testbenches, and the logic inside the loop through `d_cosim` (`ivlng`) |
 | Verilator 5 and Yosys | lint and a synthesis check of goasc_ctrl in `make rtl` |
-| IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | device models, rppd, cap_cmim, cparasitic and the standard cells |
+| IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | device models, rppd, cap_cmim, cparasitic, the standard cells, and the parameterised cells and DRC deck in KLayout |
+| KLayout 0.30 (the `klayout` module of `$PYTHON_EXE`) | draws the ring from the kit's parameterised cells (`layout/ring.py`) and its picture |
+| Magic and Netgen, through signoff | the ring's extraction and LVS |
 | Python 3 with NumPy, pytest and Matplotlib (Debian packages) | loop bench driver, lock judgement, plots |
 
 ## Results
@@ -100,6 +102,7 @@ With CTRL.band table set, calibration first counts every band code at the preset
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a block, plus the levels `divider.spice` and `goasc_core.spice` |
+| layout/ | `ring.py`, the script that draws the ring from the kit's cells into build/layout/ring.gds (never committed) |
 | benches/ | ngspice decks of the block benches |
 | rtl/ | goasc_ctrl and its modules, and the `d_cosim` wrapper of the feedback-clock logic |
 | scripts/ | model and loop bench driver, block measurements, lock judgement, step comparison, EMI and noise scripts, RTL build, crossings, plots |
