@@ -51,7 +51,7 @@ signoff: rtl layout
 
 # CROSSINGS
 # Longer sweeps outside CI; doc/crossings.md records their figures.
-crossings: rtl
+crossings: rtl layout
 	bash scripts/crossings.sh
 
 # PLOTS
@@ -60,7 +60,7 @@ plots:
 	$(PYTHON_EXE) layout/ring.py --png doc/ring_layout.png
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py build/signoff/goasc.sim.loop/spec/loop/tt settle.txt \
-		"tt settling run, ratio 19.9, spread on (schematic, oscillator fitted)" \
+		"tt settling run, ratio 19.9, spread on (oscillator fitted to the extracted ring)" \
 		doc/lock_transient.png
 
 clean:

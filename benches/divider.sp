@@ -140,8 +140,9 @@ let tstep = 0
 
 * RING'S HIGHEST FREQUENCY
 * Rising edges after the first nanosecond are counted from the samples, so the period's meas
-* cannot miss.
-tran 5p 4n
+* cannot miss. Five nanoseconds hold four rising edges down to 0.8 GHz; the extracted ring's
+* highest frequency is 1.16 GHz at ss -40 C.
+tran 5p 6n
 let n = length(time)
 let last = n - 1
 let stop = n - 2
@@ -150,7 +151,7 @@ let rises = (high[1,$&last] - high[0,$&stop]) gt 0
 let late = time[1,$&last] gt 1n
 let count = mean(rises*late)*length(rises)
 if count < 4
-  echo "ERROR: the ring gave $&count rising edges in 3 ns"
+  echo "ERROR: the ring gave $&count rising edges in 5 ns"
   let count_errors = 999
   print count_errors
   quit 1

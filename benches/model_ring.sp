@@ -64,10 +64,11 @@ option noopiter
 
 * Four codes of each half and five control levels from 50 mV below vdd/3 to 50 mV above
 * 2 vdd/3. The period follows the number of bank units switched in almost linearly, so
-* these codes carry the whole table.
+* these codes carry the whole table. The shapes are the periods of the four codes against the
+* first one's on the extracted ring at tt; a reading that misses its window is repeated.
 compose codes values 0 11 21 31 32 43 53 63
-compose shape_low values 1 0.806 0.62 0.44
-compose shape_high values 1 0.813 0.638 0.469
+compose shape_low values 1 0.826 0.656 0.474
+compose shape_high values 1 0.833 0.672 0.504
 let ncodes = length(codes)
 let nchunk = 4
 let nlevels = 5

@@ -37,7 +37,7 @@ def main(argv):
     axes.set_xlabel("offset from 1.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Closed-loop phase noise at {corner}, estimate from .noise, ISF and the linear loop\n"
-                   f"scripts/noise_budget.py --corner {corner}, schematic with wire loads", fontsize=8)
+                   f"scripts/noise_budget.py --corner {corner}, extracted ring, other blocks schematic", fontsize=8)
     axes.text(0.02, 0.03, figures, transform=axes.transAxes, fontsize=6)
     axes.grid(alpha=0.3, which="both", linewidth=0.5)
     axes.legend(fontsize=7)

@@ -27,7 +27,7 @@ def main(argv):
     axes.axhline(1.0, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("band code (band5 is the MSB)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning at tt, schematic with wire loads", fontsize=9)
+    axes.set_title("Ring tuning at tt, extracted ring (layout/ring.py)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
