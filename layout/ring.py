@@ -11,15 +11,19 @@ Floorplan (y grows upwards):
   nmos row    V-to-I and temperature-balance nmos on the left, then each stage's sink and switch
   channel C1  Metal3 tracks of pvco, ngate, the stage nodes and the local nets
   pmos row    diodes and switches on the left, then each stage's source, switch and load copy
-  channel C2  Metal3 tracks of the band lines, en, en_b and vss for the switches
+  channel C2  Metal3 tracks of the switches' gate lines and vss, and of en, en_b, band5 and
+              band5_b at the left end
   switch row  the decode inverters (kit cells) on the left, each stage's five bank switches
   caps        each stage's 40 fF capacitor and its 31 unit capacitors, top plates on TopMetal1
 Each stage sits in its own column beside its own bank, with the V-to-I and decode at the left end.
 
 Wiring: every transistor gets its gates on a Metal1 bar above its active, its sources on a
-Metal1 bar below and its drains on a Metal2 bar across its middle. Each pin rises on a via stack
-to Metal4 and runs straight up or down to its net's Metal3 track in a channel. Tracks are given
-by hand below; the script checks that no two nets touch on Metal2 to Metal5 before it writes.
+Metal1 bar below and its drains on a Metal2 bar across its middle. Each pin runs straight up or
+down to its net's Metal3 track in a channel, on Metal4 from the nmos and switch rows and on
+Metal2 from the pmos row and the resistor heads, so that wires from the rows on either side of a
+channel never meet. Risers at the left edge join a net's tracks in different channels. Tracks
+are given by hand below; the script checks that no two nets touch on Metal2 to Metal5 before it
+writes.
 """
 
 import os
@@ -39,7 +43,7 @@ STDCELLS = os.path.join(os.environ["PDK_ROOT"],
 GDS = os.path.join(ROOT, "build/layout/ring.gds")
 
 LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -145,6 +149,7 @@ DEV = read_schematic()
 
 pins = []          # (net, x, y, metal, channel, drop, pad) for every pin that joins a track
 last = {}          # the pins of the transistor placed last, by terminal: (net, x, y, metal)
+riser_stops = []   # (net, y, metal): where a riser at the left edge meets a tap, rail or track
 
 
 def pin(net, x, y, metal, channel, drop, pad=True):
@@ -162,10 +167,10 @@ def mos(name, x, y, channel, drop):
     gate bar."""
     kind, (d, g, s, _b), p = DEV[name]
     pcell = "nmos" if kind.endswith("nmos") else "pmos"
-    ng = int(p.get("ng", "1"))
+    # a device of m in the schematic is drawn as one device with m times the fingers
     m = int(p.get("m", "1"))
     w = float(p["w"].rstrip("u")) * m
-    ng *= m
+    ng = int(p.get("ng", "1")) * m
     cell = place(pcell, {"w": "%gu" % w, "l": p["l"], "ng": str(ng)}, x, y)
     strips = sorted({(round(s_.dbbox().left, 3), round(s_.dbbox().right, 3))
                      for s_ in cell.each_shape(ly.layer(*LAYER["Metal1"]))
@@ -323,7 +328,7 @@ def left_section():
 
 def stage(k, xs):
     """Stage k (1 to 3) in the column from xs: source, switch, sink, load copy, hold, bank."""
-    node, prev = "n%d" % k, "n%d" % (3 if k == 1 else k - 1)
+    node = "n%d" % k
     prow = ["XMps%d" % k, "XMpw%d" % k, "XMop%d" % k]
     nrow = ["XMns%d" % k, "XMnw%d" % k, "XMon%d" % k]
     (prow if DEV["XMhold%d" % k][0].endswith("pmos") else nrow).append("XMhold%d" % k)
@@ -381,8 +386,6 @@ def stage(k, xs):
         via(xd, Y_CAP + 0.3, "Metal4", "Metal5", net)
     return xa + ncol * CAP_PITCH
 
-
-riser_stops = []   # (net, y, metal): where a riser at the left edge meets a tap, rail or track
 
 
 def taps(x_end):
