@@ -41,7 +41,7 @@ loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset:
 
 # NOISE BUDGET
 # The model bench runs it at ss; this target runs it alone and redraws its plot.
-noise:
+noise: layout
 	$(PYTHON) scripts/noise_budget.py --corner ss
 	$(PYTHON) scripts/plot_phase_noise.py
 
