@@ -54,9 +54,9 @@ XCWclkb clk_out_b vss cparasitic c=200f
 .control
 set num_threads=1
 option noopiter
-* 15 ps steps give over 50 a period up to 1.3 GHz. The mirrors settle within 4 ns; ten whole
+* 8 ps steps give over 50 a period up to 2.5 GHz. The mirrors settle within 4 ns; ten whole
 * periods from 6 ns give the frequency.
-tran 15p 16n
+tran 8p 16n
 let vm = v(vdd)[0]/2
 meas tran t_a when v(ring_out)=$&vm rise=1 td=6n
 meas tran t_b when v(ring_out)=$&vm rise=11 td=6n
