@@ -37,37 +37,38 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn or extracted yet. Unless a row says otherwise, it is the figure of `signoff run signoff/goasc.toml` in a clean clone (the run of `.ci/run`) on circuits, benches, logic and model identical to this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. That run took 40 minutes on 8 cores and 177 CPU-minutes, 78 of them in the loop bench.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. That run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
-| lowest band at the low window end (GHz) | 0.380 | 0.307 | 0.463 | at most 0.49 | ring bench, schematic |
-| highest band at the high window end (GHz) | 1.809 | 1.372 (1.323 at -40 C) | 2.318 | at least 1.0 | ring bench, schematic |
-| smallest overlap of adjacent bands (%) | 5.92 | 3.69 | 7.53 | at least 3 | ring bench, schematic |
-| ring drift at codes 16 and 48 (%/K) | 0.006 | 0.028 | 0.042 | at most 0.1 | ring bench, schematic |
-| highest ring frequency, top band, vctrl at vdd (GHz) | 1.868 | 1.397 | 2.427 | counted by the divider | ring bench, schematic |
-| Kvco / f (1/V) | 0.270 to 0.305 | 0.214 to 0.288 | 0.298 to 0.351 | 0.20 to 0.45 planned | ring bench, schematic |
-| divider miscounts, every modulus at 1.1 times the ring's f_max | 0 at 2.050 GHz | 0 at 1.536 GHz | 0 at 2.664 GHz | 0 | divider bench, schematic |
+| lowest band at the low window end (GHz) | 0.345 | 0.279 (0.272 at -40 C) | 0.420 | at most 0.49 | ring bench, extracted ring |
+| highest band at the high window end (GHz) | 1.534 | 1.165 (1.125 at -40 C) | 1.963 | at least 1.0 | ring bench, extracted ring |
+| highest band at the high window end, drawn ring's own configuration (GHz) | 1.527 / 1.538 at -40 / 125 C | 1.126 / 1.166 at -40 / 125 C | 1.964 / 1.960 at -40 / 125 C | at least 1.0 at -40 and 125 C | ring configuration's bench (`benches/ring_top.sp`), Magic's netlist |
+| smallest overlap of adjacent bands (%) | 5.45 | 3.38 (3.48 at -40 C) | 7.04 | at least 3 | ring bench, extracted ring |
+| ring drift at codes 16 and 48 (%/K) | 0.005 | 0.028 | 0.039 | at most 0.1 | ring bench, extracted ring |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.584 | 1.186 | 2.055 | counted by the divider | ring bench, extracted ring |
+| Kvco / f (1/V) | 0.272 to 0.302 | 0.214 to 0.286 | 0.299 to 0.348 | 0.20 to 0.45 planned | ring bench, extracted ring |
+| divider miscounts, every modulus at 1.1 times the ring's f_max | 0 at 1.741 GHz | 0 at 1.305 GHz | 0 at 2.260 GHz | 0 | divider bench, extracted ring for f_max |
 | static phase error, worst over the window (ps) | 13.3 | 35.1 (14.9 at -40 C) | 7.9 | under 60 | pfdcp bench, schematic |
 | static phase error, worst of 20 mismatch samples (ps) | 36.8 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | 50.46 | 49.34 (49.65 at -40 C) | 49.51 | 50 +- 2 | duty bench, schematic |
-| duty cycle after trim, 20 mismatch samples (%) | 49.07 to 51.41 | | | 50 +- 2 | duty bench, 20 samples at tt, schematic |
-| clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, schematic |
+| duty cycle after trim at 1.0 GHz (%) | 50.05 | 49.56 (49.07 at -40 C) | 49.85 | 50 +- 2 | duty bench, extracted ring |
+| duty cycle after trim, 20 mismatch samples (%) | 49.14 to 50.41 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
+| clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, extracted ring |
 | vctrl step when the pump leaves disable (mV) | 0.20 | 0.41 | 0.11 | within 3 | cp_enable bench, schematic |
 | window comparator offset, worst of 20 samples (mV) | 6.92 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
-| down-spread at 1.0 / 0.5 GHz (%) | 0.853 / 0.861 | 0.857 / 0.861 | 0.851 / 0.863 | 0.75 to 0.95 | model bench, model |
-| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.22 / 13.63 | 16.30 / 13.61 | 16.20 / 13.56 | at least 12 / 10 | model bench, model |
-| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.54 / 5.96 | 8.46 / 5.93 | 8.60 / 5.97 | printed beside it | model bench, model |
-| phase margin, worst band, ratio and lock point (deg) | 64.2 | 63.5 | 63.6 | at least 55 | model bench, linear loop from measured blocks |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.17 | | under 4 | model bench, noise budget (estimate) |
-| relock from 0.5 to 1.0 GHz with the band table (us) | 4.57 | 4.59 | 4.59 | 5, stretch | model bench, model |
-| closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 412 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.38 us, 41 held, up to 460 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.30 us, 45 held, up to 412 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs, schematic |
-| model against the settling run on a 2 ns phase step (%) | 10.7 | 13.7 | 8.0 | within 20 | loop bench, model and schematic |
-| power of the analog blocks at 1.0 GHz (mW) | 2.98 | | | under 12 | loop bench, ten transistor cycles, schematic |
-| logic bench failures (25 cases) | 1 | | | 0 | logic bench, model around the RTL |
+| down-spread at 1.0 / 0.5 GHz (%) | 0.853 / 0.863 | 0.857 / 0.861 | 0.851 / 0.863 | 0.75 to 0.95 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.23 / 13.63 | 16.29 / 13.62 | 16.12 / 13.56 | at least 12 / 10 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.54 / 5.96 | 8.43 / 5.93 | 8.62 / 5.97 | printed beside it | model bench, model of the extracted ring |
+| phase margin, worst band, ratio and lock point (deg) | 64.2 | 63.2 | 63.6 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
+| period jitter at 1.0 GHz (ps rms, estimate) | | JITTER | | under 4 | model bench, noise budget on the extracted ring (estimate) |
+| relock from 0.5 to 1.0 GHz with the band table (us) | 4.61 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
+| closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 418 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.40 us, 40 held, up to 484 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.26 us, 47 held, up to 467 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
+| model against the settling run on a 2 ns phase step (%) | 12.3 | 13.6 | 6.4 | within 20 | loop bench, model and settling run |
+| power of the analog blocks at 1.0 GHz (mW) | 3.00 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
+| logic bench failures (25 cases) | 1 (logic_drift_fold_up, listed in signoff/pending) | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 
-The period-jitter estimate at ss splits into the ring (0.66 ps), the modulator's quantization through the loop (0.37 ps, 0.72 ps at Kvco / f of 0.45), the pump, filter and reference (0.014 ps) and the buffer (0.89 ps). It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
+The period-jitter estimate at ss splits into the ring (J_RING ps), the modulator's quantization through the loop (J_MOD ps, J_MOD45 ps at Kvco / f of 0.45), the pump, filter and reference (J_PUMP ps) and the buffer (J_BUF ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
