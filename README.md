@@ -37,7 +37,7 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. That run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. That run (commit 5089ced) took 42 minutes on 8 cores and 197 CPU-minutes, 84 of them in the loop bench.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.23 / 13.63 | 16.29 / 13.62 | 16.12 / 13.56 | at least 12 / 10 | model bench, model of the extracted ring |
 | peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.54 / 5.96 | 8.43 / 5.93 | 8.62 / 5.97 | printed beside it | model bench, model of the extracted ring |
 | phase margin, worst band, ratio and lock point (deg) | 64.2 | 63.2 | 63.6 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
-| period jitter at 1.0 GHz (ps rms, estimate) | | JITTER | | under 4 | model bench, noise budget on the extracted ring (estimate) |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.147 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
 | relock from 0.5 to 1.0 GHz with the band table (us) | 4.61 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
 | closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 418 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.40 us, 40 held, up to 484 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.26 us, 47 held, up to 467 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
 | model against the settling run on a 2 ns phase step (%) | 12.3 | 13.6 | 6.4 | within 20 | loop bench, model and settling run |
@@ -68,7 +68,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | logic bench failures (25 cases) | 1 (logic_drift_fold_up, listed in signoff/pending) | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 
-The period-jitter estimate at ss splits into the ring (J_RING ps), the modulator's quantization through the loop (J_MOD ps, J_MOD45 ps at Kvco / f of 0.45), the pump, filter and reference (J_PUMP ps) and the buffer (J_BUF ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
+The period-jitter estimate at ss splits into the ring (0.612 ps), the modulator's quantization through the loop (0.350 ps, 0.723 ps at Kvco / f of 0.45), the pump, filter and reference (0.013 ps) and the buffer (0.905 ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
