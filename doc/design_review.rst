@@ -25,9 +25,13 @@ signoff/pending.
      - Wire-loaded schematic aimed at 1.3 GHz at ss at the window top, a current-range
        bit for headroom, a TSPC first cell rated to the ring's highest frequency.
      - ring bench at tt, ss and ff (range_high, and f_max_ghz printed); divider bench
-       at f_max at ff, held by the goal on divider.count_errors. The extracted ring in
-       the ring bench is not built yet. The divider bench measures the ring's f_max at
-       its own corner and counts every modulus at 1.1 times it (row divider_count).
+       at f_max at ff, held by the goal on divider.count_errors. The ring is drawn
+       (layout/ring.py) and every goasc bench runs its extracted netlist: top band
+       1.534, 1.165 and 1.963 GHz at tt, ss and ff (1.125 GHz at ss -40 C), and the ring
+       configuration's row range_high_extracted at -40 and 125 C at every corner
+       (signoff/ring.toml, worst 1.126 GHz at ss -40 C), in the clean-clone CI run of
+       commit 5089ced. The divider bench measures the ring's f_max at its own corner and
+       counts every modulus at 1.1 times it (row divider_count).
    * - R2
      - ss with R +12 %, C +10 %, high Icp and Kvco / f of 0.45 gave 44 to 52 degrees.
      - blocker
@@ -168,7 +172,12 @@ signoff/pending.
        and stays at 28 kOhm, 42 pF and 1.8 pF (worst margin 59.9 degrees with R within
        12 % and C within 10 %).
      - Ring bench: top band 1.369 GHz at ss 125 C and 1.322 GHz at ss -40 C
-       (range_high_cold), largest band step 4.21 %, smallest overlap 3.90 % at ss.
+       (range_high_cold), largest band step 4.21 %, smallest overlap 3.90 % at ss, on
+       the wire-loaded schematic before the ring was drawn. After layout: row
+       range_high_extracted of signoff/ring.toml at -40 and 125 C at every corner on
+       Magic's netlist (1.527 / 1.538, 1.126 / 1.166 and 1.964 / 1.960 GHz at tt, ss and
+       ff), and the goasc ring bench on the extracted ring (1.125 GHz at ss -40 C,
+       smallest overlap 3.38 % at ss), in the clean-clone CI run of commit 5089ced.
    * - L6
      - A 'tool:' row claimed that the divider and pump-enable benches could not run in
        CI.
@@ -248,6 +257,7 @@ signoff/pending.
      - The comparison runs over the whole settling run on the residual and takes the
        largest of the gap, the first-crossing difference and the settling difference.
      - Loop bench prints step_error_pct and its three parts at every corner, from
-       scripts/step_compare.py (tests/test_step_compare.py): 13.4, 15.6 and 6.5 % at
-       tt, ss and ff in the clean-clone CI run (model_agreement). The circuit fault that
+       scripts/step_compare.py (tests/test_step_compare.py): 12.3, 13.6 and 6.4 % at
+       tt, ss and ff on the extracted ring in the clean-clone CI run of commit 5089ced
+       (model_agreement). The circuit fault that
        moves a model row is not a [[fault]] yet (pending).

@@ -82,7 +82,7 @@ The closed loop on transistors costs about 35 ms of CPU a time point, so the loo
 
 The ring is drawn by `layout/ring.py`, a short KLayout script that places the kit's parameterised cells (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1) and seven of the kit's inverters, wires them on Metal1 to TopMetal1 and labels the ports; the picture above comes from the same script (`make plots`). Along the bottom lie the four rppd resistors; above them the nmos row, a channel of Metal3 tracks, the pmos row under its n-well tap, a second channel, and the row of bank switches with the decode inverters at its left end. Each stage has its own column: source, switch and load copy in the pmos row, sink and switch in the nmos row, and above its switches the 40 fF capacitor with the 31 unit capacitors of its bank, their top plates joined by TopMetal1 strips over the unit columns. The V-to-I, diodes and temperature balance sit at the left end. Every stage node has a track on either side that is empty under the stages.
 
-The drawn ring is 157.8 by 66.8 um, 10,539 um2, and Magic extracts 580 fF of wiring capacitance in all, 40 to 42 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only). DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (Design failures, section Ring layout and extraction). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
+The drawn ring is 157.8 by 66.8 um, 10,539 um2, and Magic extracts 580 fF of wiring capacitance in all, 40 to 42 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only). DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
 
 ![Tuning curves](doc/tuning_curve.png)
 

@@ -189,3 +189,5 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **The model's ring deck missed a reading on the slower ring.** Its period estimates still follow the schematic's shape along the codes, so one reading fell outside its window; the deck repeats such readings with longer estimates, but ngspice's 'Error: measure' line for the miss made the block measurement fail. The measurement script now accepts that message for the deck's two search measures alone.
 - **Duty trim missed 48 % under mismatch on the extracted ring.** Sample 16 at tt ended at trim code 5, 47.81 %. The same sample with the reference moved by 0.25, 0.5 and 0.75 ns ended at codes 6, 8 and 6 (48.40, 49.85, 48.43 %): the sensor's phase dependence, open since the duty bench was merged into one run, decided it. Both nodes of each average restarted from mid-supply every cycle, so the partial clock cycle at the start of integration carried weight. A linear model of the two RC sections gave +-0.95 % of duty at 1 GHz for that scheme, and +-0.11 % with the first node left running and only the second precharged, with 8 % of the previous trim step left at the decision. The first node's precharge switches are gone. With them gone, sample 16 ends at codes 9, 9, 9 and 8 (50.41, 50.42, 50.41, 49.79 %) with the reference at 0, 0.25, 0.5 and 0.75 ns, and the 20 samples at tt span 49.14 to 50.41 % (duty bench, extracted ring).
 - **The first clean-clone run on the extracted ring failed at ss.** The ring bench missed one reading at ss and repeated it, as its search does, but signoff voids a run on a failed measure that other lines use unless the bench lists it; the ring bench now lists t1 and best_end in may_fail. The model bench at ss, whose noise search now runs 18 ns a point for the slower ring, took over its 30 minutes of wall time with the machine loaded three times over (about 12 minutes on a quiet machine); it has 60, and the divider bench, which took 23 of its 30, has 45.
+- **Benches timed for the faster schematic ring.** On the extracted ring the divider bench's count of the ring's rising edges over 3 ns found three at ss -40 C (1.16 GHz) and stopped; it counts over 5 ns. The noise budget's band search read 12 ns a point and found three edges of band 15 at ss; it reads 18 ns, four cycles of the slowest band. The ring configuration's first deck stepped 15 ps, under 50 steps a period above 1.3 GHz; it steps 8 ps.
+- **The layout fault's build refused the fault.** Its build was make layout, which also extracts, and the extraction's own match stopped on the planted break, so signoff counted a failed build and no catch. The fault now builds with make gds, which only draws, and LVS catches it.
