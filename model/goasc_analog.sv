@@ -393,9 +393,13 @@ module goasc_analog (
 
     // DIVIDER
     // The modulus present at the start of a period sets its length, so a value
-    // launched on a feedback edge counts in the period after it.
+    // launched on a feedback edge counts in the period after it. The ring's last
+    // half-period after ring_en falls still ends in an edge, and is not checked.
     always @(posedge vco) begin
         if (count == 5'd0 || count === 5'bx) begin
+            if (ring_en === 1'b1 && bias_en === 1'b1)
+                assert (m >= 5'd6 && m <= 5'd24)
+                    else $error("divider took modulus %0d at %0.3f us, 6 to 24 allowed", m, $realtime / 1000.0);
             modulus = m;
             if (m === 5'bx || m < 5'd6 || m > 5'd24) begin
                 modulus_errors++;
@@ -429,6 +433,13 @@ module goasc_analog (
         vctrl_low  <= bias_en === 1'b1 && vctrl < vwin_low;
         vctrl_high <= bias_en === 1'b1 && vctrl > vwin_high;
         duty_high  <= gate && running && duty_trim[trim] > 50.0;
+    end
+
+    // RAILS
+    always @(posedge ref_clk) begin
+        advance($realtime);
+        assert (vctrl >= 0.0 && vctrl <= vdd)
+            else $error("vctrl %.4f V outside the rails 0 to %.3f V at %0.3f us", vctrl, vdd, $realtime / 1000.0);
     end
 
 endmodule

@@ -86,6 +86,26 @@ module goasc_model;
         .ref_period_ns (analog.ref_period * 1.0e9)
     );
 
+    goasc_checks assertions (
+        .ref_clk        (ref_clk),
+        .fb_clk         (fb_clk),
+        .rst_n          (rst_n),
+        .clk_out        (clk_out),
+        .bias_en        (bias_en),
+        .preset_en      (preset_en),
+        .cp_en          (cp_en),
+        .ring_en        (ring_en),
+        .clk_en         (clk_en),
+        .locked         (locked),
+        .search_running (dut.search_running),
+        .ratio          (dut.ratio),
+        .spread_en      (dut.spread_en),
+        .integer_mode   (dut.integer_mode),
+        .hold           (dut.hold),
+        .at_top         (dut.at_top),
+        .ref_period_ns  (analog.ref_period * 1.0e9)
+    );
+
     // FLAG FORCING
     // A forced flag replaces the comparator's output at the logic's input only.
     bit force_low, force_high, force_duty;
@@ -309,9 +329,8 @@ module goasc_model;
     endfunction
 
     // ALWAYS-ON CHECKS
-    // The output is gated whenever the loop is open or the bias is off, and
-    // STATUS.locked never stands without the gate open. Each check is counted
-    // and printed once a run, at its first miss.
+    // Each check is counted and printed once a run, at its first miss. The gate
+    // and lock rules are assertions in goasc_checks.
     bit [5:0] reported;
 
     task automatic fail_once(input int index, input string reason);
@@ -323,10 +342,6 @@ module goasc_model;
 
     always @(negedge ref_clk) begin
         if (rst_n === 1'b1 && analog.loaded) begin
-            if (clk_en === 1'b1 && (preset_en !== 1'b0 || cp_en !== 1'b1 || ring_en !== 1'b1 || bias_en !== 1'b1))
-                fail_once(0, "clk_en high with the loop open");
-            if (locked === 1'b1 && clk_en !== 1'b1)
-                fail_once(1, "locked high with clk_en low");
             // Icarus 13 reads $isunknown of a concatenation as 1, so the XOR reduction stands in
             if ((^{bias_en, preset_en, cp_en, ring_en, clk_en, band, trim, m, locked}) === 1'bx)
                 fail_once(2, $sformatf("unknown output of goasc_ctrl: bias_en %b preset_en %b cp_en %b ring_en %b clk_en %b band %b trim %b m %b locked %b",

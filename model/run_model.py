@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ["model/goasc_analog.sv", "model/loop_monitor.sv"]
+MODEL_SOURCES = ["model/goasc_analog.sv", "model/loop_monitor.sv", "model/goasc_checks.sv"]
 TOPS = {"goasc_model": "model/goasc_model.sv", "goasc_step": "model/goasc_step.sv"}
 TRIANGLE_US = 25.0                      # 1250 fb_clk cycles at 50 MHz
 LOCK_TIMEOUT_US = 60.0
@@ -18,6 +18,12 @@ TABLE_LOCK_TIMEOUT_US = 260.0
 RELOCK_TIMEOUT_US = 60.0
 BUILT = {}                              # images compiled by this process, by folder
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+# Icarus 13 prints a failed immediate assertion ($error, or $warning) as a severity
+# line with the source's file and line, then a line with the time and scope.
+ASSERTION = re.compile(r"^(ERROR|WARNING): ([^\s:]+):(\d+):(?: (.*))?$")
+ASSERTION_SCOPE = re.compile(r"^\s+Time: \d+\s+Scope: \S+$")
+ASSERTION_TRACE = re.compile(r"ERROR|WARNING|^\s+Time: |Scope: ")
 
 
 class ModelError(Exception):
@@ -80,6 +86,35 @@ def failures_of(output):
     return [line[5:] for line in output.splitlines() if line.startswith("FAIL ")]
 
 
+def assertion_messages(output):
+    """(file, line, text) of every failed assertion; a line that looks like part of one and does not parse is an error."""
+    messages = []
+    lines = output.splitlines()
+    index = 0
+    while index < len(lines):
+        match = ASSERTION.match(lines[index])
+        if match:
+            if index + 1 == len(lines) or not ASSERTION_SCOPE.match(lines[index + 1]):
+                raise ModelError(f"assertion message without its time and scope: {lines[index]}")
+            messages.append((match.group(2), int(match.group(3)), (match.group(4) or "").strip()))
+            index += 2
+            continue
+        if ASSERTION_TRACE.search(lines[index]):
+            raise ModelError(f"unparsed line in the model's output: {lines[index]}")
+        index += 1
+    return messages
+
+
+def assertion_failures(output):
+    """One failure reason for each assertion that fired, with its first message and how often it fired."""
+    fired = {}
+    for path, line, text in assertion_messages(output):
+        first, times = fired.get((path, line), (text, 0))
+        fired[(path, line)] = (first, times + 1)
+    return [f"assertion {path}:{line}: {text}" + (f" ({times} times)" if times > 1 else "")
+            for (path, line), (text, times) in fired.items()]
+
+
 def need(found, names, what):
     missing = [name for name in names if name not in found]
     if missing:
@@ -96,6 +131,9 @@ def step_run(params, folder, band, vctrl, ratio=19.9, phase_ns=2.0, run_us=4.0, 
         f"vctrl={vctrl}", f"phase_ns={phase_ns}", f"run_us={run_us}",
         f"cycle_log={folder / 'step_cycles.txt'}", f"modulus_log={folder / 'step_modulus.log'}",
         f"edge_log={folder / 'step_edges.txt'}"], folder, "step.log")
+    fired = assertion_failures(output)
+    if fired:
+        raise ModelError(f"the step run failed {len(fired)} assertions: {'; '.join(fired)}")
     found = figures(output)
     need(found, ["final_vctrl", "largest_residual_ps", "modulus_errors"], "the step run")
     found["cpu_s"] = cpu
@@ -103,7 +141,7 @@ def step_run(params, folder, band, vctrl, ratio=19.9, phase_ns=2.0, run_us=4.0, 
 
 
 def script_run(params, folder, name, script, run_us, edges=False):
-    """A goasc_model run of a script; returns its figures and its FAIL lines."""
+    """A goasc_model run of a script; returns its figures and its failure reasons, assertions included."""
     if folder not in BUILT:
         BUILT[folder] = build("goasc_model", folder)
     image = BUILT[folder]
@@ -117,7 +155,10 @@ def script_run(params, folder, name, script, run_us, edges=False):
     found = figures(output)
     need(found, ["failures", "checks"], f"the {name} run")
     found["cpu_s"] = cpu
-    return found, failures_of(output)
+    failed = failures_of(output)
+    if found["failures"] != len(failed):
+        failed.append(f"the model counted {found['failures']:.0f} failures and printed {len(failed)}")
+    return found, failed + assertion_failures(output)
 
 
 def spread_run(params, folder, ratio, periods=2):

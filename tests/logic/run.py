@@ -157,8 +157,6 @@ def run_case(case, base_rows, folder):
     except (CaseError, run_model.ModelError) as error:
         return [str(error).splitlines()[0] if str(error) else "case did not run"], 0.0
     reasons = list(failed)
-    if found["failures"] != len(failed):
-        reasons.append(f"the model counted {found['failures']:.0f} failures and printed {len(failed)}")
     if found["checks"] == 0:
         reasons.append("no check ran")
     return reasons, found["cpu_s"]

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -150,3 +151,90 @@ def test_bench_without_a_table_counts_every_case(tmp_path):
                              "logic_refused_write", "logic_duty_trim"],
                             cwd=ROOT, capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert "failures = 2" in result.stdout, result.stdout + result.stderr
+
+
+# ASSERTIONS
+
+ASSERTION_LOG = """\
+FAIL 12.000 us: band 3, 4 expected
+ERROR: model/goasc_checks.sv:44: locked 1 with clk_en 0 at 47.120 us
+       Time: 47120000000  Scope: goasc_model.assertions
+ERROR: model/goasc_checks.sv:44: locked 1 with clk_en 0 at 47.140 us
+       Time: 47140000000  Scope: goasc_model.assertions
+ERROR: model/goasc_analog.sv:371: divider took modulus 25 at 50.002 us, 6 to 24 allowed
+       Time: 50002000000  Scope: goasc_model.analog
+end_us = 60.000
+checks = 3
+failures = 1
+model/goasc_model.sv:740: $finish called at 60000000000 (1fs)
+"""
+
+
+def test_assertion_messages_are_counted():
+    assert len(run_model.assertion_messages(ASSERTION_LOG)) == 3
+    assert run_model.assertion_failures(ASSERTION_LOG) == [
+        "assertion model/goasc_checks.sv:44: locked 1 with clk_en 0 at 47.120 us (2 times)",
+        "assertion model/goasc_analog.sv:371: divider took modulus 25 at 50.002 us, 6 to 24 allowed"]
+
+
+def test_clean_log_counts_no_assertion():
+    clean = "\n".join(line for line in ASSERTION_LOG.splitlines() if "ERROR" not in line and "Scope" not in line)
+    assert run_model.assertion_messages(clean) == []
+    assert run_model.assertion_failures("") == []
+
+
+@pytest.mark.parametrize("garbled", [
+    "ERROR: model/goasc_checks.sv:44: locked 1 with clk_en 0\nend_us = 60.000\n",
+    "ERROR: model/goasc_checks.sv:44: locked 1 with clk_en 0\n",
+    "ERROR: model/goasc_checks.sv:44: two\nlines\n       Time: 1000  Scope: goasc_model.assertions\n",
+    "       Time: 47120000000  Scope: goasc_model.assertions\n",
+    "ERROR: lost its place\n       Time: 1000  Scope: goasc_model\n",
+    "checks = 3\nSome ERROR in the middle\n",
+])
+def test_garbled_assertion_output_fails(garbled):
+    with pytest.raises(run_model.ModelError):
+        run_model.assertion_messages(garbled)
+
+
+def test_icarus_prints_the_form_that_is_parsed(tmp_path):
+    source = write(tmp_path / "probe.sv", [
+        "module probe;",
+        "  logic flag;",
+        "  initial begin",
+        "    flag = 1'b0;",
+        "    assert (flag) else $error(\"flag %b at the start\", flag);",
+        "    assert (!flag) else $error(\"never printed\");",
+        "    assert (flag);",
+        "    $finish;",
+        "  end",
+        "endmodule"])
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), str(source)], check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp")], capture_output=True, text=True)
+    messages = run_model.assertion_messages(result.stdout + result.stderr)
+    assert [(line, text) for _, line, text in messages] == [(5, "flag 0 at the start"), (7, "")]
+
+
+# PLANTED FAULT
+# The case runs once in a copy of the tree as it is, then again with the patch.
+
+FAULT_CASE = "logic_start_1g00"
+
+
+def test_planted_fault_fires_an_assertion(tmp_path):
+    tree = tmp_path / "tree"
+    for folder in ("rtl", "model", "tests/logic", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+
+    def bench(folder):
+        result = subprocess.run([sys.executable, "tests/logic/run.py", FAULT_CASE], cwd=tree, capture_output=True,
+                                text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / folder)})
+        lines = [line for line in result.stdout.splitlines() if line.startswith(f"case {FAULT_CASE} ")]
+        assert len(lines) == 1, result.stdout + result.stderr
+        return lines[0]
+
+    assert bench("clean") == f"case {FAULT_CASE} pass"
+    subprocess.run(["patch", "-p1", "-i", "tests/faults/assert_locked_without_clk_en.patch"], cwd=tree, check=True,
+                   capture_output=True)
+    result = bench("patched")
+    assert result.startswith(f"case {FAULT_CASE} fail: ")
+    assert re.search(r"assertion model/goasc_checks\.sv:\d+: locked 1 with clk_en 0 at ", result), result
