@@ -57,6 +57,7 @@ def test_blocks_give_their_known_answers(tmp_path):
     summary = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
     assert summary, result.stdout + result.stderr
     assert summary[-1] == (str(int(summary[-1][0])), "0") and int(summary[-1][0]) >= 20, result.stdout
+    assert run_model.assertion_messages(result.stdout) == []
 
 
 # PARAMETER FILE
@@ -194,6 +195,27 @@ def test_clean_log_counts_no_assertion():
 def test_garbled_assertion_output_fails(garbled):
     with pytest.raises(run_model.ModelError):
         run_model.assertion_messages(garbled)
+
+
+def test_step_run_fails_on_an_assertion(tmp_path, monkeypatch):
+    log = "\n".join(["final_vctrl = 0.600000", "largest_residual_ps = 12.000", "modulus_errors = 0",
+                     ASSERTION_LOG.splitlines()[5], ASSERTION_LOG.splitlines()[6]])
+    monkeypatch.setattr(run_model, "build", lambda top, folder, defines=(): tmp_path / "image.vvp")
+    monkeypatch.setattr(run_model, "run", lambda image, plusargs, folder, log_name: (log, 0.1))
+    with pytest.raises(run_model.ModelError, match="divider took modulus 25"):
+        run_model.step_run(tmp_path / "any.params", tmp_path, band=49, vctrl=0.6)
+
+
+def test_script_run_counts_assertions_beside_its_checks(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_model, "run", lambda image, plusargs, folder, log_name: (ASSERTION_LOG, 0.1))
+    run_model.BUILT[tmp_path] = tmp_path / "image.vvp"
+    found, failed = run_model.script_run(tmp_path / "any.params", tmp_path, "probe", "ratio 20.0\n", 10)
+    assert failed == ["12.000 us: band 3, 4 expected"] + run_model.assertion_failures(ASSERTION_LOG)
+
+    monkeypatch.setattr(run_model, "run", lambda image, plusargs, folder, log_name:
+                        (ASSERTION_LOG.replace("failures = 1", "failures = 2"), 0.1))
+    found, failed = run_model.script_run(tmp_path / "any.params", tmp_path, "probe", "ratio 20.0\n", 10)
+    assert "the model counted 2 failures and printed 1" in failed
 
 
 def test_icarus_prints_the_form_that_is_parsed(tmp_path):
