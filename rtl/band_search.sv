@@ -26,6 +26,8 @@ module band_search #(
     output logic             target_far,    // the target lies beyond any reach of the present band
     output logic             count_start,
     output logic             count_short,   // the window of a sweep
+    output logic             count_abort,
+    input  logic             count_busy,
     input  logic             count_done,
     input  logic             count_timeout,
     input  logic [WIDTH-1:0] count
@@ -62,6 +64,7 @@ module band_search #(
     assign fast_error = {1'b0, fast_count, FRACTION'(0)} - {1'b0, target};
 
     assign count_short = stage == SWEEP;
+    assign count_abort = !enable;
 
     // REACH OF THE PRESENT BAND
     assign band_level = {1'b0, counts[band], FRACTION'(0)};
@@ -131,15 +134,18 @@ module band_search #(
                     end
                 end
 
+                // A window left open by a restart is aborted but still answers, and
+                // the counter ignores a start until then. The trial starts only on an
+                // idle counter, so the one done that MEASURE takes is its own window's.
                 SETTLE: begin
                     if (from_table) begin
                         phase  <= DECIDE;
                         result <= counts[band];
-                    end else if (wait_count == '0) begin
+                    end else if (wait_count != '0) begin
+                        wait_count <= wait_count - 1'b1;
+                    end else if (!count_busy) begin
                         phase       <= MEASURE;
                         count_start <= 1'b1;
-                    end else begin
-                        wait_count <= wait_count - 1'b1;
                     end
                 end
 

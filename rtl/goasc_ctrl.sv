@@ -156,7 +156,8 @@ module goasc_ctrl #(
     );
 
     // BAND SEARCH
-    logic                   search_count_start, search_count_short, search_count_done, search_count_timeout;
+    logic                   search_count_start, search_count_short, search_count_abort;
+    logic                   search_count_busy, search_count_done, search_count_timeout;
     logic [COUNT_WIDTH-1:0] search_count;
     logic [COUNT_WIDTH+3:0] search_target;      // four fraction bits
 
@@ -186,6 +187,8 @@ module goasc_ctrl #(
         .target_far    (target_far),
         .count_start   (search_count_start),
         .count_short   (search_count_short),
+        .count_abort   (search_count_abort),
+        .count_busy    (search_count_busy),
         .count_done    (search_count_done),
         .count_timeout (search_count_timeout),
         .count         (search_count)
@@ -202,8 +205,8 @@ module goasc_ctrl #(
         .fb_rst_n     (fb_rst_n),
         .start        (search_count_start),
         .short_window (search_count_short),
-        .abort        (1'b0),
-        .busy         (),
+        .abort        (search_count_abort),
+        .busy         (search_count_busy),
         .done         (search_count_done),
         .timed_out    (search_count_timeout),
         .count        (search_count)

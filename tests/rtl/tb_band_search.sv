@@ -18,7 +18,8 @@ module tb_band_search;
     logic [5:0]       band;
     logic             done, end_miss, no_clock, overflow;
     logic             table_valid, target_far;
-    logic             count_start, count_short;
+    logic             count_start, count_short, count_abort;
+    logic             count_busy    = 1'b0;
     logic             count_done    = 1'b0;
     logic             count_timeout = 1'b0;
     logic [WIDTH-1:0] count         = '0;
@@ -54,6 +55,8 @@ module tb_band_search;
         .target_far    (target_far),
         .count_start   (count_start),
         .count_short   (count_short),
+        .count_abort   (count_abort),
+        .count_busy    (count_busy),
         .count_done    (count_done),
         .count_timeout (count_timeout),
         .count         (count)
@@ -64,22 +67,50 @@ module tb_band_search;
     `include "checks.svh"
 
     // COUNT SOURCE
-    // Answers each window 20 cycles later with 16 f_ring / f_ref, rounded, or
-    // half that for a short window.
+    // A start is ignored while a window is busy, as in freq_counter. A window answers
+    // 20 cycles after its start with 16 f_ring / f_ref of its code, rounded, or half
+    // that for a short window. An aborted window answers stale_delay cycles after the
+    // abort with stale_count, which no trial may take.
+    int               answer_in;
+    logic [WIDTH-1:0] answer_count;
+    bit               answer_timeout;
+    bit               aborted;
+    int               stale_delay    = 40;
+    logic [WIDTH-1:0] stale_count    = '0;
+    int               ignored_starts = 0;   // starts given while busy
+    int               stale_answers  = 0;
+
     always @(posedge ref_clk) begin
         real scale;
-        if (count_start) begin
+        count_done    <= 1'b0;
+        count_timeout <= 1'b0;
+        if (count_busy) begin
+            if (count_start) ignored_starts++;
+            if (count_abort && !aborted) begin
+                aborted        = 1'b1;
+                answer_in      = stale_delay;
+                answer_count   = stale_count;
+                answer_timeout = 1'b0;
+            end
+            if (answer_in == 0) begin
+                count_busy    <= 1'b0;
+                count_done    <= 1'b1;
+                count         <= answer_count;
+                count_timeout <= answer_timeout;
+                stale_answers += aborted;
+            end else begin
+                answer_in--;
+            end
+        end else if (count_start) begin
             if (trials == 0) first_code = band;
             trials++;
             short_trials += count_short;
             scale = count_short ? SCALE / 2.0 : SCALE;
-            repeat (20) @(posedge ref_clk);
-            count         <= dead_ring ? '0 : runaway ? '1 : WIDTH'($rtoi(scale * table_ghz[band] / F_REF + 0.5));
-            count_timeout <= dead_ring;
-            count_done    <= 1'b1;
-            @(posedge ref_clk);
-            count_done    <= 1'b0;
-            count_timeout <= 1'b0;
+            count_busy     <= 1'b1;
+            aborted        = 1'b0;
+            answer_in      = 19;
+            answer_count   = dead_ring ? '0 : runaway ? '1 : WIDTH'($rtoi(scale * table_ghz[band] / F_REF + 0.5));
+            answer_timeout = dead_ring;
         end
     end
 
@@ -143,6 +174,44 @@ module tb_band_search;
         enable     = 1'b0;
         table_mode = 1'b0;
     endtask
+
+    // A search, or a sweep with the table, that restarts inside the window of its
+    // trial number open_trial: enable falls for 5 cycles, as in the sequencer's
+    // preset, and the aborted window answers after the new search has started.
+    task automatic restart_inside(input real ratio, input bit with_table, input int open_trial);
+        int cycles;
+        target     = (WIDTH + 4)'($rtoi(ratio * SCALE * 16.0));
+        trials     = 0;
+        table_mode = with_table;
+        @(negedge ref_clk);
+        enable = 1'b1;
+        start  = 1'b1;
+        @(negedge ref_clk);
+        start = 1'b0;
+        while (trials < open_trial) @(negedge ref_clk);
+        repeat (8) @(negedge ref_clk);
+        enable = 1'b0;
+        repeat (5) @(negedge ref_clk);
+        trials       = 0;
+        short_trials = 0;
+        enable       = 1'b1;
+        start        = 1'b1;
+        @(negedge ref_clk);
+        start = 1'b0;
+        wait_done(with_table ? 5000 : 2000, cycles);
+        enable     = 1'b0;
+        table_mode = 1'b0;
+    endtask
+
+    // Every count of the table within two of the ring's own
+    function automatic int wrong_table_counts();
+        real difference;
+        wrong_table_counts = 0;
+        for (int code = 0; code < 64; code++) begin
+            difference = real'(dut.counts[code]) - SCALE * table_ghz[code] / F_REF;
+            if (difference > 2.0 || difference < -2.0) wrong_table_counts++;
+        end
+    endfunction
 
     // The nearest code by count among the neighbours in the same half, and
     // an end miss only where no code in the table reaches the target.
@@ -288,6 +357,40 @@ module tb_band_search;
         enable = 1'b0;
         repeat (60) @(negedge ref_clk);
         check(!done && !count_start, "a search stops when enable drops");
+
+        check(count_abort, "enable low aborts the counter");
+
+        // RESTART INSIDE A WINDOW
+        // The aborted window of code 56 (or of a sweep code) answers with a count
+        // that would send the half trial to the lower half; a search may take only
+        // the answers to the windows that it started itself.
+        make_table(0.35, 0.035, 0.15, 0.020);
+        search(18.0);
+        begin
+            logic [5:0] clean_band;
+            clean_band = band;
+            stale_count = WIDTH'(4000);
+            for (int delay = 2; delay <= 62; delay += 20) begin
+                stale_delay    = delay;
+                ignored_starts = 0;
+                stale_answers  = 0;
+                restart_inside(18.0, 1'b0, 3);
+                check(finished && band == clean_band && !end_miss && first_code == 32 && trials <= 7,
+                      $sformatf("restart in the third trial, answer %0d cycles late: band %0d against %0d, first trial at %0d, %0d trials",
+                                delay, band, clean_band, first_code, trials));
+                check(ignored_starts == 0 && stale_answers == 1,
+                      $sformatf("restart in the third trial: %0d starts while busy, %0d stale answers", ignored_starts, stale_answers));
+            end
+            stale_delay    = 50;
+            ignored_starts = 0;
+            restart_inside(18.0, 1'b1, 22);
+            check(finished && table_valid && trials == 64 && short_trials == 64 && first_code == 0,
+                  $sformatf("sweep restarted at code 21: %0d windows, %0d short, first at %0d", trials, short_trials, first_code));
+            check(wrong_table_counts() == 0 && ignored_starts == 0 && band == clean_band,
+                  $sformatf("sweep restarted at code 21: %0d table counts off, %0d starts while busy, band %0d against %0d",
+                            wrong_table_counts(), ignored_starts, band, clean_band));
+            stale_delay = 40;
+        end
 
         // STEPS AND LOAD
         @(negedge ref_clk);

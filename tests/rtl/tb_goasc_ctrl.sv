@@ -40,6 +40,7 @@ module tb_goasc_ctrl;
     int  gated_while_open = 0;  // clk_en high with the loop not closed
     int  pump_in_preset   = 0;
     int  band_windows     = 0;  // windows counted by the band search
+    int  starts_lost      = 0;  // search counter started while still busy
 
     goasc_ctrl dut (
         .ref_clk    (ref_clk),
@@ -116,6 +117,7 @@ module tb_goasc_ctrl;
         if (clk_en && (!cp_en || preset_en)) gated_while_open++;
         if (cp_en && preset_en) pump_in_preset++;
         if (dut.search_count_start) band_windows++;
+        if (dut.search_count_start && dut.search_count_busy) starts_lost++;
     end
 
     // DIVIDER OUTPUT
@@ -452,13 +454,64 @@ module tb_goasc_ctrl;
               $sformatf("lock at 12.0 on band %0d after the restart", band));
     endtask
 
+    // COMMAND INSIDE A TRIAL
+    // With the ring 25 % slow, 19.0 lies in the upper half and the third trial runs
+    // at code 40, which reads fast for 19.0. The command lands 190 cycles into that
+    // window, so a restarted search that took the window's count would choose the
+    // lower half.
+    task automatic run_command_in_trial();
+        int cycles;
+        ring_scale = 0.75;
+        restart_at(20.0);
+        wait (dut.search_running);
+        while (!(band == 6'd40 && dut.search_count_start)) @(posedge ref_clk);
+        repeat (190) @(posedge ref_clk);
+        write(RATIO, q24(19.0));
+        wait_locked(200000, cycles);
+        check(locked && band >= 6'd32 && nearest(band, 19.0),
+              $sformatf("command inside the trial at code 40: lock at 19.0 on band %0d", band));
+        $display("command inside a trial: lock at 19.0 on band %0d", band);
+        ring_scale = 1.0;
+        restart_at(20.0);
+        wait_locked(100000, cycles);
+    endtask
+
+    // Table counts more than two off 16 f / f_ref at the preset
+    function automatic int table_counts_off();
+        real difference;
+        table_counts_off = 0;
+        for (int code = 0; code < 64; code++) begin
+            difference = real'(dut.search.counts[code]) - 16.0 * ring_scale * band_ghz(code) / F_REF;
+            if (difference > 2.0 || difference < -2.0) table_counts_off++;
+        end
+    endfunction
+
+    // COMMAND DURING THE TABLE SWEEP
+    // A CTRL write 40 cycles into the window of code 20 restarts the sweep, and code 0
+    // must then be counted in a window of its own.
+    task automatic run_command_in_sweep();
+        int cycles, wrong_counts;
+        write(CTRL, 32'h0);
+        write(RATIO, q24(12.0));
+        write(CTRL, 32'hB);
+        wait (dut.search_running);
+        while (!(band == 6'd20 && dut.search_count_start)) @(posedge ref_clk);
+        repeat (40) @(posedge ref_clk);
+        write(CTRL, 32'hB);
+        wait_locked(400000, cycles);
+        wrong_counts = table_counts_off();
+        check(locked && dut.table_valid && nearest(band, 12.0) && wrong_counts == 0,
+              $sformatf("sweep restarted at code 20: lock at 12.0 on band %0d, %0d table counts off", band, wrong_counts));
+        write(CTRL, 32'h3);
+        wait_locked(100000, cycles);
+    endtask
+
     // TABLE OF BAND COUNTS
     // Calibration sweeps every code into the table, a command far from the band takes
     // its band from the table with the output gated, and a near one is still ramped.
     task automatic run_table();
         int          cycles, wrong_counts, gate_opened, live_windows, windows_before;
         logic        trimmed;
-        real         expected, difference;
         realtime     begin_time, calibration_time, relock_time;
         logic [31:0] value;
         write(CTRL, 32'h0);
@@ -472,13 +525,7 @@ module tb_goasc_ctrl;
         check(locked && dut.table_valid && nearest(band, 10.0),
               $sformatf("calibration with the table locks at 10.0 on band %0d", band));
 
-        // Each code's count at the preset, two counts of 16 f / f_ref allowed
-        wrong_counts = 0;
-        for (int code = 0; code < 64; code++) begin
-            expected   = 16.0 * ring_scale * band_ghz(code) / F_REF;
-            difference = real'(dut.search.counts[code]) - expected;
-            if (difference > 2.0 || difference < -2.0) wrong_counts++;
-        end
+        wrong_counts = table_counts_off();
         check(wrong_counts == 0, $sformatf("%0d table counts off", wrong_counts));
 
         // Command from 0.5 to 1.0 GHz
@@ -553,6 +600,8 @@ module tb_goasc_ctrl;
         run_drift();
         run_reference_stop();
         run_command_in_search();
+        run_command_in_trial();
+        run_command_in_sweep();
         run_failure();
         run_end_code();
         run_fold();
@@ -560,6 +609,7 @@ module tb_goasc_ctrl;
         run_table();
         check(gated_while_open == 0, $sformatf("clk_en high with the loop open in %0d cycles", gated_while_open));
         check(pump_in_preset == 0, "pump never on during the preset");
+        check(starts_lost == 0, $sformatf("%0d search windows started while the counter was busy", starts_lost));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

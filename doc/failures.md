@@ -191,3 +191,7 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **The first clean-clone run on the extracted ring failed at ss.** The ring bench missed one reading at ss and repeated it, as its search does, but signoff voids a run on a failed measure that other lines use unless the bench lists it; the ring bench now lists t1 and best_end in may_fail. The model bench at ss, whose noise search now runs 18 ns a point for the slower ring, took over its 30 minutes of wall time with the machine loaded three times over (about 12 minutes on a quiet machine); it has 60, and the divider bench, which took 23 of its 30, has 45.
 - **Benches timed for the faster schematic ring.** On the extracted ring the divider bench's count of the ring's rising edges over 3 ns found three at ss -40 C (1.16 GHz) and stopped; it counts over 5 ns. The noise budget's band search read 12 ns a point and found three edges of band 15 at ss; it reads 18 ns, four cycles of the slowest band. The ring configuration's first deck stepped 15 ps, under 50 steps a period above 1.3 GHz; it steps 8 ps.
 - **The layout fault's build refused the fault.** Its build was make layout, which also extracts, and the extraction's own match stopped on the planted break, so signoff counted a failed build and no catch. The fault now builds with make gds, which only draws, and LVS catches it.
+
+## Band search restarts and acquisition steps
+
+- **A command inside a band trial took that trial's count.** With RATIO 20.0 and CTRL enable, the trials ran at codes 32, 48 and 56, and a RATIO write of 19.5 made 14 us after search_running rose landed 160 cycles into the window of code 56 (logic_command_in_trial, model on the tt table). The search counter's abort was tied low and the counter ignores a start while busy, so the restarted search's trial at code 32 took the old window's count, 341 against the 238 that code 32 gives. It read fast, the lower half was searched, the search ended on code 31, and STATUS.cal_failed was set at 132 us with vctrl at 1.20 V and the output gated. A RATIO write 61 us into the table sweep (logic_command_in_sweep) stored code 0's entry from a window counted mostly at code 21 (75 counts against 58). No search at tt reaches code 0, so that case passed before the fix; the goasc_ctrl testbench, which checks every table count after a CTRL write inside the sweep, failed on it. The counter is now aborted whenever the search is disabled, and a trial opens its window only once the counter is idle, so the one count that it takes is its own.
