@@ -95,7 +95,7 @@ module goasc_sequencer #(
     logic                    ref_lost_last;
 
     logic low_flag, high_flag, any_flag;
-    logic confirmed, settled, step_down, step_up;
+    logic confirmed, acquired, settled, step_down, step_up;
     logic command, ref_lost_rise;
     logic rerun_search, ramp_command, restart;
     logic table_ready, relock_write, relock_flag, relock;
@@ -126,10 +126,12 @@ module goasc_sequencer #(
     // except at the two end codes, where it only raises end_flag. A ring that still
     // drifts can raise a flag while the loop acquires or trims, so the flags are also
     // judged where lock would be declared, and the output stays gated for the step.
+    // In acquisition they are judged as soon as the loop has settled after the search
+    // or the last step, since a ring drifting a band in less than four lock windows
+    // would otherwise outrun the steps.
     assign confirmed     = state == LOCKED || state == RAMP;
-    assign settled       = state == LOCKED
-                        || (state == ACQUIRE && in_lock && !ratio_pending && !end_pending)
-                        || (state == TRIM && trim_done);
+    assign acquired      = state == ACQUIRE && !ratio_pending && !end_pending && (in_lock || timer == '0);
+    assign settled       = state == LOCKED || acquired || (state == TRIM && trim_done);
     assign step_down     = low_flag && band != 6'd0;
     assign step_up       = high_flag && !low_flag && band != 6'd63;
     assign command       = ratio_write || ctrl_write;
@@ -265,6 +267,7 @@ module goasc_sequencer #(
                                 cal_failed <= 1'b1;
                             end else begin
                                 state       <= ACQUIRE;
+                                timer       <= TIMER_WIDTH'(STEP_CYCLES - 1);
                                 windows     <= '0;
                                 end_pending <= search_end_miss;
                                 after_step  <= 1'b0;
@@ -272,7 +275,11 @@ module goasc_sequencer #(
                         end
                     end
 
+                    // The timer runs out STEP_CYCLES after the search; STEP has
+                    // already waited that long after a step.
                     ACQUIRE: begin
+                        if (timer != '0)
+                            timer <= timer - 1'b1;
                         if (in_lock && !ratio_pending) begin
                             if (end_pending) begin
                                 state <= WATCH;
@@ -285,6 +292,8 @@ module goasc_sequencer #(
                                 state      <= TRIM;
                                 trim_start <= 1'b1;
                             end
+                        end else if (acquired && (step_down || step_up)) begin
+                            take_step();
                         end else if (window_done) begin
                             // A band that the search chose and that will not lock has
                             // failed. After a drift step or a band from the table the

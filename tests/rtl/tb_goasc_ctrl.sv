@@ -306,6 +306,41 @@ module tb_goasc_ctrl;
         ring_scale = 1.0;
     endtask
 
+    // FAST DRIFT
+    // The ring slows 0.5 % a microsecond, a band in about 8 us, which is less than a
+    // step and four lock windows. After the first step the band must step again on
+    // the held flag without waiting for lock, and lock once the drift stops.
+    task automatic run_fast_drift();
+        int         cycles, early_steps, steps;
+        bit         lock_seen;
+        logic [5:0] start_band, last_band;
+        start_band  = band;
+        last_band   = band;
+        lock_seen   = 1'b1;
+        early_steps = 0;
+        steps       = 0;
+        for (cycles = 0; cycles < 40000 && ring_scale > 0.88; cycles++) begin
+            @(posedge ref_clk);
+            ring_scale = ring_scale - 1.0e-4;
+            if (band != last_band) begin
+                steps++;
+                if (!lock_seen) early_steps++;
+                lock_seen = 1'b0;
+                last_band = band;
+            end
+            if (dut.in_lock) lock_seen = 1'b1;
+        end
+        wait_locked(100000, cycles);
+        check(early_steps > 0 && locked && band > start_band + 6'd1 && vctrl > 0.4 && vctrl < 0.8,
+              $sformatf("fast drift: band %0d to %0d in %0d steps, %0d before lock, vctrl %.3f V",
+                        start_band, band, steps, early_steps, vctrl));
+        $display("fast drift: band %0d to %0d in %0d steps, %0d of them before lock, relocked %.1f us after the drift",
+                 start_band, band, steps, early_steps, cycles * 0.02);
+        ring_scale = 1.0;
+        restart_at(20.0);
+        wait_locked(100000, cycles);
+    endtask
+
     // STOPPED REFERENCE
     task automatic run_reference_stop();
         int          fb_cycles, cycles;
@@ -598,6 +633,7 @@ module tb_goasc_ctrl;
         run_ramp(19.5, 1'b1);
         run_ramp(15.0, 1'b0);
         run_drift();
+        run_fast_drift();
         run_reference_stop();
         run_command_in_search();
         run_command_in_trial();
