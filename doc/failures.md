@@ -194,5 +194,5 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 
 ## Band search restarts and acquisition steps
 
-- **A command inside a band trial took that trial's count.** With RATIO 20.0 and CTRL enable, the trials ran at codes 32, 48 and 56, and a RATIO write of 19.5 made 14 us after search_running rose landed 160 cycles into the window of code 56 (logic_command_in_trial, model on the tt table). The search counter's abort was tied low and the counter ignores a start while busy, so the restarted search's trial at code 32 took the old window's count, 341 against the 238 that code 32 gives. It read fast, the lower half was searched, the search ended on code 31, and STATUS.cal_failed was set at 132 us with vctrl at 1.20 V and the output gated. A RATIO write 61 us into the table sweep (logic_command_in_sweep) stored code 0's entry from a window counted mostly at code 21 (75 counts against 58). No search at tt reaches code 0, so that case passed before the fix; the goasc_ctrl testbench, which checks every table count after a CTRL write inside the sweep, failed on it. The counter is now aborted whenever the search is disabled, and a trial opens its window only once the counter is idle, so the one count that it takes is its own.
+- **A command inside a band trial took that trial's count.** With RATIO 20.0 and CTRL enable, the trials ran at codes 32, 48 and 56, and a RATIO write of 19.5 made 14 us after search_running rose landed 160 cycles into the window of code 56 (logic_command_in_trial, model on the tt table). The search counter's abort was tied low and the counter ignores a start while busy, so the restarted search's trial at code 32 took the old window's count, 341 against the 238 that code 32 gives. It read fast, the lower half was searched, the search ended on code 31, and STATUS.cal_failed was set at 132 us with vctrl at 1.20 V and the output gated. A RATIO write 61 us into the table sweep (logic_command_in_sweep) stored for code 0 the count of the open window, counted half at code 21 and half at code 0 (75 against the 58 that code 0 gives). No search at tt reaches code 0, so that case passed before the fix; the goasc_ctrl testbench, which checks every table count after a CTRL write inside the sweep, failed on it. The counter is now aborted whenever the search is disabled, and a trial opens its window only once the counter is idle, so the one count that it takes is its own.
 - **Acquisition stepped slower than a drifting ring.** In logic_drift_fold_up (model, tt table) the ring slows to 72 % over 120 us from 52 us. The search reran at 90.9 us and ended on code 40 at 123.3 us, and from there a step came only once the lock detector had confirmed lock, four windows of 128 reference cycles after the 2 us step, so the band climbed one code every 12.7 us (41 at 134.1 us, 45 at 185.1 us). The case ran out at 191.0 us on code 45 with vctrl at 0.954 V and no lock. In acquisition a held vwin flag now steps the band once the loop has settled, STEP_CYCLES after the search or after the last step, without waiting for lock. Codes 41 to 48 followed at 129.8 to 172.3 us, one every 4.8 to 7.7 us, and lock came at 185.1 us, 94.1 us after the search began (the case allows 100). STEP_CYCLES (2 us) stays: after the step to code 34 at 80.2 us in logic_drift_step, once the ring had stopped drifting, vctrl fell from 0.826 to 0.766 V within 0.65 us and stayed within the triangle's swing of its new level from 1.2 us on, in line with the 1 MHz closed-loop bandwidth and the slower tail of the filter's zero.
