@@ -31,7 +31,7 @@ module goasc_analog (
     // PARAMETERS
     string corner;
     real   vdd, ref_period, vwin_low, vwin_high, preset;
-    real   pfd_overlap, lpf_r, lpf_c1, lpf_c2, divider_delay;
+    real   pfd_overlap, lpf_r, lpf_c1, lpf_c2, lpf_preset_tau, divider_delay;
     int    ring_points, cp_points;
     real   ring_vctrl [MAX_POINTS];
     real   ring_band  [CODES * MAX_POINTS];
@@ -107,7 +107,7 @@ module goasc_analog (
         int    code;
         bit    seen_band [CODES];
         string seen [$];
-        string required [16];
+        string required [17];
         bit    found;
 
         file = $fopen(path, "r");
@@ -163,6 +163,9 @@ module goasc_analog (
             end else if (key == "lpf_c2") begin
                 expect_fields(key, 2);
                 lpf_c2        = number(tokens[1], key);
+            end else if (key == "lpf_preset_tau") begin
+                expect_fields(key, 2);
+                lpf_preset_tau = number(tokens[1], key);
             end else if (key == "divider_delay") begin
                 expect_fields(key, 2);
                 divider_delay = number(tokens[1], key);
@@ -221,7 +224,7 @@ module goasc_analog (
                 $fatal(1, "ring_band %0d missing from %s", i, path);
         required = '{"corner", "vdd", "ref_period", "vwin_low", "vwin_high", "preset", "ring_vctrl",
                      "cp_vctrl", "cp_up", "cp_dn", "pfd_overlap", "lpf_r", "lpf_c1", "lpf_c2",
-                     "divider_delay", "duty_trim"};
+                     "lpf_preset_tau", "divider_delay", "duty_trim"};
         foreach (required[i]) begin
             found = 0;
             foreach (seen[j])
@@ -238,6 +241,8 @@ module goasc_analog (
                 $fatal(1, "cp_vctrl does not rise");
         if (vdd <= 0 || ref_period <= 0 || lpf_r <= 0 || lpf_c1 <= 0 || lpf_c2 <= 0 || pfd_overlap < 0 || divider_delay < 0)
             $fatal(1, "a supply, period, filter value or delay in %s is out of range", path);
+        if (!(lpf_preset_tau > lpf_r * lpf_c1))
+            $fatal(1, "lpf_preset_tau in %s is not above R C1", path);
         if (!(vwin_low < preset && preset < vwin_high && vwin_high < vdd))
             $fatal(1, "vwin thresholds and preset out of order in %s", path);
         loaded = 1;
@@ -299,6 +304,18 @@ module goasc_analog (
         if (vctrl < 0.0) vctrl = 0.0;
     endtask
 
+    // PRESET
+    // The preset source drives vctrl through the tap divider and switch, and C1 through R as
+    // well, so C1 relaxes to the preset with the measured time constant, tau = (Rp + R) C1, and
+    // vctrl sits on the divider between the source and C1. C2 settles in tens of ns, which the
+    // model leaves out.
+    task preset_relax(input real dt_s);
+        real share;
+        share = 1.0 - lpf_r * lpf_c1 / lpf_preset_tau;
+        v1    = preset + (v1 - preset) * $exp(-dt_s / lpf_preset_tau);
+        vctrl = preset + (v1 - preset) * share;
+    endtask
+
     task advance(input realtime now);
         realtime dt;
         if (!loaded)
@@ -306,8 +323,7 @@ module goasc_analog (
         while (updated < now) begin
             dt = now - updated;
             if (held) begin
-                v1    = preset;
-                vctrl = preset;
+                preset_relax(dt * 1.0e-9);
             end else if (pump_on && (up_on || dn_on)) begin
                 if (dt > PUMP_STEP_NS)
                     dt = PUMP_STEP_NS;
@@ -326,10 +342,8 @@ module goasc_analog (
         dn_on   = dn;
         pump_on = cp_en === 1'b1 && bias_en === 1'b1;
         held    = preset_en === 1'b1;
-        if (held) begin
-            v1    = preset;
-            vctrl = preset;
-        end
+        if (held)
+            preset_relax(0.0);
     end
 
     // LOAD

@@ -97,6 +97,7 @@ def model_bench(folder, corner):
     show("lpf_r_kohm", params["lpf_r"] / 1e3)
     show("lpf_c1_pf", params["lpf_c1"] * 1e12)
     show("lpf_c2_pf", params["lpf_c2"] * 1e12)
+    show("lpf_preset_tau_us", params["lpf_preset_tau"] * 1e6)
     show("pfd_overlap_ns", params["pfd_overlap"] * 1e9)
     show("divider_delay_ps", params["divider_delay"] * 1e12, ".1f")
     show("blocks_cpu_s", cpu_seconds(), ".1f")

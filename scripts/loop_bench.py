@@ -356,6 +356,7 @@ def model_step(band, vctrl, fit, delay, vco_period):
     try:
         cp_vctrl, cp_up, cp_dn, overlap = measure_blocks.measure_pump(run_folder)
         levels, (r, c1, c2), _ = measure_blocks.measure_filter(run_folder)
+        preset_tau, _ = measure_blocks.measure_preset(run_folder, levels, r, c1)
     except measure_blocks.MeasureError as error:
         raise BenchError(f"block measurement for the model: {error}") from None
     controls, frequencies = fit
@@ -368,7 +369,7 @@ def model_step(band, vctrl, fit, delay, vco_period):
     lines += [f"ring_band {code} {spaced(frequencies, '.7e')}" for code in range(64)]
     lines += [f"cp_vctrl {spaced(cp_vctrl, '.6g')}", f"cp_up {spaced(cp_up, '.6e')}", f"cp_dn {spaced(cp_dn, '.6e')}",
               f"pfd_overlap {overlap:.6e}", f"lpf_r {r:.6e}", f"lpf_c1 {c1:.6e}", f"lpf_c2 {c2:.6e}",
-              f"divider_delay {delay:.6e}",
+              f"lpf_preset_tau {preset_tau:.6e}", f"divider_delay {delay:.6e}",
               "# A step run never trims the duty, so the table is flat.",
               "duty_trim " + " ".join(["50"] * 16)]
     table = folder() / "model_step.txt"

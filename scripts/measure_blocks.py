@@ -31,9 +31,13 @@ DIVIDER_MODULUS = 6
 DUTY_TARGET = 1.0e9
 RING_FIT_LIMIT = 1.5                   # %, worst fit error at a measured point
 FILTER_FIT_LIMIT = 5.0                 # %, worst admittance error over 100 Hz to 10 MHz
+PRESET_SETTLE = 0.2e-6                 # s after preset_en, C2's fast share of the step has settled
+PRESET_SPAN = 3.0                      # time constants that the preset run must cover
+PRESET_POINTS = 400
+PRESET_FIT_LIMIT = 3.0                 # %, worst miss of the model's C1 node or vctrl, of the step
 SPACED_KEYS = ("ring_vctrl", "cp_vctrl", "cp_up", "cp_dn", "duty_trim")
 SCALAR_KEYS = ("vdd", "ref_period", "vwin_low", "vwin_high", "preset", "pfd_overlap",
-               "lpf_r", "lpf_c1", "lpf_c2", "divider_delay")
+               "lpf_r", "lpf_c1", "lpf_c2", "lpf_preset_tau", "divider_delay")
 
 
 class MeasureError(Exception):
@@ -275,6 +279,63 @@ def measure_filter(folder):
     return levels, (r, c1, c2), worst
 
 
+def fit_preset(time, v1, vctrl, preset, r, c1):
+    """Time constant of the preset on the C1 node, and the model's worst miss in percent of the step.
+
+    time starts at the rise of preset_en. On a uniform grid an exponential obeys
+    v[k+1] = a v[k] + b with a = exp(-step / tau), so the fit is linear and needs no final level.
+    The model takes vctrl on the divider between the preset source and C1, at 1 - R C1 / tau of
+    the C1 node's distance from the preset, and starts both nodes from the C1 node at the rise.
+    """
+    time, v1, vctrl = (numpy.asarray(values, dtype=float) for values in (time, v1, vctrl))
+    if not (time.ndim == 1 and time.shape == v1.shape == vctrl.shape and len(time) >= 10):
+        raise MeasureError("the preset run needs time, C1 node and vctrl of equal length")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(v1)) and numpy.all(numpy.isfinite(vctrl))):
+        raise MeasureError("the preset run holds a value that is not a number")
+    if numpy.any(numpy.diff(time) <= 0) or time[0] > 0 or time[-1] <= PRESET_SETTLE:
+        raise MeasureError("the preset run's time does not rise from the preset's start past its settling")
+    grid = numpy.linspace(PRESET_SETTLE, time[-1], PRESET_POINTS)
+    level = numpy.interp(grid, time, v1)
+    rate, offset = numpy.linalg.lstsq(numpy.column_stack([level[:-1], numpy.ones(len(level) - 1)]),
+                                      level[1:], rcond=None)[0]
+    if not 0 < rate < 1:
+        raise MeasureError(f"the C1 node does not settle under the preset (step ratio {rate:.6g})")
+    tau = -(grid[1] - grid[0]) / math.log(rate)
+    if time[-1] < PRESET_SPAN * tau:
+        raise MeasureError(f"the preset run covers {time[-1] / tau:.2f} time constants, {PRESET_SPAN} are needed")
+    if tau <= r * c1:
+        raise MeasureError(f"the preset's time constant {tau:.4g} s is not above R C1 {r * c1:.4g} s")
+
+    start = float(numpy.interp(0.0, time, v1))
+    step = start - preset
+    if abs(step) < 1e-3:
+        raise MeasureError(f"the C1 node starts {step * 1e3:.3f} mV from the preset, too near to fit")
+    judged = time >= PRESET_SETTLE
+    model_v1 = preset + step * numpy.exp(-time[judged] / tau)
+    model_vctrl = preset + (model_v1 - preset) * (1 - r * c1 / tau)
+    miss = max(numpy.max(numpy.abs(model_v1 - v1[judged])), numpy.max(numpy.abs(model_vctrl - vctrl[judged])))
+    return float(tau), float(miss / abs(step)) * 100
+
+
+def measure_preset(folder, levels, r, c1):
+    """The preset from both filter nodes at vwin_high, the lock point at the top of the window."""
+    run_deck("model_preset", folder, {"vstart": f"{levels['vwin_high']:.4f}"})
+    return read_preset(folder / "model_preset.txt", levels["vdd"], levels["preset"], r, c1)
+
+
+def read_preset(path, vdd, preset, r, c1):
+    """Time, preset_en, C1 node and vctrl rows to the time constant and the model's miss."""
+    rows = table(path, 4)
+    high = numpy.nonzero(rows[:, 1] > vdd / 2)[0]
+    if len(high) == 0 or high[0] == 0 or not numpy.all(rows[high[0]:, 1] > vdd / 2):
+        raise MeasureError(f"{path.name}: preset_en does not rise once and stay high")
+    edge = high[0]
+    before, after = rows[edge - 1], rows[edge]
+    rise = before[0] + (vdd / 2 - before[1]) * (after[0] - before[0]) / (after[1] - before[1])
+    kept = rows[edge - 1:]
+    return fit_preset(kept[:, 0] - rise, kept[:, 2], kept[:, 3], preset, r, c1)
+
+
 def measure_divider(folder):
     run_deck("model_divider", folder)
     return read_divider(folder / "model_divider.txt")
@@ -319,6 +380,7 @@ def measure_all(folder, corner):
     levels, frequencies, ring_error = measure_ring(folder)
     cp_vctrl, cp_up, cp_dn, overlap = measure_pump(folder)
     filter_levels, (r, c1, c2), filter_error = measure_filter(folder)
+    preset_tau, preset_error = measure_preset(folder, filter_levels, r, c1)
     delay = measure_divider(folder)
     band, vctrl = band_for(levels, frequencies, DUTY_TARGET)
     duty, duty_frequency = measure_duty(folder, band, vctrl)
@@ -327,15 +389,19 @@ def measure_all(folder, corner):
         "vwin_low": filter_levels["vwin_low"], "vwin_high": filter_levels["vwin_high"],
         "preset": filter_levels["preset"], "ring_vctrl": levels, "ring_band": frequencies,
         "cp_vctrl": cp_vctrl, "cp_up": cp_up, "cp_dn": cp_dn, "pfd_overlap": overlap,
-        "lpf_r": r, "lpf_c1": c1, "lpf_c2": c2, "divider_delay": delay, "duty_trim": duty,
+        "lpf_r": r, "lpf_c1": c1, "lpf_c2": c2, "lpf_preset_tau": preset_tau, "divider_delay": delay,
+        "duty_trim": duty,
     }
     check_parameters(params)
     fits = {"ring_fit_error_pct": ring_error, "filter_fit_error_pct": filter_error,
+            "preset_fit_error_pct": preset_error,
             "duty_band": band, "duty_vctrl": vctrl, "duty_frequency_ghz": duty_frequency / 1e9}
     if ring_error > RING_FIT_LIMIT:
         raise MeasureError(f"the ring table misses a measured point by {ring_error:.2f} %")
     if filter_error > FILTER_FIT_LIMIT:
         raise MeasureError(f"the filter fit misses the admittance by {filter_error:.2f} %")
+    if preset_error > PRESET_FIT_LIMIT:
+        raise MeasureError(f"the model's preset misses the filter run by {preset_error:.2f} % of the step")
     return params, fits
 
 
@@ -364,6 +430,8 @@ def check_parameters(params):
         raise MeasureError("ring_band holds a frequency that is not positive")
     if not params["vwin_low"] < params["preset"] < params["vwin_high"] < params["vdd"]:
         raise MeasureError("the window thresholds, preset and vdd are out of order")
+    if params["lpf_preset_tau"] <= params["lpf_r"] * params["lpf_c1"]:
+        raise MeasureError("lpf_preset_tau is not above R C1, so the preset source would have no resistance")
 
 
 def spaced(values, form):
@@ -379,7 +447,7 @@ def format_parameters(params, first_line):
     lines += [f"cp_vctrl {spaced(params['cp_vctrl'], '.6g')}", f"cp_up {spaced(params['cp_up'], '.6e')}",
               f"cp_dn {spaced(params['cp_dn'], '.6e')}", f"pfd_overlap {params['pfd_overlap']:.6e}",
               f"lpf_r {params['lpf_r']:.6e}", f"lpf_c1 {params['lpf_c1']:.6e}", f"lpf_c2 {params['lpf_c2']:.6e}",
-              f"divider_delay {params['divider_delay']:.6e}", f"duty_trim {spaced(params['duty_trim'], '.4f')}"]
+              f"lpf_preset_tau {params['lpf_preset_tau']:.6e}", f"divider_delay {params['divider_delay']:.6e}", f"duty_trim {spaced(params['duty_trim'], '.4f')}"]
     return "\n".join(lines) + "\n"
 
 

@@ -96,6 +96,79 @@ def test_filter_fit_refuses_what_is_not_an_rc_network():
         measure_blocks.fit_filter(frequency, inductor)
 
 
+PRESET_R, PRESET_C1, PRESET_TAU, PRESET_LEVEL = 28e3, 42e-12, 1.7e-6, 0.6
+
+
+def preset_run(tau=PRESET_TAU, start=0.8, end=8e-6):
+    """C1 node and vctrl of a preset through a source resistance, from 10 ns before preset_en."""
+    time = numpy.linspace(-10e-9, end, 1601)
+    after = numpy.clip(time, 0, None)
+    v1 = PRESET_LEVEL + (start - PRESET_LEVEL) * numpy.exp(-after / tau)
+    vctrl = numpy.where(time < 0, start, PRESET_LEVEL + (v1 - PRESET_LEVEL) * (1 - PRESET_R * PRESET_C1 / tau))
+    return time, v1, vctrl
+
+
+def test_preset_fit_gives_the_time_constant_from_either_side():
+    for start in (0.8, 0.4):
+        tau, miss = measure_blocks.fit_preset(*preset_run(start=start), PRESET_LEVEL, PRESET_R, PRESET_C1)
+        assert tau == pytest.approx(PRESET_TAU, rel=1e-3)
+        assert miss < 0.1
+    tau, _ = measure_blocks.fit_preset(*preset_run(tau=2 * PRESET_TAU, end=16e-6), PRESET_LEVEL, PRESET_R, PRESET_C1)
+    assert tau == pytest.approx(2 * PRESET_TAU, rel=1e-3)
+
+
+def test_preset_fit_reports_a_vctrl_off_the_divider():
+    time, v1, vctrl = preset_run()
+    _, miss = measure_blocks.fit_preset(time, v1, numpy.where(time < 0, vctrl, v1), PRESET_LEVEL, PRESET_R, PRESET_C1)
+    assert miss > 40
+    _, miss = measure_blocks.fit_preset(time, v1, vctrl, PRESET_LEVEL + 0.02, PRESET_R, PRESET_C1)
+    assert miss > measure_blocks.PRESET_FIT_LIMIT
+
+
+def test_preset_fit_refuses_what_does_not_settle():
+    time, v1, vctrl = preset_run()
+    away = PRESET_LEVEL + 0.2 * numpy.exp(numpy.clip(time, 0, None) / 5e-6)
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.fit_preset(time, away, vctrl, PRESET_LEVEL, PRESET_R, PRESET_C1)
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.fit_preset(*preset_run(end=3e-6), PRESET_LEVEL, PRESET_R, PRESET_C1)
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.fit_preset(*preset_run(start=0.6), PRESET_LEVEL, PRESET_R, PRESET_C1)
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.fit_preset(*preset_run(tau=1.0e-6), PRESET_LEVEL, PRESET_R, PRESET_C1)
+    v1[800] = float("nan")
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.fit_preset(time, v1, vctrl, PRESET_LEVEL, PRESET_R, PRESET_C1)
+
+
+def write_preset(path, time, v1, vctrl, enable=None):
+    if enable is None:
+        enable = numpy.where(time < 0, 0.0, 1.2)
+    rows = [f"{t:.10e} {e:.6f} {a:.10e} {b:.10e}" for t, e, a, b in zip(time + 20e-9, enable, v1, vctrl)]
+    path.write_text("time v(preset_en) v(xlpf.nzero) v(vctrl)\n" + "\n".join(rows) + "\n")
+
+
+def test_preset_file_is_read_from_the_rise_of_preset_en(tmp_path):
+    path = tmp_path / "model_preset.txt"
+    write_preset(path, *preset_run())
+    tau, miss = measure_blocks.read_preset(path, 1.2, PRESET_LEVEL, PRESET_R, PRESET_C1)
+    assert tau == pytest.approx(PRESET_TAU, rel=1e-3) and miss < 1
+
+
+def test_garbled_or_missing_preset_file_fails(tmp_path):
+    path = tmp_path / "model_preset.txt"
+    time, v1, vctrl = preset_run()
+    write_preset(path, time, v1, vctrl, enable=numpy.zeros(len(time)))
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.read_preset(path, 1.2, PRESET_LEVEL, PRESET_R, PRESET_C1)
+    write_preset(path, time, v1, vctrl)
+    path.write_text(path.read_text().replace("e-06 ", "e-06x ", 1))
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.read_preset(path, 1.2, PRESET_LEVEL, PRESET_R, PRESET_C1)
+    with pytest.raises(measure_blocks.MeasureError):
+        measure_blocks.read_preset(tmp_path / "missing.txt", 1.2, PRESET_LEVEL, PRESET_R, PRESET_C1)
+
+
 def parameters():
     _, table, _ = measure_blocks.fit_ring(ring_rows())
     return {"corner": "tt", "vdd": 1.2, "ref_period": 20e-9, "vwin_low": 0.4, "vwin_high": 0.8, "preset": 0.6,
@@ -103,7 +176,7 @@ def parameters():
             "cp_up": numpy.array([8.9, 9.8, 10.0, 10.1, 10.2]) * 1e-6,
             "cp_dn": numpy.array([8.7, 9.6, 9.9, 10.2, 10.3]) * 1e-6,
             "pfd_overlap": 0.756e-9, "lpf_r": 28.05e3, "lpf_c1": 41.9e-12, "lpf_c2": 1.89e-12,
-            "divider_delay": 549e-12, "duty_trim": numpy.linspace(47.6, 56.1, 16)}
+            "lpf_preset_tau": 1.7e-6, "divider_delay": 549e-12, "duty_trim": numpy.linspace(47.6, 56.1, 16)}
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -127,6 +200,8 @@ def test_parameter_file_round_trip(tmp_path):
     lambda lines: [line + " 1e-6" if line.startswith("cp_up") else line for line in lines],
     lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("duty_trim") else line for line in lines],
     lambda lines: lines + ["unknown_key 1"],
+    lambda lines: [line for line in lines if not line.startswith("lpf_preset_tau")],
+    lambda lines: [line.replace("lpf_preset_tau 1.7", "lpf_preset_tau 0.7") for line in lines],
 ])
 def test_damaged_parameter_file_fails(tmp_path, damage):
     lines = measure_blocks.format_parameters(parameters(), "# test table").splitlines()

@@ -75,8 +75,8 @@ def parameters(bands):
     return {"corner": "tt", "vdd": 1.2, "ref_period": REF_PERIOD, "vwin_low": 0.4, "vwin_high": 0.8,
             "preset": 0.6, "ring_vctrl": levels, "ring_band": table,
             "cp_vctrl": numpy.array([0.3, 0.6, 0.9]), "cp_up": numpy.full(3, 10e-6), "cp_dn": numpy.full(3, 10e-6),
-            "pfd_overlap": 0.75e-9, "lpf_r": R, "lpf_c1": C1, "lpf_c2": C2, "divider_delay": 0.5e-9,
-            "duty_trim": numpy.linspace(47, 56, 16)}
+            "pfd_overlap": 0.75e-9, "lpf_r": R, "lpf_c1": C1, "lpf_c2": C2, "lpf_preset_tau": 1.7e-6,
+            "divider_delay": 0.5e-9, "duty_trim": numpy.linspace(47, 56, 16)}
 
 
 def test_worst_band_is_found_in_either_order():

@@ -11,6 +11,7 @@ module tb_model_blocks;
     localparam real DELAY   = 0.3;          // ns
     localparam real F_BAND5 = 0.7e9;        // band 5 at 0.6 V
     localparam real F_SLOPE = 0.2e9;        // band 5, Hz per V
+    localparam real PRESET_TAU = 1.7e-6;
 
     logic       ref_clk = 0, bias_en = 0, preset_en = 1, cp_en = 0, ring_en = 0, clk_en = 0;
     logic [5:0] band = 6'd5;
@@ -42,7 +43,7 @@ module tb_model_blocks;
         #10 ref_clk = 0;
     endtask
 
-    real expected, total, tau, period, gap;
+    real expected, total, tau, period, gap, start, share;
 
     initial begin
         wait (analog.loaded);
@@ -82,9 +83,34 @@ module tb_model_blocks;
         release analog.dn;
 
         // PRESET
+        // C1 relaxes to 0.6 V with the preset's time constant, and vctrl sits on the divider
+        // of the preset source and R at 1 - R C1 / tau of C1's distance from 0.6 V
+        start     = analog.v1;
         preset_en = 1;
         #1;
-        check(near(analog.vctrl, 0.6, 1e-12) && near(analog.v1, 0.6, 1e-12), "preset returns both nodes to 0.6 V");
+        analog.advance($realtime);
+        share    = 1.0 - R * C1 / PRESET_TAU;
+        expected = 0.6 + (start - 0.6) * $exp(-1e-9 / PRESET_TAU);
+        check(near(analog.v1, expected, 1e-9), $sformatf("C1 node %.6f 1 ns into the preset, %.6f expected", analog.v1, expected));
+        check(near(analog.vctrl, 0.6 + (expected - 0.6) * share, 1e-9), $sformatf("vctrl %.6f on the preset divider", analog.vctrl));
+        #1000;
+        analog.advance($realtime);
+        expected = 0.6 + (start - 0.6) * $exp(-1001e-9 / PRESET_TAU);
+        check(near(analog.v1, expected, 1e-9), $sformatf("C1 node %.6f 1 us into the preset, %.6f expected", analog.v1, expected));
+        check(near(analog.vctrl, 0.6 + (expected - 0.6) * share, 1e-9), $sformatf("vctrl %.6f on the preset divider", analog.vctrl));
+
+        // released, the nodes share their charge through R from where the preset left them
+        expected  = (C1 * analog.v1 + C2 * analog.vctrl) / total;
+        preset_en = 0;
+        #2000;
+        analog.advance($realtime);
+        check(near(analog.vctrl, expected, 1e-6) && near(analog.v1, expected, 1e-6),
+              $sformatf("vctrl %.6f 2 us after release, %.6f expected", analog.vctrl, expected));
+
+        preset_en = 1;
+        #25000;
+        analog.advance($realtime);
+        check(near(analog.vctrl, 0.6, 1e-6) && near(analog.v1, 0.6, 1e-6), "preset brings both nodes to 0.6 V");
 
         // RING AND DIVIDER
         // vctrl held at 0.6 V by the preset; pump off

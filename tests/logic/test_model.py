@@ -23,7 +23,8 @@ def table_lines(band_of, duty=lambda code: 44 + 0.75 * code, points=VCTRL_POINTS
              "ring_vctrl " + " ".join(f"{v:g}" for v in points)]
     lines += [f"ring_band {code} " + " ".join(f"{band_of(code, v):.6e}" for v in points) for code in range(64)]
     lines += ["cp_vctrl 0.3 0.9", "cp_up 10e-6 10e-6", "cp_dn 10e-6 10e-6", "pfd_overlap 1.0e-9",
-              "lpf_r 28e3", "lpf_c1 42e-12", "lpf_c2 1.8e-12", "divider_delay 300e-12",
+              "lpf_r 28e3", "lpf_c1 42e-12", "lpf_c2 1.8e-12", "lpf_preset_tau 1.7e-6",
+              "divider_delay 300e-12",
               "duty_trim " + " ".join(f"{duty(code):.2f}" for code in range(16))]
     return lines
 
