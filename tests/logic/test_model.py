@@ -59,6 +59,26 @@ def test_blocks_give_their_known_answers(tmp_path):
     assert summary[-1] == (str(int(summary[-1][0])), "0") and int(summary[-1][0]) >= 20, result.stdout
 
 
+# PRESET AT RELEASE
+# Filter run: model_preset.sp at tt on the schematic filter from 0.7476 V, read 0.80 us after
+# preset_en rises. Start and hold are those of the table relock in logic_relock_table_top.
+RELEASE_START, RELEASE_HOLD_NS = 0.7476, 800
+FILTER_AT_RELEASE = {"v1_release": 0.6923, "vctrl_release": 0.6270}
+
+
+def test_preset_at_release_follows_the_filter_run(tmp_path):
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_preset_release", "-o", str(image),
+                    "model/goasc_analog.sv", "tests/logic/tb_preset_release.sv"],
+                   cwd=ROOT, check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={ROOT / 'model/params_tt.txt'}",
+                             f"+start={RELEASE_START}", f"+hold_ns={RELEASE_HOLD_NS}"], capture_output=True, text=True)
+    found = run_model.figures(result.stdout)
+    for name, filter_value in FILTER_AT_RELEASE.items():
+        assert name in found, result.stdout + result.stderr
+        assert found[name] == pytest.approx(filter_value, abs=2e-3), f"{name}: model {found[name]}, filter {filter_value}"
+
+
 # PARAMETER FILE
 
 def broken(lines, fault):
