@@ -191,3 +191,9 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **The first clean-clone run on the extracted ring failed at ss.** The ring bench missed one reading at ss and repeated it, as its search does, but signoff voids a run on a failed measure that other lines use unless the bench lists it; the ring bench now lists t1 and best_end in may_fail. The model bench at ss, whose noise search now runs 18 ns a point for the slower ring, took over its 30 minutes of wall time with the machine loaded three times over (about 12 minutes on a quiet machine); it has 60, and the divider bench, which took 23 of its 30, has 45.
 - **Benches timed for the faster schematic ring.** On the extracted ring the divider bench's count of the ring's rising edges over 3 ns found three at ss -40 C (1.16 GHz) and stopped; it counts over 5 ns. The noise budget's band search read 12 ns a point and found three edges of band 15 at ss; it reads 18 ns, four cycles of the slowest band. The ring configuration's first deck stepped 15 ps, under 50 steps a period above 1.3 GHz; it steps 8 ps.
 - **The layout fault's build refused the fault.** Its build was make layout, which also extracts, and the extraction's own match stopped on the planted break, so signoff counted a failed build and no catch. The fault now builds with make gds, which only draws, and LVS catches it.
+
+## Preset in the model
+
+- **C1 preset at once.** The model set the C1 node and vctrl to the preset as soon as preset_en rose, but the filter reaches C1 through R and the preset tap with a time constant of 1.70 us at tt, 2.15 us at ss and 1.34 us at ff (filter preset run, schematic filter). A table relock holds the preset for 0.80 us, so from a lock point of 0.748 V the filter releases C1 at 0.692 V and the ring restarts about 3 % fast, where the model had 0.597 V. The model now relaxes C1 with the measured time constant (lpf_preset_tau in the parameter table) and holds vctrl on the divider between the preset source and C1, and releases C1 at 0.691 V. The relock times moved by one reference cycle (4.61 to 4.59 us for the relock row's case, 4.62 to 4.60 us from 0.748 V), since 3 % is about one count of a 32-cycle window, which the confirmation allows.
+- **Typical table behind the model's ring deck.** Regenerating the typical table with the circuits unchanged moved ring_band by up to 0.10 % (band 31 at 0.35 V, 712.2 to 711.5 MHz). The table had been written before the model ring deck's period shapes were changed for the extracted ring, and that deck's earlier version gives the old table to 1e-7. The model bench measures its own table on every run, so only the logic bench had used the stale one.
+- **Preset deck stopped at once.** ngspice does not expand a `.param` inside `.control`, so `tran` with the stop time as a parameter was refused and the deck ran no transient. The stop time is written out.
