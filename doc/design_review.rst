@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work, and a second
 reading of the plan added three cases (S1 to S3). The first loop was then reviewed
-(L1 to L9), and so was the plan for the logic and the model (M1 to M5). Each row gives
+(L1 to L9), and so was the plan for the logic and the model (M1 to M5). A third review
+read the landed design with the drawn ring (N1 to N9; the rows below carry N1, N3, N4,
+N6 and N7, and the others are still open). Each row gives
 the failing case, its severity, the fix that the design carries, and the test or run
 that covers it. A run named as not built yet, or a finding still open, stands in
 signoff/pending.
@@ -261,3 +263,54 @@ signoff/pending.
        tt, ss and ff on the extracted ring in the clean-clone CI run of commit 5089ced
        (model_agreement). The circuit fault that
        moves a model row is not a [[fault]] yet (pending).
+   * - N1
+     - A RATIO write 14 us after search_running rises lands inside the trial at code 56;
+       the restarted search's trial at code 32 takes that window's count, searches the
+       lower half, ends on code 31 and fails calibration with vctrl at the rail. A write
+       inside the table sweep stores a count begun under another code.
+     - serious
+     - The search counter is aborted whenever the search is disabled, and a trial opens
+       its window only once the counter is idle, so each trial takes only a count that
+       it started.
+     - Logic bench cases logic_command_in_trial (the write inside the code-56 window,
+       failed on the earlier RTL with calibration failed at 132 us) and
+       logic_command_in_sweep (a write inside the table sweep, then a relock from the
+       table); tb_band_search and tb_goasc_ctrl check every table count after a write
+       inside the sweep and count window starts made while the counter is busy.
+   * - N3
+     - The model set C1 to the preset at once. The filter reaches C1 through R and the
+       preset tap with a time constant near 1.7 us, so a relock from the top of the
+       window releases C1 about 55 mV high and the ring restarts about 3 % fast.
+     - moderate
+     - The model bench measures the preset's time constant on the transistor filter at
+       each corner (benches/model_preset.sp, lpf_preset_tau in the parameter table), and
+       the model relaxes C1 with it while vctrl sits on the divider between the preset
+       source and C1.
+     - Logic bench case logic_relock_table_top (relock from 0.746 V in 4.60 us); the
+       test of tb_preset_release holds the model's C1 and vctrl at release within 2 mV
+       of the filter run (0.6914 against 0.6923 V for C1 at tt, schematic filter);
+       tests of the fit in tests/test_measure_blocks.py.
+   * - N4
+     - The model asserted nothing, so a model that gated the clock in lock or ran the
+       modulus out of range passed every case that did not look there.
+     - serious
+     - Immediate assertions in model/goasc_checks.sv beside goasc_ctrl (clk_en low
+       while the pump is off, a search runs or the loop is open; STATUS.locked only with
+       clk_en high; the spread and length of each whole triangle period in lock) and in
+       the analog model (modulus 6 to 24 at the divider's load while the ring runs,
+       vctrl inside the rails). The model runs count every assertion message as a
+       failure.
+     - Logic bench figure (logic_bench); the test patch
+       assert_locked_without_clk_en, applied to a copy in tests/logic/test_model.py,
+       fires the lock assertion on logic_start_1g00. Only five whole triangle periods
+       in lock are judged over the bench's cases, since most cases end soon after lock.
+   * - N6
+     - With the ring slowing to 72 % over 120 us, acquisition stepped one code every
+       12.7 us, since a step waited for whole lock windows, and logic_drift_fold_up did
+       not lock within its 100 us.
+     - moderate
+     - In acquisition a vwin flag held once the loop has settled (STEP_CYCLES, 2 us,
+       after the search or the last step) steps the band again without waiting for lock
+       windows; the fold rule still holds.
+     - Logic bench case logic_drift_fold_up as written, now locked 94.1 us after its
+       search began; tb_goasc_ctrl's fast-drift test requires a step before lock.
