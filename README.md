@@ -65,7 +65,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 418 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.40 us, 40 held, up to 484 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.26 us, 47 held, up to 467 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
 | model against the settling run on a 2 ns phase step (%) | 12.3 | 13.6 | 6.4 | within 20 | loop bench, model and settling run |
 | power of the analog blocks at 1.0 GHz (mW) | 3.00 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
-| logic bench failures (25 cases) | 1 (logic_drift_fold_up, listed in signoff/pending) | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
+| logic bench failures (28 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 
 The period-jitter estimate at ss splits into the ring (0.612 ps), the modulator's quantization through the loop (0.350 ps, 0.723 ps at Kvco / f of 0.45), the pump, filter and reference (0.013 ps) and the buffer (0.905 ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
@@ -103,6 +103,10 @@ goasc_ctrl is the logic top in `rtl/`. Its registers sit on ref_clk behind a pla
 | TRIM | 4 | 3:0 | duty trim in force, writable in test mode |
 
 Start-up runs bias enable (2 us), preset of vctrl, band search with the pump off, lock with the spread running, duty trim with the gate open and STATUS.locked still low, then STATUS.locked. The band search picks the half of the code by one trial at code 32 and searches that half by a signed count of 256 reference cycles, ending on the nearer of the last two codes. clk_en is low whenever the loop is not in its internal lock. In lock, a vwin flag steps the band toward the centre inside its half, a RATIO write is ramped at 0.84 of the triangle's slope, and a stopped reference gates the output and the pump within 8 feedback cycles.
+
+A RATIO or CTRL write during the band search or the table sweep restarts the search from its first trial. The search counter's open window is aborted whenever the search stops, and a trial opens its window only once the counter is idle, so every trial judges a count that it started itself. While the loop acquires, a vwin flag held 2 us after the search or after the last step (the loop's settling) steps the band again without waiting for whole lock windows, so acquisition keeps up with a ring that is still drifting.
+
+The model around goasc_ctrl (`model/`) carries immediate assertions, which the logic bench counts as failures: the modulus stays within 6 to 24 wherever the divider takes it with the ring running, vctrl stays inside the rails, clk_en is low while the pump is off, a search runs or the loop is open, STATUS.locked is high only with clk_en high, and each whole triangle period in steady lock spans exactly 1250 feedback cycles with a spread of 0.85 +- 0.1 %. The model presets the filter as the transistors do: C1 relaxes to the preset through R and the preset tap with the time constant that the model bench measures on the filter at the corner (1.71 us at tt, 2.15 us at ss and 1.34 us at ff, filter preset run on the schematic filter).
 
 With CTRL.band table set, calibration first counts every band code at the preset voltage (about 200 us in the model instead of about 47 us) and searches the stored counts. A later RATIO write whose count is more than an eighth away from the band in force cannot be held by that band, so it is not ramped: the output is gated, the band is taken from the table, vctrl is preset, lock is confirmed over three windows of 32 reference cycles and the duty is trimmed again. A write nearer the band is ramped as before, and a ramp that raises a vwin flag also takes its band from the table. This gives the relock from 0.5 to 1.0 GHz in under 5 us. The table is not refreshed in lock, so after a large temperature change a relock may need drift steps, and a CTRL write recalibrates it.
 
