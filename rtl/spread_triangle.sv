@@ -143,15 +143,27 @@ module spread_triangle (
     assign at_top = !spread_en || at_zero;
 
     // OUTPUT REGISTER
-    // The offset is truncated to Q24, at most one LSB (6e-8) deep, to keep a
-    // second carry chain out of this path.
+    // The offset is truncated to Q24, at most one LSB (6e-8) deep. The subtraction is a
+    // carry-select split at bit 14, because one 29-bit borrow chain missed the slow
+    // corner's 4.6 ns fb_clk period by 1 ns; both upper differences form beside the lower.
+    localparam int SPLIT = 14;
+
+    logic [SPLIT:0]  low_difference;        // borrow out in the top bit
+    logic [28:SPLIT] high_offset;
+    logic [28:SPLIT] high_no_borrow, high_borrow;
+
+    assign low_difference = {1'b0, ratio[SPLIT-1:0]} - {1'b0, offset[SPLIT+15:16]};
+    assign high_offset    = (29 - SPLIT)'(offset[39:SPLIT+16]);
+    assign high_no_borrow = ratio[28:SPLIT] - high_offset;
+    assign high_borrow    = ratio[28:SPLIT] - high_offset - 1'b1;
+
     always_ff @(posedge fb_clk or negedge rst_n) begin
         if (!rst_n)
             n_mod <= '0;
         else if (!spread_en)
             n_mod <= ratio;
         else
-            n_mod <= ratio - 29'(offset[39:16]);
+            n_mod <= {low_difference[SPLIT] ? high_borrow : high_no_borrow, low_difference[SPLIT-1:0]};
     end
 
 endmodule
