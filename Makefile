@@ -5,7 +5,7 @@ CORNER ?= tt
 # The kit's Python with the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset noise signoff crossings plots clean
+.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean
 
 all: rtl
 
@@ -38,6 +38,12 @@ test: rtl
 # BENCHES AT ONE CORNER
 loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset: rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# LOGIC FLOW
+# goasc_ctrl through the kit's OpenROAD flow, its timing at each corner and its power; everything
+# it writes is under build/flow/ (flow/run.sh prints the figures).
+flow:
+	bash flow/run.sh
 
 # NOISE BUDGET
 # The model bench runs it at ss; this target runs it alone and redraws its plot.

@@ -1,0 +1,4 @@
+# The platform's fastroute.tcl with a layer adjustment of 0.3 in place of 0.05: the global
+# router keeps 30 % of each layer's tracks free for the detailed router.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -191,3 +191,12 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **The first clean-clone run on the extracted ring failed at ss.** The ring bench missed one reading at ss and repeated it, as its search does, but signoff voids a run on a failed measure that other lines use unless the bench lists it; the ring bench now lists t1 and best_end in may_fail. The model bench at ss, whose noise search now runs 18 ns a point for the slower ring, took over its 30 minutes of wall time with the machine loaded three times over (about 12 minutes on a quiet machine); it has 60, and the divider bench, which took 23 of its 30, has 45.
 - **Benches timed for the faster schematic ring.** On the extracted ring the divider bench's count of the ring's rising edges over 3 ns found three at ss -40 C (1.16 GHz) and stopped; it counts over 5 ns. The noise budget's band search read 12 ns a point and found three edges of band 15 at ss; it reads 18 ns, four cycles of the slowest band. The ring configuration's first deck stepped 15 ps, under 50 steps a period above 1.3 GHz; it steps 8 ps.
 - **The layout fault's build refused the fault.** Its build was make layout, which also extracts, and the extraction's own match stopped on the planted break, so signoff counted a failed build and no catch. The fault now builds with make gds, which only draws, and LVS catches it.
+
+## Logic's OpenROAD flow (flow/)
+
+- **Setup repair built chains of buffers.** After the clock tree, the stock repair_timing's rebuffering put 30 sg13g2_buf_1 in series on fb_clk paths of the ramp, 4.2 ns at the slow corner, while its own estimate said the paths had improved: the design it wrote out timed 1 ns worse than the repair reported, and the global router's incremental pass after the next repair stopped on congestion (GRT-0116). The flow's repairs run without the buffer move (SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone); neither the chains nor the congestion came back.
+- **fb_clk adders too slow at the slow corner.** With the flow's flat synthesis the 29-bit n_mod subtraction (ramp.ratio to triangle.n_mod) was 25 cells in series, 4.3 ns at the slow corner before any wire, and the routed design missed the 4.60 ns fb_clk by 1.03 ns there, on n_mod, the ramp's remaining count and distances, the triangle's product and offset and the modulator's sums. SWAP_ARITH_OPERATORS and OPENROAD_HIERARCHICAL, as the kit's gcd sets them, synthesise each operator as a module of its own with ABC's delay script: worst slack after placement went from -1.70 to -0.63 ns, and the routed design meets 4.60 ns with 0.36 ns to spare.
+- **Icarus refused the kit's cell models.** iverilog stops on the cells' specify blocks ("ifnone with an edge-sensitive path is not supported"), and the flops read their pins through delayed_* nets that only a timing check drives. flow/gl_models.py writes a copy without specify blocks, with the pins read directly and 0.1 ns on each register's outputs, so that the zero-delay clock tree cannot let a register see its neighbour's new value on the same edge.
+- **Operator instances kept no activity.** In the hierarchical netlist some operator instances are named like `feedback.modulator.next1\ALU_...`; Icarus writes that backslash into the VCD's scope as it is, and OpenSTA's VCD reader takes it as an escape, so 5,253 pins kept no activity from the VCD. flow/run.sh doubles backslashes in the VCD's scope lines, and the measurement fails unless every pin is annotated.
+- **Drivers without parasitics.** OpenSTA found 116 to 158 drivers with no SPEF net: the clock tree's dummy loads (clkload*), whose outputs drive nothing. flow/sta.tcl counts only drivers that have loads, which must be none.
+- **Detailed routing takes most of the run.** Of about 73 CPU-minutes, the detailed router takes 60: three full passes of 8 to 14 CPU-minutes over 11,000 nets, with 2,000 to 4,800 violations after the first (Metal2 shorts and spacing), then a few minutes of repairs; pin access takes about 3.7 CPU-minutes in the global router's stage and again in the detailed router's. A lower density (35 % utilisation, 0.45 placement density) left the first pass's violations at 4,300. The kit's gcd shows the same pattern at its size (119 violations on 430 nets after the first pass, 3 CPU-minutes of pin access, 9 CPU-minutes in all), so the cost is the router on this kit, and the flow stays far over a 10-minute budget.
