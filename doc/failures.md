@@ -202,3 +202,12 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **C1 preset at once.** The model set the C1 node and vctrl to the preset as soon as preset_en rose, but the filter reaches C1 through R and the preset tap with a time constant of 1.70 us at tt, 2.15 us at ss and 1.34 us at ff (filter preset run, schematic filter). A table relock holds the preset for 0.80 us, so from a lock point of 0.748 V the filter releases C1 at 0.692 V and the ring restarts about 3 % fast, where the model had 0.597 V. The model now relaxes C1 with the measured time constant (lpf_preset_tau in the parameter table) and holds vctrl on the divider between the preset source and C1, and releases C1 at 0.691 V. The relock times moved by one reference cycle (4.61 to 4.59 us for the relock row's case, 4.62 to 4.60 us from 0.748 V), since 3 % is about one count of a 32-cycle window, which the confirmation allows.
 - **Typical table behind the model's ring deck.** Regenerating the typical table with the circuits unchanged moved ring_band by up to 0.10 % (band 31 at 0.35 V, 712.2 to 711.5 MHz). The table had been written before the model ring deck's period shapes were changed for the extracted ring, and that deck's earlier version gives the old table to 1e-7. The model bench measures its own table on every run, so only the logic bench had used the stale one.
 - **Preset deck stopped at once.** ngspice does not expand a `.param` inside `.control`, so `tran` with the stop time as a parameter was refused and the deck ran no transient. The stop time is written out.
+
+## Logic's OpenROAD flow (flow/)
+
+- **Setup repair built chains of buffers.** After the clock tree, the stock repair_timing's rebuffering put 30 sg13g2_buf_1 in series on fb_clk paths of the ramp, 4.2 ns at the slow corner, while its own estimate said the paths had improved: the design it wrote out timed 1 ns worse than the repair reported, and the global router's incremental pass after the next repair stopped on congestion (GRT-0116). The flow's repairs run without the buffer move (SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone); neither the chains nor the congestion came back.
+- **fb_clk adders too slow at the slow corner.** With the flow's flat synthesis the 29-bit n_mod subtraction (ramp.ratio to triangle.n_mod) was 25 cells in series, 4.3 ns at the slow corner before any wire, and the routed design missed the 4.60 ns fb_clk by 1.03 ns there, on n_mod, the ramp's remaining count and distances, the triangle's product and offset and the modulator's sums. SWAP_ARITH_OPERATORS and OPENROAD_HIERARCHICAL, as the kit's gcd sets them, synthesise each operator as a module of its own with ABC's delay script: worst slack after placement went from -1.70 to -0.63 ns, and the routed design meets 4.60 ns with 0.36 ns to spare.
+- **Icarus refused the kit's cell models.** iverilog stops on the cells' specify blocks ("ifnone with an edge-sensitive path is not supported"), and the flops read their pins through delayed_* nets that only a timing check drives. flow/gl_models.py writes a copy without specify blocks, with the pins read directly and 0.1 ns on each register's outputs, so that the zero-delay clock tree cannot let a register see its neighbour's new value on the same edge.
+- **Operator instances kept no activity.** In the hierarchical netlist some operator instances are named like `feedback.modulator.next1\ALU_...`; Icarus writes that backslash into the VCD's scope as it is, and OpenSTA's VCD reader takes it as an escape, so 5,253 pins kept no activity from the VCD. flow/run.sh doubles backslashes in the VCD's scope lines, and the measurement fails unless every pin is annotated.
+- **Drivers without parasitics.** OpenSTA found 116 to 158 drivers with no SPEF net: the clock tree's dummy loads (clkload*), whose outputs drive nothing. flow/sta.tcl counts only drivers that have loads, which must be none.
+- **Detailed routing takes most of the run.** Of about 73 CPU-minutes, the detailed router takes 60: three full passes of 8 to 14 CPU-minutes over 11,000 nets, with 2,000 to 4,800 violations after the first (Metal2 shorts and spacing), then a few minutes of repairs; pin access takes about 3.7 CPU-minutes in the global router's stage and again in the detailed router's. A lower density (35 % utilisation, 0.45 placement density) left the first pass's violations at 4,300. The kit's gcd shows the same pattern at its size (119 violations on 430 nets after the first pass, 3 CPU-minutes of pin access, 9 CPU-minutes in all), so the cost is the router on this kit, and the flow stays far over a 10-minute budget.
