@@ -1,12 +1,8 @@
 """A copy of the kit's standard-cell Verilog that Icarus can run, for the gate-level power run.
 
-Icarus stops on the cells' specify blocks ("ifnone with an edge-sensitive path"), and the flops
-read their pins through the delayed_* nets that only a timing check drives. The copy drops the
-specify blocks, reads the pins directly, and gives each register's outputs 0.1 ns, so that the
-zero-delay clock tree can never let a register see its neighbour's new value on the same edge.
-The logic is otherwise zero-delay: the activity is the functional one, without glitches.
-
-    python3 flow/gl_models.py SOURCE.v OUT.v
+The specify blocks go and the flops read their pins directly, since Icarus refuses the blocks and
+only a timing check drives the delayed_* nets. Each register's outputs get 0.1 ns, so that the
+zero-delay clock tree never lets a register see its neighbour's new value on the same edge.
 """
 
 import re

@@ -1,7 +1,4 @@
-# Power of the routed goasc_ctrl at the typical corner from a gate-level run's activity
-# (flow/tb_power.sv): OpenSTA reads the typical Liberty, the final netlist and SPEF, both clocks
-# at 50 MHz, and the VCD of one triangle period in lock. Run by flow/run.sh:
-#   GOASC_LIB=... GOASC_RESULTS=... GOASC_VCD=... sta -no_splash -exit flow/power.tcl
+# Typical Liberty, activity of one triangle period in lock
 foreach name {GOASC_LIB GOASC_RESULTS GOASC_VCD} {
   if {![info exists ::env($name)]} { error "power.tcl: $name is not set" }
 }

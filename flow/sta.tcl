@@ -1,8 +1,4 @@
-# Times the routed goasc_ctrl at ONE corner in OpenSTA (sta), as sign-off would: that corner's
-# Liberty alone, the final netlist, the SPEF that the flow's last stage extracted (OpenRCX, the
-# platform's rules), flow/constraint.sdc with that corner's fb_clk period, the 5 % derates and
-# clocks propagated. Run by flow/run.sh:
-#   GOASC_CORNER=slow GOASC_LIB=... GOASC_RESULTS=... GOASC_REPORT=... sta -no_splash -exit flow/sta.tcl
+# One corner's Liberty alone, with that corner's fb_clk period (GOASC_CORNER)
 foreach name {GOASC_CORNER GOASC_LIB GOASC_RESULTS GOASC_REPORT} {
   if {![info exists ::env($name)]} { error "sta.tcl: $name is not set" }
 }

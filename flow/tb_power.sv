@@ -1,10 +1,4 @@
-// Activity of the routed goasc_ctrl at 1.0 GHz output, for its power (flow/run.sh).
-// The routed netlist runs on the kit's cell models around the idealised loop of
-// tests/rtl/tb_goasc_ctrl.sv, seen only through the ports: RATIO 20.0 and CTRL enable and
-// spread are written, the band search counts the modelled ring divided by m, and once the
-// pump has pulled vctrl to the ring's point fb_clk follows the 50 MHz reference 0.2 ns late,
-// as it does in lock. From STATUS.locked on, one period of the 40 kHz triangle (25 us) is
-// dumped, with the modulator and the triangle running.
+// Gate-level run of the routed goasc_ctrl in lock at 1.0 GHz, for the logic's power.
 `timescale 1ns/1ps
 module tb_power;
 

@@ -1,20 +1,4 @@
-"""Figures of the logic's OpenROAD flow, read from its reports (flow/run.sh).
-
-Prints, as 'name = value' lines:
-    route_violations      the detailed router's DRC violations left after its last iteration
-                          (5_route_drc.rpt) plus the antenna nets that check_antennas reports
-                          after routing (5_2_route.log)
-    setup_slack_slow_ns   worst setup (max) slack, slow corner alone, its own fb_clk period
-    hold_slack_slow_ns    worst hold (min) slack, slow corner alone
-    setup_slack_fast_ns   and the same at the fast corner
-    hold_slack_fast_ns
-    power_mw              the logic's total power at the typical corner (report_power)
-    cells, area_um2       standard cells (fill excluded) and their area, routed
-A report that is missing or does not parse prints no figure and exits 1.
-
-    python3 scripts/flow_figures.py --drc RPT --route-log LOG --sta-slow RPT --sta-fast RPT
-                                    --power RPT [--cpu-s SECONDS]
-"""
+"""Figures of the logic's OpenROAD flow from its reports, as 'name = value' lines."""
 
 import argparse
 import math
