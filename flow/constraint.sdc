@@ -112,9 +112,12 @@ set_false_path -hold -from $async_inputs
 # Each crossing is a one-bit level or toggle into a two-flop synchroniser (sync_bit, reset_sync),
 # or a word held still over its handshake: ratio_cdc's word is taken two fb_clk edges after its
 # request toggle reaches the first synchroniser stage, and freq_counter's held count two ref_clk
-# edges after its answer toggle. No clock groups, which would drop the bound: each direction keeps
-# a datapath bound of one fb_clk period at the fast corner (2.65 ns, the shortest at any corner,
-# so half the words' two-edge window), and no hold check.
+# edges after its answer toggle (40 ns). The words need the bound; the single bits get it too, so
+# that no synchroniser's first stage sits far from its source. No clock groups, which would drop
+# the bound: each direction keeps a datapath bound of one fb_clk period at the fast corner
+# (2.65 ns, the shortest at any corner: half the ratio word's two-edge window at the fastest
+# fb_clk), and no hold check. ref_monitor's toggle leaves on ref_clk's falling edge; the bound
+# covers both edges.
 set cdc_max $fb_period_fast
 set_max_delay -ignore_clock_latency $cdc_max -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 set_max_delay -ignore_clock_latency $cdc_max -from [get_clocks fb_clk]  -to [get_clocks ref_clk]
