@@ -199,4 +199,4 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Icarus refused the kit's cell models.** iverilog stops on the cells' specify blocks ("ifnone with an edge-sensitive path is not supported"), and the flops read their pins through delayed_* nets that only a timing check drives. flow/gl_models.py writes a copy without specify blocks, with the pins read directly and 0.1 ns on each register's outputs, so that the zero-delay clock tree cannot let a register see its neighbour's new value on the same edge.
 - **Operator instances kept no activity.** In the hierarchical netlist some operator instances are named like `feedback.modulator.next1\ALU_...`; Icarus writes that backslash into the VCD's scope as it is, and OpenSTA's VCD reader takes it as an escape, so 5,253 pins kept no activity from the VCD. flow/run.sh doubles backslashes in the VCD's scope lines, and the measurement fails unless every pin is annotated.
 - **Drivers without parasitics.** OpenSTA found 116 to 158 drivers with no SPEF net: the clock tree's dummy loads (clkload*), whose outputs drive nothing. flow/sta.tcl counts only drivers that have loads, which must be none.
-- **Detailed routing takes most of the run.** Of about 73 CPU-minutes, the detailed router takes 60: three full passes of 8 to 14 CPU-minutes over 11,000 nets, with 2,000 to 4,800 violations after the first (Metal2 shorts and spacing), then a few minutes of repairs; pin access takes about 3.7 CPU-minutes in the global router's stage and again in the detailed router's. A lower density (35 % utilisation, 0.45 placement density) left the first pass's violations at 4,300. The kit's gcd shows the same pattern at its size (119 violations on 430 nets after the first pass, 3 CPU-minutes of pin access, 9 CPU-minutes in all), so the cost is the router on this kit, and the flow stays far over a 10-minute budget.
+- **Detailed routing takes most of the run.** Of 77 CPU-minutes for the whole bench (31 minutes of wall time on three cores), the detailed router takes 64: pin access 6, three full passes of 11.5 to 13.3 CPU-minutes over 11,000 nets with 3,400, 1,000 and 860 violations after them (Metal2 shorts and spacing), 4 of repairs, and 11 more when three antenna diodes go in after routing and the router runs its pin access and repair passes again. The global router's stage takes 7, mostly its own pin access. A lower density (35 % utilisation, 0.45 placement density) left the first pass's violations at 4,300. The kit's gcd shows the same pattern at its size (119 violations on 430 nets after the first pass, 3 CPU-minutes of pin access, 9 CPU-minutes in all), so the cost is the router on this kit, and the bench stays far over a 10-minute budget.
