@@ -314,3 +314,16 @@ signoff/pending.
        windows; the fold rule still holds.
      - Logic bench case logic_drift_fold_up as written, now locked 94.1 us after its
        search began; tb_goasc_ctrl's fast-drift test requires a step before lock.
+   * - N7
+     - fb_clk was constrained at 3.5 ns from a 2.5 GHz ring divided by 9. The built logic
+       searches at modulus 16 and the extracted ring tops at 2.055 GHz at ff and
+       1.186 GHz at ss, so one period was neither corner's worst case.
+     - moderate
+     - flow/constraint.sdc takes each corner's fastest fb_clk, the ring bench's f_max
+       there with 10 % margin over the smallest modulus 6 (4.60 ns slow, 2.65 ns fast),
+       ref_clk at 20 ns and m[4:0] as an output delay leaving 3 ns, with the derivation
+       beside the numbers; OpenSTA loads one corner at a time on the routed design.
+     - Flow bench rows logic_routing, logic_setup_slow, logic_hold_slow,
+       logic_setup_fast and logic_hold_fast: 0 violations, setup 0.063 / 0.739 ns and
+       hold 0.181 / 0.075 ns at the slow and fast corners (flow bench on this tree,
+       routed design).

@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# goasc_ctrl from rtl/*.sv to a routed layout through the kit's stock OpenROAD-flow-scripts
-# (flow/config.mk), then its timing at each corner alone (flow/sta.tcl) and its power from a
-# gate-level run (flow/tb_power.sv, flow/power.tcl). Prints the figures as 'name = value'
-# (scripts/flow_figures.py); a stage, a run or a report that fails prints none and exits 1.
-# Everything it writes is under build/flow/. make flow; signoff sim signoff/goasc.toml flow.
-#   FLOW_KEEP=1 bash flow/run.sh    reuses the flow's stages that are up to date (while working)
+# FLOW_KEEP=1 reuses the flow's stages that are up to date, while working on the scripts after it.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD

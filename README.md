@@ -33,6 +33,7 @@ The first command installs the Debian packages that the scripts import, builds t
 | IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | device models, rppd, cap_cmim, cparasitic, the standard cells, and the parameterised cells and DRC deck in KLayout |
 | KLayout 0.30 (the `klayout` module of `$PYTHON_EXE`) | draws the ring from the kit's parameterised cells (`layout/ring.py`) and its picture |
 | Magic and Netgen, through signoff | the ring's extraction and LVS |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, OpenROAD and OpenSTA | goasc_ctrl from RTL to a routed layout on the kit's standard cells (`flow/run.sh`), its timing at each corner and its power |
 | Python 3 with NumPy, pytest and Matplotlib (Debian packages) | loop bench driver, lock judgement, plots |
 
 ## Results
@@ -67,6 +68,10 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | power of the analog blocks at 1.0 GHz (mW) | 3.00 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
 | logic bench failures (28 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
+| routing violations of goasc_ctrl | 0 | | | 0 | flow bench, routed design |
+| setup / hold slack, slow corner alone (ns) | 0.063 / 0.181 | | | at least 0 | flow bench, routed design, OpenSTA with the slow Liberty and SPEF |
+| setup / hold slack, fast corner alone (ns) | 0.739 / 0.075 | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
+| logic power at 1.0 GHz (mW) | 9.22 | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
 
 The period-jitter estimate at ss splits into the ring (0.612 ps), the modulator's quantization through the loop (0.350 ps, 0.723 ps at Kvco / f of 0.45), the pump, filter and reference (0.013 ps) and the buffer (0.905 ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
 
@@ -110,6 +115,24 @@ The model around goasc_ctrl (`model/`) carries immediate assertions, which the l
 
 With CTRL.band table set, calibration first counts every band code at the preset voltage (about 200 us in the model instead of about 47 us) and searches the stored counts. A later RATIO write whose count is more than an eighth away from the band in force cannot be held by that band, so it is not ramped: the output is gated, the band is taken from the table, vctrl is preset, lock is confirmed over three windows of 32 reference cycles and the duty is trimmed again. A write nearer the band is ramped as before, and a ramp that raises a vwin flag also takes its band from the table. This gives the relock from 0.5 to 1.0 GHz in under 5 us. The table is not refreshed in lock, so after a large temperature change a relock may need drift steps, and a CTRL write recalibrates it.
 
+## Logic layout
+
+`flow/run.sh` (`make flow`, and the flow bench of the goasc configuration) takes goasc_ctrl from `rtl/` through the kit's stock OpenROAD-flow-scripts on ihp-sg13g2, with the slow and fast Liberty in every stage, a 5 % derate on cells and nets, the kit's clock-tree settings (leaves of 8 sinks, a buffer every 100 um from the root) and routing tracks on the cells' grid. Its output stays under build/flow/ and is never committed. Each wide operator is synthesised as a module of its own with ABC's delay script (SWAP_ARITH_OPERATORS, as the kit's own example sets it), because the flat synthesis left the 29-bit and 40-bit adders of the fb_clk domain 1 ns over the slow corner's period (Design failures, section Logic's OpenROAD flow).
+
+The routed design is then timed by OpenSTA with one corner loaded at a time, its own Liberty, the SPEF of the flow's last stage and that corner's fb_clk period. The fastest fb_clk at a corner is the ring's highest frequency there (ring bench, extracted ring, top band with vctrl at vdd) with 10 % margin, divided by the smallest modulus 6.
+
+| clock | slow corner (1.08 V, 125 C) | fast corner (1.32 V, -40 C) | from |
+|---|---|---|---|
+| fb_clk | 4.60 ns | 2.65 ns | 6 / (1.1 x 1.186 GHz) and 6 / (1.1 x 2.055 GHz) |
+| ref_clk | 20 ns | 20 ns | 50 MHz reference |
+| m[4:0] to the divider | 3 ns after fb_clk | 3 ns after fb_clk | the divider's window for the next modulus |
+
+In the flow bench's run on this tree, goasc_ctrl is 11,033 cells (200,800 um2 of cells in a die 653 um square), 1,670 of them flops, 768 in the band table. It routes with no violation, and m settles 1.56 ns after fb_clk at the slow corner against 3 ns. The slack rows above come from that run. The setup margin at the slow corner is thin (63 ps on the triangle's output subtraction).
+
+The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF. The 9.22 mW are 4.8 mW in the registers, 4.1 mW in the clock tree and 0.3 mW in the gates (flow bench, zero-delay activity, so glitches are not counted). This is far over the 1.0 mW that the plan gave the logic, and with the analog blocks' 3.00 mW the clock generator draws about 12.2 mW, while the specification's power row judges the analog blocks on transistors. Every flop, the 768 of the band table included, is clocked at 50 MHz, and the table and the search registers are idle in lock, so clock gating is the obvious cure. It stands as an open finding in `signoff/pending`.
+
+The flow takes about 77 CPU-minutes on three cores, 64 of them in the detailed router, against the 10 that were planned for it.
+
 ## Files
 
 | folder | contents |
@@ -120,6 +143,7 @@ With CTRL.band table set, calibration first counts every band code at the preset
 | rtl/ | goasc_ctrl and its modules, and the `d_cosim` wrapper of the feedback-clock logic |
 | scripts/ | model and loop bench driver, block measurements, lock judgement, step comparison, EMI and noise scripts, RTL build, crossings, plots |
 | model/ | real-number model of the loop around goasc_ctrl, its driver, the phase-margin script, the typical corner's parameter table, and the behavioural blocks used to close the loop before the transistors |
+| flow/ | the logic's flow script, its settings and SDC, timing at each corner, and the gate-level power run |
 | signoff/ | configuration, locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, the logic's testbenches and reset test, the logic bench and its cases, and the planted faults |
 | doc/ | design review, failures, crossings, plots |
