@@ -38,7 +38,7 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. That run (commit 5089ced) took 42 minutes on 8 cores and 197 CPU-minutes, 84 of them in the loop bench.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit 6e55f71 gave every figure below that this commit's logic, model and flow enter, and the same worst figure at every other row as the earlier run of commit 5089ced. It took 58 minutes on 8 cores and 317 CPU-minutes, 62 of them in the flow bench (Design failures, section Logic's OpenROAD flow).
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.54 / 5.96 | 8.43 / 5.93 | 8.62 / 5.97 | printed beside it | model bench, model of the extracted ring |
 | phase margin, worst band, ratio and lock point (deg) | 64.2 | 63.2 | 63.6 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
 | period jitter at 1.0 GHz (ps rms, estimate) | | 1.147 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
-| relock from 0.5 to 1.0 GHz with the band table (us) | 4.61 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
+| relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
 | closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 418 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.40 us, 40 held, up to 484 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.26 us, 47 held, up to 467 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
 | model against the settling run on a 2 ns phase step (%) | 12.3 | 13.6 | 6.4 | within 20 | loop bench, model and settling run |
 | power of the analog blocks at 1.0 GHz (mW) | 3.00 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
@@ -131,7 +131,7 @@ In the flow bench's run on this tree, goasc_ctrl is 11,033 cells (200,800 um2 of
 
 The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF. The 9.22 mW are 4.8 mW in the registers, 4.1 mW in the clock tree and 0.3 mW in the gates (flow bench, zero-delay activity, so glitches are not counted). This is far over the 1.0 mW that the plan gave the logic, and with the analog blocks' 3.00 mW the clock generator draws about 12.2 mW, while the specification's power row judges the analog blocks on transistors. Every flop, the 768 of the band table included, is clocked at 50 MHz, and the table and the search registers are idle in lock, so clock gating is the obvious cure. It stands as an open finding in `signoff/pending`.
 
-The flow takes about 77 CPU-minutes on three cores, 64 of them in the detailed router, against the 10 that were planned for it.
+The flow takes 62 to 77 CPU-minutes on three cores (62 in CI), most of them in the detailed router, against the 10 that were planned for it.
 
 ## Files
 
