@@ -1,7 +1,8 @@
 vwin_offset window comparator thresholds against vdd/3 and 2 vdd/3
 
 .param tap=0.4
-.param span=40m
+.param below=30m
+.param rise=2m
 .param tper=20n
 .param tedge=100p
 .param cycles=40
@@ -30,8 +31,10 @@ XCWAUX ibias_aux 0 cparasitic c=8f
 
 * CONTROL VOLTAGE
 * vctrl is ramped through the loop filter, so the comparators kick back into the filter's own
-* capacitors. Each tap gets its own run that starts from an operating point span below it.
-Vramp ramps 0 pwl(0 {tap-span} {5n+tper/2} {tap-span} {5n+tper/2+cycles*tper} {tap+span})
+* capacitors. Each tap gets its own run that starts from an operating point 30 mV below it and
+* rises 2 mV a clock cycle. The start lies beyond the offset limit of 25 mV, so an offset the
+* ramp cannot reach fails the run.
+Vramp ramps 0 pwl(0 {tap-below} {5n+tper/2} {tap-below} {5n+tper/2+cycles*tper} {tap-below+cycles*rise})
 Rramp ramps vctrl 2k
 Xlpf vdd 0 vctrl preset_en lpf
 
@@ -43,20 +46,19 @@ XCWLOW vctrl_low 0 cparasitic c=5f
 XCWHIGH vctrl_high 0 cparasitic c=5f
 
 .option method=trap itl1=1000
+.csparam vdd = {vdd}
 
 .control
 set num_threads=1
 save v(vdd) v(vctrl) v(vctrl_low) v(vctrl_high)
 
 * SUPPLY
-op
-let vmid = v(vdd)
+let vmid = vdd
 if vmid < 0.5
   echo vwin_offset: supply missing, no figures printed
   quit 1
 end
-* Vectors of the operating point are gone once the transient starts, so these are kept as
-* variables.
+* kept as variables for both runs
 let halfvdd = vmid / 2
 let taplow = vmid / 3
 let taphigh = 2 * vmid / 3
