@@ -150,10 +150,14 @@ reset
 * runs 323 clk cycles. 17 is the warm-up's modulus, then 24 6 31 4 23 7 22 8 21 9 20 10 19 11
 * 18 12 16 13 15 14: every modulus from 6 to 24 and both extremes, with the largest steps
 * between neighbours.
+* The step is held to 25 a clk cycle instead of 50, which halves the time points. At tt the
+* counts were the same, the clk to out delay read 3 ps longer, and the power and the input
+* charge moved by 0.4 and 0.2 %.
 let tstep = 1/(50*fin)
+let tmax = 1/(25*fin)
 let tlimit = (100 + 323)/fin
 stop when time > $&tstep
-tran $&tstep $&tlimit
+tran $&tstep $&tlimit 0 $&tmax
 compose expected values 17 24 6 31 4 23 7 22 8 21 9 20 10 19 11 18 12 16 13 15 14
 let periods = length(expected)
 let seen = 0
