@@ -92,6 +92,9 @@ XDH dh_load duty_high vdd vss sg13g2_inv_1
 
 .control
 set num_threads=1
+* Plain Newton does not reach this deck's operating point in the 1000 tries that itl1 gives it
+* before gmin stepping, so the run starts with gmin stepping.
+option noopiter
 
 * SEARCH STATE
 * The supply is read as vsup, because inside the run vdd is the node's waveform.
