@@ -45,7 +45,10 @@ XSHIGH sync_high vctrl_high vdd 0 sg13g2_buf_1 $ logic input
 XCWLOW vctrl_low 0 cparasitic c=5f
 XCWHIGH vctrl_high 0 cparasitic c=5f
 
-.option method=trap itl1=1000
+* Plain Newton does not reach the operating point in the 1000 tries that itl1 gives it, so both
+* runs go to gmin stepping at once. Given in control, the option did not reach the runs after
+* reset.
+.option method=trap itl1=1000 noopiter
 .csparam vdd = {vdd}
 
 .control
