@@ -1,6 +1,7 @@
 GOASC ring oscillator tuning over band code and control voltage
 
 .option method=trap
+.csparam vdd = {vdd}
 
 * SUPPLIES
 * The ring has its own source so that its current can be read alone.
@@ -114,13 +115,11 @@ let b = 0
 let b_old = 0
 
 * CONTROL LEVELS
-op
-let vsup = v(vdd)
+let vsup = vdd
 let level[0] = vsup/3 + 0.025
 let level[1] = vsup/2
 let level[2] = 2*vsup/3 - 0.025
 let vm = vsup/2
-destroy all
 
 * JOBS
 * Kind 0 is a single reading of the first code of a half at vlo, which gives the period
