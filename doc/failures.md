@@ -255,6 +255,6 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Divider counted at 50 steps a clk cycle.** The counting run's maximum step of a fiftieth of a clk period set almost all of its 17,344 time points at tt. At 25 steps a cycle the run takes 8,681 points at 4.8 Newton iterations each instead of 4, 0.59 of the iterations and 0.62 of the CPU time, and every count is the same at tt and ss (0 miscounts at 1.741 and 1.305 GHz). The figures read at one edge moved, since the clk buffers' edges land about 5 ps later on the coarser grid: clk to out from 0.53863 to 0.54159 ns, the clk input capacitance from 15.935 to 15.906 fF and the power from 0.24189 to 0.24284 mW.
 - **Window comparator ramp started 40 mV below each tap.** About ten clock cycles of each run came before any offset that the 25 mV limit allows. The ramp now starts 30 mV below each tap at the same 2 mV a cycle, and the operating point that only read the supply is gone. The readings moved by up to one ramp step (1.9 mV at vctrl), which is the bench's resolution: at tt -0.720 to -0.221 mV nominal, 6.916 to 7.384 mV in the worst sample and -0.718 to -2.115 mV in another.
 - **Plain Newton spent 1,000 iterations on the duty bench's operating point.** itl1=1000 let plain Newton try that often before gmin stepping, and it never converged there. The bench now goes to gmin stepping at once (noopiter), which saves 4.5 % of its iterations with every figure unchanged at tt, ss, ss -40 C and ff.
-- **noopiter moved a pfdcp point.** In pfdcp the same option saved 2 % of the iterations but moved the net charge at vctrl 0.85 V from 2.5 to 11.4 aC (0.24 to 1.11 ps of skew), because the operating point came by another path. pfdcp keeps its default. In vwin_offset the option saved nothing.
+- **noopiter moved a pfdcp point.** In pfdcp the same option saved 2 % of the iterations but moved the net charge at vctrl 0.85 V from 2.5 to 11.4 aC (0.24 to 1.11 ps of skew), because the operating point came by another path. pfdcp keeps its default. In vwin_offset the option given in control did not reach the runs after reset, and the deck gives it in its options line, which takes each operating point from 1,184 to 184 iterations with the same figures.
 - **The duty bench's static drivers cost little.** Replacing the twelve kit buffers that hold the band, trim and enable inputs with their sources through 1 kOhm took a sixth of the deck's transistors but only 3 % of its CPU time, and moved every trial's duty by about -0.2 % at tt (code 8 from 50.065 to 49.869 %), since the drive of the trim inputs enters the buffer's edges. The kit buffers stay.
-- **The seven block benches stay near 100 CPU-minutes.** From the clean-clone CI run's 117 CPU-minutes, the changes above take the divider to about 0.61, vwin_offset to about 0.76 and duty to about 0.96 of their time, about 102 in all, against a goal of 55. What is left is set by steps and tolerances that earlier passes found the figures need. The duty bench spends about 3,800 of its 5,112 time points at tt on four reference cycles of trim at 20 ps (50 ps moved code 12 by 0.71 %), and each of its 24 runs repeats them. pfdcp's detector edges take 9,695 points and 2,045 rejected ones at chgtol=1e-18 and reltol=1e-4, and its ten operating points 14 % of its iterations. The ring bench's 23 runs each start from an operating point (8 % of its iterations) and wait 4 ns or more for the mirrors (about a fifth of its points), and a shorter wait moved readings by 0.2 to 0.4 %. cp_enable's time goes into the detector's edges at the pump's tolerances, as in pfdcp, and gate_start holds a 10 ps step so that no pulse can fall between two samples.
+- **The seven block benches stay near 100 CPU-minutes.** From the clean-clone CI run's 117 CPU-minutes, the changes above take the divider to about 0.61, vwin_offset to about 0.65 and duty to about 0.96 of their time, about 101 in all, against a goal of 55. What is left is set by steps and tolerances that earlier passes found the figures need. The duty bench spends about 3,800 of its 5,112 time points at tt on four reference cycles of trim at 20 ps (50 ps moved code 12 by 0.71 %), and each of its 24 runs repeats them. pfdcp's detector edges take 9,695 points and 2,045 rejected ones at chgtol=1e-18 and reltol=1e-4, and its ten operating points 14 % of its iterations. The ring bench's 23 runs each start from an operating point (8 % of its iterations) and wait 4 ns or more for the mirrors (about a fifth of its points), and a shorter wait moved readings by 0.2 to 0.4 %. cp_enable's time goes into the detector's edges at the pump's tolerances, as in pfdcp, and gate_start holds a 10 ps step so that no pulse can fall between two samples.
