@@ -252,7 +252,7 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 
 ## Block bench CPU time, second pass
 
-- **Divider counted at 50 steps a clk cycle.** The counting run's maximum step of a fiftieth of a clk period set almost all of its 17,344 time points at tt. At 25 steps a cycle the run takes 8,681 points at 4.8 Newton iterations each instead of 4, 0.59 of the iterations and 0.62 of the CPU time, and every count is the same at tt and ss (0 miscounts at 1.741 and 1.305 GHz). The figures read at one edge moved, since the clk buffers' edges land about 5 ps later on the coarser grid: clk to out from 0.53863 to 0.54159 ns, the clk input capacitance from 15.935 to 15.906 fF and the power from 0.24189 to 0.24284 mW.
+- **Divider counted at 50 steps a clk cycle.** The counting run's maximum step of a fiftieth of a clk period set almost all of its 17,344 time points at tt. At 25 steps a cycle the run takes 8,681 points at 4.8 Newton iterations each instead of 4, 0.59 of the iterations and 0.62 of the CPU time, and every count is the same at tt, ss and ff (0 miscounts at 1.741, 1.305 and 2.260 GHz). The figures read at one edge moved, since the clk buffers' edges land about 5 ps later on the coarser grid: clk to out from 0.53863 to 0.54159 ns, the clk input capacitance from 15.935 to 15.906 fF and the power from 0.24189 to 0.24284 mW.
 - **Window comparator ramp started 40 mV below each tap.** About ten clock cycles of each run came before any offset that the 25 mV limit allows. The ramp now starts 30 mV below each tap at the same 2 mV a cycle, and the operating point that only read the supply is gone. The readings moved by up to one ramp step (1.9 mV at vctrl), which is the bench's resolution: at tt -0.720 to -0.221 mV nominal, 6.916 to 7.384 mV in the worst sample and -0.718 to -2.115 mV in another.
 - **Plain Newton spent 1,000 iterations on the duty bench's operating point.** itl1=1000 let plain Newton try that often before gmin stepping, and it never converged there. The bench now goes to gmin stepping at once (noopiter), which saves 4.5 % of its iterations with every figure unchanged at tt, ss, ss -40 C and ff.
 - **noopiter moved a pfdcp point.** In pfdcp the same option saved 2 % of the iterations but moved the net charge at vctrl 0.85 V from 2.5 to 11.4 aC (0.24 to 1.11 ps of skew), because the operating point came by another path. pfdcp keeps its default. In vwin_offset the option given in control did not reach the runs after reset, and the deck gives it in its options line, which takes each operating point from 1,184 to 184 iterations with the same figures.
