@@ -74,20 +74,41 @@ module band_search #(
     assign target_far = distance > (band_level >> REACH_SHIFT);
 
     // TABLE
-    // The reset stays: every flop of the kit has one, and a flop without it would only have
-    // its reset pin tied high through a tie cell of its own.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    // Its clock runs only on the sweep's writes. The reset stays: every flop of the kit has one,
+    // and a flop without it would only have its reset pin tied high through a tie cell of its own.
+    logic table_clk;
+
+    clock_gate table_gate (
+        .clk       (ref_clk),
+        .rst_n     (rst_n),
+        .enable    (phase == DECIDE && stage == SWEEP),
+        .gated_clk (table_clk)
+    );
+
+    always_ff @(posedge table_clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int code = 0; code < 64; code++)
                 counts[code] <= '0;
-        end else if (phase == DECIDE && stage == SWEEP) begin
+        end else begin
             counts[band] <= result[WIDTH-TABLE_SHIFT-1:0];
         end
     end
 
     assign table_count = {counts[band], TABLE_SHIFT'(0)};
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    // SEARCH
+    // Idle with no command and no pulse to clear, the registers below hold, so their clock stops.
+    logic search_clk;
+
+    clock_gate search_gate (
+        .clk       (ref_clk),
+        .rst_n     (rst_n),
+        .enable    (phase != IDLE || start || lookup || load || step_up || step_down
+                    || done || count_start),
+        .gated_clk (search_clk)
+    );
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
             stage       <= HALF_TRIAL;

@@ -12,7 +12,7 @@ output=build/rtl/goasc_fb_cosim.vvp
 sources=(
     rtl/reset_sync.sv rtl/sync_bit.sv
     rtl/spread_triangle.sv rtl/mash111.sv rtl/modulus_ctrl.sv rtl/goasc_fb.sv
-    rtl/freq_counter.sv rtl/band_search.sv rtl/lock_detector.sv rtl/duty_trim.sv
+    rtl/clock_gate.sv rtl/freq_counter.sv rtl/band_search.sv rtl/lock_detector.sv rtl/duty_trim.sv
     rtl/ref_monitor.sv rtl/ratio_cdc.sv rtl/ratio_ramp.sv
     rtl/goasc_regs.sv rtl/goasc_sequencer.sv rtl/goasc_ctrl.sv
 )
@@ -74,8 +74,12 @@ verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module goasc_ctrl "${sour
 iverilog -g2012 -Wall -s goasc_ctrl -o build/rtl/goasc_ctrl.vvp "${sources[@]}" \
     >build/rtl/goasc_ctrl.log 2>&1 || { cat build/rtl/goasc_ctrl.log >&2; fail "iverilog failed on goasc_ctrl"; }
 [[ ! -s build/rtl/goasc_ctrl.log ]] || { cat build/rtl/goasc_ctrl.log >&2; fail "iverilog warned on goasc_ctrl"; }
+# As the flow reads it: SYNTHESIS defined, so the clock gates are the kit's cells, which come
+# from the typical Liberty as black boxes.
+cell_liberty=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+[[ -f $cell_liberty ]] || fail "no standard-cell Liberty at $cell_liberty"
 TMPDIR=/tmp yosys -q -l build/rtl/synth.log \
-    -p "read_slang ${sources[*]} --top goasc_ctrl; synth -top goasc_ctrl; check -assert; select -assert-none t:\$_DLATCH* t:\$_SR_* t:\$dlatch* t:\$sr" \
+    -p "read_liberty -lib $cell_liberty; read_slang -D SYNTHESIS ${sources[*]} --top goasc_ctrl; synth -top goasc_ctrl; check -assert; select -assert-none t:\$_DLATCH* t:\$_SR_* t:\$dlatch* t:\$sr" \
     >/dev/null 2>&1 || { tail -n 20 build/rtl/synth.log >&2; fail "yosys found goasc_ctrl unsynthesisable or with latches"; }
 
 # COMPILE
