@@ -31,7 +31,10 @@ module clock_gate (
             enable_held = enable;
     end
 
-    assign gated_clk = clk & enable_held;
+    // The clock passes in reset, so that a register whose reset starts low, with no edge for
+    // its process to wake on, still takes its reset value in simulation. The cells stop it, and
+    // their registers reset without a clock.
+    assign gated_clk = clk & (enable_held || !rst_n);
 `endif
 
 endmodule

@@ -22,8 +22,18 @@ module duty_trim #(
     logic [3:0]            kept;
     logic [1:0]            bit_index;
 
+    // Idle with no command and no pulse to clear, the registers hold, so their clock stops.
+    logic trim_clk;
+
+    clock_gate trim_gate (
+        .clk       (ref_clk),
+        .rst_n     (rst_n),
+        .enable    (running || start || load || done),
+        .gated_clk (trim_clk)
+    );
+
     // A higher code lengthens the high phase, so a trial is kept while duty_high is low.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge trim_clk or negedge rst_n) begin
         if (!rst_n) begin
             wait_count <= '0;
             kept       <= '0;

@@ -45,7 +45,17 @@ module freq_counter #(
 
     assign busy = phase != IDLE;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    // Between windows, with no pulse to clear and no late answer to absorb, the registers hold.
+    logic window_clk;
+
+    clock_gate window_gate (
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .enable    (phase != IDLE || start || done || answer_sync != answer_seen),
+        .gated_clk (window_clk)
+    );
+
+    always_ff @(posedge window_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             phase       <= IDLE;
             timer       <= '0;
@@ -104,7 +114,17 @@ module freq_counter #(
         .q     (gate_sync)
     );
 
-    always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    // Counting, or handing the count over on the window's end
+    logic count_clk;
+
+    clock_gate count_gate (
+        .clk       (fb_clk),
+        .rst_n     (fb_rst_n),
+        .enable    (gate_sync || gate_last),
+        .gated_clk (count_clk)
+    );
+
+    always_ff @(posedge count_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             gate_last <= 1'b0;
             counter   <= '0;

@@ -55,8 +55,32 @@ module goasc_regs (
         endcase
     end
 
-    // WRITES
+    // WRITE STROBES
     always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ratio_write <= 1'b0;
+            ctrl_write  <= 1'b0;
+            band_write  <= 1'b0;
+            trim_write  <= 1'b0;
+        end else begin
+            ratio_write <= reg_we && accepted && reg_addr == RATIO;
+            ctrl_write  <= reg_we && reg_addr == CTRL;
+            band_write  <= reg_we && accepted && reg_addr == BAND;
+            trim_write  <= reg_we && accepted && reg_addr == TRIM;
+        end
+    end
+
+    // WRITTEN REGISTERS
+    logic write_clk;
+
+    clock_gate write_gate (
+        .clk       (ref_clk),
+        .rst_n     (rst_n),
+        .enable    (reg_we),
+        .gated_clk (write_clk)
+    );
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             ratio         <= RATIO_RESET;
             enable        <= 1'b0;
@@ -64,25 +88,15 @@ module goasc_regs (
             integer_mode  <= 1'b0;
             table_mode    <= 1'b0;
             write_refused <= 1'b0;
-            ratio_write   <= 1'b0;
-            ctrl_write    <= 1'b0;
-            band_write    <= 1'b0;
-            trim_write    <= 1'b0;
         end else begin
-            ratio_write <= reg_we && accepted && reg_addr == RATIO;
-            ctrl_write  <= reg_we && reg_addr == CTRL;
-            band_write  <= reg_we && accepted && reg_addr == BAND;
-            trim_write  <= reg_we && accepted && reg_addr == TRIM;
-            if (reg_we) begin
-                write_refused <= !accepted;
-                if (accepted && reg_addr == RATIO)
-                    ratio <= reg_wdata[28:0];
-                if (reg_addr == CTRL) begin
-                    enable       <= reg_wdata[0];
-                    spread_en    <= reg_wdata[1];
-                    integer_mode <= reg_wdata[2];
-                    table_mode   <= reg_wdata[3];
-                end
+            write_refused <= !accepted;
+            if (accepted && reg_addr == RATIO)
+                ratio <= reg_wdata[28:0];
+            if (reg_addr == CTRL) begin
+                enable       <= reg_wdata[0];
+                spread_en    <= reg_wdata[1];
+                integer_mode <= reg_wdata[2];
+                table_mode   <= reg_wdata[3];
             end
         end
     end

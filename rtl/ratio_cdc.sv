@@ -34,7 +34,16 @@ module ratio_cdc (
 
     assign pending = (request != acknowledge_sync) || queued;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    logic send_clk;
+
+    clock_gate send_gate (
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .enable    (send || queued),
+        .gated_clk (send_clk)
+    );
+
+    always_ff @(posedge send_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             word        <= {1'b0, RATIO_RESET};
             queued_word <= {1'b0, RATIO_RESET};
@@ -64,7 +73,17 @@ module ratio_cdc (
         .q     (request_sync)
     );
 
-    always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    // A request toggle to take, or the load pulse to clear. acknowledge follows request_last.
+    logic take_clk;
+
+    clock_gate take_gate (
+        .clk       (fb_clk),
+        .rst_n     (fb_rst_n),
+        .enable    (request_sync != request_last || load),
+        .gated_clk (take_clk)
+    );
+
+    always_ff @(posedge take_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             request_last <= 1'b0;
             acknowledge  <= 1'b0;

@@ -46,14 +46,36 @@ module ratio_ramp (
     // step and a carry in.
     assign advance_sum = ratio + advance_step + 29'(!rising);
 
+    // RATIO
+    // Kept on the free-running clock: it starts the longest fb_clk paths, into the triangle.
+    always_ff @(posedge fb_clk or negedge rst_n) begin
+        if (!rst_n)
+            ratio <= RATIO_RESET;
+        else if (load) begin
+            if (!load_ramp)
+                ratio <= load_ratio;
+        end else if (finishing)
+            ratio <= target;
+        else if (advance)
+            ratio <= advance_sum;
+    end
+
     // TARGET AND RAMP
     // The distance is counted down one edge ahead of the ratio, so the end
     // test drives two flops and never the 29-bit ratio mux. A load in the middle of
     // a ramp measures the new distance from the ratio in force, so a retarget
-    // never jumps.
-    always_ff @(posedge fb_clk or negedge rst_n) begin
+    // never jumps. With no load and no ramp under way the registers hold, so their clock stops.
+    logic ramp_clk;
+
+    clock_gate ramp_gate (
+        .clk       (fb_clk),
+        .rst_n     (rst_n),
+        .enable    (load || arming || advance || finishing || (ramping && at_top)),
+        .gated_clk (ramp_clk)
+    );
+
+    always_ff @(posedge ramp_clk or negedge rst_n) begin
         if (!rst_n) begin
-            ratio         <= RATIO_RESET;
             target        <= RATIO_RESET;
             arming        <= 1'b0;
             rising        <= 1'b0;
@@ -66,7 +88,6 @@ module ratio_ramp (
             hold          <= 1'b0;
             ramping       <= 1'b0;
         end else if (load && !load_ramp) begin
-            ratio     <= load_ratio;
             target    <= load_ratio;
             arming    <= 1'b0;
             advance   <= 1'b0;
@@ -83,15 +104,11 @@ module ratio_ramp (
             hold       <= 1'b1;
             ramping    <= 1'b1;
         end else begin
-            // Move the ratio
             advance <= 1'b0;
             if (finishing) begin
-                ratio     <= target;
                 finishing <= 1'b0;
                 hold      <= 1'b0;
                 ramping   <= 1'b0;
-            end else if (advance) begin
-                ratio <= advance_sum;
             end
 
             // Count the distance down

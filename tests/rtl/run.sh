@@ -11,11 +11,11 @@ declare -A sources=(
     [tb_spread_triangle]="rtl/spread_triangle.sv"
     [tb_goasc_fb]="rtl/spread_triangle.sv rtl/mash111.sv rtl/modulus_ctrl.sv rtl/goasc_fb.sv"
     [tb_goasc_fb_cosim]="rtl/cosim/goasc_fb_cosim.sv rtl/spread_triangle.sv rtl/mash111.sv rtl/modulus_ctrl.sv rtl/goasc_fb.sv"
-    [tb_goasc_regs]="rtl/goasc_regs.sv"
+    [tb_goasc_regs]="rtl/clock_gate.sv rtl/goasc_regs.sv"
     [tb_band_search]="rtl/clock_gate.sv rtl/band_search.sv"
     [tb_ref_monitor]="rtl/sync_bit.sv rtl/ref_monitor.sv"
-    [tb_duty_trim]="rtl/duty_trim.sv"
-    [tb_ratio_ramp]="rtl/ratio_ramp.sv rtl/spread_triangle.sv"
+    [tb_duty_trim]="rtl/clock_gate.sv rtl/duty_trim.sv"
+    [tb_ratio_ramp]="rtl/clock_gate.sv rtl/ratio_ramp.sv rtl/spread_triangle.sv"
     [tb_goasc_ctrl]="$(bash scripts/build_rtl.sh --list)"
 )
 
