@@ -249,3 +249,15 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Lock judged about zero on a run that had not settled.** The settling run stopped at 1.2 us, and locked asked for 35 cycles within half a VCO period of zero. At ss the residual was still falling through that window when the run ended, from +353 ps at 0.44 us to -476 ps at 1.14 us. A trial run lasted until the model's residual had settled: the model's step run came first, and the cycle from which its 5-cycle mean stays within 50 ps of its final value, 20 % more, and a hold of 50 cycles gave the settling run's length (204 cycles at tt, 251 at ss), and the settling run was judged on its own waves about its tracking lag, the mean residual over the hold. It settled at tt and ss, but for the comparison below it is not in this tree, which still stops at 1.2 us.
 - **The rule alone passes a short run at the undershoot.** Cut at 89 cycles, the model's tt residual passes the rule at its undershoot (a lag of -390 ps against -214 ps at the end of a 580-cycle run), because the trough stays within 50 ps for more than 50 cycles. The length therefore comes from the model's long run, never from the first hold that passes.
 - **The settling run's share of CPU tripled.** At 0.6 to 0.9 CPU-seconds a nanosecond, the longer runs took about 49 CPU-minutes at tt and 58 at ss, against 15 to 17 for 1.2 us. An analog copy of the oscillator for the waves (a dac_bridge at the ring's rate) cost 4.4 % of the Newton iterations; taking the oscillator's edges from eprint of its digital node instead moved the feedback edges by less than 0.5 ps over 400 ns. A time step limit of 1 ns instead of 100 ps saved another 2.4 % but moved the feedback edges by 2 ps and was not kept.
+
+
+## Logic's power in lock
+
+The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in lock read 6.57 mW in CI (4.7 mW in the registers, 1.5 mW in the clock tree, 0.3 mW in the gates), because all 1,669 flops took the clock at 50 MHz and each sg13g2_dfrbpq_1 draws about 2.8 uW of its own clock power there. The table and the search registers hold still in lock, so we gated their clocks.
+
+- **The kit's clock gate is on the don't-use list.** The platform keeps sg13g2_lgcp_1 out of the flow, so clock_gate is built of two cells it allows: sg13g2_dllrq_1, a latch open while the clock is low and reset with its domain, and sg13g2_and2_1. The latch holds the enable while the clock is high, so the AND cannot glitch. The cells are instantiated when SYNTHESIS is defined, which the flow's Yosys does; make rtl's synthesis check now defines it too and reads the cells from the typical Liberty as black boxes, and it still refuses any inferred latch. Simulation uses a behavioural latch and AND. CTS builds a tree of its own behind each AND (one clock net each), and OpenSTA infers the gating checks on each AND's enable pin (path group "gated clock") besides the latch's own setup check.
+- **Registers behind a gate missed their reset in simulation.** A testbench that starts with rst_n low gives an always_ff block no negedge to wake on, and these registers used to take their reset at the first clock edge. Behind a gate held off in reset that edge never came, and the register and duty trim testbenches failed 5 checks (RATIO, CTRL and STATUS reset values, trim code 8, one done pulse). The behavioural gate now passes the clock while its reset is asserted. The cells stop the clock in reset, where their registers reset without one.
+- **First attempt: the table and the search registers.** The table's 704 flops clock only on a sweep write, and the band search's other 70 registers only while a search runs, a command arrives or a pulse has to clear. In the flow bench (make flow on one core, 2,274 CPU-seconds) the routed design drew 4.03 mW in lock: 2.68 mW in the registers, 1.03 mW in the clock tree and 0.32 mW in the gates. It routed with no violation, with setup and hold slack of 0.475 and 0.160 ns at the slow corner and 0.975 and 0.056 ns at the fast. The gating checks' worst slack was 8.67 ns (setup) and 0.715 ns (hold) at the slow corner, and 9.44 and 0.300 ns at the fast. The design has 11,043 cells and 189,057 um2. Of the 4.03 mW, the triangle took 0.73, the modulator 0.49, the ratio ramp 0.47, the ratio crossing 0.26, the register file 0.18 and each frequency counter about 0.16 (OpenSTA per instance on the same activity), so the 1.0 mW stayed out of reach.
+- **Second attempt: every register that holds still in lock.** Seven more gates stop the written registers (enable: a bus write), the duty trim (a trim running, a command or a pulse to clear), both sides of the ratio crossing (a word to send or a request to take), the ratio ramp's target and distances (a load or a ramp under way) and both sides of each frequency counter (a window open, its answer due or its count to hand over). The ramp's ratio and step stay on the free-running fb_clk, since the ratio starts the longest fb_clk paths. Each enable is exactly the condition under which the registers behind it change, and the logic's testbenches, the reset test and the logic bench's 29 cases pass unchanged. Of the 1,669 flops, 1,160 are now behind 11 gates. The flow bench (make flow on one core, 3,259 CPU-seconds) gave 2.81 mW in lock: 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates. It routed with no violation, with setup and hold slack of 0.329 and 0.119 ns at the slow corner and 0.513 and 0.049 ns at the fast, and the gating checks' worst slack was 1.191 and 0.555 ns at the slow corner and 0.854 and 0.235 ns at the fast. The worst setup path at the slow corner is the ratio crossing's enable into its latch, reported against the latch's opening edge with no borrowing, while the latch could borrow another 2.40 ns. The design has 11,118 cells and 190,069 um2.
+- **What is left runs in lock.** Of the 2.81 mW, the triangle takes 0.72, the modulator 0.49 and the modulus register 0.09 (1.30 mW for about 370 flops that must take every fb_clk edge with the spread on), the clock tree 0.67, the lock detector and its counter 0.22, the sequencer 0.14, the ramp's ratio and step 0.11 and the register file's read port and strobes 0.09 (OpenSTA per instance on the flow bench's activity). The modulator path alone is over 1.0 mW before its share of the tree, so no clock gating reaches the plan's figure with this kit's flops at 50 MHz. Meeting it would take a modulator and triangle with far fewer flops, or a lower fb_clk in lock, neither of which was tried.
+- **The table was not made smaller.** With its clock gated, the table's 704 flops draw 0.4 uW in lock, all of it leakage, so storing the relock's counts in fewer bits would save area but no power in lock. It was not tried.
