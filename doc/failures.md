@@ -258,6 +258,6 @@ The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in l
 - **The kit's clock gate is on the don't-use list.** The platform keeps sg13g2_lgcp_1 out of the flow, so clock_gate is built of two cells it allows: sg13g2_dllrq_1, a latch open while the clock is low and reset with its domain, and sg13g2_and2_1. The latch holds the enable while the clock is high, so the AND cannot glitch. The cells are instantiated when SYNTHESIS is defined, which the flow's Yosys does; make rtl's synthesis check now defines it too and reads the cells from the typical Liberty as black boxes, and it still refuses any inferred latch. Simulation uses a behavioural latch and AND. CTS builds a tree of its own behind each AND (one clock net each), and OpenSTA infers the gating checks on each AND's enable pin (path group "gated clock") besides the latch's own setup check.
 - **Registers behind a gate missed their reset in simulation.** A testbench that starts with rst_n low gives an always_ff block no negedge to wake on, and these registers used to take their reset at the first clock edge. Behind a gate held off in reset that edge never came, and the register and duty trim testbenches failed 5 checks (RATIO, CTRL and STATUS reset values, trim code 8, one done pulse). The behavioural gate now passes the clock while its reset is asserted. The cells stop the clock in reset, where their registers reset without one.
 - **First attempt: the table and the search registers.** The table's 704 flops clock only on a sweep write, and the band search's other 70 registers only while a search runs, a command arrives or a pulse has to clear. In the flow bench (make flow on one core, 2,274 CPU-seconds) the routed design drew 4.03 mW in lock: 2.68 mW in the registers, 1.03 mW in the clock tree and 0.32 mW in the gates. It routed with no violation, with setup and hold slack of 0.475 and 0.160 ns at the slow corner and 0.975 and 0.056 ns at the fast. The gating checks' worst slack was 8.67 ns (setup) and 0.715 ns (hold) at the slow corner, and 9.44 and 0.300 ns at the fast. The design has 11,043 cells and 189,057 um2. Of the 4.03 mW, the triangle took 0.73, the modulator 0.49, the ratio ramp 0.47, the ratio crossing 0.26, the register file 0.18 and each frequency counter about 0.16 (OpenSTA per instance on the same activity), so the 1.0 mW stayed out of reach.
-- **Second attempt: every register that holds still in lock.** Seven more gates stop the written registers (enable: a bus write), the duty trim (a trim running, a command or a pulse to clear), both sides of the ratio crossing (a word to send or a request to take), the ratio ramp's target and distances (a load or a ramp under way) and both sides of each frequency counter (a window open, its answer due or its count to hand over). The ramp's ratio and step stay on the free-running fb_clk, since the ratio starts the longest fb_clk paths. Each enable is exactly the condition under which the registers behind it change, and the logic's testbenches, the reset test and the logic bench's 29 cases pass unchanged. Of the 1,669 flops, 1,160 are now behind 11 gates. The flow bench (make flow on one core, 3,259 CPU-seconds) gave 2.81 mW in lock: 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates. It routed with no violation, with setup and hold slack of 0.329 and 0.119 ns at the slow corner and 0.513 and 0.049 ns at the fast, and the gating checks' worst slack was 1.191 and 0.555 ns at the slow corner and 0.854 and 0.235 ns at the fast. The worst setup path at the slow corner is the ratio crossing's enable into its latch, reported against the latch's opening edge with no borrowing, while the latch could borrow another 2.40 ns. The design has 11,118 cells and 190,069 um2.
+- **Second attempt: every register that holds still in lock.** Nine more gates stop the written registers (enable: a bus write), the duty trim (a trim running, a command or a pulse to clear), both sides of the ratio crossing (a word to send or a request to take), the ratio ramp's target and distances (a load or a ramp under way) and both sides of each frequency counter (a window open, its answer due or its count to hand over). The ramp's ratio and step stay on the free-running fb_clk, since the ratio starts the longest fb_clk paths. Each enable is exactly the condition under which the registers behind it change, and the logic's testbenches, the reset test and the logic bench's 29 cases pass unchanged. Of the 1,669 flops, 1,160 are now behind 11 gates. The flow bench (make flow on one core, 3,259 CPU-seconds) gave 2.81 mW in lock: 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates. It routed with no violation, with setup and hold slack of 0.329 and 0.119 ns at the slow corner and 0.513 and 0.049 ns at the fast, and the gating checks' worst slack was 1.191 and 0.555 ns at the slow corner and 0.854 and 0.235 ns at the fast. The worst setup path at the slow corner is the ratio crossing's enable into its latch, reported against the latch's opening edge with no borrowing, while the latch could borrow another 2.40 ns. The design has 11,118 cells and 190,069 um2.
 - **What is left runs in lock.** Of the 2.81 mW, the triangle takes 0.72, the modulator 0.49 and the modulus register 0.09 (1.30 mW for 336 flops that must take every fb_clk edge with the spread on), the clock tree 0.67, the lock detector and its counter 0.22, the sequencer 0.14, the ramp's ratio and step 0.11 and the register file's read port and strobes 0.09 (OpenSTA per instance on the flow bench's activity). The modulator path alone is over 1.0 mW before its share of the tree, so no clock gating reaches the plan's figure with this kit's flops at 50 MHz. Meeting it would take a modulator and triangle with far fewer flops, or a lower fb_clk in lock, neither of which was tried.
 - **The table was not made smaller.** With their clocks gated, the band search's registers, the table's 704 flops among them, draw 0.4 uW together in lock, so storing the relock's counts in fewer bits would save area but no power in lock. It was not tried.
