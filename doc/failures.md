@@ -258,3 +258,15 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **noopiter moved a pfdcp point.** In pfdcp the same option saved 2 % of the iterations but moved the net charge at vctrl 0.85 V from 2.5 to 11.4 aC (0.24 to 1.11 ps of skew), because the operating point came by another path. pfdcp keeps its default. In vwin_offset the option given in control did not reach the runs after reset, and the deck gives it in its options line, which takes each operating point from 1,184 to 184 iterations with the same figures.
 - **The duty bench's static drivers cost little.** Replacing the twelve kit buffers that hold the band, trim and enable inputs with their sources through 1 kOhm took a sixth of the deck's transistors but only 3 % of its CPU time, and moved every trial's duty by about -0.2 % at tt (code 8 from 50.065 to 49.869 %), since the drive of the trim inputs enters the buffer's edges. The kit buffers stay.
 - **The seven block benches stay near 100 CPU-minutes.** From the clean-clone CI run's 117 CPU-minutes, the changes above take the divider to about 0.61, vwin_offset to about 0.65 and duty to about 0.96 of their time, about 101 in all, against a goal of 55. What is left is set by steps and tolerances that earlier passes found the figures need. The duty bench spends about 3,800 of its 5,112 time points at tt on four reference cycles of trim at 20 ps (50 ps moved code 12 by 0.71 %), and each of its 24 runs repeats them. pfdcp's detector edges take 9,695 points and 2,045 rejected ones at chgtol=1e-18 and reltol=1e-4, and its ten operating points 14 % of its iterations. The ring bench's 23 runs each start from an operating point (8 % of its iterations) and wait 4 ns or more for the mirrors (about a fifth of its points), and a shorter wait moved readings by 0.2 to 0.4 %. cp_enable's time goes into the detector's edges at the pump's tolerances, as in pfdcp, and gate_start holds a 10 ps step so that no pulse can fall between two samples.
+
+
+## Logic's power in lock
+
+The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in lock read 6.57 mW in CI (4.7 mW in the registers, 1.5 mW in the clock tree, 0.3 mW in the gates), because all 1,669 flops took the clock at 50 MHz and each sg13g2_dfrbpq_1 draws about 2.8 uW of its own clock power there. The table and the search registers hold still in lock, so we gated their clocks.
+
+- **The kit's clock gate is on the don't-use list.** The platform keeps sg13g2_lgcp_1 out of the flow, so clock_gate is built of two cells it allows: sg13g2_dllrq_1, a latch open while the clock is low and reset with its domain, and sg13g2_and2_1. The latch holds the enable while the clock is high, so the AND cannot glitch. The cells are instantiated when SYNTHESIS is defined, which the flow's Yosys does; make rtl's synthesis check now defines it too and reads the cells from the typical Liberty as black boxes, and it still refuses any inferred latch. Simulation uses a behavioural latch and AND. CTS builds a tree of its own behind each AND (one clock net each), and OpenSTA infers the gating checks on each AND's enable pin (path group "gated clock") besides the latch's own setup check.
+- **Registers behind a gate missed their reset in simulation.** A testbench that starts with rst_n low gives an always_ff block no negedge to wake on, and these registers used to take their reset at the first clock edge. Behind a gate held off in reset that edge never came, and the register and duty trim testbenches failed 5 checks (RATIO, CTRL and STATUS reset values, trim code 8, one done pulse). The behavioural gate now passes the clock while its reset is asserted. The cells stop the clock in reset, where their registers reset without one.
+- **First attempt: the table and the search registers.** The table's 704 flops clock only on a sweep write, and the band search's other 70 registers only while a search runs, a command arrives or a pulse has to clear. In the flow bench (make flow on one core, 2,274 CPU-seconds) the routed design drew 4.03 mW in lock: 2.68 mW in the registers, 1.03 mW in the clock tree and 0.32 mW in the gates. It routed with no violation, with setup and hold slack of 0.475 and 0.160 ns at the slow corner and 0.975 and 0.056 ns at the fast. The gating checks' worst slack was 8.67 ns (setup) and 0.715 ns (hold) at the slow corner, and 9.44 and 0.300 ns at the fast. The design has 11,043 cells and 189,057 um2. Of the 4.03 mW, the triangle took 0.73, the modulator 0.49, the ratio ramp 0.47, the ratio crossing 0.26, the register file 0.18 and each frequency counter about 0.16 (OpenSTA per instance on the same activity), so the 1.0 mW stayed out of reach.
+- **Second attempt: every register that holds still in lock.** Nine more gates stop the written registers (enable: a bus write), the duty trim (a trim running, a command or a pulse to clear), both sides of the ratio crossing (a word to send or a request to take), the ratio ramp's target and distances (a load or a ramp under way) and both sides of each frequency counter (a window open, its answer due or its count to hand over). The ramp's ratio and step stay on the free-running fb_clk, since the ratio starts the longest fb_clk paths. Each enable is exactly the condition under which the registers behind it change, and the logic's testbenches, the reset test and the logic bench's 29 cases pass unchanged. Of the 1,669 flops, 1,160 are now behind 11 gates. The flow bench (make flow on one core, 3,259 CPU-seconds) gave 2.81 mW in lock: 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates. It routed with no violation, with setup and hold slack of 0.329 and 0.119 ns at the slow corner and 0.513 and 0.049 ns at the fast, and the gating checks' worst slack was 1.191 and 0.555 ns at the slow corner and 0.854 and 0.235 ns at the fast. The worst setup path at the slow corner is the ratio crossing's enable into its latch, reported against the latch's opening edge with no borrowing, while the latch could borrow another 2.40 ns. The design has 11,118 cells and 190,069 um2.
+- **What is left runs in lock.** Of the 2.81 mW, the triangle takes 0.72, the modulator 0.49 and the modulus register 0.09 (1.30 mW for 336 flops that must take every fb_clk edge with the spread on), the clock tree 0.67, the lock detector and its counter 0.22, the sequencer 0.14, the ramp's ratio and step 0.11 and the register file's read port and strobes 0.09 (OpenSTA per instance on the flow bench's activity). The modulator path alone is over 1.0 mW before its share of the tree, so no clock gating reaches the plan's figure with this kit's flops at 50 MHz. Meeting it would take a modulator and triangle with far fewer flops, or a lower fb_clk in lock, neither of which was tried.
+- **The table was not made smaller.** With their clocks gated, the band search's registers, the table's 704 flops among them, draw 0.4 uW together in lock, so storing the relock's counts in fewer bits would save area but no power in lock. It was not tried.
