@@ -33,7 +33,9 @@ XFB pfd_in fb_clk vaux 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-tran 20p 32n 0 50p
+* The first fb_clk edge can come up to a whole output period (12 ns) after the start, so the
+* run holds the third edge at any power-up state (32.67 ns at ff_wcs).
+tran 20p 40n 0 50p
 meas tran vhalf find v(vdd) at=1n
 let vm = vhalf/2
 
