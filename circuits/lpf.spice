@@ -10,7 +10,7 @@ XR vctrl nzero vss rppd w=1u l={r_length} b=0 $ sets the zero with C1
 XC1 nzero vss cap_cmim w={c1_side} l={c1_side} $ integrating capacitor
 
 * RIPPLE CAPACITOR
-XC2 vctrl vss cap_cmim w={c2_side} l={c2_side} $ pole 3.85 MHz, 4.7 times above the tt crossover
+XC2 vctrl vss cap_cmim w={c2_side} l={c2_side} $ pole 3.85 MHz, 4.8 times above the tt crossover
 
 * PRESET CONTROL
 XMIP preset_b preset_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ static control only
