@@ -228,10 +228,15 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 
 ## Passives against the process
 
-- **Phase margin under 55 degrees at ss_bcs.** With the slow process at 1.14 V and 125 C and the bcs resistors and capacitors, the model bench gives 52.56 degrees, at band 51, a ratio of 19.73 and vctrl 0.76 V, the top of the window. The ring's gain there has flattened to 0.107 GHz/V and puts the crossover at 256 kHz, while the filter's bcs R and C1 (25.8 kOhm, 37.7 pF) lift the zero to 164 kHz, only 1.56 times below the crossover. The margin recomputed with the ss_wcs filter on the same ring and pump is 61.4 degrees, and with the ss_bcs filter on the ss_wcs ring and pump 55.8 degrees, so both shifts take part. No fix is in this tree.
+- **Phase margin under 55 degrees at ss_bcs.** With the slow process at 1.14 V and 125 C and the bcs resistors and capacitors, the model bench gives 52.56 degrees, at band 51, a ratio of 19.73 and vctrl 0.76 V, the top of the window. The ring's gain there has flattened to 0.107 GHz/V and puts the crossover at 256 kHz, while the filter's bcs R and C1 (25.8 kOhm, 37.7 pF) lift the zero to 164 kHz, only 1.56 times below the crossover. The margin recomputed with the ss_wcs filter on the same ring and pump is 61.4 degrees, and with the ss_bcs filter on the ss_wcs ring and pump 55.8 degrees, so both shifts take part. The filter was resized for it (see Loop filter resized for the slow process with fast passives).
 - **Window comparator sample stopped at tt_wcs.** Under 20 mismatch samples at tt with the wcs passives, sample 19 stopped with "Timestep too small" at xvwin.ck_n at 446 ns, the instant the lower comparator decides, and gave no figure. The other 19 samples read 1.31 to 7.04 mV. The sample's deck run again by hand stops at the same instant, and reads 5.03 mV with typical passives and 5.15 mV at tt_wcs with Gear integration, so the trapezoidal rule fails at the latch's decision. The bench is unchanged in this tree.
 - **Band overlap under 3 % at ss_bcs.** The ring bench at the slow process with the bcs passives reads 1.41 % between codes 55 and 56 at 125 C (1.020 to 1.075 GHz and 1.060 to 1.117 GHz over the window) and 2.93 % at -40 C, against 3.38 % at ss_wcs. There each band spans about 5.4 % over the window near 1 GHz, while the step between bands is 3.9 %. The narrow span goes with the flat gain near 1 GHz that also lowers the phase margin at this crossing. No fix is in this tree.
 
+
+## Loop filter resized for the slow process with fast passives
+
+- **Phase margin 52.56 degrees at ss_bcs.** The plan sized the filter for a ring gain of 0.20 to 0.45 /V of its frequency. At the slow process and 125 C the ring's gain flattens at the top of the window to 0.107 GHz/V near 1 GHz (about 0.11 /V), and the bcs passives shorten R C1 by a fifth. The crossover (256 kHz) then sat only 1.56 times above the zero (164 kHz). R was lengthened from 109 to 135 um at the same 1 um width as the bias cell's Rref, C1's side went from 167 to 160 um and C2's from 35 to 28 um (34.7 kOhm, 38.4 pF and 1.23 pF at tt). The model bench gives 59.34 degrees at ss_bcs and 65.42 to 67.22 degrees at the other crossings and at tt, ss and ff, and 62.57 degrees at ff_wcs by arithmetic on that run's block outputs. The jitter at ss rose from 1.147 to 1.213 ps rms.
+- **Model bench stops at ff_wcs in the divider deck.** model_divider.sp ends with "measure tout when(WHEN) : out of interval" at ff_wcs with either filter, so the bench prints no model row there. The deck has taken the second and third fb_clk edges of its 32 ns run since it was last changed, after the crossings' first runs, in which ff_wcs passed. A copy of the ff_wcs deck run by hand to 60 ns puts the first fb_clk edge at 8.67 ns and the third at 32.67 ns, just past the stop, so the run is too short at this crossing. The deck is not changed in this tree.
 
 ## Block bench CPU time
 
