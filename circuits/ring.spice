@@ -15,12 +15,12 @@ XMvctl vi_d vctrl vi_s vss sg13_lv_nmos w=20u l=0.5u ng=6 as=3.867p ad=2.9p ps=8
 XRdeg vi_s vss vss rppd w=0.5u l=26u b=0  $ 13 kOhm, 20 uA at vdd/2, sets Kvco/f near 0.3 /V
 XRfix pvco_r vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm from pvco, 18 uA, also starts the diode
 XMfix_en pvco en pvco_r vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, 1 % of XRfix
-XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.175p ad=1.45p ps=6.16u pd=1.16u  $ half of XMvctl, extra slope while band5 is high
-XRboost vb_s vss vss rppd w=0.5u l=55u b=0  $ 27 kOhm, raises the slope about 45 %
-XMboost_en pvco band5 vb_d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ switch, 1 % of XRboost
+XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ extra slope while band5 is high, wide so that XRboost sets it
+XRboost vb_s vss vss rppd w=0.5u l=22u b=0  $ 11 kOhm, about doubles the slope, so the upper half keeps its 3 % band overlap at ss with bcs passives
+XMboost_en pvco band5 vb_d vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ switch, 1 % of XRboost
 XMvctl_en pvco en vi_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, small against XRdeg
-XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=19.4u l=0.26u ng=6 as=3.751p ad=2.813p ps=8.207u pd=1.74u  $ diode, alone while band5 is high, about 0.6 V vsg
-XMdio_b pvco range_gate vdd vdd sg13_lv_pmos w=28.7u l=0.26u ng=6 as=5.549p ad=4.161p ps=11.31u pd=1.74u  $ second diode, parked by band5 for 2.5x stage current
+XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=21.9u l=0.26u ng=6 as=4.234p ad=3.176p ps=9.04u pd=1.74u  $ diode, alone while band5 is high, wide enough that the stages stay starved at the top of the window and f_max holds with the boost
+XMdio_b pvco range_gate vdd vdd sg13_lv_pmos w=26.2u l=0.26u ng=6 as=5.065p ad=3.799p ps=10.473u pd=1.74u  $ second diode, parked by band5 for 2.2x stage current, the pair's sum held for the lower half
 XMrange_on range_gate band5 pvco vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ gate switch, carries no current
 XMrange_off range_gate band5_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ gate switch, carries no current
 XMcopy ngate pvco vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4 as=2.61p ad=1.74p ps=7.16u pd=1.16u  $ a quarter of the lower-half diode, sized with XMndio for equal stage currents
@@ -43,7 +43,7 @@ XMoff_p pvco en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 XMoff_n ngate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ static pull, no drive needed
 
 * STAGE 1
-XMps1 ps1 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.9x while band5 is high, wide for saturation at ss
+XMps1 ps1 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.4x while band5 is high, wide for saturation at ss
 XMpw1 n1 n3 ps1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ switch, narrow because its gate is most of the previous stage load
 XMnw1 n1 n3 ns1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, narrow because its gate is most of the previous stage load
 XMns1 ns1 ngate vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.12p ad=6.96p ps=11.48u pd=3.48u  $ 8x XMndio, matches the pmos source
@@ -63,7 +63,7 @@ XMop1 tap1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 XMon1 tap1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * STAGE 2
-XMps2 ps2 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.9x while band5 is high, wide for saturation at ss
+XMps2 ps2 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.4x while band5 is high, wide for saturation at ss
 XMpw2 n2 n1 ps2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ switch, narrow because its gate is most of the previous stage load
 XMnw2 n2 n1 ns2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, narrow because its gate is most of the previous stage load
 XMns2 ns2 ngate vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.12p ad=6.96p ps=11.48u pd=3.48u  $ 8x XMndio, matches the pmos source
@@ -83,7 +83,7 @@ XMop2 tap2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 XMon2 tap2 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ half the pmos, threshold near vdd/2
 
 * STAGE 3
-XMps3 ps3 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.9x while band5 is high, wide for saturation at ss
+XMps3 ps3 pvco vdd vdd sg13_lv_pmos w=96u l=0.26u ng=24 as=15.08p ad=13.92p ps=14.96u pd=6.96u  $ 2x the diode, 4.4x while band5 is high, wide for saturation at ss
 XMpw3 n3 n2 ps3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=9.16u pd=1.16u  $ switch, narrow because its gate is most of the previous stage load
 XMnw3 n3 n2 ns3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=8.58u pd=0.58u  $ switch, narrow because its gate is most of the previous stage load
 XMns3 ns3 ngate vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.12p ad=6.96p ps=11.48u pd=3.48u  $ 8x XMndio, matches the pmos source
