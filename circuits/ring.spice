@@ -15,7 +15,7 @@ XMvctl vi_d vctrl vi_s vss sg13_lv_nmos w=20u l=0.5u ng=6 as=3.867p ad=2.9p ps=8
 XRdeg vi_s vss vss rppd w=0.5u l=26u b=0  $ 13 kOhm, 20 uA at vdd/2, sets Kvco/f near 0.3 /V
 XRfix pvco_r vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm from pvco, 18 uA, also starts the diode
 XMfix_en pvco en pvco_r vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, 1 % of XRfix
-XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ extra slope while band5 is high, wide so that XRboost sets it
+XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ extra slope while band5 is high, wide so that XRboost sets it, 6 fingers so that the pvco pad of XMboost_en leaves no notch beside a pmos pad on its Metal3 track
 XRboost vb_s vss vss rppd w=0.5u l=22u b=0  $ 11 kOhm, about doubles the slope, so the upper half keeps its 3 % band overlap at ss with bcs passives
 XMboost_en pvco band5 vb_d vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ switch, 1 % of XRboost
 XMvctl_en pvco en vi_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, small against XRdeg
