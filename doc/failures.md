@@ -228,7 +228,7 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 
 ## Passives against the process
 
-- **Phase margin under 55 degrees at ss_bcs.** With the slow process at 1.14 V and 125 C and the bcs resistors and capacitors, the model bench gives 52.56 degrees, at band 51, a ratio of 19.73 and vctrl 0.76 V, the top of the window. The ring's gain there has flattened to 0.107 GHz/V and puts the crossover at 256 kHz, while the filter's bcs R and C1 (25.8 kOhm, 37.7 pF) lift the zero to 164 kHz, only 1.56 times below the crossover. The margin recomputed with the ss_wcs filter on the same ring and pump is 61.4 degrees, and with the ss_bcs filter on the ss_wcs ring and pump 55.8 degrees, so both shifts take part. No fix is in this tree.
+- **Phase margin under 55 degrees at ss_bcs.** With the slow process at 1.14 V and 125 C and the bcs resistors and capacitors, the model bench gives 52.56 degrees, at band 51, a ratio of 19.73 and vctrl 0.76 V, the top of the window. The ring's gain there has flattened to 0.107 GHz/V and puts the crossover at 256 kHz, while the filter's bcs R and C1 (25.8 kOhm, 37.7 pF) lift the zero to 164 kHz, only 1.56 times below the crossover. The margin recomputed with the ss_wcs filter on the same ring and pump is 61.4 degrees, and with the ss_bcs filter on the ss_wcs ring and pump 55.8 degrees, so both shifts take part. The ring's stronger boost (below) lifts the gain at the top of the window, and the margin is 57.83 degrees, at band 52, a ratio of 19.97 and vctrl 0.76 V.
 - **Window comparator sample stopped at tt_wcs.** Under 20 mismatch samples at tt with the wcs passives, sample 19 stopped with "Timestep too small" at xvwin.ck_n at 446 ns, the instant the lower comparator decides, and gave no figure. The other 19 samples read 1.31 to 7.04 mV. The sample's deck run again by hand stops at the same instant, and reads 5.03 mV with typical passives and 5.15 mV at tt_wcs with Gear integration, so the trapezoidal rule fails at the latch's decision. The bench is unchanged in this tree.
 - **Band overlap under 3 % at ss_bcs.** The ring bench at the slow process with the bcs passives read 1.41 % between codes 55 and 56 at 125 C (1.020 to 1.075 GHz and 1.060 to 1.117 GHz over the window) and 2.93 % at -40 C, against 3.38 % at ss_wcs. Nine pairs of the upper half were under 3 % at 125 C, not only 55 and 56 (59 and 60 read 1.72 %, 61 and 62 1.99 %, 62 and 63 2.61 %). The upper half's bands spanned only 5.1 to 5.7 % of the window there, against 7.3 to 8.2 % at ss_wcs and 8.0 to 8.8 % in the lower half. An operating point of the extracted ring gives a diode current 13 % higher at the top of the window than at the bottom, but at 4.9 times the diode current the stages were no longer starved at the top of the window, and the frequency rose only 5.3 %.
 - **The bank's carries are heavy, but the bank alone cannot mend the overlap.** A fit of the measured periods to the five bits gives bit weights of 1, 2.22, 4.57, 9.42 and 18.84 times bit 0 in the upper half at ss_bcs (1, 2.19, 4.47, 9.15 and 18.3 at ss), because the low bits' bottom plates carry more parasitic capacitance a unit and keep more of their capacitance when off. The steps at the carries into bits 3, 2 and 1 were up to 3.9, 3.5 and 3.2 %, against 1.9 to 2.5 % for a bit-0 step. Computed from the measured tables, with no new simulation, bit 3 cut to its ideal weight gives 1.60 % (codes 47 and 48 then take the large step), and a fully binary bank gives 2.47 %, since a bit-0 step alone is 2.5 % at the top against the 5.1 % span. Scaling that binary bank down by a further 13 % raises the top to 2.73 % but leaves only 0.70 % between codes 31 and 32 at -40 C, where the two halves meet.
