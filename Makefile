@@ -5,7 +5,7 @@ CORNER ?= tt
 # The kit's Python with the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean
+.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean loop_check_tolerances
 
 all: rtl
 
@@ -38,6 +38,15 @@ test: rtl
 # BENCHES AT ONE CORNER
 loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset: rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CHECK TOLERANCES
+# One-off run at tt outside CI: preset and settling run once, then the ten transistor cycles
+# from the same settled state at the default and at the pump's tolerances, two processes in
+# parallel (about 80 CPU-minutes for the tight one). doc/crossings.md records the result.
+loop_check_tolerances: rtl layout
+	mkdir -p build
+	$(PYTHON) scripts/loop_bench.py --check-tolerances --corner tt > build/loop_check_tolerances.log 2>&1; \
+		status=$$?; cat build/loop_check_tolerances.log; exit $$status
 
 # LOGIC FLOW
 # goasc_ctrl through the kit's OpenROAD flow, its timing at each corner and its power; everything

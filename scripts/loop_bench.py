@@ -1,5 +1,6 @@
 """Closed loop at one corner: preset from the blocks, settling run, then ten cycles on transistors."""
 
+import json
 import os
 import re
 import shutil
@@ -217,13 +218,13 @@ def preset():
 
 # RUNS
 
-def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, span, ratio):
+def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, span, ratio, options=()):
     """The whole core from the preset with the reference aligned in the run to the third
     feedback edge; the first reference edge and the pump's enable as placed."""
     stop = RING_START + ALIGN_BOUND + span
     lines = includes() + [band_bits(band), parameters(
         vctrl_start=vctrl, nzero_start=nzero, ring_on=RING_START, ref_lead=ref_lead, pump_after=pump_after,
-        modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, span=span, tstop=stop)]
+        modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, span=span, tstop=stop)] + list(options)
     output = ngspice("loop_core", "core.inc", lines, "core.log")
     reference = printed(output, "ref_first")
 
@@ -280,7 +281,7 @@ def settle(fit, vctrl, delay):
     return result, state["v(vctrl)"], state["v(xlpf.nzero)"], ratio
 
 
-def check(band, vctrl, nzero, ratio):
+def check(band, vctrl, nzero, ratio, options=()):
     """Ten reference cycles on transistors from the settled point, reference ahead then behind.
 
     The pump acts on the raw phase error, modulator steps included, so in every cycle whose
@@ -297,7 +298,7 @@ def check(band, vctrl, nzero, ratio):
     # Feedback edges from the divider's random first period leave the detector's dn set, and
     # the first reference edge clears it with a reset, so the pump starts after that reset.
     output, _, enable, core_delay = core_run(band, vctrl, nzero, CHECK_LEAD, PUMP_AFTER_REFERENCE, ahead, shift,
-                                             span, ratio)
+                                             span, ratio, options)
     shutil.copyfile(folder() / "core.txt", folder() / "check.txt")
     shutil.copyfile(folder() / "core_modulus.log", folder() / "check_modulus.log")
     trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY,
@@ -385,13 +386,14 @@ def model_step(band, vctrl, fit, delay, vco_period):
 
 # STANDALONE RUNS
 
-def standalone(corner, behavioural):
+def standalone(corner, behavioural, tag=None):
     """Run folder, header and netlist for a run outside signoff, some core blocks behavioural."""
     global DIVIDER_BEHAVIOURAL
     unknown = set(behavioural) - set(BLOCKS)
     if unknown or corner not in CORNERS:
         sys.exit(f"loop bench: unknown corner {corner} or blocks {sorted(unknown)}")
-    tag = "-".join(["behavioural"] + sorted(behavioural)) if behavioural else "transistors"
+    if tag is None:
+        tag = "-".join(["behavioural"] + sorted(behavioural)) if behavioural else "transistors"
     run_folder = ROOT / "build/loop" / f"{corner}-{tag}"
     run_folder.mkdir(parents=True, exist_ok=True)
     mos, res, cap, hbt, dio, supply, temp = CORNERS[corner]
@@ -438,7 +440,91 @@ def behavioural_loop():
         print(f"{name} = {value:.6g}")
 
 
+# TOLERANCE CHECK
+# The check runs at the default tolerances in CI. This one-off run repeats it at the pump's
+# tolerances from the same settled state, both in parallel in their own folders.
+TOLERANCES = {"default": [], "pump": [".options chgtol=1e-18 reltol=1e-4"]}
+
+
+def check_verdict(count_errors, judged, wrong):
+    return int(count_errors == 0 and all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged))
+
+
+def check_from(state_path, tolerance):
+    state = json.loads(Path(state_path).read_text())
+    try:
+        count_errors, judged, wrong, power, core_delay = check(state["band"], state["vctrl"], state["nzero"],
+                                                               state["ratio"], TOLERANCES[tolerance])
+    except (BenchError, lockcheck.MeasurementError) as error:
+        sys.exit(f"loop bench: {error}")
+    print(f"count_errors = {count_errors}")
+    for sign in ("lead", "lag"):
+        print(f"judged_{sign} = {judged[sign]}")
+        print(f"wrong_{sign} = {wrong[sign]}")
+    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"verdict = {check_verdict(count_errors, judged, wrong)}")
+    cpu = os.times()
+    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+
+
+def tolerance_check():
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    print(f"commit = {commit}{' with local changes' if dirty else ''}")
+    print(f"corner = {os.environ['SIGNOFF_CORNER']}")
+    print(f"run_folder = {folder()}", flush=True)
+    try:
+        band, vctrl, _, fit = preset()
+        delay = divider_delay()
+        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
+    except (BenchError, lockcheck.MeasurementError) as error:
+        sys.exit(f"loop bench: {error}")
+    print(f"band = {band}")
+    print(f"vctrl_preset = {vctrl:.4f}")
+    print(f"vctrl_settled = {vctrl_settled:.4f}")
+    print(f"nzero_settled = {nzero_settled:.4f}")
+    for name, value in settled.items():
+        if value == value:
+            print(f"settle_{name} = {value:.6g}")
+    print(f"check_ratio = {ratio:.6f}", flush=True)
+    state = folder() / "settled.json"
+    state.write_text(json.dumps({"band": band, "vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}))
+
+    runs = {}
+    for tolerance in TOLERANCES:
+        run_folder = folder() / f"check_{tolerance}"
+        run_folder.mkdir(exist_ok=True)
+        output = open(run_folder / "check.out", "w")
+        runs[tolerance] = (subprocess.Popen(
+            [sys.executable, str(Path(__file__).resolve()), "--check-from", str(state), "--tolerance", tolerance],
+            cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(run_folder)), stdout=output, stderr=subprocess.STDOUT),
+            output, run_folder)
+    failed = False
+    for tolerance, (process, output, run_folder) in runs.items():
+        process.wait()
+        output.close()
+        print(f"\n# check at the {tolerance} tolerances: {' '.join(TOLERANCES[tolerance]) or '.options method=trap'}")
+        for line in (run_folder / "check.out").read_text().splitlines():
+            print(f"{tolerance}_{line}" if " = " in line else line)
+        if process.returncode != 0:
+            print(f"{tolerance}_verdict = failed to run (exit {process.returncode})")
+            failed = True
+    if failed:
+        sys.exit(1)
+
+
 def main():
+    arguments = sys.argv[1:]
+    if "--check-from" in arguments:
+        check_from(arguments[arguments.index("--check-from") + 1], arguments[arguments.index("--tolerance") + 1])
+        return
+    if "--check-tolerances" in arguments:
+        corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
+        standalone(corner, [], f"{corner}-tolerances")
+        tolerance_check()
+        return
     if "SIGNOFF_NETLIST" not in os.environ:
         arguments = sys.argv[1:]
         corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
