@@ -43,13 +43,14 @@ aosc vctrl vco_d oscillator
 
 * DIVIDER AND LOGIC
 * One Icarus image holds both, since an ngspice process runs one. The bridge delays stay
-* off whole multiples of the time step, which stop the run.
+* off whole multiples of the time step, which stop the run. The oscillator stays digital,
+* since an analog copy of it costs time points at every edge; eprint lists its edges.
 vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_src rst_in 50
 xrst rst_n rst_in vdd_drv 0 sg13g2_buf_1
 areset_in [rst_n] [d_rst_n] logic_in
 adivider [d_rst_n vco_d] [fb_d] divider
-aout [fb_d vco_d] [fb_clk vco] logic_out
+aout [fb_d] [fb_clk] logic_out
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=13p fall_delay=13p
 .model divider d_cosim simulation="ivlng" sim_args=["settle.vvp"] delay={divider_delay}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=47p t_fall=47p
@@ -62,7 +63,7 @@ aout [fb_d vco_d] [fb_clk vco] logic_out
 * cycle by up to 90 ps of skew.
 .options method=trap chgtol=1e-18 reltol=1e-4
 .tran 100p {tstop} 0 100p
-.save v(ref_clk) v(fb_clk) v(vco) v(vctrl) v(xlpf.nzero)
+.save v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.nzero)
 
 .control
 set num_threads=1
@@ -70,8 +71,8 @@ run
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-let clk_fb = v(vco)
-wrdata settle.txt v(ref_clk) v(fb_clk) clk_fb v(vctrl) v(xlpf.nzero)
+wrdata settle.txt v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.nzero)
+eprint vco_d > settle_vco.txt
 let vctrl_end = v(vctrl)[length(v(vctrl)) - 1]
 echo "vctrl_end = $&vctrl_end"
 quit 0

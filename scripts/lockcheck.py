@@ -65,6 +65,34 @@ def read_modulus_log(path):
     return numpy.array(moduli), numpy.array(accumulated)
 
 
+def read_event_edges(path):
+    """Rising edges of one digital node from an ngspice eprint listing: time, then a value such as 1s."""
+    times, levels = [], []
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 2 or not fields[0][:1].isdigit():
+            continue
+        if fields[1][:1] not in "01Uu" or fields[1][1:] not in ("s", "r", "z", "u", "S", "R", "Z", "U", ""):
+            raise MeasurementError(f"{path} has an event that is not a logic value: {line.strip()!r}")
+        try:
+            times.append(float(fields[0]))
+        except ValueError as error:
+            raise MeasurementError(f"{path} has a garbled time: {line.strip()!r}") from error
+        levels.append(fields[1][0])
+    if len(times) < 2:
+        raise MeasurementError(f"{path} holds no events")
+    times = numpy.array(times)
+    if numpy.any(numpy.diff(times) < 0):
+        raise MeasurementError(f"{path}: time falls between two events")
+    rising = [k for k in range(1, len(levels)) if levels[k] == "1" and levels[k - 1] == "0"]
+    return times[rising]
+
+
 def ratio_in_force(log, slope, cycles=25):
     """The fractional ratio that the last logged launches belong to, from the log alone.
 
@@ -91,12 +119,38 @@ def rising_edges(time, value, threshold):
 
 # JUDGEMENT
 
-def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, hold_cycles, priming=0):
+AVERAGE_CYCLES = 5
+SETTLE_BAND = 50e-12                  # s, the 5-cycle mean about the final value
+
+
+def settled_tail(residual, bound, hold_cycles, band=SETTLE_BAND, average=AVERAGE_CYCLES):
+    """First cycle of the longest tail over which the residual has settled, and its mean there.
+
+    Over the tail every 5-cycle mean (the cycle and the four before it) lies within band of
+    the tail's mean, and every cycle within bound of it; the tail must hold hold_cycles.
+    None and the mean over the last hold_cycles when no tail qualifies.
+    """
+    residual = numpy.asarray(residual, dtype=float)
+    count = len(residual)
+    if count < hold_cycles + average:
+        raise MeasurementError(f"{count} cycles, too few for a hold of {hold_cycles}")
+    means = numpy.convolve(residual, numpy.ones(average) / average, mode="valid")
+    sums = numpy.cumsum(residual[::-1])[::-1]
+    for first in range(average - 1, count - hold_cycles + 1):
+        final = sums[first] / (count - first)
+        if numpy.all(numpy.abs(means[first - average + 1:] - final) <= band) and \
+                numpy.all(numpy.abs(residual[first:] - final) <= bound):
+            return first, float(final)
+    return None, float(numpy.mean(residual[-hold_cycles:]))
+
+
+def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cycles, priming=0, band=SETTLE_BAND):
     """Residual phase error after the modulator's own error, and the divider's counts.
 
     Period k of fb_clk counts the modulus launched at edge k - latency. The phase error
     pe[k] = t_fb[k] - t_ref[k] moves by (M - n_mod) VCO periods a cycle, so the residual
-    pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, constant in lock.
+    pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, which settles to
+    the tracking lag.
 
     The first `priming` launches are the rounded ratio while the modulator's pipe fills. At a
     fractional ratio their sum is a phase step that the loop removes, not modulator error, so
@@ -132,40 +186,47 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, bound, h
     offset = numpy.where(inside, modulator[numpy.clip(previous, 0, len(accumulated) - 1)], 0.0)
     residual = phase_error - vco_period * offset
 
-    # lock from the last bad edge to the end
-    # Miscounts are counted over every logged period, because every miscount is also a bad
-    # edge and a count taken inside the lock window alone could never be other than 0.
-    good = (numpy.abs(residual) <= bound) & ~count_wrong
-    bad = numpy.nonzero(~good)[0]
-    first = 0 if len(bad) == 0 else bad[-1] + 1
-    held = len(fb_edges) - first
+    # hold about the tracking lag to the end
+    # Miscounts are counted over every logged period, because a miscount before the hold is
+    # as wrong as one inside it.
+    first, lag = settled_tail(residual, vco_period / 2, hold_cycles, band)
     count_errors = int(numpy.sum(count_wrong))
-    locked = held >= hold_cycles and count_errors == 0
-    tail = slice(len(fb_edges) - hold_cycles, None)
+    settled = first is not None
+    locked = settled and count_errors == 0
+    held = len(fb_edges) - first if settled else 0
     trace = {"time": fb_edges, "phase_error": phase_error, "residual": residual}
     return trace, {
         "locked": int(locked),
-        "lock_time_us": fb_edges[first] * 1e6 if locked else math.nan,
+        "lock_time_us": fb_edges[first] * 1e6 if settled else math.nan,
         "held_cycles": int(held),
-        "residual_max_ps": float(numpy.max(numpy.abs(residual[first if locked else 0:]))) * 1e12,
-        "static_offset_ps": float(numpy.mean(residual[tail])) * 1e12,
+        "hold_start": int(first) if settled else -1,
+        "tracking_lag_ps": lag * 1e12,
+        "residual_max_ps": float(numpy.max(numpy.abs(residual[first if settled else 0:] - lag))) * 1e12,
         "count_errors": count_errors,
         "vco_period_ps": vco_period * 1e12,
+        "cycles": len(fb_edges),
     }
 
 
-def measure(waves, log, latency, bound, hold_cycles, reset_time, priming=0):
-    """Judge a wrdata file against the log; feedback edges before the logic's reset are not logged."""
-    columns = read_wrdata(waves, ["time", "v(ref_clk)", "v(fb_clk)", "clk_fb"])
+def measure(waves, log, latency, hold_cycles, reset_time, priming=0, vco_events=None):
+    """Judge a wrdata file against the log; feedback edges before the logic's reset are not logged.
+
+    The oscillator's edges come from the waves' clk_fb column, or from an eprint listing of
+    a digital oscillator.
+    """
+    columns = read_wrdata(waves, ["time", "v(ref_clk)", "v(fb_clk)"] + ([] if vco_events else ["clk_fb"]))
     moduli, accumulated = read_modulus_log(log)
     time = columns["time"]
     threshold = numpy.max(columns["v(ref_clk)"]) / 2
     fb_edges = rising_edges(time, columns["v(fb_clk)"], threshold)
+    if vco_events:
+        vco_edges = read_event_edges(vco_events)
+    else:
+        vco_edges = rising_edges(time, columns["clk_fb"], threshold)
     return judge(
         rising_edges(time, columns["v(ref_clk)"], threshold),
         fb_edges[fb_edges > reset_time],
-        rising_edges(time, columns["clk_fb"], threshold),
-        moduli, accumulated, latency, bound, hold_cycles, priming)
+        vco_edges, moduli, accumulated, latency, hold_cycles, priming)
 
 
 def main(argv):
@@ -173,14 +234,14 @@ def main(argv):
     parser.add_argument("waves")
     parser.add_argument("log")
     parser.add_argument("--latency", type=int, required=True)
-    parser.add_argument("--bound-ps", type=float, required=True)
     parser.add_argument("--hold", type=int, required=True)
     parser.add_argument("--reset-ns", type=float, required=True)
     parser.add_argument("--priming", type=int, default=0, help="launches of the rounded ratio after reset")
+    parser.add_argument("--vco-events", help="eprint listing of a digital oscillator, for waves without clk_fb")
     arguments = parser.parse_args(argv[1:])
     try:
-        _, result = measure(arguments.waves, arguments.log, arguments.latency, arguments.bound_ps * 1e-12,
-                            arguments.hold, arguments.reset_ns * 1e-9, arguments.priming)
+        _, result = measure(arguments.waves, arguments.log, arguments.latency, arguments.hold,
+                            arguments.reset_ns * 1e-9, arguments.priming, arguments.vco_events)
     except MeasurementError as error:
         sys.exit(f"lockcheck: {error}")
     for name, value in result.items():

@@ -24,16 +24,19 @@ REF_PERIOD = 20e-9
 RATIO = 19.9
 TARGET_HZ = RATIO / REF_PERIOD
 PHASE_ERROR = 2e-9                    # reference leads the first feedback edge
-SETTLE_TIME = 1.2e-6                  # lock by 0.5 us still leaves the hold to the end
 TRIANGLE_SLOPE = 0.0085 / 625         # share of the ratio a cycle, down from the top
 LATENCY = 1                           # periods from a modulus launch to its count
 PRIMING = 5                           # launches of the rounded ratio while the modulator fills
-# The triangle's frequency ramp leaves a tracking lag of 170 ps at tt and about 280 ps at ss
-# (lower Icp and Kvco), so lock holds the residual within half a VCO period.
-LOCK_BOUND = 500e-12
-HOLD_CYCLES = 35                      # twice the loop's settling time
+# The settling run lasts until the model's residual has settled, stretched by the margin,
+# and then the hold; lockcheck judges the run on its own waves.
+HOLD_CYCLES = 50
+SETTLE_MARGIN = 0.2                   # model_agreement allows the model 20 % on the settling time
+SETTLE_CAP = 400                      # cycles, well inside the triangle's first half
+MODEL_CYCLES = 580                    # the model's step run, inside the first half too
+TRIANGLE_HALF = 600                   # logged cycles before the triangle turns, less margin
+BEHAVIOURAL_SPAN = 4e-6               # the whole core with blocks behavioural
 RESET_TIME = 2.1e-9                   # the logic leaves reset here and logs every edge after it
-FIRST_EDGE_STOP = 40e-9               # the fitted divider's first edge comes near 5 ns
+FIRST_EDGE_STOP = 12e-9               # the fitted divider gives its first edge 1 ns after reset
 
 RING_START = 5e-9
 ALIGN_BOUND = 160e-9                  # the core run finds its third feedback edge within this
@@ -243,28 +246,40 @@ def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, spa
     return output, reference, printed(output, "pump_on"), feedback[2] - earlier[-1]
 
 
-def settle(fit, vctrl, delay):
-    """Behavioural oscillator and divider: find the first feedback edge, then settle from the phase error."""
+def oscillator_model(fit):
     controls, frequencies = fit
-    oscillator = (".model oscillator d_osc cntl_array=[" + " ".join(f"{v:.5g}" for v in controls) + "] freq_array=["
-                  + " ".join(f"{f:.6g}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p")
+    return (".model oscillator d_osc cntl_array=[" + " ".join(f"{v:.5g}" for v in controls) + "] freq_array=["
+            + " ".join(f"{f:.6g}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p")
+
+
+def settle_deck(fit, vctrl, delay, ref_first, stop):
+    lines = includes(core=False) + [oscillator_model(fit), parameters(vctrl_start=vctrl, ref_first=ref_first,
+                                                                      divider_delay=delay, tstop=stop)]
+    return ngspice("loop_settle", "settle.inc", lines, "settle.log")
+
+
+def first_edge(fit, vctrl, delay):
+    """The fitted divider's first feedback edge after reset, with the reference parked."""
     settle_image()
-
-    def run(ref_first, stop):
-        lines = includes(core=False) + [oscillator, parameters(vctrl_start=vctrl, ref_first=ref_first,
-                                                                divider_delay=delay, tstop=stop)]
-        return ngspice("loop_settle", "settle.inc", lines, "settle.log")
-
-    run(1.0, FIRST_EDGE_STOP)
+    settle_deck(fit, vctrl, delay, 1.0, FIRST_EDGE_STOP)
     first = edges_of(folder() / "settle.txt", "v(fb_clk)", after=RESET_TIME)
     if len(first) == 0:
         raise BenchError("the fitted divider gave no edge")
-    run(first[0] - PHASE_ERROR, SETTLE_TIME)
-    waves, log = folder() / "settle.txt", folder() / "settle_modulus.log"
+    return first[0]
+
+
+def settle(fit, vctrl, delay, first, cycles):
+    """Behavioural oscillator and divider from the phase error, for cycles feedback periods."""
+    stop = first + (cycles - 0.5) * REF_PERIOD
+    settle_deck(fit, vctrl, delay, first - PHASE_ERROR, stop)
+    waves, log, vco = folder() / "settle.txt", folder() / "settle_modulus.log", folder() / "settle_vco.txt"
     columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)", "v(xlpf.nzero)"])
-    if columns["time"][-1] < 0.999 * SETTLE_TIME:
+    if columns["time"][-1] < stop - 1e-12:
         raise BenchError(f"the settling run stopped at {columns['time'][-1] * 1e6:.3f} us")
-    trace, result = lockcheck.measure(waves, log, LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME, PRIMING)
+    moduli, _ = lockcheck.read_modulus_log(log)
+    if len(moduli) > TRIANGLE_HALF:
+        raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
+    trace, result = lockcheck.measure(waves, log, LATENCY, HOLD_CYCLES, RESET_TIME, PRIMING, vco_events=vco)
     with open(folder() / "lock.csv", "w") as table:
         table.write(step_compare.SETTLE_HEADER + "\n")
         for edge, error, residual in zip(trace["time"], trace["phase_error"], trace["residual"]):
@@ -274,9 +289,6 @@ def settle(fit, vctrl, delay):
     references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], vdd() / 2)
     quiet = references[-1] - 0.5e-9
     state = {name: float(numpy.interp(quiet, columns["time"], columns[name])) for name in ("v(vctrl)", "v(xlpf.nzero)")}
-    moduli, _ = lockcheck.read_modulus_log(log)
-    if len(moduli) > 600:
-        raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
     ratio = lockcheck.ratio_in_force(log, -TRIANGLE_SLOPE * RATIO)
     return result, state["v(vctrl)"], state["v(xlpf.nzero)"], ratio
 
@@ -342,16 +354,16 @@ def divider_delay():
         raise BenchError(f"divider delay: {error}") from None
 
 
-def model_step(band, vctrl, fit, delay, vco_period):
-    """The model's step run from the loop bench's band, vctrl and fit, against lock.csv.
+def model_step(band, vctrl, fit, delay):
+    """The model's step run from the loop bench's band, vctrl and fit, MODEL_CYCLES long.
 
-    Pump, overlap, filter and divider delay come from the model bench's decks at this
-    corner. None while the model has no step run.
+    Pump, overlap, filter and divider delay come from the model bench's decks at this corner.
     """
-    if not (ROOT / "model/run_model.py").is_file():
-        return None
     sys.path.insert(0, str(ROOT / "model"))
-    import run_model
+    try:
+        import run_model
+    except ImportError as error:
+        raise BenchError(f"the model's runner is missing: {error}") from None
 
     measure_blocks, run_folder = blocks()
     try:
@@ -376,12 +388,37 @@ def model_step(band, vctrl, fit, delay, vco_period):
     table = folder() / "model_step.txt"
     table.write_text("\n".join(lines) + "\n")
     try:
-        run_model.step_run(table, folder(), band, vctrl, ratio=RATIO, phase_ns=PHASE_ERROR * 1e9,
-                           run_us=SETTLE_TIME * 1e6 + 0.1)
+        found = run_model.step_run(table, folder(), band, vctrl, ratio=RATIO, phase_ns=PHASE_ERROR * 1e9,
+                                   run_us=(MODEL_CYCLES + 1) * REF_PERIOD * 1e6)
     except run_model.ModelError as error:
         raise BenchError(f"model step run: {error}") from None
-    return step_compare.compare(step_compare.read_settle(folder() / "lock.csv"),
-                                step_compare.read_model(folder() / "step_cycles.txt", vco_period))
+    if found["modulus_errors"] != 0:
+        raise BenchError(f"the model's step run counted {found['modulus_errors']:.0f} modulus errors")
+    return found["cpu_s"]
+
+
+def model_residual(vco_period):
+    time, residual = step_compare.read_model(folder() / "step_cycles.txt", vco_period)
+    if len(residual) < MODEL_CYCLES:
+        raise BenchError(f"the model's step run logged {len(residual)} cycles, not {MODEL_CYCLES}")
+    return time[:MODEL_CYCLES], residual[:MODEL_CYCLES]
+
+
+def settle_cycles(vco_period):
+    """Length of the settling run from the cycle at which the model's residual settles."""
+    _, residual = model_residual(vco_period)
+    first, _ = lockcheck.settled_tail(residual, vco_period / 2, HOLD_CYCLES)
+    if first is None:
+        raise BenchError(f"the model's residual has not settled in {MODEL_CYCLES} cycles")
+    return first, min(int(numpy.ceil(first * (1 + SETTLE_MARGIN))) + HOLD_CYCLES, SETTLE_CAP)
+
+
+def model_lag(settled, vco_period):
+    """The model's mean residual over the settling run's hold, or its last HOLD_CYCLES unsettled."""
+    _, residual = model_residual(vco_period)
+    end = settled["hold_start"] + settled["held_cycles"] if settled["hold_start"] >= 0 else settled["cycles"]
+    start = settled["hold_start"] if settled["hold_start"] >= 0 else end - HOLD_CYCLES
+    return float(numpy.mean(residual[start:end]))
 
 
 # STANDALONE RUNS
@@ -433,11 +470,53 @@ def behavioural_loop():
     """The whole core with some blocks behavioural, for closing the loop block by block."""
     band, vctrl = 32, vdd() / 2
     core_image(RATIO, "core_modulus.log")
-    core_run(band, vctrl, vctrl, PHASE_ERROR, -1e-9, 1, 0.0, SETTLE_TIME, RATIO)
-    _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, LOCK_BOUND,
-                                  HOLD_CYCLES, RESET_TIME, PRIMING)
+    core_run(band, vctrl, vctrl, PHASE_ERROR, -1e-9, 1, 0.0, BEHAVIOURAL_SPAN, RATIO)
+    _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, HOLD_CYCLES,
+                                  RESET_TIME, PRIMING)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+
+# SETTLING
+
+def settling(band, vctrl, fit, delay):
+    """The model's step run sets the settling run's length; the settling run from the step."""
+    first = first_edge(fit, vctrl, delay)
+    model_cpu = model_step(band, vctrl, fit, delay)
+    model_first, cycles = settle_cycles(REF_PERIOD / RATIO)
+    settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, cycles)
+    lengths = {"model_settle_cycle": model_first, "settle_run_cycles": cycles, "model_cpu_s": model_cpu}
+    return settled, vctrl_settled, nzero_settled, ratio, lengths
+
+
+def show_settling(settled, lengths):
+    for name, value in lengths.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in settled.items():
+        if value == value:
+            print(f"settle_{name} = {value:.6g}")
+
+
+def compare_model(settled):
+    """Step comparison and tracking lags, both over the settling run's cycles.
+
+    The model's sum is turned to time with the settling run's VCO period.
+    """
+    vco_period = settled["vco_period_ps"] * 1e-12
+    model_trace = model_residual(vco_period)
+    compared = step_compare.compare(step_compare.read_settle(folder() / "lock.csv"), model_trace)
+    model = model_lag(settled, vco_period)
+    print(step_compare.report(*compared))
+    lag = settled["tracking_lag_ps"] * 1e-12
+    print(f"tracking_lag_ps = {lag * 1e12:.1f}")
+    print(f"model_tracking_lag_ps = {model * 1e12:.1f}")
+    print(f"tracking_lag_diff_pct = {abs(model - lag) / abs(lag) * 100:.2f}", flush=True)
+
+
+def show_cpu(started):
+    cpu = os.times()
+    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
 
 
 # TOLERANCE CHECK
@@ -478,16 +557,14 @@ def tolerance_check():
     try:
         band, vctrl, _, fit = preset()
         delay = divider_delay()
-        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
-    except (BenchError, lockcheck.MeasurementError) as error:
+        settled, vctrl_settled, nzero_settled, ratio, lengths = settling(band, vctrl, fit, delay)
+    except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.4f}")
     print(f"vctrl_settled = {vctrl_settled:.4f}")
     print(f"nzero_settled = {nzero_settled:.4f}")
-    for name, value in settled.items():
-        if value == value:
-            print(f"settle_{name} = {value:.6g}")
+    show_settling(settled, lengths)
     print(f"check_ratio = {ratio:.6f}", flush=True)
     state = folder() / "settled.json"
     state.write_text(json.dumps({"band": band, "vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}))
@@ -522,11 +599,10 @@ def main():
         return
     if "--check-tolerances" in arguments:
         corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
-        standalone(corner, [], f"{corner}-tolerances")
+        standalone(corner, [], "tolerances")
         tolerance_check()
         return
     if "SIGNOFF_NETLIST" not in os.environ:
-        arguments = sys.argv[1:]
         corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
         behavioural = []
         if "--behavioural" in arguments:
@@ -543,22 +619,25 @@ def main():
     try:
         band, vctrl, kvco, fit = preset()
         delay = divider_delay()
-        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
+        settled, vctrl_settled, nzero_settled, ratio, lengths = settling(band, vctrl, fit, delay)
+        if "--settle-only" in arguments:
+            show_settling(settled, lengths)
+            print(f"vctrl_settled = {vctrl_settled:.4f}")
+            compare_model(settled)
+            show_cpu(started)
+            return
         count_errors, judged, wrong, power, core_delay = check(band, vctrl_settled, nzero_settled, ratio)
-    except (BenchError, lockcheck.MeasurementError) as error:
+    except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
 
-    signs = all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged)
-    locked = int(settled["locked"] and count_errors == 0 and signs)
+    locked = int(settled["locked"] and check_verdict(count_errors, judged, wrong))
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.4f}")
     print(f"vctrl_settled = {vctrl_settled:.4f}")
     print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
-    for name, value in settled.items():
-        if value == value:
-            print(f"settle_{name} = {value:.6g}")
+    show_settling(settled, lengths)
     print(f"check_ratio = {ratio:.6f}")
     print(f"check_count_errors = {count_errors}")
     for sign in ("lead", "lag"):
@@ -567,18 +646,11 @@ def main():
     print(f"locked = {locked}")
     print(f"power_mw = {power * 1e3:.4f}", flush=True)
 
-    # MODEL COMPARISON
     try:
-        compared = model_step(band, vctrl, fit, delay, settled["vco_period_ps"] * 1e-12)
+        compare_model(settled)
     except (BenchError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
-    if compared is None:
-        print("loop bench: the model has no step run yet, so step_error_pct is not printed", file=sys.stderr)
-    else:
-        print(step_compare.report(*compared))
-    cpu = os.times()
-    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    show_cpu(started)
 
 
 if __name__ == "__main__":

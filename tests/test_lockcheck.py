@@ -12,6 +12,7 @@ import lockcheck  # noqa: E402
 RATIO = 19.83
 VCO_PERIOD = 1.0e-9
 REF_PERIOD = RATIO * VCO_PERIOD
+KICK_LEFT_PS = 5.2                    # what is left of the kick, averaged over the hold of a 200-cycle run
 
 
 def mash111(fraction, cycles):
@@ -34,8 +35,8 @@ def mash111(fraction, cycles):
     return numpy.array(out)
 
 
-def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, delay=150e-12, priming=0):
-    """Edges of a loop whose own phase error decays from kick to static."""
+def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, delay=150e-12, priming=0, excess=None):
+    """Edges of a loop whose own phase error decays from kick to static, or follows excess(t) about it."""
     moduli = 19 + mash111(RATIO - 19, cycles)
     moduli[:priming] = round(RATIO)
     accumulated = numpy.cumsum(moduli - RATIO)
@@ -47,8 +48,10 @@ def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, del
     start = numpy.concatenate([[5], 5 + numpy.cumsum(used)])
     vco_index = numpy.arange(start[-1] + 40)
     vco_ideal = 3e-9 + vco_index * VCO_PERIOD
-    excess = kick * numpy.exp(-vco_ideal / settle)
-    vco_edges = vco_ideal + excess
+    if excess is None:
+        vco_edges = vco_ideal + kick * numpy.exp(-vco_ideal / settle)
+    else:
+        vco_edges = vco_ideal + excess(vco_ideal)
     fb_edges = vco_edges[start] + delay
 
     # ideal reference placed so that the loop's own error ends at static
@@ -63,27 +66,28 @@ def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, del
 
 def test_settling_loop_is_locked_with_its_offset():
     ref, fb, vco, moduli, accumulated = make_run()
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
     assert result["locked"] == 1
     assert result["count_errors"] == 0
-    assert result["static_offset_ps"] == pytest.approx(30, abs=1)
+    assert result["tracking_lag_ps"] == pytest.approx(30 + KICK_LEFT_PS, abs=1)
     assert result["vco_period_ps"] == pytest.approx(1000, rel=1e-3)
 
-    # the kick falls below 70 ps, the bound less the offset, at 0.3 us * ln(2000 / 70)
-    expected = 3e-9 + 0.3e-6 * math.log(2000 / 70)
-    assert result["lock_time_us"] == pytest.approx(expected * 1e6, abs=REF_PERIOD * 1e6)
+    # The 5-cycle mean, centred two cycles back, comes within 50 ps of the lag once the
+    # kick has fallen to about 50 ps, at 0.3 us * ln(2000 / 50).
+    expected = 3e-9 + 0.3e-6 * math.log(2000 / 50) + 2 * REF_PERIOD
+    assert result["lock_time_us"] == pytest.approx(expected * 1e6, abs=2 * REF_PERIOD * 1e6)
 
 
 def test_offset_sign_follows_the_feedback_edge():
     ref, fb, vco, moduli, accumulated = make_run(static=-45e-12)
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
-    assert result["static_offset_ps"] == pytest.approx(-45, abs=1)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    assert result["tracking_lag_ps"] == pytest.approx(-45 + KICK_LEFT_PS, abs=1)
 
 
 def test_modulator_error_must_be_subtracted_with_its_sign():
     ref, fb, vco, moduli, accumulated = make_run()
     assert numpy.ptp(accumulated) > 1.5
-    _, flipped = lockcheck.judge(ref, fb, vco, moduli, -accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    _, flipped = lockcheck.judge(ref, fb, vco, moduli, -accumulated, latency=1, hold_cycles=50)
     assert flipped["locked"] == 0
     assert flipped["residual_max_ps"] > 1000
 
@@ -91,14 +95,13 @@ def test_modulator_error_must_be_subtracted_with_its_sign():
 def test_priming_launches_stay_in_the_residual():
     ref, fb, vco, moduli, accumulated = make_run(priming=5)
     assert list(moduli[:5]) == [20] * 5
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50, priming=5)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, priming=5)
     assert result["locked"] == 1
-    assert result["static_offset_ps"] == pytest.approx(30, abs=1)
+    assert result["tracking_lag_ps"] == pytest.approx(30 + KICK_LEFT_PS, abs=1)
 
-    # without it the five launches of 20 at 19.83 read as 0.85 VCO periods of offset
-    _, ignored = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
-    assert ignored["locked"] == 0
-    assert ignored["static_offset_ps"] == pytest.approx(30 - 850, abs=2)
+    # without it the five launches of 20 at 19.83 read as 0.85 VCO periods of lag
+    _, ignored = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    assert ignored["tracking_lag_ps"] == pytest.approx(30 - 850 + KICK_LEFT_PS, abs=3)
 
 
 def test_ratio_in_force_follows_the_ramp(tmp_path):
@@ -123,18 +126,63 @@ def test_ratio_in_force_follows_the_ramp(tmp_path):
         lockcheck.ratio_in_force(log, slope, cycles=cycles)
 
 
-def test_residual_beyond_bound_is_not_lock():
-    ref, fb, vco, moduli, accumulated = make_run(static=150e-12)
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+# SETTLING RULE
+
+def old_rule_holds(residual, bound=500e-12, hold=35):
+    """The earlier judgement: the last hold cycles within bound of zero."""
+    return bool(numpy.all(numpy.abs(residual[-hold:]) <= bound))
+
+
+def test_lock_at_a_300_ps_lag():
+    trace, result = lockcheck.judge(*make_run(static=-300e-12), latency=1, hold_cycles=50)
+    assert result["locked"] == 1
+    assert result["tracking_lag_ps"] == pytest.approx(-300 + KICK_LEFT_PS, abs=1)
+    assert result["held_cycles"] >= 50
+    assert result["residual_max_ps"] < 60
+
+
+def test_a_sweep_through_the_bound_is_not_lock():
+    # The residual still falls 5 ps a cycle at the end, through the old +-500 ps window.
+    sweep = lambda t: 500e-12 - 250e-12 * t / 1e-6
+    trace, result = lockcheck.judge(*make_run(static=0.0, excess=sweep), latency=1, hold_cycles=50)
+    assert old_rule_holds(trace["residual"])
     assert result["locked"] == 0
-    assert result["static_offset_ps"] == pytest.approx(150, abs=1)
+    assert result["held_cycles"] == 0
+    assert math.isnan(result["lock_time_us"])
+
+
+def test_a_slow_tail_through_the_bound_is_not_lock():
+    # An overshoot whose slow tail is still 150 ps from the lag when the run ends.
+    tail = lambda t: 2e-9 * numpy.exp(-t / 0.15e-6) - 900e-12 * numpy.exp(-t / 1.5e-6)
+    trace, result = lockcheck.judge(*make_run(cycles=120, static=-200e-12, excess=tail), latency=1,
+                                    hold_cycles=50)
+    assert old_rule_holds(trace["residual"])
+    assert result["locked"] == 0
+
+
+def test_a_hold_shorter_than_50_cycles_is_not_lock():
+    # settled from about cycle 55 on, so 45 cycles to the end
+    trace, short = lockcheck.judge(*make_run(cycles=100, static=-300e-12), latency=1, hold_cycles=50)
+    assert short["locked"] == 0
+    _, longer = lockcheck.judge(*make_run(cycles=120, static=-300e-12), latency=1, hold_cycles=50)
+    assert longer["locked"] == 1
+    assert 60 <= longer["held_cycles"] <= 70
+    assert short["held_cycles"] == 0
+
+
+def test_one_cycle_beyond_half_a_vco_period_breaks_lock():
+    residual = numpy.full(120, -300e-12)
+    assert lockcheck.settled_tail(residual, 500e-12, 50) == (4, pytest.approx(-300e-12))
+    residual[100] += 560e-12
+    first, _ = lockcheck.settled_tail(residual, 500e-12, 50, band=200e-12)
+    assert first is None
 
 
 def test_a_late_miscount_breaks_lock():
     ref, fb, vco, moduli, accumulated = make_run()
     wrong = moduli.copy()
     wrong[180] += 1
-    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, hold_cycles=50)
     assert result["locked"] == 0
     assert result["count_errors"] == 1
 
@@ -142,14 +190,14 @@ def test_a_late_miscount_breaks_lock():
 def test_an_early_miscount_is_counted_outside_the_lock_window():
     ref, fb, vco, moduli, accumulated = make_run(cycles=12, kick=0.0)
     assert len(fb) == 13
-    _, clean = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=8)
+    _, clean = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=8)
     assert clean["locked"] == 1
     assert clean["count_errors"] == 0
 
     # period 3 runs from edge 2 to edge 3 and counts the modulus launched at edge 1
     wrong = moduli.copy()
     wrong[1] += 1
-    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, bound=100e-12, hold_cycles=8)
+    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, hold_cycles=8)
     assert result["held_cycles"] >= 8
     assert result["count_errors"] == 1
     assert result["locked"] == 0
@@ -157,7 +205,7 @@ def test_an_early_miscount_is_counted_outside_the_lock_window():
 
 def test_wrong_latency_is_seen_in_the_counts():
     ref, fb, vco, moduli, accumulated = make_run(latency=1)
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=0, bound=100e-12, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=0, hold_cycles=50)
     assert result["locked"] == 0
     assert result["count_errors"] > 50
 
@@ -165,7 +213,7 @@ def test_wrong_latency_is_seen_in_the_counts():
 def test_too_short_a_run_cannot_be_judged():
     ref, fb, vco, moduli, accumulated = make_run(cycles=30)
     with pytest.raises(lockcheck.MeasurementError):
-        lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, bound=100e-12, hold_cycles=50)
+        lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
 
 
 def test_rising_edges_only_and_interpolated():
@@ -212,9 +260,42 @@ def test_modulus_log_reader(tmp_path):
             lockcheck.read_modulus_log(write(tmp_path / "bad.log", text))
 
 
+def test_event_listing_reader(tmp_path):
+    listing = write(tmp_path / "vco.txt", "\n**** Results Data ****\n\nTime or Step\nvco_d\n\n\n"
+                    "0.000000000000e+00    0u\n5.025125196239e-10    1s\n1.005025038028e-09    0s\n"
+                    "1.507731920927e-09    1s\n2.009928387980e-09    0s\n")
+    edges = lockcheck.read_event_edges(listing)
+    assert list(edges) == pytest.approx([5.025125196239e-10, 1.507731920927e-09])
+    for text in ("", "vco_d\n", "0.0 0s\n1e-9 1x\n", "1e-9 0s\n0.5e-9 1s\n"):
+        with pytest.raises(lockcheck.MeasurementError):
+            lockcheck.read_event_edges(write(tmp_path / "bad.txt", text))
+
+
+def test_waves_with_oscillator_events(tmp_path):
+    ref, fb, vco, moduli, accumulated = make_run()
+    # 10 ns pulses with 1 ps edges, so each crossing lies 0.5 ps after its edge
+    corners = lambda edges: numpy.sort(numpy.concatenate([edges, edges + 1e-12, edges + 10e-9, edges + 10.001e-9]))
+    time = numpy.unique(numpy.concatenate([corners(ref), corners(fb)]))
+    level = lambda edges: numpy.interp(time, corners(edges), numpy.tile([0.0, 1.2, 1.2, 0.0], len(edges)))
+    waves = tmp_path / "settle.txt"
+    with open(waves, "w") as handle:
+        handle.write("time v(ref_clk) v(fb_clk)\n")
+        for row in zip(time, level(ref), level(fb)):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+    events = tmp_path / "vco.txt"
+    events.write_text("".join(f"{edge:.15e} 1s\n{edge + 0.5e-9:.15e} 0s\n" for edge in numpy.concatenate([[0.0], vco])))
+    log = tmp_path / "modulus.log"
+    log.write_text("".join(f"{k + 1} {m} {round(a * 2**24)}\n" for k, (m, a) in enumerate(zip(moduli, accumulated))))
+    _, result = lockcheck.measure(waves, log, 1, 50, 0.0, vco_events=events)
+    _, direct = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    assert result["locked"] == 1
+    assert result["count_errors"] == 0
+    assert result["tracking_lag_ps"] == pytest.approx(direct["tracking_lag_ps"], abs=0.01)
+
+
 def test_command_fails_on_missing_input(tmp_path):
     script = Path(lockcheck.__file__)
-    arguments = ["--latency", "1", "--bound-ps", "100", "--hold", "50", "--reset-ns", "2"]
+    arguments = ["--latency", "1", "--hold", "50", "--reset-ns", "2"]
     run = subprocess.run([sys.executable, str(script), str(tmp_path / "none.txt"), str(tmp_path / "none.log")] + arguments,
                          capture_output=True, text=True)
     assert run.returncode != 0
