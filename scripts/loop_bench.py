@@ -270,12 +270,18 @@ def first_edge(fit, vctrl, delay):
 
 def settle(fit, vctrl, delay, first, cycles):
     """Behavioural oscillator and divider from the phase error, for cycles feedback periods."""
-    stop = first + (cycles - 0.5) * REF_PERIOD
+    # the deck takes the stop time to six digits, so it is rounded here first
+    stop = float(f"{first + (cycles - 0.5) * REF_PERIOD:.6g}")
     settle_deck(fit, vctrl, delay, first - PHASE_ERROR, stop)
+    return judge_settle(stop)
+
+
+def judge_settle(stop):
+    """Lock, lock.csv, the operating point and the ratio in force from the settling run's files."""
     waves, log, vco = folder() / "settle.txt", folder() / "settle_modulus.log", folder() / "settle_vco.txt"
     columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)", "v(xlpf.nzero)"])
-    if columns["time"][-1] < stop - 1e-12:
-        raise BenchError(f"the settling run stopped at {columns['time'][-1] * 1e6:.3f} us")
+    if columns["time"][-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the settling run stopped at {columns['time'][-1] * 1e6:.4f} us, not {stop * 1e6:.4f} us")
     moduli, _ = lockcheck.read_modulus_log(log)
     if len(moduli) > TRIANGLE_HALF:
         raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
@@ -479,13 +485,21 @@ def behavioural_loop():
 
 # SETTLING
 
+def cpu_seconds():
+    cpu = os.times()
+    return cpu.children_user + cpu.children_system + cpu.user + cpu.system
+
+
 def settling(band, vctrl, fit, delay):
     """The model's step run sets the settling run's length; the settling run from the step."""
     first = first_edge(fit, vctrl, delay)
-    model_cpu = model_step(band, vctrl, fit, delay)
+    before = cpu_seconds()
+    model_step(band, vctrl, fit, delay)
     model_first, cycles = settle_cycles(REF_PERIOD / RATIO)
+    started = cpu_seconds()
     settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, cycles)
-    lengths = {"model_settle_cycle": model_first, "settle_run_cycles": cycles, "model_cpu_s": model_cpu}
+    lengths = {"model_settle_cycle": model_first, "settle_run_cycles": cycles,
+               "cpu_model_s": started - before, "cpu_settle_s": cpu_seconds() - started}
     return settled, vctrl_settled, nzero_settled, ratio, lengths
 
 
@@ -514,8 +528,7 @@ def compare_model(settled):
 
 
 def show_cpu(started):
-    cpu = os.times()
-    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
 
@@ -543,8 +556,7 @@ def check_from(state_path, tolerance):
     print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"verdict = {check_verdict(count_errors, judged, wrong)}")
-    cpu = os.times()
-    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def tolerance_check():
@@ -618,15 +630,19 @@ def main():
     started = time.time()
     try:
         band, vctrl, kvco, fit = preset()
+        probes = cpu_seconds()
         delay = divider_delay()
         settled, vctrl_settled, nzero_settled, ratio, lengths = settling(band, vctrl, fit, delay)
+        lengths["cpu_probes_s"] = probes
         if "--settle-only" in arguments:
             show_settling(settled, lengths)
             print(f"vctrl_settled = {vctrl_settled:.4f}")
             compare_model(settled)
             show_cpu(started)
             return
+        before = cpu_seconds()
         count_errors, judged, wrong, power, core_delay = check(band, vctrl_settled, nzero_settled, ratio)
+        lengths["cpu_check_s"] = cpu_seconds() - before
     except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
 

@@ -29,7 +29,12 @@ def main(argv):
     upper.grid(alpha=0.3)
     lower.plot(table[:, 0] * 1e6, residual * 1e12, ".", markersize=2)
     lower.set_ylim(-1000, 4000)
-    lower.axhspan(-500, 500, color="tab:green", alpha=0.15, label="lock bound")
+    # hold about the tracking lag, with half the nominal VCO period as its bound
+    first, lag = lockcheck.settled_tail(residual, 0.5 * 20e-9 / 19.9, 50)
+    if first is not None:
+        lower.axhspan(lag * 1e12 - 50, lag * 1e12 + 50, xmin=0, xmax=1, color="tab:green", alpha=0.25,
+                      label=f"hold from {table[first, 0] * 1e6:.2f} us, lag {lag * 1e12:.0f} ps +-50 ps")
+        lower.axvline(table[first, 0] * 1e6, color="tab:green", linewidth=0.8)
     lower.set_ylabel("residual phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)
