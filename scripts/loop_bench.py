@@ -229,6 +229,11 @@ def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, spa
         vctrl_start=vctrl, nzero_start=nzero, ring_on=RING_START, ref_lead=ref_lead, pump_after=pump_after,
         modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, span=span, tstop=stop)] + list(options)
     output = ngspice("loop_core", "core.inc", lines, "core.log")
+    return (output,) + core_alignment(output, ref_lead)
+
+
+def core_alignment(output, ref_lead):
+    """First reference edge, pump enable and the core's divider delay from a finished core run."""
     reference = printed(output, "ref_first")
 
     # The third edge was predicted from the ring's period, so the lead is checked on the waves.
@@ -243,7 +248,7 @@ def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, spa
     earlier = ring[ring < feedback[2]]
     if len(earlier) == 0:
         raise BenchError("no ring edge ahead of the feedback edge")
-    return output, reference, printed(output, "pump_on"), feedback[2] - earlier[-1]
+    return reference, printed(output, "pump_on"), feedback[2] - earlier[-1]
 
 
 def oscillator_model(fit):
@@ -319,8 +324,13 @@ def check(band, vctrl, nzero, ratio, options=()):
                                              span, ratio, options)
     shutil.copyfile(folder() / "core.txt", folder() / "check.txt")
     shutil.copyfile(folder() / "core_modulus.log", folder() / "check_modulus.log")
-    trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY,
-                                      10 * REF_PERIOD, 3, RESET_TIME, PRIMING)
+    return judge_check(output, enable, core_delay)
+
+
+def judge_check(output, enable, core_delay):
+    """Counts, the signs of the vctrl steps, power and the core's divider delay from check.txt."""
+    trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY, 3,
+                                      RESET_TIME, PRIMING)
     columns = lockcheck.read_wrdata(folder() / "check.txt", ["time", "v(vctrl)"])
     judged = {"lead": 0, "lag": 0}
     wrong = {"lead": 0, "lag": 0}

@@ -32,9 +32,9 @@ def main(argv):
     # hold about the tracking lag, with half the nominal VCO period as its bound
     first, lag = lockcheck.settled_tail(residual, 0.5 * 20e-9 / 19.9, 50)
     if first is not None:
-        lower.axhspan(lag * 1e12 - 50, lag * 1e12 + 50, xmin=0, xmax=1, color="tab:green", alpha=0.25,
-                      label=f"hold from {table[first, 0] * 1e6:.2f} us, lag {lag * 1e12:.0f} ps +-50 ps")
-        lower.axvline(table[first, 0] * 1e6, color="tab:green", linewidth=0.8)
+        hold = [table[first, 0] * 1e6, table[-1, 0] * 1e6]
+        lower.fill_between(hold, lag * 1e12 - 50, lag * 1e12 + 50, color="tab:green", alpha=0.3,
+                           label=f"hold from {hold[0]:.2f} us, lag {lag * 1e12:.0f} ps +-50 ps")
     lower.set_ylabel("residual phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)

@@ -211,3 +211,10 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Operator instances kept no activity.** In the hierarchical netlist some operator instances are named like `feedback.modulator.next1\ALU_...`; Icarus writes that backslash into the VCD's scope as it is, and OpenSTA's VCD reader takes it as an escape, so 5,253 pins kept no activity from the VCD. flow/run.sh doubles backslashes in the VCD's scope lines, and the measurement fails unless every pin is annotated.
 - **Drivers without parasitics.** OpenSTA found 116 to 158 drivers with no SPEF net: the clock tree's dummy loads (clkload*), whose outputs drive nothing. flow/sta.tcl counts only drivers that have loads, which must be none.
 - **Detailed routing takes most of the run.** Of 77 CPU-minutes for the whole bench (31 minutes of wall time on three cores), the detailed router takes 64: pin access 6, three full passes of 11.5 to 13.3 CPU-minutes over 11,000 nets with 3,400, 1,000 and 860 violations after them (Metal2 shorts and spacing), 4 of repairs, and 11 more when three antenna diodes go in after routing and the router runs its pin access and repair passes again. The global router's stage takes 7, mostly its own pin access. A lower density (35 % utilisation, 0.45 placement density) left the first pass's violations at 4,300. The kit's gcd shows the same pattern at its size (119 violations on 430 nets after the first pass, 3 CPU-minutes of pin access, 9 CPU-minutes in all), so the cost is the router on this kit, and the bench stays far over a 10-minute budget.
+
+## Settling run length and lock about the tracking lag
+
+- **Lock judged about zero on a run that had not settled.** The settling run stopped at 1.2 us, and locked asked for 35 cycles within half a VCO period of zero. At ss the residual was still falling through that window when the run ended, from +353 ps at 0.44 us to -476 ps at 1.14 us. The run now lasts until the model's residual has settled: the model's step run comes first, and the cycle from which its 5-cycle mean stays within 50 ps of its final value, 20 % more, and a hold of 50 cycles give the settling run's length (204 cycles at tt, 251 at ss). The settling run is then judged on its own waves about its tracking lag, which is the mean residual over the hold.
+- **The rule alone passes a short run at the undershoot.** Cut at 89 cycles, the model's tt residual passes the rule at its undershoot (a lag of -390 ps against -214 ps at the end of a 580-cycle run), because the trough stays within 50 ps for more than 50 cycles. The length therefore comes from the model's long run, never from the first hold that passes.
+- **The settling run's share of CPU tripled.** At 0.6 to 0.9 CPU-seconds a nanosecond, the longer runs take about 49 CPU-minutes at tt and 58 at ss, against 15 to 17 for 1.2 us. An analog copy of the oscillator for the waves (a dac_bridge at the ring's rate) cost 4.4 % of the Newton iterations; the oscillator's edges now come from eprint of its digital node, and the feedback edges moved by less than 0.5 ps over 400 ns. A time step limit of 1 ns instead of 100 ps saved another 2.4 % but moved the feedback edges by 2 ps and was not kept.
+- **Settling share of the step comparison flips on the band.** On the longer tt run the step comparison's settling time is 0.449 us for the transistors and 1.055 us for the model, so step_error_pct reads 135 %. The transistor residual undershoots its final value by 176 ps and the model's by 204 ps, on either side of the 10 % band (200 ps), while the gap between the two curves is 10 % of the step and the first crossing differs by 5.8 %. At ss the undershoots are 138 and 155 ps, and step_error_pct is 13.6 %. This is open: the model's undershoot is 39 ps deeper than the transistors' at tt.
