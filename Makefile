@@ -42,7 +42,7 @@ loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset:
 # CHECK TOLERANCES
 # One-off run at tt outside CI: preset and settling run once, then the ten transistor cycles
 # from the same settled state at the default and at the pump's tolerances, two processes in
-# parallel (about 80 CPU-minutes for the tight one). doc/crossings.md records the result.
+# parallel (the tight one takes over two CPU-hours). doc/crossings.md records the result.
 loop_check_tolerances: rtl layout
 	mkdir -p build
 	$(PYTHON) scripts/loop_bench.py --check-tolerances --corner tt > build/loop_check_tolerances.log 2>&1; \
