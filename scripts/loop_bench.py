@@ -621,7 +621,7 @@ def main():
         return
     if "--check-tolerances" in arguments:
         corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
-        standalone(corner, [], "tolerances")
+        standalone(corner, [], f"{corner}-tolerances")
         tolerance_check()
         return
     if "SIGNOFF_NETLIST" not in os.environ:

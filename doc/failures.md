@@ -218,3 +218,42 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **The rule alone passes a short run at the undershoot.** Cut at 89 cycles, the model's tt residual passes the rule at its undershoot (a lag of -390 ps against -214 ps at the end of a 580-cycle run), because the trough stays within 50 ps for more than 50 cycles. The length therefore comes from the model's long run, never from the first hold that passes.
 - **The settling run's share of CPU tripled.** At 0.6 to 0.9 CPU-seconds a nanosecond, the longer runs take about 49 CPU-minutes at tt and 58 at ss, against 15 to 17 for 1.2 us. An analog copy of the oscillator for the waves (a dac_bridge at the ring's rate) cost 4.4 % of the Newton iterations; the oscillator's edges now come from eprint of its digital node, and the feedback edges moved by less than 0.5 ps over 400 ns. A time step limit of 1 ns instead of 100 ps saved another 2.4 % but moved the feedback edges by 2 ps and was not kept.
 - **Settling share of the step comparison flips on the band.** On the longer tt run the step comparison's settling time is 0.449 us for the transistors and 1.055 us for the model, so step_error_pct reads 135 %. The transistor residual undershoots its final value by 176 ps and the model's by 204 ps, on either side of the 10 % band (200 ps), while the gap between the two curves is 10 % of the step and the first crossing differs by 5.8 %. At ss the undershoots are 138 and 155 ps, and step_error_pct is 13.6 %. This is open: the model's undershoot is 39 ps deeper than the transistors' at tt.
+
+- **Metal2 crowded in the first routing pass.** The cause of the 3,600 violations after the first pass was the global router's layer split. With 0.3 on every layer it put 52 % of its demand on Metal2 and 4 % on Metal4, but every pin's Via1 lands on Metal2 and the detailed router adds a wrong-way Metal2 jog on almost every net (10,900 of them after one pass), which the global router does not count. On the saved routing of 6e55f71, 0.7 on Metal2, 0.5 on Metal3 and 0.3 above gave 1,907 violations after the first pass against 3,596, with Metal2 shorts down from 1,204 to 219. In the full run the passes went 1,820, 290 and 254 to a clean design, against 3,596, 1,023 and 795. 0.85 and 0.7 moved the violations to Metal3 and Metal4 (2,041). A denser floorplan (55 % utilisation, 0.68 placement density) gave 2,083, 295 and 220 over the first three passes at the same CPU time a pass, so it was dropped. Most of what the first pass leaves are Metal2 same-net notches of 0.175 um beside those jogs, spread evenly over the die and over every cell type (0.07 to 0.28 a cell), so each of the next two passes still reroutes every worker and costs 4 to 6 CPU-minutes.
+- **Pin access ran twice.** The global route stage runs the detailed router's pin access (5.5 CPU-minutes) and keeps the access points in its database, and the detailed router ran it again (7). The router now starts from the stored points (-no_pin_access), which gave the same 3,596 violations on the old routing. Antenna diodes that go in after detailed routing are new cells, so flow/post_route.tcl runs that repair with a rerun that does its own pin access. One thread instead of three takes the same CPU time for pin access (4.5 minutes), so the thread count is no lever.
+- **The platform's tracks multiply pin access.** With the platform's own tracks (Metal2 at 0.42 um in x, off the 0.48 um site), pin access found 1,461 distinct instance placements against 84 on the cell grid and had not finished after 6 minutes on three threads; the kit's gcd shows the same (297 distinct of 399 cells, about 2 CPU-minutes for each pin access). The tracks stay on the cell grid.
+- **A table without reset grew the design.** Every flop of the kit has a reset pin, so the table's 704 flops without their reset kept sg13g2_dfrbpq_1 with RESET_B tied high, and the flow's tie repair gave each pin a tie cell of its own: 759 sg13g2_tiehi and 11,716 cells against 10,957. The gate-level power run of that netlist also counted 1,533 modulus changes in its window against 1,787 for the design with the reset, which was not followed up. The table keeps its reset. Dropping the stored LSB saved no flop either, since synthesis had already removed the 64 constant ones.
+- **A clock tree of sg13g2_buf_16.** Without a buffer list the clock tree used sg13g2_buf_16 alone (378 of them), which took 4.1 of the 9.2 mW of logic power. With sg13g2_buf_4 the routed design measures 6.6 mW and its worst skew after placement grows from 0.13 to 0.20 ns. The rest is mostly the flops' own clock power (4.7 mW at 50 MHz for 1,669 flops), which only clock gating removes.
+- **A load reached through a diode's pin.** The detailed router connected reg_we and test_mode to their input buffers through the Metal1 pin of an antenna diode. The extraction does not follow a cell's pin metal, so OpenSTA listed those drivers as partially annotated, and flow/sta.tcl stopped on a port name in that list. It now reads the diode nets from the DEF (the Verilog netlist leaves the diodes out) and lists such loads apart; on a net without a diode they still count as drivers without parasitics.
+
+## Duty trim rounding and the duty bench's decisions
+
+- **The trim kept the largest code below the decision.** The model's sensor decided high above exactly 50 %, so on the committed tt table the search ended on code 7 (49.34 %) with code 8 at 50.01 %. The sensor now leaks each first node through 400 kOhm to a tap 1.5 % of vdd beyond mid-supply, which moves the decision up by a ratio of rppd resistors, and the model decides at 50.38 %, the sensor's decision at tt in the duty_decision bench.
+- **The duty bench decided on a sensor still holding the previous code.** The bench set each trial code 9 ns after a decision, 11 ns before the next one, while the logic holds a code for 16 decisions. At ss -40 C with the former sensor, stepping from code 12 to code 10 at that point gave +4.1 mV at the latch input against -2.0 mV once settled, about a quarter of the 22.6 mV between the two codes. After trial 12, code 10 (49.94 %) read high, so the cold search ended on code 9 (49.07 %), and at ss 125 C on code 9 (49.56 %) instead of code 10 (50.31 %), though the settled sensor decided at 50.04 and 50.43 % there. The step set 1.5, 3 and 5 ns after the decision left 3, 8 and 12 % of the difference. The bench now reads each decision 2.5 ns after the edge, sets the next code at once and reads the decision again at 5 ns, where it must not have changed.
+- **The sensor's own decision moves with temperature.** Settled on each code (two integrations, the second read), the former sensor decided at 50.28 % at tt, 50.43 % at ss 125 C, 50.04 % at ss -40 C and 50.08 % at ff -40 C, interpolated between neighbouring codes with about 0.1 % of scatter from the clock ripple at the decision. Half a trim step is 0.33, 0.38, 0.41 and 0.23 % there. The cause, somewhere in the averages of clk_out and clk_out_b, was not found. The offset resistors add 0.15 % by design (0.05 to 0.19 % read the same way), and the duty_decision bench now puts the decision at 50.38 % at tt, 50.42 % at ss, 50.17 % at ss -40 C and 50.42 % at ff, within 0.24 % of half a step at every corner against 0.38 % before. A reading moves by about 0.1 % between runs with the phase of the clock's ripple at the decision, and under mismatch the trimmed duty spreads by 0.61 % rms (20 samples at tt), mostly the sensor's, so there the search ends on the nearest code in 8 of 20 samples, and the trimmed duty is centred on 50 % (mean 49.96 %) where it sat half a step low.
+- **The duty bench cannot take longer steps.** With steps of up to 50 ps in place of 20 ps, the band search ended on another vctrl and trim code 12 read 0.71 % low at tt. With 10 ps steps every trial code read 0.05 to 0.07 % higher than with 20 ps, so the bench keeps 20 ps. Its time goes into the ring at that step (about 51 points a nanosecond) for the band search and four reference cycles of trim.
+
+
+## Passives against the process
+
+- **Phase margin under 55 degrees at ss_bcs.** With the slow process at 1.14 V and 125 C and the bcs resistors and capacitors, the model bench gives 52.56 degrees, at band 51, a ratio of 19.73 and vctrl 0.76 V, the top of the window. The ring's gain there has flattened to 0.107 GHz/V and puts the crossover at 256 kHz, while the filter's bcs R and C1 (25.8 kOhm, 37.7 pF) lift the zero to 164 kHz, only 1.56 times below the crossover. The margin recomputed with the ss_wcs filter on the same ring and pump is 61.4 degrees, and with the ss_bcs filter on the ss_wcs ring and pump 55.8 degrees, so both shifts take part. No fix is in this tree.
+- **Window comparator sample stopped at tt_wcs.** Under 20 mismatch samples at tt with the wcs passives, sample 19 stopped with "Timestep too small" at xvwin.ck_n at 446 ns, the instant the lower comparator decides, and gave no figure. The other 19 samples read 1.31 to 7.04 mV. The sample's deck run again by hand stops at the same instant, and reads 5.03 mV with typical passives and 5.15 mV at tt_wcs with Gear integration, so the trapezoidal rule fails at the latch's decision. The bench is unchanged in this tree.
+- **Band overlap under 3 % at ss_bcs.** The ring bench at the slow process with the bcs passives reads 1.41 % between codes 55 and 56 at 125 C (1.020 to 1.075 GHz and 1.060 to 1.117 GHz over the window) and 2.93 % at -40 C, against 3.38 % at ss_wcs. There each band spans about 5.4 % over the window near 1 GHz, while the step between bands is 3.9 %. The narrow span goes with the flat gain near 1 GHz that also lowers the phase margin at this crossing. No fix is in this tree.
+
+
+## Block bench CPU time
+
+- **Divider warm-up simulated twice.** The warm-up pass ran 50 clk cycles to find the third out edge, and the sequence pass ran the same start again with the words placed from that edge, so about 12 % of the bench's simulated time was a repeat. The counting run now stops on out's rising edges, writes the sequence into the modulus sources 1 ns after the third and resumes. At tt the third edge came at 13.571 ns in both decks and every count was right. At tt the counting takes 17,344 time points against 19,968 (13 % fewer, at the same four Newton iterations a point); the sequence itself is already one transient with the modulus changing every out period, and its 320 clk cycles at 50 steps remain.
+- **A source altered in a stopped run sets no breakpoints.** ngspice arms a PWL source's next corner only when the run reaches the corner it had armed, so the words written after the stop are followed without breakpoints. With no breakpoint left in the run, trap's step-to-step ringing in the sampled clk current grew to about 0.4 mA by 95 ns, where the old deck's breakpoints had held it near 0.1 mA. Node voltages and edges did not move (clk to out 0.53871 and 0.53863 ns), but the input capacitance, taken by meas over a window whose ends fall inside steps, read 15.3 fF on the old grid and 8.6 fF on the new one. It is now summed over the whole steps inside the window, where the ringing cancels, and reads 15.9 fF on both grids.
+- **Window comparator ramp simulated past its decision.** Each threshold's run went on to 0.85 us after its comparator had switched, at about 0.45 us. Each run now stops once its comparator has switched. The 20 samples at tt gave the same offsets to the last printed digit, in 0.60 of the CPU time.
+- **Ring chunks run twice.** The vlo estimates of codes 24 to 31 and 56 to 63 came from a straight line through the chunk below, while the period bends down towards the top of each half, so the fastest code read 3 to 4.8 % faster than its estimate, under 50 steps a period, and the chunk ran again. The clean-clone run of commit 6e55f71 ran 25 transients for the 23 jobs at tt, ff and ss -40 C and 26 at ss. The first vhi chunk of the upper half took a ratio of 0.9 where ss has 0.925, so a reading missed its window at ss. Each chunk's estimates are now the mean of the straight line and a quadratic fitted to the whole chunk below, within 2.6 % at every corner's table, and vhi at code 32 takes code 31's ratio. At tt the bench ran 23 transients for its 23 jobs instead of 25 and 10 % fewer time points; f_high moved from 1.53424 to 1.53426 GHz, the smallest overlap from 5.446 to 5.453 %, the power from 1.420 to 1.423 mW and the drift from 0.004943 to 0.004946 %/K, since those readings now come from other steps.
+- **pfdcp ran its lagging cycle's reset and the whole leading cycle for one current.** After the up current is read at 26.8 ns, the lagging cycle's reset, the falling edges and the leading cycle took 45 % of the time points of each 45 ns run. Each point's run now ends at 26.9 ns, and the down current comes from a run of its own with fb 2 ns ahead of the first ref edge, read over the same span after fb's edge, which ends before ref's edge. The net charge and the up current are unchanged to every printed digit; the down current, now read from the operating point rather than after three detector cycles, is 0.07 % higher at vdd/2 (9.934 to 9.941 uA at tt), which moves the figure from 13.292 to 13.282 ps. The deck takes 20 % fewer Newton iterations (40,145 to 31,984 at tt) despite five more operating points.
+- **A source written back moved pfdcp's figure by 0.85 ps.** Writing fb's PWL back from the control section with the deck's own values gave corner times one or two bits off the netlist's (5n parses to 4.99999999999999928e-09 in the netlist and 5.00000000000000010e-09 in the control section), and the figure went from 13.292 to 14.136 ps at tt with the step sequence. The sweep's runs therefore never alter fb, and the down current's runs come after all of them.
+- **Options are not applied on resume, and a stop before an earlier run's end is refused.** A reltol given to a stopped run does not change its steps after resume, so a run cannot loosen its tolerances after its figure's cycle. A stop condition set below the time at which an earlier run was stopped is refused as a breakpoint in the past, so pfdcp's runs end by their stop time rather than by a stop.
+
+
+## Settling run length and lock about the tracking lag
+
+- **Lock judged about zero on a run that had not settled.** The settling run stopped at 1.2 us, and locked asked for 35 cycles within half a VCO period of zero. At ss the residual was still falling through that window when the run ended, from +353 ps at 0.44 us to -476 ps at 1.14 us. A trial run lasted until the model's residual had settled: the model's step run came first, and the cycle from which its 5-cycle mean stays within 50 ps of its final value, 20 % more, and a hold of 50 cycles gave the settling run's length (204 cycles at tt, 251 at ss), and the settling run was judged on its own waves about its tracking lag, the mean residual over the hold. It settled at tt and ss, but for the comparison below it is not in this tree, which still stops at 1.2 us.
+- **The rule alone passes a short run at the undershoot.** Cut at 89 cycles, the model's tt residual passes the rule at its undershoot (a lag of -390 ps against -214 ps at the end of a 580-cycle run), because the trough stays within 50 ps for more than 50 cycles. The length therefore comes from the model's long run, never from the first hold that passes.
+- **The settling run's share of CPU tripled.** At 0.6 to 0.9 CPU-seconds a nanosecond, the longer runs took about 49 CPU-minutes at tt and 58 at ss, against 15 to 17 for 1.2 us. An analog copy of the oscillator for the waves (a dac_bridge at the ring's rate) cost 4.4 % of the Newton iterations; taking the oscillator's edges from eprint of its digital node instead moved the feedback edges by less than 0.5 ps over 400 ns. A time step limit of 1 ns instead of 100 ps saved another 2.4 % but moved the feedback edges by 2 ps and was not kept.
