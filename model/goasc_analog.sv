@@ -54,6 +54,8 @@ module goasc_analog (
     realtime updated;               // time of v1 and vctrl, ns
     bit      up, dn;
     bit      up_on, dn_on, pump_on, held;
+    realtime up_since, dn_since;    // rising edges of the detector's outputs, ns
+    real     up_scale;              // the replica's share on the up source
     bit      gate;
     bit      running;
     logic [4:0] count;
@@ -288,7 +290,7 @@ module goasc_analog (
         real i_up, i_dn;
         if (!pump_on)
             return 0.0;
-        i_up = up_on && v < vdd ? pump_table(v, 1'b0) : 0.0;
+        i_up = up_on && v < vdd ? pump_table(v, 1'b0) * up_scale : 0.0;
         i_dn = dn_on && v > 0.0 ? pump_table(v, 1'b1) : 0.0;
         return i_up - i_dn;
     endfunction
@@ -340,15 +342,38 @@ module goasc_analog (
         end
     endtask
 
+    // REPLICA
+    // Each source runs into the dump node while its switch is off, and the replica amplifier
+    // moves the up source until the dump node takes no mean current, so in a steady cycle
+    // I_up (T - t_up) = I_dn (T - t_dn). The tables hold both currents after a matched cycle,
+    // and the amplifier settles within a reference period, so each comparison sets the up
+    // source's scale for the next. In lock this raises the pump's gain by T / (T - overlap).
+    // On-times past half a period come only in acquisition and are capped there.
+    function automatic real replica_scale(input real up_ns, input real dn_ns);
+        real period_ns;
+        period_ns = ref_period * 1.0e9;
+        if (up_ns > period_ns / 2) up_ns = period_ns / 2;
+        if (dn_ns > period_ns / 2) dn_ns = period_ns / 2;
+        return (period_ns - dn_ns) / (period_ns - up_ns);
+    endfunction
+
     // The integration runs on the states before a change, then takes the new ones.
     always @(up, dn, cp_en, bias_en, preset_en) begin
         advance($realtime);
+        if (up && !up_on)
+            up_since = $realtime;
+        if (dn && !dn_on)
+            dn_since = $realtime;
+        if (!up && up_on && pump_on)
+            up_scale = replica_scale($realtime - up_since, $realtime - dn_since);
         up_on   = up;
         dn_on   = dn;
         pump_on = cp_en === 1'b1 && bias_en === 1'b1;
         held    = preset_en === 1'b1;
         if (held)
             preset_relax(0.0);
+        if (!pump_on)
+            up_scale = 1.0;
     end
 
     // LOAD
@@ -370,6 +395,9 @@ module goasc_analog (
         duty_high  = 0;
         frequency  = 0;
         ring_scale = 1.0;
+        up_scale   = 1.0;
+        up_since   = 0;
+        dn_since   = 0;
         if (!$value$plusargs("params=%s", path) && !$value$plusargs("params+%s", path))
             $fatal(1, "no parameter file: give +params=PATH");
         load(path);

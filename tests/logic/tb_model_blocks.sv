@@ -203,6 +203,29 @@ module tb_model_blocks;
         check(near(up_fall - up_rise, 2.0 + OVERLAP, 1e-6), $sformatf("up %.4f ns wide", up_fall - up_rise));
         check(near(dn_fall - dn_rise, OVERLAP, 1e-6), $sformatf("dn %.4f ns wide", dn_fall - dn_rise));
 
+        // REPLICA
+        // After up 2 ns longer than dn, the up source carries (T - t_dn) / (T - t_up) of its
+        // current, so a matched comparison then adds that excess over the overlap.
+        check(near(analog.up_scale, 19.0 / 17.0, 1e-9), $sformatf("up scale %.6f after the skewed comparison", analog.up_scale));
+        preset_en = 0;
+        #1;
+        analog.advance($realtime);
+        start = C1 * analog.v1 + C2 * analog.vctrl;
+        fork
+            pulse_ref();
+            begin
+                force analog.fb_clk = 1;
+                #5 force analog.fb_clk = 0;
+            end
+        join
+        #20;
+        release analog.fb_clk;
+        analog.advance($realtime);
+        expected = ICP * (19.0 / 17.0 - 1.0) * OVERLAP * 1e-9;
+        check(near(C1 * analog.v1 + C2 * analog.vctrl - start, expected, 1e-19),
+              $sformatf("matched comparison moved %.4g C, %.4g C expected", C1 * analog.v1 + C2 * analog.vctrl - start, expected));
+        check(near(analog.up_scale, 1.0, 1e-9), "a matched comparison restores the up source");
+
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
