@@ -1,6 +1,7 @@
 """Closed loop at one corner: preset from the blocks, settling run, then ten cycles on transistors."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -37,6 +38,7 @@ TRIANGLE_HALF = 600                   # logged cycles before the triangle turns,
 BEHAVIOURAL_SPAN = 4e-6               # the whole core with blocks behavioural
 RESET_TIME = 2.1e-9                   # the logic leaves reset here and logs every edge after it
 FIRST_EDGE_STOP = 12e-9               # the fitted divider gives its first edge 1 ns after reset
+REFERENCE_PROBE = 8e-9                # source edge of the first-edge run, after the first feedback edge
 
 RING_START = 5e-9
 ALIGN_BOUND = 160e-9                  # the core run finds its third feedback edge within this
@@ -47,6 +49,7 @@ CHECK_LAG = 0.8e-9                    # reference behind after its step
 PUMP_AFTER_REFERENCE = 3e-9           # pump enable after the check's first reference edge
 SIGN_THRESHOLD = 0.1e-9               # above the 60 ps static error, so the sign is the error's
 
+BAND_STEP = 1.024                     # nominal ratio of neighbouring codes, for a search's first trial
 WINDOW_MARGIN = 0.025                 # V inside the vwin thresholds for the fit's end points
 BRACKET = (-0.02, 0.01)               # V about the preset, the spread's side the wider
 
@@ -168,29 +171,51 @@ def ring_frequency(band, vctrl):
     return printed(output, "ring_hz")
 
 
-def preset():
-    """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl.
+def band_search(probe, target):
+    """Band nearest the target, and every frequency probed on the way.
 
     The frequency falls where the current-range bit rises (codes 31 to 32), so one trial at
-    code 32 picks the half and a binary search inside it finds the first code at or above
-    the target; the nearer of it and the code below is taken.
+    code 32 picks the half. Inside a half the frequency rises with the code, nearly
+    geometrically, so each trial goes where log f, drawn through the nearest probes on either
+    side of the target, reaches it. A trial is always a code still open, so the search ends on
+    the first code at or above the target as a bisection would; the nearer of it and the code
+    below is taken.
     """
-    middle = vdd() / 2
-    measured = {32: ring_frequency(32, middle)}
-    low, high = (0, 31) if measured[32] >= TARGET_HZ else (33, 63)
+    measured = {32: probe(32)}
+    half = range(0, 32) if measured[32] >= target else range(32, 64)
+    low, high = (0, 31) if measured[32] >= target else (33, 63)
     while low < high:
-        band = (low + high) // 2
-        measured[band] = ring_frequency(band, middle)
-        if measured[band] < TARGET_HZ:
-            low = band + 1
+        below = [code for code in measured if code in half and measured[code] < target]
+        above = [code for code in measured if code in half and measured[code] >= target]
+        if below and above:
+            under, over = max(below), min(above)
+            estimate = under + (over - under) * (math.log(target / measured[under])
+                                                 / math.log(measured[over] / measured[under]))
+        elif below:
+            estimate = max(below) + math.log(target / measured[max(below)]) / math.log(BAND_STEP)
+        elif above:
+            estimate = min(above) - math.log(measured[min(above)] / target) / math.log(BAND_STEP)
         else:
-            high = band
-    if low not in measured:
-        measured[low] = ring_frequency(low, middle)
-    below = low - 1
-    if below >= 0 and below not in measured:
-        measured[below] = ring_frequency(below, middle)
-    band = min((code for code in (low, below) if code >= 0), key=lambda code: abs(measured[code] - TARGET_HZ))
+            estimate = (low + high) / 2
+        code = min(max(math.ceil(estimate), low), high)
+        if code in measured:
+            code -= 1
+        measured[code] = probe(code)
+        if measured[code] < target:
+            low = min(code + 1, high)
+        else:
+            high = code
+    for code in (low, low - 1):
+        if code >= 0 and code not in measured:
+            measured[code] = probe(code)
+    band = min((code for code in (low, low - 1) if code >= 0), key=lambda code: abs(measured[code] - target))
+    return band, measured
+
+
+def preset():
+    """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl."""
+    middle = vdd() / 2
+    band, measured = band_search(lambda code: ring_frequency(code, middle), TARGET_HZ)
 
     # Window ends for the transient, and two points close about the operating point, where
     # the fitted oscillator's straight segments must hold the ring's frequency best.
@@ -264,20 +289,31 @@ def settle_deck(fit, vctrl, delay, ref_first, stop):
 
 
 def first_edge(fit, vctrl, delay):
-    """The fitted divider's first feedback edge after reset, with the reference parked."""
+    """The fitted divider's first feedback edge after reset, and the reference path's delay.
+
+    The reference's source edge comes after that feedback edge, so it cannot move it, and
+    ref_clk's crossing gives the delay from the source through its buffer to the detector.
+    """
     settle_image()
-    settle_deck(fit, vctrl, delay, 1.0, FIRST_EDGE_STOP)
+    settle_deck(fit, vctrl, delay, REFERENCE_PROBE, FIRST_EDGE_STOP)
     first = edges_of(folder() / "settle.txt", "v(fb_clk)", after=RESET_TIME)
-    if len(first) == 0:
-        raise BenchError("the fitted divider gave no edge")
-    return first[0]
+    reference = edges_of(folder() / "settle.txt", "v(ref_clk)")
+    if len(first) == 0 or first[0] >= REFERENCE_PROBE:
+        raise BenchError(f"the fitted divider gave no edge ahead of {REFERENCE_PROBE * 1e9:.0f} ns")
+    if len(reference) != 1:
+        raise BenchError(f"the first-edge run has {len(reference)} reference edges, not one")
+    return first[0], reference[0] - REFERENCE_PROBE
 
 
-def settle(fit, vctrl, delay, first, cycles):
-    """Behavioural oscillator and divider from the phase error, for cycles feedback periods."""
+def settle(fit, vctrl, delay, first, reference_delay, cycles):
+    """Behavioural oscillator and divider from the phase error, for cycles feedback periods.
+
+    The source edge leads by the step and the reference path's delay, so the detector sees
+    the step itself, as the model does.
+    """
     # the deck takes the stop time to six digits, so it is rounded here first
     stop = float(f"{first + (cycles - 0.5) * REF_PERIOD:.6g}")
-    settle_deck(fit, vctrl, delay, first - PHASE_ERROR, stop)
+    settle_deck(fit, vctrl, delay, first - PHASE_ERROR - reference_delay, stop)
     return judge_settle(stop)
 
 
@@ -291,6 +327,7 @@ def judge_settle(stop):
     if len(moduli) > TRIANGLE_HALF:
         raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
     trace, result = lockcheck.measure(waves, log, LATENCY, HOLD_CYCLES, RESET_TIME, PRIMING, vco_events=vco)
+    result["step_ps"] = float(trace["phase_error"][0]) * 1e12
     with open(folder() / "lock.csv", "w") as table:
         table.write(step_compare.SETTLE_HEADER + "\n")
         for edge, error, residual in zip(trace["time"], trace["phase_error"], trace["residual"]):
@@ -500,25 +537,33 @@ def cpu_seconds():
     return cpu.children_user + cpu.children_system + cpu.user + cpu.system
 
 
-def settling(band, vctrl, fit, delay):
+def settling(band, vctrl, fit):
     """The model's step run sets the settling run's length; the settling run from the step."""
-    first = first_edge(fit, vctrl, delay)
     before = cpu_seconds()
+    delay = divider_delay()
     model_step(band, vctrl, fit, delay)
     model_first, cycles = settle_cycles(REF_PERIOD / RATIO)
     started = cpu_seconds()
-    settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, cycles)
-    lengths = {"model_settle_cycle": model_first, "settle_run_cycles": cycles,
+    first, reference_delay = first_edge(fit, vctrl, delay)
+    settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, reference_delay, cycles)
+    figures = {"divider_delay_ps": delay * 1e12, "reference_delay_ps": reference_delay * 1e12,
+               "model_settle_cycle": model_first, "settle_run_cycles": cycles,
                "cpu_model_s": started - before, "cpu_settle_s": cpu_seconds() - started}
-    return settled, vctrl_settled, nzero_settled, ratio, lengths
+    return settled, {"vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}, figures
 
 
-def show_settling(settled, lengths):
-    for name, value in lengths.items():
+def show_settled(band, vctrl, settled, state, figures):
+    """The preset, the settling run's figures and the state that the check starts from."""
+    print(f"band = {band}")
+    print(f"vctrl_preset = {vctrl:.4f}")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in settled.items():
         if value == value:
             print(f"settle_{name} = {value:.6g}")
+    print(f"vctrl_settled = {state['vctrl']:.4f}")
+    print(f"nzero_settled = {state['nzero']:.4f}")
+    print(f"check_ratio = {state['ratio']:.6f}", flush=True)
 
 
 def compare_model(settled):
@@ -542,30 +587,38 @@ def show_cpu(started):
     print(f"wall_s = {time.time() - started:.1f}")
 
 
+# CHECK
+
+def check_verdict(count_errors, judged, wrong):
+    return int(count_errors == 0 and all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged))
+
+
+def show_check(count_errors, judged, wrong, power, core_delay, prefix):
+    """The check's counts and signs under prefix, and its verdict by check_verdict."""
+    print(f"{prefix}count_errors = {count_errors}")
+    for sign in ("lead", "lag"):
+        print(f"{prefix}judged_{sign} = {judged[sign]}")
+        print(f"{prefix}wrong_{sign} = {wrong[sign]}")
+    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    verdict = check_verdict(count_errors, judged, wrong)
+    print(f"{prefix}verdict = {verdict}", flush=True)
+    return verdict
+
+
 # TOLERANCE CHECK
 # The check runs at the default tolerances in CI. This one-off run repeats it at the pump's
 # tolerances from the same settled state, both in parallel in their own folders.
 TOLERANCES = {"default": [], "pump": [".options chgtol=1e-18 reltol=1e-4"]}
 
 
-def check_verdict(count_errors, judged, wrong):
-    return int(count_errors == 0 and all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged))
-
-
 def check_from(state_path, tolerance):
     state = json.loads(Path(state_path).read_text())
     try:
-        count_errors, judged, wrong, power, core_delay = check(state["band"], state["vctrl"], state["nzero"],
-                                                               state["ratio"], TOLERANCES[tolerance])
+        results = check(state["band"], state["vctrl"], state["nzero"], state["ratio"], TOLERANCES[tolerance])
     except (BenchError, lockcheck.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
-    print(f"count_errors = {count_errors}")
-    for sign in ("lead", "lag"):
-        print(f"judged_{sign} = {judged[sign]}")
-        print(f"wrong_{sign} = {wrong[sign]}")
-    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"verdict = {check_verdict(count_errors, judged, wrong)}")
+    show_check(*results, prefix="")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
@@ -578,18 +631,12 @@ def tolerance_check():
     print(f"run_folder = {folder()}", flush=True)
     try:
         band, vctrl, _, fit = preset()
-        delay = divider_delay()
-        settled, vctrl_settled, nzero_settled, ratio, lengths = settling(band, vctrl, fit, delay)
+        settled, state, figures = settling(band, vctrl, fit)
     except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
-    print(f"band = {band}")
-    print(f"vctrl_preset = {vctrl:.4f}")
-    print(f"vctrl_settled = {vctrl_settled:.4f}")
-    print(f"nzero_settled = {nzero_settled:.4f}")
-    show_settling(settled, lengths)
-    print(f"check_ratio = {ratio:.6f}", flush=True)
-    state = folder() / "settled.json"
-    state.write_text(json.dumps({"band": band, "vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}))
+    show_settled(band, vctrl, settled, state, figures)
+    state_path = folder() / "settled.json"
+    state_path.write_text(json.dumps(dict(state, band=band)))
 
     runs = {}
     for tolerance in TOLERANCES:
@@ -597,7 +644,7 @@ def tolerance_check():
         run_folder.mkdir(exist_ok=True)
         output = open(run_folder / "check.out", "w")
         runs[tolerance] = (subprocess.Popen(
-            [sys.executable, str(Path(__file__).resolve()), "--check-from", str(state), "--tolerance", tolerance],
+            [sys.executable, str(Path(__file__).resolve()), "--check-from", str(state_path), "--tolerance", tolerance],
             cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(run_folder)), stdout=output, stderr=subprocess.STDOUT),
             output, run_folder)
     failed = False
@@ -614,22 +661,23 @@ def tolerance_check():
         sys.exit(1)
 
 
+def option(arguments, name, default=None):
+    return arguments[arguments.index(name) + 1] if name in arguments else default
+
+
 def main():
     arguments = sys.argv[1:]
     if "--check-from" in arguments:
-        check_from(arguments[arguments.index("--check-from") + 1], arguments[arguments.index("--tolerance") + 1])
+        check_from(option(arguments, "--check-from"), option(arguments, "--tolerance"))
         return
+    corner = option(arguments, "--corner", "tt")
     if "--check-tolerances" in arguments:
-        corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
         standalone(corner, [], f"{corner}-tolerances")
         tolerance_check()
         return
     if "SIGNOFF_NETLIST" not in os.environ:
-        corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
-        behavioural = []
-        if "--behavioural" in arguments:
-            listed = arguments[arguments.index("--behavioural") + 1]
-            behavioural = list(BLOCKS) if listed == "all" else listed.split(",")
+        listed = option(arguments, "--behavioural")
+        behavioural = [] if listed is None else list(BLOCKS) if listed == "all" else listed.split(",")
         standalone(corner, behavioural)
         if behavioural:
             try:
@@ -637,41 +685,28 @@ def main():
             except (BenchError, lockcheck.MeasurementError) as error:
                 sys.exit(f"loop bench: {error}")
             return
+
     started = time.time()
     try:
         band, vctrl, kvco, fit = preset()
         probes = cpu_seconds()
-        delay = divider_delay()
-        settled, vctrl_settled, nzero_settled, ratio, lengths = settling(band, vctrl, fit, delay)
-        lengths["cpu_probes_s"] = probes
+        settled, state, figures = settling(band, vctrl, fit)
+        figures["cpu_probes_s"] = probes
+        print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
         if "--settle-only" in arguments:
-            show_settling(settled, lengths)
-            print(f"vctrl_settled = {vctrl_settled:.4f}")
+            show_settled(band, vctrl, settled, state, figures)
             compare_model(settled)
             show_cpu(started)
             return
         before = cpu_seconds()
-        count_errors, judged, wrong, power, core_delay = check(band, vctrl_settled, nzero_settled, ratio)
-        lengths["cpu_check_s"] = cpu_seconds() - before
+        results = check(band, state["vctrl"], state["nzero"], state["ratio"])
+        figures["cpu_check_s"] = cpu_seconds() - before
     except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
 
-    locked = int(settled["locked"] and check_verdict(count_errors, judged, wrong))
-    print(f"band = {band}")
-    print(f"vctrl_preset = {vctrl:.4f}")
-    print(f"vctrl_settled = {vctrl_settled:.4f}")
-    print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
-    print(f"divider_delay_ps = {delay * 1e12:.1f}")
-    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
-    show_settling(settled, lengths)
-    print(f"check_ratio = {ratio:.6f}")
-    print(f"check_count_errors = {count_errors}")
-    for sign in ("lead", "lag"):
-        print(f"check_judged_{sign} = {judged[sign]}")
-        print(f"check_wrong_{sign} = {wrong[sign]}")
-    print(f"locked = {locked}")
-    print(f"power_mw = {power * 1e3:.4f}", flush=True)
-
+    show_settled(band, vctrl, settled, state, figures)
+    verdict = show_check(*results, prefix="check_")
+    print(f"locked = {int(settled['locked'] and verdict)}", flush=True)
     try:
         compare_model(settled)
     except (BenchError, step_compare.MeasurementError) as error:
