@@ -59,9 +59,11 @@ aout [fb_d] [fb_clk] logic_out
 * A detector flop can leave the operating point latched high, so its reset starts asserted.
 .ic v(vctrl)={vctrl_start} v(xlpf.nzero)={vctrl_start} v(xpfd.rst_b)=0
 
-* The charge tolerance is 1 aC because the default 10 fC moves the pump's net charge a
-* cycle by up to 90 ps of skew.
-.options method=trap chgtol=1e-18 reltol=1e-4
+* The time points go to the reference's edges, where the detector, pump, window comparator
+* and reference buffer switch. A charge tolerance of 1 fC with the default reltol takes a
+* sixth of the points of 1 aC with reltol 1e-4 and moves the pump's charge by under 0.03 fC
+* a cycle. KLU only solves faster.
+.options method=trap chgtol=1e-15 klu
 .tran 100p {tstop} 0 100p
 .save v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.nzero)
 
