@@ -60,9 +60,9 @@ aout [fb_d] [fb_clk] logic_out
 .ic v(vctrl)={vctrl_start} v(xlpf.nzero)={vctrl_start} v(xpfd.rst_b)=0
 
 * The time points go to the reference's edges, where the detector, pump, window comparator
-* and reference buffer switch. A charge tolerance of 1 fC with the default reltol takes a
-* sixth of the points of 1 aC with reltol 1e-4 and moves the pump's charge by under 0.03 fC
-* a cycle. KLU only solves faster.
+* and reference buffer switch. A charge tolerance of 1 fC with the default reltol takes under
+* a quarter of the points of 1 aC with reltol 1e-4 and moves the pump's charge by under
+* 0.003 fC a cycle. KLU only solves faster.
 .options method=trap chgtol=1e-15 klu
 .tran 100p {tstop} 0 100p
 .save v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.nzero)
