@@ -249,7 +249,7 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Lock judged about zero on a run that had not settled.** The settling run stopped at 1.2 us, and locked asked for 35 cycles within half a VCO period of zero. At ss the residual was still falling through that window when the run ended, from +353 ps at 0.44 us to -476 ps at 1.14 us. The run now lasts until the model's residual has settled: the model's step run comes first, and the cycle from which its 5-cycle mean stays within 50 ps of its final value, 20 % more, and a hold of 50 cycles give the settling run's length (204 cycles at tt and 251 at ss in the trial runs on the former filter). The settling run is then judged on its own waves about its tracking lag, the mean residual over the hold.
 - **The rule alone passes a short run at the undershoot.** Cut at 89 cycles, the model's tt residual passes the rule at its undershoot (a lag of -390 ps against -214 ps at the end of a 580-cycle run), because the trough stays within 50 ps for more than 50 cycles. The length therefore comes from the model's long run, never from the first hold that passes.
 - **The settling run's share of CPU tripled.** At 0.6 to 0.9 CPU-seconds a nanosecond, the trial runs took about 49 CPU-minutes at tt and 58 at ss, against 15 to 17 for 1.2 us. An analog copy of the oscillator for the waves (a dac_bridge at the ring's rate) cost 4.4 % of the Newton iterations, so the oscillator's edges come from eprint of its digital node.
-- **Time points at the reference's edges.** Over ten settled cycles of the trial's tt run the settling run took 1,935 time points a reference cycle. About 1,200 fell in the 2.5 ns about the reference's rising edge, where the detector, pump, window comparator and reference buffer switch, and about 600 about its falling edge (the buffer, the feedback clock's falling edge and the comparator's reset). Between the edges the 100 ps step limit gave 10 a nanosecond. None of the 397 oscillator events in 200 ns fell on an analog time point, so the digital oscillator costs no points of its own. From a 400 ns run at chgtol 1e-18 and reltol 1e-4 (2,122 points a cycle over its last ten cycles), the default reltol gave 1,023 points a cycle and chgtol 1e-15 with it 484, with feedback edges within 0.9 and 1.1 ps of the reference run and the filter's charge within 0.0003 and 0.003 fC a cycle. The defaults (chgtol 1e-14) gave 327 points and 2.9 ps; over the whole 204-cycle tt run they kept the feedback edges within 3.1 ps of the trial's and moved the tracking lag from -227.6 to -229.4 ps, with the same hold. Gear's second order took 26 % more points than trap. A step limit of 1 ns moved the edges by 5.4 ps, because the oscillator integrates its phase with the frequency at the end of each step. KLU took 9 % less CPU on the same points. The deck now runs at chgtol 1e-15 with the default reltol and KLU.
+- **Time points at the reference's edges.** Over ten settled cycles of the trial's tt run the settling run took 1,935 time points a reference cycle. About 1,200 fell in the 2.5 ns about the reference's rising edge, where the detector, pump, window comparator and reference buffer switch, and about 600 about its falling edge (the buffer, the feedback clock's falling edge and the comparator's reset). Between the edges the 100 ps step limit gave 10 a nanosecond. None of the 397 oscillator events in 200 ns fell on an analog time point, so the digital oscillator costs no points of its own. From a 400 ns run at chgtol 1e-18 and reltol 1e-4 (2,122 points a cycle over its last ten cycles), the default reltol gave 1,023 points a cycle and chgtol 1e-15 with it 484, with feedback edges within 0.9 and 1.1 ps of the reference run and the filter's charge within 0.0003 and 0.003 fC a cycle. The defaults (chgtol 1e-14) gave 327 points and 2.9 ps; over the whole 204-cycle tt run they kept the feedback edges within 3.1 ps of the trial's and moved the tracking lag from -227.6 to -229.4 ps, with the same hold. Gear's second order took 26 % more points than trap. A step limit of 1 ns moved the edges by 5.4 ps, because the oscillator integrates its phase with the frequency at the end of each step. KLU took 9 % less CPU on the same points. At ss, over the whole 251-cycle trial run, chgtol 1e-15 kept the feedback edges within 1.5 ps of the trial's and the lag within 0.7 ps (-374.6 against -373.9 ps) with 111,665 time points against 479,365, and the defaults within 3.9 ps and 1.8 ps. The deck now runs at chgtol 1e-15 with the default reltol and KLU.
 - **Model and transistors started from different steps.** The trial's step_error_pct of 135 % at tt came from two causes. The settling run placed the reference's source 2 ns ahead of the first feedback edge, but the reference reaches the detector through its buffer 135 ps later, so the transistors started from a 1.864 ns step and the model from 2 ns. The first-edge run now places a source edge after the first feedback edge and measures the reference path's delay, and the settling run leads by the step and that delay (1999.1 ps seen by the detector at tt).
 - **The model's pump had no replica amplifier.** Both sources run into the dump node while their switches are off, and the replica amplifier moves the up source until the dump node takes no mean current, so I_up (T - t_up) = I_dn (T - t_dn) in a steady cycle. In lock this raises the pump's gain by T / (T - overlap), 3.2 % at tt, and after a long up pulse the next comparison's up current is higher still. In a pump run at tt with the filter held at 0.585 V, the charge a cycle rose by 10.25 to 10.43 uA a nanosecond of lead against the table's 9.88 uA, and by 10.6 to 11.8 uA a nanosecond of lag after earlier lags. The model's up source now takes the scale (T - t_dn) / (T - t_up) from the last comparison, which put every cycle of that run within 0.33 fC of the transistors' charge, where the table alone missed by up to 2.2 fC (10 %). With it and the same 1.864 ns step, the model met the trial's tt settling run to a gap of 1.4 % of the step, first crossings 0.4 % and settling times 0.1 % apart, and a tracking lag of -226.0 ps against -227.6 ps.
 - **The loop bench stays above a fifth of CI's budget.** On the resized filter (R 34.7 kOhm, C1 38.4 pF, C2 1.23 pF) the settling runs last 167, 174 and 164 cycles at tt, ss and ff and take 662, 669 and 676 CPU-seconds, against about 2,900 for the trial's 204 cycles at tt. The whole bench took 2,129, 1,792 and 2,395 CPU-seconds (three corners at once on a machine loaded to about 12 of its 8 cores), of which the ten transistor cycles of the check take 1,164, 837 and 1,430, the ring probes 166 to 183 and the block measurements with the model's step run 109 to 123. The check, at the default tolerances and 50 steps a ring period, is now over half of the bench and keeps it above 20 CPU-minutes a corner. No change to it is in this tree.
