@@ -1,6 +1,7 @@
 """Closed loop at one corner: preset from the blocks, settling run, then ten cycles on transistors."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -24,16 +25,20 @@ REF_PERIOD = 20e-9
 RATIO = 19.9
 TARGET_HZ = RATIO / REF_PERIOD
 PHASE_ERROR = 2e-9                    # reference leads the first feedback edge
-SETTLE_TIME = 1.2e-6                  # lock by 0.5 us still leaves the hold to the end
 TRIANGLE_SLOPE = 0.0085 / 625         # share of the ratio a cycle, down from the top
 LATENCY = 1                           # periods from a modulus launch to its count
 PRIMING = 5                           # launches of the rounded ratio while the modulator fills
-# The triangle's frequency ramp leaves a tracking lag of 170 ps at tt and about 280 ps at ss
-# (lower Icp and Kvco), so lock holds the residual within half a VCO period.
-LOCK_BOUND = 500e-12
-HOLD_CYCLES = 35                      # twice the loop's settling time
+# The settling run lasts until the model's residual has settled, stretched by the margin,
+# and then the hold; lockcheck judges the run on its own waves.
+HOLD_CYCLES = 50
+SETTLE_MARGIN = 0.2                   # model_agreement allows the model 20 % on the settling time
+SETTLE_CAP = 400                      # cycles, well inside the triangle's first half
+MODEL_CYCLES = 580                    # the model's step run, inside the first half too
+TRIANGLE_HALF = 600                   # logged cycles before the triangle turns, less margin
+BEHAVIOURAL_SPAN = 4e-6               # the whole core with blocks behavioural
 RESET_TIME = 2.1e-9                   # the logic leaves reset here and logs every edge after it
-FIRST_EDGE_STOP = 40e-9               # the fitted divider's first edge comes near 5 ns
+FIRST_EDGE_STOP = 12e-9               # the fitted divider gives its first edge 1 ns after reset
+REFERENCE_PROBE = 8e-9                # source edge of the first-edge run, after the first feedback edge
 
 RING_START = 5e-9
 ALIGN_BOUND = 160e-9                  # the core run finds its third feedback edge within this
@@ -44,6 +49,7 @@ CHECK_LAG = 0.8e-9                    # reference behind after its step
 PUMP_AFTER_REFERENCE = 3e-9           # pump enable after the check's first reference edge
 SIGN_THRESHOLD = 0.1e-9               # above the 60 ps static error, so the sign is the error's
 
+BAND_STEP = 1.024                     # nominal ratio of neighbouring codes, for a search's first trial
 WINDOW_MARGIN = 0.025                 # V inside the vwin thresholds for the fit's end points
 BRACKET = (-0.02, 0.01)               # V about the preset, the spread's side the wider
 
@@ -165,29 +171,51 @@ def ring_frequency(band, vctrl):
     return printed(output, "ring_hz")
 
 
-def preset():
-    """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl.
+def band_search(probe, target):
+    """Band nearest the target, and every frequency probed on the way.
 
     The frequency falls where the current-range bit rises (codes 31 to 32), so one trial at
-    code 32 picks the half and a binary search inside it finds the first code at or above
-    the target; the nearer of it and the code below is taken.
+    code 32 picks the half. Inside a half the frequency rises with the code, nearly
+    geometrically, so each trial goes where log f, drawn through the nearest probes on either
+    side of the target, reaches it. A trial is always a code still open, so the search ends on
+    the first code at or above the target as a bisection would; the nearer of it and the code
+    below is taken.
     """
-    middle = vdd() / 2
-    measured = {32: ring_frequency(32, middle)}
-    low, high = (0, 31) if measured[32] >= TARGET_HZ else (33, 63)
+    measured = {32: probe(32)}
+    half = range(0, 32) if measured[32] >= target else range(32, 64)
+    low, high = (0, 31) if measured[32] >= target else (33, 63)
     while low < high:
-        band = (low + high) // 2
-        measured[band] = ring_frequency(band, middle)
-        if measured[band] < TARGET_HZ:
-            low = band + 1
+        below = [code for code in measured if code in half and measured[code] < target]
+        above = [code for code in measured if code in half and measured[code] >= target]
+        if below and above:
+            under, over = max(below), min(above)
+            estimate = under + (over - under) * (math.log(target / measured[under])
+                                                 / math.log(measured[over] / measured[under]))
+        elif below:
+            estimate = max(below) + math.log(target / measured[max(below)]) / math.log(BAND_STEP)
+        elif above:
+            estimate = min(above) - math.log(measured[min(above)] / target) / math.log(BAND_STEP)
         else:
-            high = band
-    if low not in measured:
-        measured[low] = ring_frequency(low, middle)
-    below = low - 1
-    if below >= 0 and below not in measured:
-        measured[below] = ring_frequency(below, middle)
-    band = min((code for code in (low, below) if code >= 0), key=lambda code: abs(measured[code] - TARGET_HZ))
+            estimate = (low + high) / 2
+        code = min(max(math.ceil(estimate), low), high)
+        if code in measured:
+            code -= 1
+        measured[code] = probe(code)
+        if measured[code] < target:
+            low = min(code + 1, high)
+        else:
+            high = code
+    for code in (low, low - 1):
+        if code >= 0 and code not in measured:
+            measured[code] = probe(code)
+    band = min((code for code in (low, low - 1) if code >= 0), key=lambda code: abs(measured[code] - target))
+    return band, measured
+
+
+def preset():
+    """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl."""
+    middle = vdd() / 2
+    band, measured = band_search(lambda code: ring_frequency(code, middle), TARGET_HZ)
 
     # Window ends for the transient, and two points close about the operating point, where
     # the fitted oscillator's straight segments must hold the ring's frequency best.
@@ -226,6 +254,11 @@ def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, spa
         vctrl_start=vctrl, nzero_start=nzero, ring_on=RING_START, ref_lead=ref_lead, pump_after=pump_after,
         modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, span=span, tstop=stop)] + list(options)
     output = ngspice("loop_core", "core.inc", lines, "core.log")
+    return (output,) + core_alignment(output, ref_lead)
+
+
+def core_alignment(output, ref_lead):
+    """First reference edge, pump enable and the core's divider delay from a finished core run."""
     reference = printed(output, "ref_first")
 
     # The third edge was predicted from the ring's period, so the lead is checked on the waves.
@@ -240,31 +273,61 @@ def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, spa
     earlier = ring[ring < feedback[2]]
     if len(earlier) == 0:
         raise BenchError("no ring edge ahead of the feedback edge")
-    return output, reference, printed(output, "pump_on"), feedback[2] - earlier[-1]
+    return reference, printed(output, "pump_on"), feedback[2] - earlier[-1]
 
 
-def settle(fit, vctrl, delay):
-    """Behavioural oscillator and divider: find the first feedback edge, then settle from the phase error."""
+def oscillator_model(fit):
     controls, frequencies = fit
-    oscillator = (".model oscillator d_osc cntl_array=[" + " ".join(f"{v:.5g}" for v in controls) + "] freq_array=["
-                  + " ".join(f"{f:.6g}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p")
+    return (".model oscillator d_osc cntl_array=[" + " ".join(f"{v:.5g}" for v in controls) + "] freq_array=["
+            + " ".join(f"{f:.6g}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p")
+
+
+def settle_deck(fit, vctrl, delay, ref_first, stop):
+    lines = includes(core=False) + [oscillator_model(fit), parameters(vctrl_start=vctrl, ref_first=ref_first,
+                                                                      divider_delay=delay, tstop=stop)]
+    return ngspice("loop_settle", "settle.inc", lines, "settle.log")
+
+
+def first_edge(fit, vctrl, delay):
+    """The fitted divider's first feedback edge after reset, and the reference path's delay.
+
+    The reference's source edge comes after that feedback edge, so it cannot move it, and
+    ref_clk's crossing gives the delay from the source through its buffer to the detector.
+    """
     settle_image()
-
-    def run(ref_first, stop):
-        lines = includes(core=False) + [oscillator, parameters(vctrl_start=vctrl, ref_first=ref_first,
-                                                                divider_delay=delay, tstop=stop)]
-        return ngspice("loop_settle", "settle.inc", lines, "settle.log")
-
-    run(1.0, FIRST_EDGE_STOP)
+    settle_deck(fit, vctrl, delay, REFERENCE_PROBE, FIRST_EDGE_STOP)
     first = edges_of(folder() / "settle.txt", "v(fb_clk)", after=RESET_TIME)
-    if len(first) == 0:
-        raise BenchError("the fitted divider gave no edge")
-    run(first[0] - PHASE_ERROR, SETTLE_TIME)
-    waves, log = folder() / "settle.txt", folder() / "settle_modulus.log"
+    reference = edges_of(folder() / "settle.txt", "v(ref_clk)")
+    if len(first) == 0 or first[0] >= REFERENCE_PROBE:
+        raise BenchError(f"the fitted divider gave no edge ahead of {REFERENCE_PROBE * 1e9:.0f} ns")
+    if len(reference) != 1:
+        raise BenchError(f"the first-edge run has {len(reference)} reference edges, not one")
+    return first[0], reference[0] - REFERENCE_PROBE
+
+
+def settle(fit, vctrl, delay, first, reference_delay, cycles):
+    """Behavioural oscillator and divider from the phase error, for cycles feedback periods.
+
+    The source edge leads by the step and the reference path's delay, so the detector sees
+    the step itself, as the model does.
+    """
+    # the deck takes the stop time to six digits, so it is rounded here first
+    stop = float(f"{first + (cycles - 0.5) * REF_PERIOD:.6g}")
+    settle_deck(fit, vctrl, delay, first - PHASE_ERROR - reference_delay, stop)
+    return judge_settle(stop)
+
+
+def judge_settle(stop):
+    """Lock, lock.csv, the operating point and the ratio in force from the settling run's files."""
+    waves, log, vco = folder() / "settle.txt", folder() / "settle_modulus.log", folder() / "settle_vco.txt"
     columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)", "v(xlpf.nzero)"])
-    if columns["time"][-1] < 0.999 * SETTLE_TIME:
-        raise BenchError(f"the settling run stopped at {columns['time'][-1] * 1e6:.3f} us")
-    trace, result = lockcheck.measure(waves, log, LATENCY, LOCK_BOUND, HOLD_CYCLES, RESET_TIME, PRIMING)
+    if columns["time"][-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the settling run stopped at {columns['time'][-1] * 1e6:.4f} us, not {stop * 1e6:.4f} us")
+    moduli, _ = lockcheck.read_modulus_log(log)
+    if len(moduli) > TRIANGLE_HALF:
+        raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
+    trace, result = lockcheck.measure(waves, log, LATENCY, HOLD_CYCLES, RESET_TIME, PRIMING, vco_events=vco)
+    result["step_ps"] = float(trace["phase_error"][0]) * 1e12
     with open(folder() / "lock.csv", "w") as table:
         table.write(step_compare.SETTLE_HEADER + "\n")
         for edge, error, residual in zip(trace["time"], trace["phase_error"], trace["residual"]):
@@ -274,9 +337,6 @@ def settle(fit, vctrl, delay):
     references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], vdd() / 2)
     quiet = references[-1] - 0.5e-9
     state = {name: float(numpy.interp(quiet, columns["time"], columns[name])) for name in ("v(vctrl)", "v(xlpf.nzero)")}
-    moduli, _ = lockcheck.read_modulus_log(log)
-    if len(moduli) > 600:
-        raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
     ratio = lockcheck.ratio_in_force(log, -TRIANGLE_SLOPE * RATIO)
     return result, state["v(vctrl)"], state["v(xlpf.nzero)"], ratio
 
@@ -301,8 +361,13 @@ def check(band, vctrl, nzero, ratio, options=()):
                                              span, ratio, options)
     shutil.copyfile(folder() / "core.txt", folder() / "check.txt")
     shutil.copyfile(folder() / "core_modulus.log", folder() / "check_modulus.log")
-    trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY,
-                                      10 * REF_PERIOD, 3, RESET_TIME, PRIMING)
+    return judge_check(output, enable, core_delay)
+
+
+def judge_check(output, enable, core_delay):
+    """Counts, the signs of the vctrl steps, power and the core's divider delay from check.txt."""
+    trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY, 3,
+                                      RESET_TIME, PRIMING)
     columns = lockcheck.read_wrdata(folder() / "check.txt", ["time", "v(vctrl)"])
     judged = {"lead": 0, "lag": 0}
     wrong = {"lead": 0, "lag": 0}
@@ -342,16 +407,16 @@ def divider_delay():
         raise BenchError(f"divider delay: {error}") from None
 
 
-def model_step(band, vctrl, fit, delay, vco_period):
-    """The model's step run from the loop bench's band, vctrl and fit, against lock.csv.
+def model_step(band, vctrl, fit, delay):
+    """The model's step run from the loop bench's band, vctrl and fit, MODEL_CYCLES long.
 
-    Pump, overlap, filter and divider delay come from the model bench's decks at this
-    corner. None while the model has no step run.
+    Pump, overlap, filter and divider delay come from the model bench's decks at this corner.
     """
-    if not (ROOT / "model/run_model.py").is_file():
-        return None
     sys.path.insert(0, str(ROOT / "model"))
-    import run_model
+    try:
+        import run_model
+    except ImportError as error:
+        raise BenchError(f"the model's runner is missing: {error}") from None
 
     measure_blocks, run_folder = blocks()
     try:
@@ -376,12 +441,37 @@ def model_step(band, vctrl, fit, delay, vco_period):
     table = folder() / "model_step.txt"
     table.write_text("\n".join(lines) + "\n")
     try:
-        run_model.step_run(table, folder(), band, vctrl, ratio=RATIO, phase_ns=PHASE_ERROR * 1e9,
-                           run_us=SETTLE_TIME * 1e6 + 0.1)
+        found = run_model.step_run(table, folder(), band, vctrl, ratio=RATIO, phase_ns=PHASE_ERROR * 1e9,
+                                   run_us=(MODEL_CYCLES + 1) * REF_PERIOD * 1e6)
     except run_model.ModelError as error:
         raise BenchError(f"model step run: {error}") from None
-    return step_compare.compare(step_compare.read_settle(folder() / "lock.csv"),
-                                step_compare.read_model(folder() / "step_cycles.txt", vco_period))
+    if found["modulus_errors"] != 0:
+        raise BenchError(f"the model's step run counted {found['modulus_errors']:.0f} modulus errors")
+    return found["cpu_s"]
+
+
+def model_residual(vco_period):
+    time, residual = step_compare.read_model(folder() / "step_cycles.txt", vco_period)
+    if len(residual) < MODEL_CYCLES:
+        raise BenchError(f"the model's step run logged {len(residual)} cycles, not {MODEL_CYCLES}")
+    return time[:MODEL_CYCLES], residual[:MODEL_CYCLES]
+
+
+def settle_cycles(vco_period):
+    """Length of the settling run from the cycle at which the model's residual settles."""
+    _, residual = model_residual(vco_period)
+    first, _ = lockcheck.settled_tail(residual, vco_period / 2, HOLD_CYCLES)
+    if first is None:
+        raise BenchError(f"the model's residual has not settled in {MODEL_CYCLES} cycles")
+    return first, min(int(numpy.ceil(first * (1 + SETTLE_MARGIN))) + HOLD_CYCLES, SETTLE_CAP)
+
+
+def model_lag(settled, vco_period):
+    """The model's mean residual over the settling run's hold, or its last HOLD_CYCLES unsettled."""
+    _, residual = model_residual(vco_period)
+    end = settled["hold_start"] + settled["held_cycles"] if settled["hold_start"] >= 0 else settled["cycles"]
+    start = settled["hold_start"] if settled["hold_start"] >= 0 else end - HOLD_CYCLES
+    return float(numpy.mean(residual[start:end]))
 
 
 # STANDALONE RUNS
@@ -433,11 +523,87 @@ def behavioural_loop():
     """The whole core with some blocks behavioural, for closing the loop block by block."""
     band, vctrl = 32, vdd() / 2
     core_image(RATIO, "core_modulus.log")
-    core_run(band, vctrl, vctrl, PHASE_ERROR, -1e-9, 1, 0.0, SETTLE_TIME, RATIO)
-    _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, LOCK_BOUND,
-                                  HOLD_CYCLES, RESET_TIME, PRIMING)
+    core_run(band, vctrl, vctrl, PHASE_ERROR, -1e-9, 1, 0.0, BEHAVIOURAL_SPAN, RATIO)
+    _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, HOLD_CYCLES,
+                                  RESET_TIME, PRIMING)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+
+# SETTLING
+
+def cpu_seconds():
+    cpu = os.times()
+    return cpu.children_user + cpu.children_system + cpu.user + cpu.system
+
+
+def settling(band, vctrl, fit):
+    """The model's step run sets the settling run's length; the settling run from the step."""
+    before = cpu_seconds()
+    delay = divider_delay()
+    model_step(band, vctrl, fit, delay)
+    model_first, cycles = settle_cycles(REF_PERIOD / RATIO)
+    started = cpu_seconds()
+    first, reference_delay = first_edge(fit, vctrl, delay)
+    settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, reference_delay, cycles)
+    figures = {"divider_delay_ps": delay * 1e12, "reference_delay_ps": reference_delay * 1e12,
+               "model_settle_cycle": model_first, "settle_run_cycles": cycles,
+               "cpu_model_s": started - before, "cpu_settle_s": cpu_seconds() - started}
+    return settled, {"vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}, figures
+
+
+def show_settled(band, vctrl, settled, state, figures):
+    """The preset, the settling run's figures and the state that the check starts from."""
+    print(f"band = {band}")
+    print(f"vctrl_preset = {vctrl:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in settled.items():
+        if value == value:
+            print(f"settle_{name} = {value:.6g}")
+    print(f"vctrl_settled = {state['vctrl']:.4f}")
+    print(f"nzero_settled = {state['nzero']:.4f}")
+    print(f"check_ratio = {state['ratio']:.6f}", flush=True)
+
+
+def compare_model(settled):
+    """Step comparison and tracking lags, both over the settling run's cycles.
+
+    The model's sum is turned to time with the settling run's VCO period.
+    """
+    vco_period = settled["vco_period_ps"] * 1e-12
+    model_trace = model_residual(vco_period)
+    compared = step_compare.compare(step_compare.read_settle(folder() / "lock.csv"), model_trace)
+    model = model_lag(settled, vco_period)
+    print(step_compare.report(*compared))
+    lag = settled["tracking_lag_ps"] * 1e-12
+    print(f"tracking_lag_ps = {lag * 1e12:.1f}")
+    print(f"model_tracking_lag_ps = {model * 1e12:.1f}")
+    print(f"tracking_lag_diff_pct = {abs(model - lag) / abs(lag) * 100:.2f}", flush=True)
+
+
+def show_cpu(started):
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
+# CHECK
+
+def check_verdict(count_errors, judged, wrong):
+    return int(count_errors == 0 and all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged))
+
+
+def show_check(count_errors, judged, wrong, power, core_delay, prefix):
+    """The check's counts and signs under prefix, and its verdict by check_verdict."""
+    print(f"{prefix}count_errors = {count_errors}")
+    for sign in ("lead", "lag"):
+        print(f"{prefix}judged_{sign} = {judged[sign]}")
+        print(f"{prefix}wrong_{sign} = {wrong[sign]}")
+    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    verdict = check_verdict(count_errors, judged, wrong)
+    print(f"{prefix}verdict = {verdict}", flush=True)
+    return verdict
 
 
 # TOLERANCE CHECK
@@ -446,26 +612,14 @@ def behavioural_loop():
 TOLERANCES = {"default": [], "pump": [".options chgtol=1e-18 reltol=1e-4"]}
 
 
-def check_verdict(count_errors, judged, wrong):
-    return int(count_errors == 0 and all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged))
-
-
 def check_from(state_path, tolerance):
     state = json.loads(Path(state_path).read_text())
     try:
-        count_errors, judged, wrong, power, core_delay = check(state["band"], state["vctrl"], state["nzero"],
-                                                               state["ratio"], TOLERANCES[tolerance])
+        results = check(state["band"], state["vctrl"], state["nzero"], state["ratio"], TOLERANCES[tolerance])
     except (BenchError, lockcheck.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
-    print(f"count_errors = {count_errors}")
-    for sign in ("lead", "lag"):
-        print(f"judged_{sign} = {judged[sign]}")
-        print(f"wrong_{sign} = {wrong[sign]}")
-    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"verdict = {check_verdict(count_errors, judged, wrong)}")
-    cpu = os.times()
-    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+    show_check(*results, prefix="")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def tolerance_check():
@@ -477,20 +631,12 @@ def tolerance_check():
     print(f"run_folder = {folder()}", flush=True)
     try:
         band, vctrl, _, fit = preset()
-        delay = divider_delay()
-        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
-    except (BenchError, lockcheck.MeasurementError) as error:
+        settled, state, figures = settling(band, vctrl, fit)
+    except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
-    print(f"band = {band}")
-    print(f"vctrl_preset = {vctrl:.4f}")
-    print(f"vctrl_settled = {vctrl_settled:.4f}")
-    print(f"nzero_settled = {nzero_settled:.4f}")
-    for name, value in settled.items():
-        if value == value:
-            print(f"settle_{name} = {value:.6g}")
-    print(f"check_ratio = {ratio:.6f}", flush=True)
-    state = folder() / "settled.json"
-    state.write_text(json.dumps({"band": band, "vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}))
+    show_settled(band, vctrl, settled, state, figures)
+    state_path = folder() / "settled.json"
+    state_path.write_text(json.dumps(dict(state, band=band)))
 
     runs = {}
     for tolerance in TOLERANCES:
@@ -498,7 +644,7 @@ def tolerance_check():
         run_folder.mkdir(exist_ok=True)
         output = open(run_folder / "check.out", "w")
         runs[tolerance] = (subprocess.Popen(
-            [sys.executable, str(Path(__file__).resolve()), "--check-from", str(state), "--tolerance", tolerance],
+            [sys.executable, str(Path(__file__).resolve()), "--check-from", str(state_path), "--tolerance", tolerance],
             cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(run_folder)), stdout=output, stderr=subprocess.STDOUT),
             output, run_folder)
     failed = False
@@ -515,23 +661,23 @@ def tolerance_check():
         sys.exit(1)
 
 
+def option(arguments, name, default=None):
+    return arguments[arguments.index(name) + 1] if name in arguments else default
+
+
 def main():
     arguments = sys.argv[1:]
     if "--check-from" in arguments:
-        check_from(arguments[arguments.index("--check-from") + 1], arguments[arguments.index("--tolerance") + 1])
+        check_from(option(arguments, "--check-from"), option(arguments, "--tolerance"))
         return
+    corner = option(arguments, "--corner", "tt")
     if "--check-tolerances" in arguments:
-        corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
         standalone(corner, [], f"{corner}-tolerances")
         tolerance_check()
         return
     if "SIGNOFF_NETLIST" not in os.environ:
-        arguments = sys.argv[1:]
-        corner = arguments[arguments.index("--corner") + 1] if "--corner" in arguments else "tt"
-        behavioural = []
-        if "--behavioural" in arguments:
-            listed = arguments[arguments.index("--behavioural") + 1]
-            behavioural = list(BLOCKS) if listed == "all" else listed.split(",")
+        listed = option(arguments, "--behavioural")
+        behavioural = [] if listed is None else list(BLOCKS) if listed == "all" else listed.split(",")
         standalone(corner, behavioural)
         if behavioural:
             try:
@@ -539,46 +685,33 @@ def main():
             except (BenchError, lockcheck.MeasurementError) as error:
                 sys.exit(f"loop bench: {error}")
             return
+
     started = time.time()
     try:
         band, vctrl, kvco, fit = preset()
-        delay = divider_delay()
-        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay)
-        count_errors, judged, wrong, power, core_delay = check(band, vctrl_settled, nzero_settled, ratio)
-    except (BenchError, lockcheck.MeasurementError) as error:
+        probes = cpu_seconds()
+        settled, state, figures = settling(band, vctrl, fit)
+        figures["cpu_probes_s"] = probes
+        print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
+        if "--settle-only" in arguments:
+            show_settled(band, vctrl, settled, state, figures)
+            compare_model(settled)
+            show_cpu(started)
+            return
+        before = cpu_seconds()
+        results = check(band, state["vctrl"], state["nzero"], state["ratio"])
+        figures["cpu_check_s"] = cpu_seconds() - before
+    except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
 
-    signs = all(judged[sign] >= 3 and wrong[sign] == 0 for sign in judged)
-    locked = int(settled["locked"] and count_errors == 0 and signs)
-    print(f"band = {band}")
-    print(f"vctrl_preset = {vctrl:.4f}")
-    print(f"vctrl_settled = {vctrl_settled:.4f}")
-    print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
-    print(f"divider_delay_ps = {delay * 1e12:.1f}")
-    print(f"core_divider_delay_ps = {core_delay * 1e12:.1f}")
-    for name, value in settled.items():
-        if value == value:
-            print(f"settle_{name} = {value:.6g}")
-    print(f"check_ratio = {ratio:.6f}")
-    print(f"check_count_errors = {count_errors}")
-    for sign in ("lead", "lag"):
-        print(f"check_judged_{sign} = {judged[sign]}")
-        print(f"check_wrong_{sign} = {wrong[sign]}")
-    print(f"locked = {locked}")
-    print(f"power_mw = {power * 1e3:.4f}", flush=True)
-
-    # MODEL COMPARISON
+    show_settled(band, vctrl, settled, state, figures)
+    verdict = show_check(*results, prefix="check_")
+    print(f"locked = {int(settled['locked'] and verdict)}", flush=True)
     try:
-        compared = model_step(band, vctrl, fit, delay, settled["vco_period_ps"] * 1e-12)
+        compare_model(settled)
     except (BenchError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
-    if compared is None:
-        print("loop bench: the model has no step run yet, so step_error_pct is not printed", file=sys.stderr)
-    else:
-        print(step_compare.report(*compared))
-    cpu = os.times()
-    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    show_cpu(started)
 
 
 if __name__ == "__main__":
