@@ -105,7 +105,7 @@ Each bench runs nominal. signoff sim also runs a bench's -40 C row at every corn
 - The divider bench's earlier failure at ff, 1.14 V, 125 C was the bench's own: its counting passes kept the parked ring with the initial condition that starts it, against the ring's hold device. The ring now sits only in the run that measures it.
 - The slow process with the bcs passives (ss_bcs) misses the ring's band overlap at 1.41 % against 3 % (2.93 % at -40 C), which comes with the ring's flat gain near 1 GHz at this crossing. Its phase margin, 52.56 degrees with the first filter, is 59.34 degrees with the resized one.
 - The model bench stops at ff_wcs in its divider deck ("measure tout when(WHEN) : out of interval"), with either filter, so no model row is printed there. The deck has read the second and third fb_clk edges of a 32 ns run since commit 29ed6bb, which came after the crossings' runs of commit 3aeb643, where ff_wcs passed. Run by hand to 60 ns at ff_wcs, a copy of the deck gives the third edge at 32.67 ns, past the stop. The deck is unchanged in this tree.
-- The block benches in the table above ran on the first filter. Only pfdcp, whose deck holds the filter, was run again with the new sizes, at tt alone.
+- The block benches in the table above ran on the first filter. Only pfdcp, whose deck holds the filter, was run again with the new sizes, at tt alone: 14.65 ps nominal (13.28 ps with the first sizes), 9.62 to 36.16 ps over 20 mismatch samples (10.07 to 36.83 ps) and 8.24 ps at -40 C (8.07 ps), all under 60 ps.
 - The period-jitter row is not measured at any crossing, because the model bench runs its noise budget only at the corner named ss.
 - Sample 19 of the window comparator's 20 mismatch samples at tt_wcs gave no figure: ngspice stopped with "Timestep too small" at xvwin.ck_n at 446 ns, the instant the lower comparator decides. CI's 20 samples at tt all give a figure. The sample's own deck, run again by hand outside signoff, stops at the same instant. With typical passives it reads 5.03 mV, and at tt_wcs with Gear integration in place of the trapezoidal rule it reads 5.15 mV, so the stop is the integration at the latch's decision and not a comparator that fails to switch. These two runs are a diagnosis only and stand in for no row, and the bench is unchanged.
 - Not run at the passive crossings: the mismatch samples of the detector, duty and window comparator benches (except the window comparator's at tt_wcs), and the loop, divider and gate_start benches.
