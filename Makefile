@@ -5,7 +5,7 @@ CORNER ?= tt
 # The kit's Python with the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean loop_check_tolerances
+.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean loop_check_tolerances loop_full
 
 all: rtl
 
@@ -47,6 +47,17 @@ loop_check_tolerances: rtl layout
 	mkdir -p build
 	$(PYTHON) scripts/loop_bench.py --check-tolerances --corner tt > build/loop_check_tolerances.log 2>&1; \
 		status=$$?; cat build/loop_check_tolerances.log; exit $$status
+
+# FULL TRANSISTOR LOOP
+# One-off run at tt outside CI: the whole core on transistors with the extracted ring and the
+# logic in d_cosim, from the loop bench's preset and a 2 ns phase error at 19.9 with the spread
+# on, for LOOP_FULL_NS of simulated time (about 3.3 CPU-hours on one core for 4 us). The
+# judgement and the CPU time go to build/loop_full/result.txt; a shorter LOOP_FULL_NS is a
+# smoke run, too short to judge.
+LOOP_FULL_NS ?= 4000
+loop_full: rtl layout
+	mkdir -p build/loop_full
+	$(PYTHON) scripts/loop_full.py --span-ns $(LOOP_FULL_NS)
 
 # LOGIC FLOW
 # goasc_ctrl through the kit's OpenROAD flow, its timing at each corner and its power; everything

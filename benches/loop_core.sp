@@ -169,14 +169,28 @@ echo "pump_on = $&pump_on"
 alter @vref_early[pulse] = [ 0 $&supply $&ref_first 100p 100p 9.9n 20n $&ref_count ]
 alter @vref_late[pulse] = [ 0 $&supply $&ref_later 100p 100p 9.9n 20n ]
 alter @vpump[pwl] = [ 0 0 $&pump_on 0 $&pump_high $&supply ]
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+
+* CHECKPOINTS
+* A run longer than 0.5 us writes its waves at every 0.5 us, so that one stopped early
+* still leaves them to judge. The check's short run never reaches the first.
+let mark = ref_first + 500n
+while mark < run_end
+  delete all
+  stop when time = $&mark
+  resume
+  let clk_fb = v(xcore.clk_fb)
+  wrdata core.txt v(ref_clk) v(fb_clk) clk_fb v(vctrl)
+  echo "checkpoint = $&mark"
+  let mark = mark + 500n
+end
 delete all
 stop when time = $&run_end
 resume
 
 * WAVES AND POWER
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
 let clk_fb = v(xcore.clk_fb)
 wrdata core.txt v(ref_clk) v(fb_clk) clk_fb v(vctrl)
 let core_current = 1

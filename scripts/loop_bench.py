@@ -98,8 +98,10 @@ def ngspice(deck, include, lines, log):
     init = ["set num_threads=1", "set ng_nomodcheck"]
     init += [f"osdi {OSDI / model}" for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (run_folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run_folder, capture_output=True, text=True)
-    output = (run.stdout + run.stderr).replace("\r", "\n")
+    # The log is written while the run goes, so a long run's progress can be read from it.
+    with open(run_folder / log, "w") as handle:
+        run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run_folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = (run_folder / log).read_text(errors="replace").replace("\r", "\n")
     output = "\n".join(line for line in output.splitlines() if not line.startswith("Reference value"))
     (run_folder / log).write_text(output)
     if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
@@ -134,9 +136,9 @@ def q24(ratio):
     return int(round(ratio * 2**24))
 
 
-def core_image(ratio, log):
+def core_image(ratio, log, spread=False):
     build_image("core.vvp", "goasc_fb_cosim", [ROOT / "rtl/cosim/goasc_fb_cosim.sv"],
-                {"RATIO": q24(ratio), "SPREAD": 0, "LOG_FILE": f'"{log}"'})
+                {"RATIO": q24(ratio), "SPREAD": int(spread), "LOG_FILE": f'"{log}"'})
 
 
 def settle_image():
@@ -386,7 +388,7 @@ def model_step(band, vctrl, fit, delay, vco_period):
 
 # STANDALONE RUNS
 
-def standalone(corner, behavioural, tag=None):
+def standalone(corner, behavioural, tag=None, run_folder=None):
     """Run folder, header and netlist for a run outside signoff, some core blocks behavioural."""
     global DIVIDER_BEHAVIOURAL
     unknown = set(behavioural) - set(BLOCKS)
@@ -394,7 +396,8 @@ def standalone(corner, behavioural, tag=None):
         sys.exit(f"loop bench: unknown corner {corner} or blocks {sorted(unknown)}")
     if tag is None:
         tag = "-".join(["behavioural"] + sorted(behavioural)) if behavioural else "transistors"
-    run_folder = ROOT / "build/loop" / f"{corner}-{tag}"
+    if run_folder is None:
+        run_folder = ROOT / "build/loop" / f"{corner}-{tag}"
     run_folder.mkdir(parents=True, exist_ok=True)
     mos, res, cap, hbt, dio, supply, temp = CORNERS[corner]
     models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"

@@ -1,0 +1,145 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import lockcheck  # noqa: E402
+import loop_full  # noqa: E402
+
+BOUND = 500e-12                       # half of a 1 ns VCO period
+CYCLES = 200
+
+
+def settling(lag=300e-12, kick=2e-9, tau=30, noise=10e-12, cycles=CYCLES):
+    random = numpy.random.default_rng(7)
+    cycle = numpy.arange(cycles)
+    return lag + (kick - lag) * numpy.exp(-cycle / tau) + noise * random.standard_normal(cycles)
+
+
+def test_settled_residual_holds_about_its_lag():
+    residual = settling()
+    first, lag = loop_full.settled_hold(residual, BOUND)
+    assert lag == pytest.approx(numpy.mean(residual[first:]))
+
+    # The hold starts where the decay of 1.7 ns is near 65 ps, and its mean keeps
+    # about 18 ps of the tail.
+    assert 90 <= first <= 110
+    assert lag == pytest.approx(300e-12, abs=25e-12)
+
+
+def test_residual_sweeping_through_the_bound_has_not_settled():
+    residual = numpy.linspace(400e-12, -450e-12, CYCLES)
+    first, lag = loop_full.settled_hold(residual, BOUND)
+    assert first is None
+    assert lag == pytest.approx(numpy.mean(residual[-50:]))
+
+
+def test_hold_shorter_than_fifty_cycles_has_not_settled():
+    residual = numpy.concatenate([numpy.full(CYCLES - 40, 600e-12), numpy.full(40, 300e-12)])
+    first, _ = loop_full.settled_hold(residual, BOUND)
+    assert first is None
+
+
+def test_one_cycle_outside_the_bound_starts_the_hold_after_it():
+    residual = settling()
+    residual[150] += 600e-12
+    first, lag = loop_full.settled_hold(residual, BOUND)
+    assert first is None or first > 150
+    residual = settling(cycles=300)
+    residual[150] += 600e-12
+    first, _ = loop_full.settled_hold(residual, BOUND)
+    assert first is not None and first > 150
+
+
+def test_garbled_residual_fails():
+    residual = settling()
+    residual[120] = numpy.nan
+    with pytest.raises(lockcheck.MeasurementError):
+        loop_full.settled_hold(residual, BOUND)
+    with pytest.raises(lockcheck.MeasurementError):
+        loop_full.settled_hold(settling(cycles=40), BOUND)
+
+
+def test_garbled_waves_fail(tmp_path):
+    (tmp_path / "core.txt").write_text(" time v(ref_clk) v(fb_clk) clk_fb v(vctrl)\n0 0 0 0 0.6\n1e-9 1.2 x 0 0.6\n")
+    (tmp_path / "core_modulus.log").write_text("1 20 0\n")
+    with pytest.raises(lockcheck.MeasurementError):
+        loop_full.judge(tmp_path)
+
+
+def write_run(folder, lag=250e-12, kick=2e-9, tau=0.4e-6, cycles=200, wrong_count=None):
+    """Waves and modulus log of a loop whose own error decays from kick to lag."""
+    ratio, latency, priming, vco_period = 19.9, 1, 5, 20e-9 / 19.9
+    phase, moduli = 0.0, []
+    for k in range(cycles):
+        modulus = 20 if k < priming else int(numpy.floor(ratio + phase + 0.5))
+        phase += ratio - modulus if k >= priming else 0.0
+        moduli.append(modulus)
+    moduli = numpy.array(moduli)
+    accumulated = numpy.cumsum(moduli - ratio)
+    modulator = accumulated - accumulated[priming - 1]
+    modulator[:priming] = 0.0
+
+    used = numpy.concatenate([numpy.full(latency, 20), moduli])[:cycles]
+    start = numpy.concatenate([[5], 5 + numpy.cumsum(used)])
+    ideal = 3e-9 + numpy.arange(start[-1] + 30) * vco_period
+    vco = ideal + kick * numpy.exp(-ideal / tau)
+    feedback = vco[start] + 150e-12
+    previous = numpy.arange(len(feedback)) - 1 - latency
+    offset = numpy.where(previous >= 0, modulator[numpy.clip(previous, 0, None)], 0.0)
+    last = ideal[start][-1] + 150e-12 - vco_period * offset[-1] - lag
+    reference = last - 20e-9 * (len(feedback) - 1 - numpy.arange(len(feedback) + 1))
+
+    # square waves sampled 1 ps either side of every edge
+    edges = {"v(ref_clk)": reference, "v(fb_clk)": feedback, "clk_fb": vco}
+    widths = {"v(ref_clk)": 10e-9, "v(fb_clk)": 4e-9, "clk_fb": vco_period / 2}
+    times = numpy.unique(numpy.concatenate([numpy.concatenate([t - 1e-12, t + 1e-12, t + widths[name] - 1e-12,
+                                                               t + widths[name] + 1e-12]) for name, t in edges.items()]))
+    times = times[times > 0]
+    columns = {}
+    for name, rising in edges.items():
+        index = numpy.searchsorted(rising, times, side="right") - 1
+        high = (index >= 0) & (times < rising[numpy.clip(index, 0, None)] + widths[name])
+        columns[name] = numpy.where(high, 1.2, 0.0)
+    columns["v(vctrl)"] = 0.6 + 0.01 * times / times[-1]
+    names = ["v(ref_clk)", "v(fb_clk)", "clk_fb", "v(vctrl)"]
+    rows = [" time " + " ".join(names)]
+    rows += [f"{t:.12e} " + " ".join(f"{columns[name][k]:.6e}" for name in names) for k, t in enumerate(times)]
+    (folder / "core.txt").write_text("\n".join(rows) + "\n")
+
+    logged = moduli.copy()
+    if wrong_count is not None:
+        logged[wrong_count] += 1
+    q24 = numpy.round(accumulated * 2**24).astype(int)
+    (folder / "core_modulus.log").write_text("".join(f"{k + 1} {m} {a}\n" for k, (m, a) in enumerate(zip(logged, q24))))
+    return reference[0]
+
+
+def test_judged_run_settles_at_its_lag(tmp_path):
+    step = write_run(tmp_path)
+    result = loop_full.judge(tmp_path)
+    assert result["locked"] == 1
+    assert result["count_errors"] == 0
+    assert result["tracking_lag_ps"] == pytest.approx(250, abs=25)
+    assert result["vco_period_ps"] == pytest.approx(20e3 / 19.9, rel=1e-3)
+    assert result["first_reference_ns"] == pytest.approx(step * 1e9, abs=0.01)
+    assert 0 < result["settle_time_us"] < 3
+    assert result["vctrl_final"] == pytest.approx(0.61, abs=1e-3)
+    assert result["verdict"].startswith("locked")
+
+
+def test_judged_run_that_is_still_moving_is_not_locked(tmp_path):
+    write_run(tmp_path, tau=4e-6)
+    result = loop_full.judge(tmp_path)
+    assert result["settled"] == 0
+    assert result["locked"] == 0
+    assert "has not settled" in result["verdict"]
+
+
+def test_miscount_fails_a_settled_run(tmp_path):
+    write_run(tmp_path, wrong_count=120)
+    result = loop_full.judge(tmp_path)
+    assert result["count_errors"] >= 1
+    assert result["locked"] == 0
