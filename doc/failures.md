@@ -249,3 +249,7 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **Lock judged about zero on a run that had not settled.** The settling run stopped at 1.2 us, and locked asked for 35 cycles within half a VCO period of zero. At ss the residual was still falling through that window when the run ended, from +353 ps at 0.44 us to -476 ps at 1.14 us. A trial run lasted until the model's residual had settled: the model's step run came first, and the cycle from which its 5-cycle mean stays within 50 ps of its final value, 20 % more, and a hold of 50 cycles gave the settling run's length (204 cycles at tt, 251 at ss), and the settling run was judged on its own waves about its tracking lag, the mean residual over the hold. It settled at tt and ss, but for the comparison below it is not in this tree, which still stops at 1.2 us.
 - **The rule alone passes a short run at the undershoot.** Cut at 89 cycles, the model's tt residual passes the rule at its undershoot (a lag of -390 ps against -214 ps at the end of a 580-cycle run), because the trough stays within 50 ps for more than 50 cycles. The length therefore comes from the model's long run, never from the first hold that passes.
 - **The settling run's share of CPU tripled.** At 0.6 to 0.9 CPU-seconds a nanosecond, the longer runs took about 49 CPU-minutes at tt and 58 at ss, against 15 to 17 for 1.2 us. An analog copy of the oscillator for the waves (a dac_bridge at the ring's rate) cost 4.4 % of the Newton iterations; taking the oscillator's edges from eprint of its digital node instead moved the feedback edges by less than 0.5 ps over 400 ns. A time step limit of 1 ns instead of 100 ps saved another 2.4 % but moved the feedback edges by 2 ps and was not kept.
+
+## Full transistor loop
+
+- **The detector started one cycle off.** The full transistor loop at tt (make loop_full, extracted ring, commit 132bf3e) placed the first reference edge 2 ns ahead of the divider's third feedback edge with the pump enabled 1 ns before it, as the loop bench's run with behavioural blocks does. The divider's first two edges come before any reference edge, so that reference edge only reset the detector's standing dn, and the third feedback edge then set dn for 18 ns until the next reference edge. vctrl fell from 0.60 to 0.36 V in 80 ns, the ring slowed to 929 MHz, the loop slipped a cycle near 0.17 us and was still pulling in at 0.54 us (ring at 987 MHz, vctrl 0.56 V, residual rising by 0.2 ns a cycle). The run therefore judges lock after a slip from an 18 ns error of the other sign, not from a 2 ns step. The transistor check avoids this because its third feedback edge comes within the detector's reset, 0.5 ns after the first reference edge. A fix to try for the next run is the check's start, with the reference then shifted so that its second edge leads the fourth feedback edge by 2 ns; it was not run here.
