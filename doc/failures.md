@@ -284,3 +284,7 @@ The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in l
 - **Second attempt: every register that holds still in lock.** Nine more gates stop the written registers (enable: a bus write), the duty trim (a trim running, a command or a pulse to clear), both sides of the ratio crossing (a word to send or a request to take), the ratio ramp's target and distances (a load or a ramp under way) and both sides of each frequency counter (a window open, its answer due or its count to hand over). The ramp's ratio and step stay on the free-running fb_clk, since the ratio starts the longest fb_clk paths. Each enable is exactly the condition under which the registers behind it change, and the logic's testbenches, the reset test and the logic bench's 29 cases pass unchanged. Of the 1,669 flops, 1,160 are now behind 11 gates. The flow bench (make flow on one core, 3,259 CPU-seconds) gave 2.81 mW in lock: 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates. It routed with no violation, with setup and hold slack of 0.329 and 0.119 ns at the slow corner and 0.513 and 0.049 ns at the fast, and the gating checks' worst slack was 1.191 and 0.555 ns at the slow corner and 0.854 and 0.235 ns at the fast. The worst setup path at the slow corner is the ratio crossing's enable into its latch, reported against the latch's opening edge with no borrowing, while the latch could borrow another 2.40 ns. The design has 11,118 cells and 190,069 um2.
 - **What is left runs in lock.** Of the 2.81 mW, the triangle takes 0.72, the modulator 0.49 and the modulus register 0.09 (1.30 mW for 336 flops that must take every fb_clk edge with the spread on), the clock tree 0.67, the lock detector and its counter 0.22, the sequencer 0.14, the ramp's ratio and step 0.11 and the register file's read port and strobes 0.09 (OpenSTA per instance on the flow bench's activity). The modulator path alone is over 1.0 mW before its share of the tree, so no clock gating reaches the plan's figure with this kit's flops at 50 MHz. Meeting it would take a modulator and triangle with far fewer flops, or a lower fb_clk in lock, neither of which was tried.
 - **The table was not made smaller.** With their clocks gated, the band search's registers, the table's 704 flops among them, draw 0.4 uW together in lock, so storing the relock's counts in fewer bits would save area but no power in lock. It was not tried.
+
+## Full transistor loop
+
+- **The detector started one cycle off.** The full transistor loop at tt (make loop_full, extracted ring, commit 132bf3e) placed the first reference edge 2 ns ahead of the divider's third feedback edge with the pump enabled 1 ns before it, as the loop bench's run with behavioural blocks does. The divider's first two edges come before any reference edge, so that reference edge only reset the detector's standing dn, and the third feedback edge then set dn for 18 ns until the next reference edge. vctrl fell from 0.60 to 0.36 V in 80 ns, the ring slowed to 929 MHz, the loop slipped a cycle near 0.17 us and was still pulling in at 0.54 us (ring at 987 MHz, vctrl 0.56 V, residual rising by 0.2 ns a cycle). The run therefore judges lock after a slip from an 18 ns error of the other sign, not from a 2 ns step. The transistor check avoids this because its third feedback edge comes within the detector's reset, 0.5 ns after the first reference edge. A fix to try for the next run is the check's start, with the reference then shifted so that its second edge leads the fourth feedback edge by 2 ns; it was not run here.
