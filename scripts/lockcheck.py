@@ -134,6 +134,8 @@ def settled_tail(residual, bound, hold_cycles, band=SETTLE_BAND, average=AVERAGE
     count = len(residual)
     if count < hold_cycles + average:
         raise MeasurementError(f"{count} cycles, too few for a hold of {hold_cycles}")
+    if not numpy.all(numpy.isfinite(residual)):
+        raise MeasurementError("the residual holds a value that is not finite")
     means = numpy.convolve(residual, numpy.ones(average) / average, mode="valid")
     sums = numpy.cumsum(residual[::-1])[::-1]
     for first in range(average - 1, count - hold_cycles + 1):

@@ -20,8 +20,6 @@ CORNER = "tt"
 SPAN_NS = 4000
 PUMP_AFTER = -1e-9                    # pump enabled just ahead of the first reference edge
 HOLD_CYCLES = 50
-SETTLE_BAND = 50e-12                  # s, the 5-cycle mean about the hold's mean
-AVERAGE_CYCLES = 5
 CHECKPOINT_POLL = 60                  # s between looks at the waves
 STALE = ("core.txt", "core_modulus.log", "core.log", "run.json", "result.txt", "result_checkpoint.txt",
          "result_rejudged.txt")
@@ -29,42 +27,20 @@ STALE = ("core.txt", "core_modulus.log", "core.log", "run.json", "result.txt", "
 
 # JUDGEMENT
 
-def settled_hold(residual, bound, hold_cycles=HOLD_CYCLES, band=SETTLE_BAND, average=AVERAGE_CYCLES):
-    """First cycle of the longest tail over which the residual has settled, and the tail's mean.
-
-    Over the tail every 5-cycle mean (the cycle and the four before it) lies within band of
-    the tail's mean and every cycle within bound of it, and the tail holds hold_cycles or
-    more. None and the mean of the last hold_cycles when no tail does.
-    """
-    residual = numpy.asarray(residual, dtype=float)
-    count = len(residual)
-    if count < hold_cycles + average:
-        raise lockcheck.MeasurementError(f"{count} cycles, too few for a hold of {hold_cycles}")
-    if not numpy.all(numpy.isfinite(residual)):
-        raise lockcheck.MeasurementError("the residual holds a value that is not finite")
-    means = numpy.convolve(residual, numpy.ones(average) / average, mode="valid")
-    for first in range(average - 1, count - hold_cycles + 1):
-        lag = numpy.mean(residual[first:])
-        if numpy.all(numpy.abs(means[first - average + 1:] - lag) <= band) and \
-                numpy.all(numpy.abs(residual[first:] - lag) <= bound):
-            return first, float(lag)
-    return None, float(numpy.mean(residual[-hold_cycles:]))
-
-
 def judge(run_folder):
     """Lock from the run's waves and modulus log, as the plan defines it for the settling run.
 
     Times are taken from the first reference edge, where the phase error is applied.
     """
     waves, log = run_folder / "core.txt", run_folder / "core_modulus.log"
-    trace, counted = lockcheck.measure(waves, log, loop_bench.LATENCY, loop_bench.LOCK_BOUND, HOLD_CYCLES,
+    trace, counted = lockcheck.measure(waves, log, loop_bench.LATENCY, HOLD_CYCLES,
                                        loop_bench.RESET_TIME, loop_bench.PRIMING)
     columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)"])
     references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], numpy.max(columns["v(ref_clk)"]) / 2)
     step = references[0]
     run_length = columns["time"][-1] - step
     vco_period = counted["vco_period_ps"] * 1e-12
-    first, lag = settled_hold(trace["residual"], vco_period / 2)
+    first, lag = lockcheck.settled_tail(trace["residual"], vco_period / 2, HOLD_CYCLES)
     settled = first is not None
     locked = settled and counted["count_errors"] == 0
 
@@ -78,7 +54,7 @@ def judge(run_folder):
         "tracking_lag_ps": lag * 1e12,
         "residual_about_lag_max_ps": float(numpy.max(numpy.abs(trace["residual"][first:] - lag))) * 1e12
         if settled else float("nan"),
-        "residual_last_5_mean_ps": float(numpy.mean(trace["residual"][-AVERAGE_CYCLES:])) * 1e12,
+        "residual_last_5_mean_ps": float(numpy.mean(trace["residual"][-lockcheck.AVERAGE_CYCLES:])) * 1e12,
         "count_errors": counted["count_errors"],
         "vco_period_ps": counted["vco_period_ps"],
         "feedback_cycles": len(trace["time"]),
@@ -94,7 +70,7 @@ def judge(run_folder):
         words = f"not locked: the residual settled, but {counted['count_errors']} counts were wrong"
     else:
         words = (f"not locked: the residual has not settled {run_length * 1e9:.0f} ns after the step (no tail of "
-                 f"{HOLD_CYCLES} cycles or more holds its 5-cycle mean within {SETTLE_BAND * 1e12:.0f} ps of "
+                 f"{HOLD_CYCLES} cycles or more holds its 5-cycle mean within {lockcheck.SETTLE_BAND * 1e12:.0f} ps of "
                  "its own mean and every cycle within half a VCO period of it)")
     result["verdict"] = words
     return result

@@ -20,7 +20,7 @@ def settling(lag=300e-12, kick=2e-9, tau=30, noise=10e-12, cycles=CYCLES):
 
 def test_settled_residual_holds_about_its_lag():
     residual = settling()
-    first, lag = loop_full.settled_hold(residual, BOUND)
+    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
     assert lag == pytest.approx(numpy.mean(residual[first:]))
 
     # The hold starts where the decay of 1.7 ns is near 65 ps, and its mean keeps
@@ -31,25 +31,25 @@ def test_settled_residual_holds_about_its_lag():
 
 def test_residual_sweeping_through_the_bound_has_not_settled():
     residual = numpy.linspace(400e-12, -450e-12, CYCLES)
-    first, lag = loop_full.settled_hold(residual, BOUND)
+    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
     assert first is None
     assert lag == pytest.approx(numpy.mean(residual[-50:]))
 
 
 def test_hold_shorter_than_fifty_cycles_has_not_settled():
     residual = numpy.concatenate([numpy.full(CYCLES - 40, 600e-12), numpy.full(40, 300e-12)])
-    first, _ = loop_full.settled_hold(residual, BOUND)
+    first, _ = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
     assert first is None
 
 
 def test_one_cycle_outside_the_bound_starts_the_hold_after_it():
     residual = settling()
     residual[150] += 600e-12
-    first, lag = loop_full.settled_hold(residual, BOUND)
+    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
     assert first is None or first > 150
     residual = settling(cycles=300)
     residual[150] += 600e-12
-    first, _ = loop_full.settled_hold(residual, BOUND)
+    first, _ = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
     assert first is not None and first > 150
 
 
@@ -57,9 +57,9 @@ def test_garbled_residual_fails():
     residual = settling()
     residual[120] = numpy.nan
     with pytest.raises(lockcheck.MeasurementError):
-        loop_full.settled_hold(residual, BOUND)
+        lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
     with pytest.raises(lockcheck.MeasurementError):
-        loop_full.settled_hold(settling(cycles=40), BOUND)
+        lockcheck.settled_tail(settling(cycles=40), BOUND, loop_full.HOLD_CYCLES)
 
 
 def test_garbled_waves_fail(tmp_path):
