@@ -5,7 +5,7 @@ The plan was reviewed against the specification before design work, and a second
 reading of the plan added three cases (S1 to S3). The first loop was then reviewed
 (L1 to L9), and so was the plan for the logic and the model (M1 to M5). A third review
 read the landed design with the drawn ring (N1 to N9; the rows below carry all nine,
-and N5 and N8 are still open). Each row gives
+and N8 is still open). Each row gives
 the failing case, its severity, the fix that the design carries, and the test or run
 that covers it. A run named as not built yet, or a finding still open, stands in
 signoff/pending.
@@ -82,7 +82,11 @@ signoff/pending.
    * - R8
      - Modulator ripple through C2 gave 2.4 to 3.3 ps at Kvco / f of 0.45.
      - serious
-     - Lower crossover, Icp x R held, C2 kept at 1.8 pF or more.
+     - Lower crossover, Icp x R held, C2 kept at 1.8 pF or more. When the filter was
+       resized for the slow process with fast passives (N9), C2 went to 1.23 pF to keep
+       the pole three times above the highest crossover. The modulator's line stays
+       within its 1.5 ps budget: 1.078 ps at Kvco / f of 0.45 (model bench at ss on the
+       resized filter and the stronger boost).
      - period_jitter row of the model bench at ss, with the modulator's line printed on
        its own (jitter_modulator_ps).
    * - R9
@@ -172,7 +176,8 @@ signoff/pending.
        temperature, in place of the beta multiplier's; wider stage sources and narrower
        switches. The filter was recomputed from the measured Kvco / f (0.218 to 0.42)
        and stays at 28 kOhm, 42 pF and 1.8 pF (worst margin 59.9 degrees with R within
-       12 % and C within 10 %).
+       12 % and C within 10 %). It was resized later to 34.7 kOhm, 38.4 pF and 1.23 pF
+       for the crossings of the passives (N9).
      - Ring bench: top band 1.369 GHz at ss 125 C and 1.322 GHz at ss -40 C
        (range_high_cold), largest band step 4.21 %, smallest overlap 3.90 % at ss, on
        the wire-loaded schematic before the ring was drawn. After layout: row
@@ -354,33 +359,45 @@ signoff/pending.
      - crossings/goasc_crossings.toml, a configuration of the project's own outside
        signoff/, adds the six crossings of res and cap at wcs and bcs with the tt, ss
        and ff process, each at its process's supply and temperature; make crossings
-       runs them one at a time.
-     - doc/crossings.md: the model, pfdcp, vwin_offset, duty, ring and cp_enable benches
-       at the six crossings. Two rows miss at ss with the bcs passives: the phase margin
-       is 52.56 degrees (filter zero at 164 kHz from R 25.8 kOhm and C1 37.7 pF, ring
-       gain 0.107 GHz/V at the window top, crossover 256 kHz) and the band overlap
-       1.41 % (codes 55 and 56). Both stand open in signoff/pending.
+       runs them one at a time. The first run missed two rows at ss with the bcs
+       passives: the phase margin was 52.56 degrees (zero at 164 kHz, ring gain
+       0.107 GHz/V at the window top, crossover 256 kHz) and the band overlap 1.41 %
+       (the upper half's bands spanned 5.1 to 5.7 % of the window against carry steps
+       up to 3.9 %). The filter is now 34.7 kOhm, 38.4 pF and 1.23 pF (the longer R
+       raises the crossover and lowers the zero), and the ring's boost resistor is
+       11 kOhm in place of 27 kOhm with a wider first diode, which keeps the stages
+       starved up to the window top.
+     - doc/crossings.md: the model bench at the six crossings on both changes (worst
+       margin 56.57 degrees at ff_wcs, 63.81 at ss_bcs) and the ring bench (3.76 % at
+       ss_bcs, 3.13 % at -40 C, extracted ring); the model, pfdcp, vwin_offset, duty,
+       ring and cp_enable benches of the first run.
    * - N5
      - The settling run stopped at 1.2 us with the residual still moving; at ss the hold
        of 35 cycles was the residual sweeping through the +-500 ps bound, and lock was
        judged about zero rather than about the tracking lag of 200 to 300 ps.
      - serious
-     - Open. A run whose length comes from the model's step run (the cycle from which the
-       model's residual settles, 20 % more and a hold of 50 cycles, within 400 cycles),
-       judged on its own waves about the mean over the hold, was built and tried: at tt
-       and ss it settled (hold from 2.02 and 2.48 us, 103 and 127 cycles, tracking lag
-       -227.6 and -373.9 ps against the model's -245.0 and -391.4 ps), but
-       model_agreement read 135 % at tt, because the residual undershoots its final value
-       by 176 ps on transistors and by 204 ps in the model, on either side of the 10 %
-       settling band of 200 ps. It doubles the loop bench's CPU (about 215
-       CPU-minutes), and it was not run at ff, so it is not in this tree.
-     - signoff/pending row settling_run; the judgement's tests (a sweep through the
-       bound, a slow tail, a 300 ps lag, a short hold) were written with it.
+     - The settling run's length comes from the model's step run (the cycle from which
+       the model's residual settles, 20 % more and a hold of 50 cycles), and lock is
+       judged on the run's own waves about the mean over the hold. The model and the
+       transistors now start from the same 2 ns step as the detector sees it (the
+       reference buffer's delay is measured), and the model's pump carries the replica
+       amplifier's gain in lock, T / (T - overlap). The settling run takes a quarter of
+       the time points at chgtol 1e-15 with KLU, feedback edges within 1.5 ps of the
+       pump's tolerances.
+     - Rows lock_every_corner, model_agreement and tracking_lag_agreement at tt, ss and
+       ff (loop bench); the judgement's tests in tests/test_lockcheck.py (a sweep
+       through the bound must fail, a 300 ps lag must pass, a short hold must fail).
    * - N8
      - CI took 197 CPU-minutes against 150 before the flow, and 317 with it.
      - serious
      - Open. Time found in benches that repeat work, with no corner, sample, figure or
        tolerance dropped: routing settings that halve the flow's detailed routing, the
        model bench's block measurements and noise budget reusing its own runs, the
-       divider, pfdcp, ring, vwin_offset and duty benches simulating less repeated time.
+       divider, pfdcp, ring, vwin_offset and duty benches simulating less repeated time;
+       then the settling run at a quarter of its time points, the divider at 25 steps a
+       clock cycle, the window comparator's ramp from 30 mV below each tap, and no
+       plain-Newton iterations wasted at the duty and comparator benches' operating
+       points. The longer settling run of N5 is paid for inside the loop bench. What is
+       left is set by the tolerances and steps that the figures need, three attempts
+       are recorded in doc/failures.md, and CI stays over its budget.
      - The CPU line that CI prints (signoff/pending row ci_time).

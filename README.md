@@ -38,48 +38,52 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit f85b890 gave every figure below. It took 67 minutes on 8 cores and 310 CPU-minutes: 117 in the loop bench, 41 in the flow bench and 23 in the model bench.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit CI_COMMIT gave every figure below. It took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
-| lowest band at the low window end (GHz) | 0.345 | 0.279 (0.272 at -40 C) | 0.420 | at most 0.49 | ring bench, extracted ring |
-| highest band at the high window end (GHz) | 1.534 | 1.165 (1.125 at -40 C) | 1.963 | at least 1.0 | ring bench, extracted ring |
-| highest band at the high window end, drawn ring's own configuration (GHz) | 1.527 / 1.538 at -40 / 125 C | 1.126 / 1.166 at -40 / 125 C | 1.964 / 1.960 at -40 / 125 C | at least 1.0 at -40 and 125 C | ring configuration's bench (`benches/ring_top.sp`), Magic's netlist |
-| smallest overlap of adjacent bands (%) | 5.45 | 3.38 (3.48 at -40 C) | 7.04 | at least 3 | ring bench, extracted ring |
-| ring drift at codes 16 and 48 (%/K) | 0.005 | 0.028 | 0.039 | at most 0.1 | ring bench, extracted ring |
-| highest ring frequency, top band, vctrl at vdd (GHz) | 1.584 | 1.186 | 2.055 | counted by the divider | ring bench, extracted ring |
-| Kvco / f (1/V) | 0.272 to 0.302 | 0.214 to 0.286 | 0.299 to 0.348 | 0.20 to 0.45 planned | ring bench, extracted ring |
-| divider miscounts, every modulus at 1.1 times the ring's f_max | 0 at 1.741 GHz | 0 at 1.305 GHz | 0 at 2.260 GHz | 0 | divider bench, extracted ring for f_max |
-| static phase error, worst over the window (ps) | 13.3 | 35.1 (14.9 at -40 C) | 7.9 | under 60 | pfdcp bench, schematic |
-| static phase error, worst of 20 mismatch samples (ps) | 36.8 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | 50.06 | 50.32 (49.90 at -40 C) | 49.86 | 50 +- 2 | duty bench, extracted ring |
-| duty cycle after trim, 20 mismatch samples (%) | 48.89 to 51.40 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
-| clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, extracted ring |
-| vctrl step when the pump leaves disable (mV) | 0.20 | 0.41 | 0.11 | within 3 | cp_enable bench, schematic |
-| window comparator offset, worst of 20 samples (mV) | 6.92 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
-| down-spread at 1.0 / 0.5 GHz (%) | 0.853 / 0.863 | 0.857 / 0.861 | 0.851 / 0.863 | 0.75 to 0.95 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.23 / 13.63 | 16.29 / 13.62 | 16.12 / 13.56 | at least 12 / 10 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.54 / 5.96 | 8.43 / 5.93 | 8.62 / 5.97 | printed beside it | model bench, model of the extracted ring |
-| phase margin, worst band, ratio and lock point (deg) | 64.2 | 63.2 | 63.6 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.147 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
-| relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
-| closed loop locked (settling run and ten transistor cycles) | 1 (settling lock at 0.32 us, 44 cycles held, residual up to 418 ps; check 0 miscounts, 4 lead and 6 lag cycles judged, 0 wrong) | 1 (0.40 us, 40 held, up to 484 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | 1 (0.26 us, 47 held, up to 467 ps; check 0 miscounts, 4 and 6 judged, 0 wrong) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
-| model against the settling run on a 2 ns phase step (%) | 12.3 | 13.6 | 6.4 | within 20 | loop bench, model and settling run |
-| power of the analog blocks at 1.0 GHz (mW) | 3.00 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
-| logic bench failures (29 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
-| outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
-| routing violations of goasc_ctrl | 0 | | | 0 | flow bench, routed design |
-| setup / hold slack, slow corner alone (ns) | 0.392 / 0.240 | | | at least 0 | flow bench, routed design, OpenSTA with the slow Liberty and SPEF |
-| setup / hold slack, fast corner alone (ns) | 0.926 / 0.101 | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
-| logic power at 1.0 GHz (mW) | 6.57 | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
+| lowest band at the low window end (GHz) | {{v:range_low:tt:.3f}} | {{v:range_low:ss:.3f}} | {{v:range_low:ff:.3f}} | at most 0.49 | ring bench, extracted ring |
+| highest band at the high window end (GHz) | {{v:range_high:tt:.3f}} | {{v:range_high:ss:.3f}} ({{v:range_high_cold:ss temp=-40:.3f}} at -40 C) | {{v:range_high:ff:.3f}} | at least 1.0 | ring bench, extracted ring |
+| smallest overlap of adjacent bands (%) | {{v:band_overlap:tt:.2f}} | {{v:band_overlap:ss:.2f}} | {{v:band_overlap:ff:.2f}} | at least 3 | ring bench, extracted ring |
+| ring drift at codes 16 and 48 (%/K) | {{v:ring_drift:tt:.3f}} | {{v:ring_drift:ss:.3f}} | {{v:ring_drift:ff:.3f}} | at most 0.1 | ring bench, extracted ring |
+| highest ring frequency, top band, vctrl at vdd (GHz) | {{c:ring:tt:f_max_ghz:.3f}} | {{c:ring:ss:f_max_ghz:.3f}} | {{c:ring:ff:f_max_ghz:.3f}} | counted by the divider | ring bench, extracted ring |
+| Kvco / f (1/V) | {{c:ring:tt:kvco_per_f_min:.3f}} to {{c:ring:tt:kvco_per_f_max:.3f}} | {{c:ring:ss:kvco_per_f_min:.3f}} to {{c:ring:ss:kvco_per_f_max:.3f}} | {{c:ring:ff:kvco_per_f_min:.3f}} to {{c:ring:ff:kvco_per_f_max:.3f}} | 0.20 to 0.45 planned | ring bench, extracted ring |
+| divider miscounts, every modulus at 1.1 times the ring's f_max | {{v:divider_count:tt:.0f}} | {{v:divider_count:ss:.0f}} | {{v:divider_count:ff:.0f}} | 0 | divider bench, extracted ring for f_max |
+| static phase error, worst over the window (ps) | {{v:static_phase_error:tt:.1f}} | {{v:static_phase_error:ss:.1f}} ({{v:static_phase_error_cold:ss temp=-40:.1f}} at -40 C) | {{v:static_phase_error:ff:.1f}} | under 60 | pfdcp bench, schematic |
+| static phase error, worst of 20 mismatch samples (ps) | {{max:static_phase_error_mismatch:.1f}} | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
+| duty cycle after trim at 1.0 GHz (%) | {{v:duty_cycle:tt:.2f}} | {{v:duty_cycle:ss:.2f}} ({{v:duty_cycle_cold:ss temp=-40:.2f}} at -40 C) | {{v:duty_cycle:ff:.2f}} | 50 +- 2 | duty bench, extracted ring |
+| duty cycle after trim, 20 mismatch samples (%) | {{min:duty_cycle_mismatch:.2f}} to {{max:duty_cycle_mismatch:.2f}} | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
+| clk_out edges while clk_en is low, synchroniser set at start | {{v:gate_stray_edges:tt:.0f}} | {{v:gate_stray_edges:ss:.0f}} | {{v:gate_stray_edges:ff:.0f}} | 0 | gate_start bench, extracted ring |
+| vctrl step when the pump leaves disable (mV) | {{v:cp_enable_shift:tt:.2f}} | {{v:cp_enable_shift:ss:.2f}} | {{v:cp_enable_shift:ff:.2f}} | within 3 | cp_enable bench, schematic |
+| window comparator offset, worst of 20 samples (mV) | {{max:vwin_offset:.2f}} | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
+| down-spread at 1.0 / 0.5 GHz (%) | {{v:spread_1g0:tt:.3f}} / {{v:spread_0g5:tt:.3f}} | {{v:spread_1g0:ss:.3f}} / {{v:spread_0g5:ss:.3f}} | {{v:spread_1g0:ff:.3f}} / {{v:spread_0g5:ff:.3f}} | 0.75 to 0.95 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | {{v:peak_reduction_1g0:tt:.2f}} / {{v:peak_reduction_0g5:tt:.2f}} | {{v:peak_reduction_1g0:ss:.2f}} / {{v:peak_reduction_0g5:ss:.2f}} | {{v:peak_reduction_1g0:ff:.2f}} / {{v:peak_reduction_0g5:ff:.2f}} | at least 12 / 10 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | {{c:model:tt:peak_detector_1g0_db:.2f}} / {{c:model:tt:peak_detector_0g5_db:.2f}} | {{c:model:ss:peak_detector_1g0_db:.2f}} / {{c:model:ss:peak_detector_0g5_db:.2f}} | {{c:model:ff:peak_detector_1g0_db:.2f}} / {{c:model:ff:peak_detector_0g5_db:.2f}} | printed beside it | model bench, model of the extracted ring |
+| phase margin, worst band, ratio and lock point (deg) | {{v:phase_margin:tt:.1f}} | {{v:phase_margin:ss:.1f}} | {{v:phase_margin:ff:.1f}} | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
+| period jitter at 1.0 GHz (ps rms, estimate) | | {{v:period_jitter:ss:.3f}} | | under 4 | model bench, noise budget on the extracted ring (estimate) |
+| relock from 0.5 to 1.0 GHz with the band table (us) | {{v:relock:tt:.2f}} | {{v:relock:ss:.2f}} | {{v:relock:ff:.2f}} | 5, stretch | model bench, model of the extracted ring |
+| closed loop locked (settling run and ten transistor cycles) | {{v:lock_every_corner:tt:.0f}} (held from {{c:loop:tt:settle_lock_time_us:.2f}} us, {{c:loop:tt:settle_held_cycles:.0f}} cycles) | {{v:lock_every_corner:ss:.0f}} ({{c:loop:ss:settle_lock_time_us:.2f}} us, {{c:loop:ss:settle_held_cycles:.0f}} cycles) | {{v:lock_every_corner:ff:.0f}} ({{c:loop:ff:settle_lock_time_us:.2f}} us, {{c:loop:ff:settle_held_cycles:.0f}} cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
+| tracking lag, settling run / model (ps) | {{c:loop:tt:tracking_lag_ps:.1f}} / {{c:loop:tt:model_tracking_lag_ps:.1f}} | {{c:loop:ss:tracking_lag_ps:.1f}} / {{c:loop:ss:model_tracking_lag_ps:.1f}} | {{c:loop:ff:tracking_lag_ps:.1f}} / {{c:loop:ff:model_tracking_lag_ps:.1f}} | within 20 % | loop bench, model and settling run |
+| model against the settling run on a 2 ns phase step (%) | {{v:model_agreement:tt:.2f}} | {{v:model_agreement:ss:.2f}} | {{v:model_agreement:ff:.2f}} | within 20 | loop bench, model and settling run |
+| power of the analog blocks at 1.0 GHz (mW) | {{v:power:tt:.2f}} | | | under 12 | loop bench, ten transistor cycles, extracted ring |
+| logic bench failures (29 cases, assertion messages counted) | {{v:logic_bench:tt:.0f}} | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
+| outputs unknown after reset | {{v:logic_reset:tt:.0f}} | | | 0 | reset test, Icarus |
+| routing violations of goasc_ctrl | {{v:logic_routing:tt:.0f}} | | | 0 | flow bench, routed design |
+| setup / hold slack, slow corner alone (ns) | {{v:logic_setup_slow:tt:.3f}} / {{v:logic_hold_slow:tt:.3f}} | | | at least 0 | flow bench, routed design, OpenSTA with the slow Liberty and SPEF |
+| setup / hold slack, fast corner alone (ns) | {{v:logic_setup_fast:tt:.3f}} / {{v:logic_hold_fast:tt:.3f}} | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
+| logic power at 1.0 GHz (mW) | {{c:flow:tt:power_mw:.2f}} | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
 
-The period-jitter estimate at ss splits into the ring (0.612 ps), the modulator's quantization through the loop (0.350 ps, 0.723 ps at Kvco / f of 0.45), the pump, filter and reference (0.013 ps) and the buffer (0.905 ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin.
+The period-jitter estimate at ss splits into the ring ({{c:model:ss:jitter_ring_ps:.3f}} ps), the modulator's quantization through the loop ({{c:model:ss:jitter_modulator_ps:.3f}} ps, {{c:model:ss:jitter_modulator_kvco_045_ps:.3f}} ps at Kvco / f of 0.45), the pump, filter and reference ({{c:model:ss:jitter_pump_filter_ref_ps:.3f}} ps) and the buffer ({{c:model:ss:jitter_buffer_ps:.3f}} ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin. The filter's C2 is 1.23 pF, under the 1.8 pF that the design review's ripple finding (R8) kept, because the filter was resized for the crossings of the passives; the modulator's line stays inside its 1.5 ps budget.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (five vctrl points, two of them close about the lock point) and the divider counting in Icarus with the delay of the transistor divider. It starts 2 ns behind the reference at a ratio of 19.9 with the spread on, and runs 1.2 us with the pump's charge tolerances. The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes, so no separate start run is needed. `locked` is 1 only if the settling run holds its residual phase error (the phase error less the modulator's logged accumulated error) within half a VCO period for 35 reference cycles to the end with every count right, and the check counts right in every cycle and corrects the right way in at least three judged cycles of each sign. The 1.2 us run ends before the residual has settled: at ss it is still falling through the bound when the run ends (design review, finding N5). A run that goes on until the residual has settled and judges the hold about the tracking lag is not in this tree yet, and stands open in `signoff/pending` with its trial figures.
+The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (five vctrl points, two of them close about the lock point) and the divider counting in Icarus with the delay of the transistor divider. It starts from a 2 ns phase step as the detector sees it (the reference buffer's delay is measured first) at a ratio of 19.9 with the spread on. Its length comes from the model's step run at the same corner: the cycle from which the model's residual settles, 20 % more, and a hold of 50 reference cycles. The settling run is judged on its own waves. `locked` is 1 only if its residual (the phase error less the modulator's logged accumulated error) holds its 5-cycle mean within 50 ps of the mean over the hold for at least 50 cycles to the end, every cycle of the hold lies within half a VCO period of that mean, every count is right, and the ten-cycle check counts right in every cycle and corrects the right way in at least three judged cycles of each sign. The mean over the hold is the tracking lag that the triangle's ramp leaves, and the bench prints it beside the model's lag over the same cycles (row tracking_lag_agreement). The settling run uses a charge tolerance of 1 fC with the default relative tolerance and KLU, which puts the feedback edges within 1.5 ps of the pump's own tolerances at a quarter of the time points (Design failures, section Settling run length and lock about the tracking lag). The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes.
+
+The model's pump carries the replica amplifier's effect: the amplifier sets the up source so that the dump node takes no mean current, which raises the pump's gain in lock by T / (T - overlap), about 3 % at tt. Without it the model's lag sat 7 % above the transistors' and its undershoot deeper.
 
 ![Lock transient](doc/lock_transient.png)
+
+`make loop_full` runs the closed loop at tt with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, for 4 us from the loop bench's preset at a ratio of 19.9 with the spread on, and judges it as the settling run is judged. It is a one-off run outside CI, at the core deck's default tolerances and 50 steps a ring period, and it costs about 4.4 CPU-seconds a simulated nanosecond, so 4 us take about 5 CPU-hours. FULL_STATUS
 
 ## Ring layout
 
@@ -87,13 +91,13 @@ The closed loop on transistors costs about 35 ms of CPU a time point, so the loo
 
 The ring is drawn by `layout/ring.py`, a short KLayout script that places the kit's parameterised cells (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1) and seven of the kit's inverters, wires them on Metal1 to TopMetal1 and labels the ports; the picture above comes from the same script (`make plots`). Along the bottom lie the four rppd resistors; above them the nmos row, a channel of Metal3 tracks, the pmos row under its n-well tap, a second channel, and the row of bank switches with the decode inverters at its left end. Each stage has its own column: source, switch and load copy in the pmos row, sink and switch in the nmos row, and above its switches the 40 fF capacitor with the 31 unit capacitors of its bank, their top plates joined by TopMetal1 strips over the unit columns. The V-to-I, diodes and temperature balance sit at the left end. Every stage node has a track on either side that is empty under the stages.
 
-The drawn ring is 157.8 by 66.8 um, 10,539 um2, and Magic extracts 580 fF of wiring capacitance in all, 40 to 42 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only). DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
+The drawn ring is 159.6 by 66.8 um, 10,656 um2 (`make layout`). Before its boost branch was widened for the crossings, Magic extracted 580 fF of wiring capacitance in all, 40 to 42 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only). DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
 
 ![Tuning curves](doc/tuning_curve.png)
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The crossings (slow and cold, fast and hot at low supply, typical at both temperature ends, and the res and cap corners against each process) are recorded in doc/crossings.md. The passives' crossings come from a configuration of their own, `crossings/goasc_crossings.toml`, which `make crossings` runs outside CI. At the slow process with the fast passives the phase margin is 52.56 degrees (model bench) and the band overlap 1.41 % (ring bench, extracted ring), both under their limits, in the crossings' run on the circuits before the duty sensor's offset. Every other row run there is met at the six crossings. Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
+The crossings (slow and cold, fast and hot at low supply, typical at both temperature ends, and the res and cap corners against each process) are recorded in doc/crossings.md. The passives' crossings come from a configuration of their own, `crossings/goasc_crossings.toml`, which `make crossings` runs outside CI. The first run missed the phase margin (52.56 degrees) and the band overlap (1.41 %) at the slow process with the fast passives. The filter is now 34.7 kOhm, 38.4 pF and 1.23 pF (28 kOhm, 41.9 pF and 1.89 pF before), and the ring's boost branch is stronger (11 kOhm in place of 27 kOhm, with a wider first diode), which keeps the upper half's stages starved up to the top of the window. On both changes the worst margin at the six crossings is 56.57 degrees at ff_wcs and the band overlap at ss_bcs 3.76 % (3.13 % at -40 C), model and ring benches outside CI. Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
 
 ## Logic
 
@@ -129,9 +133,9 @@ The routed design is then timed by OpenSTA with one corner loaded at a time, its
 | ref_clk | 20 ns | 20 ns | 50 MHz reference |
 | m[4:0] to the divider | 3 ns after fb_clk | 3 ns after fb_clk | the divider's window for the next modulus |
 
-In the flow bench's run in CI, goasc_ctrl is 11,054 cells (188,458 um2 of cells in a die 654 um square), 1,669 of them flops, 704 in the band table. It routes with no violation, and m settles 1.85 ns after fb_clk at the slow corner against 3 ns. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench takes 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow).
+In the flow bench's run in CI, goasc_ctrl is {{c:flow:tt:cells:.0f}} cells ({{c:flow:tt:area_um2:.0f}} um2 of cells), 1,669 of them flops, 704 in the band table, and it routes with no violation. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench takes 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow).
 
-The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF. The 6.57 mW are 4.7 mW in the registers, 1.5 mW in the clock tree and 0.3 mW in the gates (flow bench in CI, zero-delay activity, so glitches are not counted). The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. This is still far over the 1.0 mW that the plan gave the logic, and with the analog blocks' 3.00 mW the clock generator draws about 9.6 mW, under the specification's 12 mW. Every flop, the 704 of the band table included, is clocked at 50 MHz, and the table and the search registers are idle in lock, so clock gating is the cure. The kit's clock-gate cell is on the platform's don't-use list, so it stands as an open finding in `signoff/pending`.
+The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF (zero-delay activity, so glitches are not counted). Every register that holds still in lock is clocked through a gate of two kit cells, an sg13g2_dllrq_1 latch that is open while the clock is low and an sg13g2_and2_1 (`rtl/clock_gate.sv`), because the kit's own clock-gate cell is on the platform's don't-use list: the band table and the search, the written registers, the duty trim, the ratio crossing and the ramp's target, and the frequency counters, 1,160 of the 1,669 flops behind 11 gates. The clock-tree synthesis builds a tree behind each gate, and OpenSTA checks each gate's enable (path group "gated clock") besides the latch's own setup. The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. The {{c:flow:tt:power_mw:.2f}} mW of the flow bench in CI are 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates in the flow bench's run of commit 1c01c36 on one core (OpenSTA by group, with the same logic), and with the analog blocks' {{v:power:tt:.2f}} mW the clock generator draws about TOTAL_POWER mW, under the specification's 12 mW. What is left runs on every fb_clk edge in lock: the triangle, the modulator and the modulus register take 1.30 mW (336 flops) and the clock tree 0.67 mW, so the 1.0 mW that the plan gave the logic is out of reach with these flops, and it stands in `signoff/pending` with the three attempts (Design failures, section Logic's power in lock).
 
 
 ## Planted faults
@@ -141,7 +145,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/fault
 | fault | slip | caught by |
 |---|---|---|
 | buffer_sync_reset_tied_high | the output gate's synchroniser with its reset tied high, so a flop that powers up set passes a pulse | gate_stray_edges (gate_start bench) |
-| lpf_c1_length_from_c2 | C1 of the filter given C2's side as its length (8.8 pF in place of 41.9 pF) | phase_margin_typical, the phase margin row held at tt (32.9 degrees against 55, model bench at tt on a patched copy) |
+| lpf_c1_length_from_c2 | C1 of the filter given C2's side as its length (6.7 pF in place of 38.4 pF) | phase_margin_typical, the phase margin row held at tt (FAULT_PM degrees against 55, model bench at tt on a patched copy) |
 | logic_gate_after_reference_loss | the output gate no longer follows the reference monitor, so clk_en stays high after the reference stops | logic bench case logic_ref_loss |
 | ring_stage_top_via_missing | the cut between each stage node and its capacitor bar left out of the drawing script | the ring configuration's LVS |
 

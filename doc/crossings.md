@@ -34,20 +34,20 @@ The runs below were made on commit 3aeb643 (tree ff6d3d3), by `CORNERS="tt_wcs t
 
 ### Phase margin and the filter
 
-The filter was resized after the runs above, because ss_bcs missed the margin with the first sizes. The rows below come from the model bench on the filter of commit f25fa8d (R 135 um long at 1 um width, C1 160 by 160 um, C2 28 by 28 um), run with `signoff sim crossings/goasc_crossings.toml model --corner CROSSING -j 1`, two at a time. In the typical table the filter now fits to R = 34.74 kOhm, C1 = 38.44 pF and C2 = 1.229 pF, and the margin is 66.89 degrees at tt (64.17 with the first sizes).
+The filter and the ring were both changed after the runs above, because ss_bcs missed the margin and the band overlap there. The filter is now R 135 um long at 1 um width, C1 160 by 160 um and C2 28 by 28 um (34.74 kOhm, 38.44 pF and 1.229 pF in the typical table), and the ring's boost branch is stronger (circuits/ring.spice, boost resistor 11 kOhm in place of 27 kOhm), which raises the upper half's gain. The rows below come from the model bench on both changes together (commit da29ab2 with the divider deck's 40 ns run of b18deb1), run with `signoff sim crossings/goasc_crossings.toml model --corner CROSSING -j 1` two or three at a time. ss_wcs and ff_bcs give the same figures as CI's ss and ff.
 
 | crossing | R (kOhm) | C1 (pF) | C2 (pF) | zero (kHz) | phase margin (deg) | band, ratio, vctrl (V) | crossover (MHz) | limit | result | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_wcs | 38.20 | 42.28 | 1.346 | 99 | 65.42 | 32, 12.54, 0.47 | 0.851 | at least 55 | met | 328 |
-| tt_bcs | 31.27 | 34.60 | 1.112 | 147 | 66.89 | 39, 19.86, 0.80 | 0.609 | at least 55 | met | 328 |
-| ss_wcs | 38.97 | 42.30 | 1.354 | 97 | 67.22 | 24, 9.85, 0.58 | 0.671 | at least 55 | met | 304 |
-| ss_bcs | 31.90 | 34.61 | 1.123 | 144 | 59.34 | 51, 19.72, 0.76 | 0.297 | at least 55 | met | 333 |
-| ff_wcs | 37.86 | 42.28 | 1.343 | 99 | 62.57 | 32, 13.78, 0.50 | 1.066 | at least 55 | met (arithmetic) | 294 |
-| ff_bcs | 30.99 | 34.60 | 1.108 | 148 | 66.20 | 32, 18.38, 0.50 | 0.991 | at least 55 | met | 323 |
+| tt_wcs | 38.20 | 42.28 | 1.346 | 99 | 60.50 | 32, 11.49, 0.40 | 1.193 | at least 55 | met | 330 |
+| tt_bcs | 31.27 | 34.60 | 1.112 | 147 | 65.53 | 32, 15.14, 0.40 | 1.074 | at least 55 | met | 306 |
+| ss_wcs | 38.97 | 42.30 | 1.354 | 97 | 64.30 | 32, 10.16, 0.38 | 0.915 | at least 55 | met | 284 |
+| ss_bcs | 31.90 | 34.61 | 1.123 | 144 | 63.81 | 52, 19.97, 0.76 | 0.402 | at least 55 | met | 317 |
+| ff_wcs | 37.86 | 42.28 | 1.343 | 99 | 56.57 | 32, 12.50, 0.42 | 1.457 | at least 55 | met | 338 |
+| ff_bcs | 30.99 | 34.60 | 1.108 | 148 | 62.73 | 32, 16.74, 0.42 | 1.386 | at least 55 | met | 318 |
 
-At ff_wcs the model bench stopped in its divider deck, before the margin, with the first sizes and with the new ones alike (see Open). Its row is the margin that model/phase_margin.py computes from the ring, pump and filter outputs that the same run had already written, and it is not a bench figure. The other model rows (spread, peak reduction, relock) were met at the five other crossings.
+The spread, peak reduction and relock rows were met at every crossing. With the first filter and ring (R 28.06 kOhm, C1 41.88 pF, C2 1.889 pF at tt) ss_bcs gave 52.56 degrees at the top of the window (vctrl 0.76 V) and a ratio near 20. There the ring's gain had flattened to 0.107 GHz/V, so the crossover fell to 256 kHz while the bcs passives lifted the zero to 164 kHz, only 1.56 times below it. The longer R raises the crossover and lowers the zero together, and the stronger boost keeps the ring's gain at the top of the window, so at ss_bcs the crossover is now 2.8 times the zero. The worst point has moved to the bottom of the window in band 32, where the stronger boost raises the gain most: at ff_wcs the crossover reaches 1.46 MHz against a pole near 3.2 MHz, and the margin is 56.57 degrees, the least of the six. The filter alone gave 59.34 degrees at ss_bcs and 62.57 degrees at ff_wcs (the latter computed from the run's tables, since the divider deck then stopped there), and the ring alone 57.83 degrees at ss_bcs.
 
-With the first sizes (R 28.06 kOhm, C1 41.88 pF, C2 1.889 pF at tt) ss_bcs gave 52.56 degrees at the top of the window (vctrl 0.76 V) and a ratio near 20. There the ring's gain has flattened to 0.107 GHz/V, so the crossover fell to 256 kHz while the bcs passives lifted the zero to 164 kHz, only 1.56 times below it. The longer R raises the crossover and lowers the zero together, so at ss_bcs the crossover is now 2.06 times the zero. C2 was made smaller to keep the pole three times above the highest crossover (1.07 MHz at ff_wcs), and C1 slightly smaller to keep the zero near its old place. The cap_cmim area of C1 and C2 is 26,384 um2, against 29,114 um2 before. A larger C1 alone also gives the margin (58.0 and 60.1 degrees at ss_bcs for sides of 190 and 200 um, computed from the ss_bcs run's table), but it lowers the zero, lengthens the tail of the step response and adds to the tracking lag.
+C2 is 1.23 pF, under the 1.8 pF that the design review's ripple finding (R8) asked for. The modulator's line of the jitter budget at Kvco / f of 0.45, which that finding budgets at 1.5 ps, is 1.078 ps with both changes (model bench at ss, 1.374 ps in all against 4). The cap_cmim area of C1 and C2 is 26,384 um2, against 29,114 um2 before. A larger C1 alone also gives the margin (58.0 and 60.1 degrees at ss_bcs for sides of 190 and 200 um, computed from the first ss_bcs run's table), but it lowers the zero, lengthens the tail of the step response and adds to the tracking lag.
 
 We compared the model's step runs (model/run_model.py step, band 48, vctrl 0.632 V, ratio 19.9, 2 ns step, 12 us) on the tt table with each filter. The first and new sizes use the tables of the model bench runs at tt before and after the change, and the two larger C1 use the first run's table with the candidate filter fitted by the model's own filter deck (an AC run, no bench). The figure is the cycle from which the 5-cycle mean of the residual stays within 50 ps of its final value.
 
@@ -103,9 +103,9 @@ Each bench runs nominal. signoff sim also runs a bench's -40 C row at every corn
 - The detector under mismatch at ss -40 C holds 55.7 ps on its worst sample, 4.3 ps inside the limit. Its two output drivers trade this corner against ss 125 C (35.1 ps nominal there), so the margin cannot be moved to the cold corner without spending the hot one.
 - The divider bench first failed at ss, 1.14 V, -40 C on the extracted ring: it read the ring's highest frequency from the rising edges of 3 ns, which held only three edges at 1.16 GHz. It now counts them over 5 ns.
 - The divider bench's earlier failure at ff, 1.14 V, 125 C was the bench's own: its counting passes kept the parked ring with the initial condition that starts it, against the ring's hold device. The ring now sits only in the run that measures it.
-- The slow process with the bcs passives (ss_bcs) misses the ring's band overlap at 1.41 % against 3 % (2.93 % at -40 C), which comes with the ring's flat gain near 1 GHz at this crossing. Its phase margin, 52.56 degrees with the first filter, is 59.34 degrees with the resized one.
-- The model bench stops at ff_wcs in its divider deck ("measure tout when(WHEN) : out of interval"), with either filter, so no model row is printed there. The deck has read the second and third fb_clk edges of a 32 ns run since commit 29ed6bb, which came after the crossings' runs of commit 3aeb643, where ff_wcs passed. Run by hand to 60 ns at ff_wcs, a copy of the deck gives the third edge at 32.67 ns, past the stop. The deck is unchanged in this tree.
-- The block benches in the table above ran on the first filter. Only pfdcp, whose deck holds the filter, was run again with the new sizes, at tt alone: 14.65 ps nominal (13.28 ps with the first sizes), 9.62 to 36.16 ps over 20 mismatch samples (10.07 to 36.83 ps) and 8.24 ps at -40 C (8.07 ps), all under 60 ps.
+- The slow process with the bcs passives (ss_bcs) missed the ring's band overlap at 1.41 % against 3 % (2.93 % at -40 C) with the first ring. The upper half's bands spanned only 5.1 to 5.7 % of the window there, because the stages stop being current-starved near the top of the window, while the bank's carries step by up to 3.9 %. No change of the bank alone reaches 3 % (1.60 % with bit 3 at its ideal weight, 2.47 % with a binary bank and 2.73 % with a binary bank 13 % smaller, computed from the measured table). The stronger boost branch gives 3.76 % (3.13 % at -40 C), and its figures at the crossings are in the ring rows below.
+- The model bench stopped at ff_wcs in its divider deck ("measure tout when(WHEN) : out of interval"), because the deck's 32 ns run ended before the third fb_clk edge (32.67 ns there). The deck now runs 40 ns (commit b18deb1), which holds the third edge at any power-up state, and ff_wcs gives every model row.
+- The detector, duty, window comparator and enable benches at the crossings ran on the first filter and ring. Only pfdcp, whose deck holds the filter, was run again with the new filter, at tt alone and before the ring changed: 14.65 ps nominal (13.28 ps with the first sizes), 9.62 to 36.16 ps over 20 mismatch samples (10.07 to 36.83 ps) and 8.24 ps at -40 C (8.07 ps), all under 60 ps.
 - The period-jitter row is not measured at any crossing, because the model bench runs its noise budget only at the corner named ss.
 - Sample 19 of the window comparator's 20 mismatch samples at tt_wcs gave no figure: ngspice stopped with "Timestep too small" at xvwin.ck_n at 446 ns, the instant the lower comparator decides. CI's 20 samples at tt all give a figure. The sample's own deck, run again by hand outside signoff, stops at the same instant. With typical passives it reads 5.03 mV, and at tt_wcs with Gear integration in place of the trapezoidal rule it reads 5.15 mV, so the stop is the integration at the latch's decision and not a comparator that fails to switch. These two runs are a diagnosis only and stand in for no row, and the bench is unchanged.
 - Not run at the passive crossings: the mismatch samples of the detector, duty and window comparator benches (except the window comparator's at tt_wcs), and the loop, divider and gate_start benches.
