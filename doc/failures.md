@@ -218,6 +218,13 @@ Each entry is a failure met while building the loop, with its cause and the fix 
 - **A clock tree of sg13g2_buf_16.** Without a buffer list the clock tree used sg13g2_buf_16 alone (378 of them), which took 4.1 of the 9.2 mW of logic power. With sg13g2_buf_4 the routed design measures 6.6 mW and its worst skew after placement grows from 0.13 to 0.20 ns. The rest is mostly the flops' own clock power (4.7 mW at 50 MHz for 1,669 flops), which only clock gating removes.
 - **A load reached through a diode's pin.** The detailed router connected reg_we and test_mode to their input buffers through the Metal1 pin of an antenna diode. The extraction does not follow a cell's pin metal, so OpenSTA listed those drivers as partially annotated, and flow/sta.tcl stopped on a port name in that list. It now reads the diode nets from the DEF (the Verilog netlist leaves the diodes out) and lists such loads apart; on a net without a diode they still count as drivers without parasitics.
 
+## Logic flow CPU time
+
+We ran the flow on one core on the design with the clock gates (11,100 cells) to see where its time goes. Global routing itself takes 5 s and ends without overflow, with Metal2 at 59 % of its derated tracks, so there are no congestion iterations to cut. The global route stage's 456 CPU-seconds are its pin access (334 s) and the repairs after it. The first detailed route takes 1,536 s: iteration 0 551 s, leaving 2,033 violations (Metal2 spacing 710, Metal2 shorts 249, 961 rechecks at worker edges, little above Metal2), then 493, 347 and 142 s for 326, 239 and 5. One net then fails its antenna check, and the diode that goes in makes the router run again, with its own pin access (399 s) and passes over every worker (the first of them 203 s, leaving 10 violations).
+
+- **Antenna margin at global routing.** A second repair after the stock one, `repair_antennas -diode_only -ratio_margin 30`, found no net within 30 % of a limit, so the net that fails after detailed routing is far from its limit in the global routes and is pushed over by the detailed router's own wiring. It cost 31 s and was dropped.
+- **Rerun without pin access.** With `-no_pin_access` on the rerun after the diode, OpenROAD aborted in the router's guide processing (an out-of-range frPinAccess index in GuideProcessor::coverPins), because a diode placed after detailed routing has no access points. Diodes placed in the global route stage do get them. The rerun keeps its own pin access.
+
 ## Duty trim rounding and the duty bench's decisions
 
 - **The trim kept the largest code below the decision.** The model's sensor decided high above exactly 50 %, so on the committed tt table the search ended on code 7 (49.34 %) with code 8 at 50.01 %. The sensor now leaks each first node through 400 kOhm to a tap 1.5 % of vdd beyond mid-supply, which moves the decision up by a ratio of rppd resistors, and the model decides at 50.38 %, the sensor's decision at tt in the duty_decision bench.
