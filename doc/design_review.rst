@@ -163,11 +163,14 @@ signoff/pending.
      - The loop decks kept the default 10 fC charge tolerance, which moves the pump's
        zero-charge skew by about 90 ps.
      - moderate
-     - The loop decks set chgtol=1e-18 and reltol=1e-4, as the pfdcp deck does.
+     - The loop decks set tighter tolerances than the default: the settling run now
+       chgtol=1e-15 with KLU (feedback edges within 1.5 ps of chgtol=1e-18 and
+       reltol=1e-4 over a whole ss run), the pfdcp deck the pump's own.
      - Settling run at ss on the ring of the time, default tolerances against the
        pfdcp ones: residual -61.3 and -57.3 ps at the end, largest 467 and 446 ps. The
-       ten-cycle transistor check keeps the default tolerances for its CPU time (pending
-       row loop_check_tolerances).
+       ten-cycle transistor check keeps the default tolerances for its CPU time; make
+       loop_check_tolerances ran it at both from one settled state at tt and gave the
+       same verdict, counts and judged cycles (doc/crossings.md, Check tolerances).
    * - L5
      - The wire-loaded ring reached 1.213 GHz at ss 125 C and 1.004 GHz at ss -40 C,
        too little headroom for the drawn ring.

@@ -38,42 +38,42 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit CI_COMMIT gave every figure below. It took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit b3ad763 gave every figure below. It took 64 minutes on 8 cores and 295 CPU-minutes. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
-| lowest band at the low window end (GHz) | {{v:range_low:tt:.3f}} | {{v:range_low:ss:.3f}} | {{v:range_low:ff:.3f}} | at most 0.49 | ring bench, extracted ring |
-| highest band at the high window end (GHz) | {{v:range_high:tt:.3f}} | {{v:range_high:ss:.3f}} ({{v:range_high_cold:ss temp=-40:.3f}} at -40 C) | {{v:range_high:ff:.3f}} | at least 1.0 | ring bench, extracted ring |
-| smallest overlap of adjacent bands (%) | {{v:band_overlap:tt:.2f}} | {{v:band_overlap:ss:.2f}} | {{v:band_overlap:ff:.2f}} | at least 3 | ring bench, extracted ring |
-| ring drift at codes 16 and 48 (%/K) | {{v:ring_drift:tt:.3f}} | {{v:ring_drift:ss:.3f}} | {{v:ring_drift:ff:.3f}} | at most 0.1 | ring bench, extracted ring |
-| highest ring frequency, top band, vctrl at vdd (GHz) | {{c:ring:tt:f_max_ghz:.3f}} | {{c:ring:ss:f_max_ghz:.3f}} | {{c:ring:ff:f_max_ghz:.3f}} | counted by the divider | ring bench, extracted ring |
-| Kvco / f (1/V) | {{c:ring:tt:kvco_per_f_min:.3f}} to {{c:ring:tt:kvco_per_f_max:.3f}} | {{c:ring:ss:kvco_per_f_min:.3f}} to {{c:ring:ss:kvco_per_f_max:.3f}} | {{c:ring:ff:kvco_per_f_min:.3f}} to {{c:ring:ff:kvco_per_f_max:.3f}} | 0.20 to 0.45 planned | ring bench, extracted ring |
-| divider miscounts, every modulus at 1.1 times the ring's f_max | {{v:divider_count:tt:.0f}} | {{v:divider_count:ss:.0f}} | {{v:divider_count:ff:.0f}} | 0 | divider bench, extracted ring for f_max |
-| static phase error, worst over the window (ps) | {{v:static_phase_error:tt:.1f}} | {{v:static_phase_error:ss:.1f}} ({{v:static_phase_error_cold:ss temp=-40:.1f}} at -40 C) | {{v:static_phase_error:ff:.1f}} | under 60 | pfdcp bench, schematic |
-| static phase error, worst of 20 mismatch samples (ps) | {{max:static_phase_error_mismatch:.1f}} | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | {{v:duty_cycle:tt:.2f}} | {{v:duty_cycle:ss:.2f}} ({{v:duty_cycle_cold:ss temp=-40:.2f}} at -40 C) | {{v:duty_cycle:ff:.2f}} | 50 +- 2 | duty bench, extracted ring |
-| duty cycle after trim, 20 mismatch samples (%) | {{min:duty_cycle_mismatch:.2f}} to {{max:duty_cycle_mismatch:.2f}} | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
-| clk_out edges while clk_en is low, synchroniser set at start | {{v:gate_stray_edges:tt:.0f}} | {{v:gate_stray_edges:ss:.0f}} | {{v:gate_stray_edges:ff:.0f}} | 0 | gate_start bench, extracted ring |
-| vctrl step when the pump leaves disable (mV) | {{v:cp_enable_shift:tt:.2f}} | {{v:cp_enable_shift:ss:.2f}} | {{v:cp_enable_shift:ff:.2f}} | within 3 | cp_enable bench, schematic |
-| window comparator offset, worst of 20 samples (mV) | {{max:vwin_offset:.2f}} | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
-| down-spread at 1.0 / 0.5 GHz (%) | {{v:spread_1g0:tt:.3f}} / {{v:spread_0g5:tt:.3f}} | {{v:spread_1g0:ss:.3f}} / {{v:spread_0g5:ss:.3f}} | {{v:spread_1g0:ff:.3f}} / {{v:spread_0g5:ff:.3f}} | 0.75 to 0.95 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | {{v:peak_reduction_1g0:tt:.2f}} / {{v:peak_reduction_0g5:tt:.2f}} | {{v:peak_reduction_1g0:ss:.2f}} / {{v:peak_reduction_0g5:ss:.2f}} | {{v:peak_reduction_1g0:ff:.2f}} / {{v:peak_reduction_0g5:ff:.2f}} | at least 12 / 10 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | {{c:model:tt:peak_detector_1g0_db:.2f}} / {{c:model:tt:peak_detector_0g5_db:.2f}} | {{c:model:ss:peak_detector_1g0_db:.2f}} / {{c:model:ss:peak_detector_0g5_db:.2f}} | {{c:model:ff:peak_detector_1g0_db:.2f}} / {{c:model:ff:peak_detector_0g5_db:.2f}} | printed beside it | model bench, model of the extracted ring |
-| phase margin, worst band, ratio and lock point (deg) | {{v:phase_margin:tt:.1f}} | {{v:phase_margin:ss:.1f}} | {{v:phase_margin:ff:.1f}} | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
-| period jitter at 1.0 GHz (ps rms, estimate) | | {{v:period_jitter:ss:.3f}} | | under 4 | model bench, noise budget on the extracted ring (estimate) |
-| relock from 0.5 to 1.0 GHz with the band table (us) | {{v:relock:tt:.2f}} | {{v:relock:ss:.2f}} | {{v:relock:ff:.2f}} | 5, stretch | model bench, model of the extracted ring |
-| closed loop locked (settling run and ten transistor cycles) | {{v:lock_every_corner:tt:.0f}} (held from {{c:loop:tt:settle_lock_time_us:.2f}} us, {{c:loop:tt:settle_held_cycles:.0f}} cycles) | {{v:lock_every_corner:ss:.0f}} ({{c:loop:ss:settle_lock_time_us:.2f}} us, {{c:loop:ss:settle_held_cycles:.0f}} cycles) | {{v:lock_every_corner:ff:.0f}} ({{c:loop:ff:settle_lock_time_us:.2f}} us, {{c:loop:ff:settle_held_cycles:.0f}} cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
-| tracking lag, settling run / model (ps) | {{c:loop:tt:tracking_lag_ps:.1f}} / {{c:loop:tt:model_tracking_lag_ps:.1f}} | {{c:loop:ss:tracking_lag_ps:.1f}} / {{c:loop:ss:model_tracking_lag_ps:.1f}} | {{c:loop:ff:tracking_lag_ps:.1f}} / {{c:loop:ff:model_tracking_lag_ps:.1f}} | within 20 % | loop bench, model and settling run |
-| model against the settling run on a 2 ns phase step (%) | {{v:model_agreement:tt:.2f}} | {{v:model_agreement:ss:.2f}} | {{v:model_agreement:ff:.2f}} | within 20 | loop bench, model and settling run |
-| power of the analog blocks at 1.0 GHz (mW) | {{v:power:tt:.2f}} | | | under 12 | loop bench, ten transistor cycles, extracted ring |
-| logic bench failures (29 cases, assertion messages counted) | {{v:logic_bench:tt:.0f}} | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
-| outputs unknown after reset | {{v:logic_reset:tt:.0f}} | | | 0 | reset test, Icarus |
-| routing violations of goasc_ctrl | {{v:logic_routing:tt:.0f}} | | | 0 | flow bench, routed design |
-| setup / hold slack, slow corner alone (ns) | {{v:logic_setup_slow:tt:.3f}} / {{v:logic_hold_slow:tt:.3f}} | | | at least 0 | flow bench, routed design, OpenSTA with the slow Liberty and SPEF |
-| setup / hold slack, fast corner alone (ns) | {{v:logic_setup_fast:tt:.3f}} / {{v:logic_hold_fast:tt:.3f}} | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
-| logic power at 1.0 GHz (mW) | {{c:flow:tt:power_mw:.2f}} | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
+| lowest band at the low window end (GHz) | 0.344 | 0.279 | 0.419 | at most 0.49 | ring bench, extracted ring |
+| highest band at the high window end (GHz) | 1.515 | 1.152 (1.102 at -40 C) | 1.948 | at least 1.0 | ring bench, extracted ring |
+| smallest overlap of adjacent bands (%) | 5.46 | 4.50 | 7.06 | at least 3 | ring bench, extracted ring |
+| ring drift at codes 16 and 48 (%/K) | 0.017 | 0.031 | 0.039 | at most 0.1 | ring bench, extracted ring |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.580 | 1.180 | 2.067 | counted by the divider | ring bench, extracted ring |
+| Kvco / f (1/V) | 0.274 to 0.426 | 0.264 to 0.344 | 0.299 to 0.480 | 0.20 to 0.45 planned | ring bench, extracted ring |
+| divider miscounts, every modulus at 1.1 times the ring's f_max | 0 | 0 | 0 | 0 | divider bench, extracted ring for f_max |
+| static phase error, worst over the window (ps) | 14.6 | 36.1 (16.4 at -40 C) | 7.9 | under 60 | pfdcp bench, schematic |
+| static phase error, worst of 20 mismatch samples (ps) | 36.2 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
+| duty cycle after trim at 1.0 GHz (%) | 50.05 | 50.30 (49.88 at -40 C) | 49.85 | 50 +- 2 | duty bench, extracted ring |
+| duty cycle after trim, 20 mismatch samples (%) | 48.89 to 51.20 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
+| clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, extracted ring |
+| vctrl step when the pump leaves disable (mV) | 0.25 | 0.50 | 0.14 | within 3 | cp_enable bench, schematic |
+| window comparator offset, worst of 20 samples (mV) | 7.87 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
+| down-spread at 1.0 / 0.5 GHz (%) | 0.847 / 0.867 | 0.851 / 0.865 | 0.845 / 0.868 | 0.75 to 0.95 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 15.94 / 13.51 | 16.04 / 13.52 | 15.93 / 13.47 | at least 12 / 10 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.48 / 5.93 | 8.47 / 5.91 | 8.54 / 5.94 | printed beside it | model bench, model of the extracted ring |
+| phase margin, worst band, ratio and lock point (deg) | 63.4 | 64.3 | 62.7 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.374 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
+| relock from 0.5 to 1.0 GHz with the band table (us) | 4.57 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
+| closed loop locked (settling run and ten transistor cycles) | 1 (held from 0.76 us, 78 cycles) | 1 (0.52 us, 56 cycles) | 1 (1.04 us, 104 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
+| tracking lag, settling run / model (ps) | -168.8 / -170.4 | -251.9 / -241.1 | -108.0 / -108.4 | within 20 % | loop bench, model and settling run |
+| model against the settling run on a 2 ns phase step (%) | 2.72 | 5.34 | 4.73 | within 20 | loop bench, model and settling run |
+| power of the analog blocks at 1.0 GHz (mW) | 2.97 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
+| logic bench failures (29 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
+| outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
+| routing violations of goasc_ctrl | 0 | | | 0 | flow bench, routed design |
+| setup / hold slack, slow corner alone (ns) | 0.329 / 0.119 | | | at least 0 | flow bench, routed design, OpenSTA with the slow Liberty and SPEF |
+| setup / hold slack, fast corner alone (ns) | 0.513 / 0.049 | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
+| logic power at 1.0 GHz (mW) | 2.81 | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
 
-The period-jitter estimate at ss splits into the ring ({{c:model:ss:jitter_ring_ps:.3f}} ps), the modulator's quantization through the loop ({{c:model:ss:jitter_modulator_ps:.3f}} ps, {{c:model:ss:jitter_modulator_kvco_045_ps:.3f}} ps at Kvco / f of 0.45), the pump, filter and reference ({{c:model:ss:jitter_pump_filter_ref_ps:.3f}} ps) and the buffer ({{c:model:ss:jitter_buffer_ps:.3f}} ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin. The filter's C2 is 1.23 pF, under the 1.8 pF that the design review's ripple finding (R8) kept, because the filter was resized for the crossings of the passives; the modulator's line stays inside its 1.5 ps budget.
+The period-jitter estimate at ss splits into the ring (0.676 ps), the modulator's quantization through the loop (0.787 ps, 1.078 ps at Kvco / f of 0.45), the pump, filter and reference (0.026 ps) and the buffer (0.900 ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin. The filter's C2 is 1.23 pF, under the 1.8 pF that the design review's ripple finding (R8) kept, because the filter was resized for the crossings of the passives; the modulator's line stays inside its 1.5 ps budget.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
@@ -83,7 +83,7 @@ The model's pump carries the replica amplifier's effect: the amplifier sets the 
 
 ![Lock transient](doc/lock_transient.png)
 
-`make loop_full` runs the closed loop at tt with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, for 4 us from the loop bench's preset at a ratio of 19.9 with the spread on, and judges it as the settling run is judged. It is a one-off run outside CI, at the core deck's default tolerances and 50 steps a ring period, and it costs about 4.4 CPU-seconds a simulated nanosecond, so 4 us take about 5 CPU-hours. FULL_STATUS
+`make loop_full` runs the closed loop at tt with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, for 4 us from the loop bench's preset at a ratio of 19.9 with the spread on, and judges it as the settling run is judged. It is a one-off run outside CI, at the core deck's default tolerances and 50 steps a ring period, and it costs about 4.4 CPU-seconds a simulated nanosecond, so 4 us take about 5 CPU-hours. Its one run (commit 132bf3e, the resized filter with the first ring, started at 16:22) placed the first reference edge before the detector had seen the divider's first edges, so the detector started one cycle off and the loop slipped a cycle before pulling in (Design failures, section Full transistor loop). When this commit was made it had simulated 2.5 us in 3.2 CPU-hours, and its last judged checkpoint, 2.0 us after the step, had not settled: the residual's mean over its last 50 cycles was 1,019 ps and over its last 5 cycles 608 ps, still falling, with every count right. Its verdict is not recorded, and the run stands open in `signoff/pending`.
 
 ## Ring layout
 
@@ -133,9 +133,9 @@ The routed design is then timed by OpenSTA with one corner loaded at a time, its
 | ref_clk | 20 ns | 20 ns | 50 MHz reference |
 | m[4:0] to the divider | 3 ns after fb_clk | 3 ns after fb_clk | the divider's window for the next modulus |
 
-In the flow bench's run in CI, goasc_ctrl is {{c:flow:tt:cells:.0f}} cells ({{c:flow:tt:area_um2:.0f}} um2 of cells), 1,669 of them flops, 704 in the band table, and it routes with no violation. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench takes 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow).
+In the flow bench's run in CI, goasc_ctrl is 11118 cells (190069 um2 of cells), 1,669 of them flops, 704 in the band table, and it routes with no violation. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench took 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow). With the clock gates it took 54 CPU-minutes in the CI run of b3ad763, about a third of its detailed routing spent on one antenna diode that reruns pin access after routing (Design failures, section Logic flow CPU time).
 
-The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF (zero-delay activity, so glitches are not counted). Every register that holds still in lock is clocked through a gate of two kit cells, an sg13g2_dllrq_1 latch that is open while the clock is low and an sg13g2_and2_1 (`rtl/clock_gate.sv`), because the kit's own clock-gate cell is on the platform's don't-use list: the band table and the search, the written registers, the duty trim, the ratio crossing and the ramp's target, and the frequency counters, 1,160 of the 1,669 flops behind 11 gates. The clock-tree synthesis builds a tree behind each gate, and OpenSTA checks each gate's enable (path group "gated clock") besides the latch's own setup. The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. The {{c:flow:tt:power_mw:.2f}} mW of the flow bench in CI are 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates in the flow bench's run of commit 1c01c36 on one core (OpenSTA by group, with the same logic), and with the analog blocks' {{v:power:tt:.2f}} mW the clock generator draws about TOTAL_POWER mW, under the specification's 12 mW. What is left runs on every fb_clk edge in lock: the triangle, the modulator and the modulus register take 1.30 mW (336 flops) and the clock tree 0.67 mW, so the 1.0 mW that the plan gave the logic is out of reach with these flops, and it stands in `signoff/pending` with the three attempts (Design failures, section Logic's power in lock).
+The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF (zero-delay activity, so glitches are not counted). Every register that holds still in lock is clocked through a gate of two kit cells, an sg13g2_dllrq_1 latch that is open while the clock is low and an sg13g2_and2_1 (`rtl/clock_gate.sv`), because the kit's own clock-gate cell is on the platform's don't-use list: the band table and the search, the written registers, the duty trim, the ratio crossing and the ramp's target, and the frequency counters, 1,160 of the 1,669 flops behind 11 gates. The clock-tree synthesis builds a tree behind each gate, and OpenSTA checks each gate's enable (path group "gated clock") besides the latch's own setup. The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. The 2.81 mW of the flow bench in CI are 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates in the flow bench's run of commit 1c01c36 on one core (OpenSTA by group, with the same logic), and with the analog blocks' 2.97 mW the clock generator draws about 5.8 mW, under the specification's 12 mW. What is left runs on every fb_clk edge in lock: the triangle, the modulator and the modulus register take 1.30 mW (336 flops) and the clock tree 0.67 mW, so the 1.0 mW that the plan gave the logic is out of reach with these flops, and it stands in `signoff/pending` with the three attempts (Design failures, section Logic's power in lock).
 
 
 ## Planted faults
@@ -145,7 +145,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/fault
 | fault | slip | caught by |
 |---|---|---|
 | buffer_sync_reset_tied_high | the output gate's synchroniser with its reset tied high, so a flop that powers up set passes a pulse | gate_stray_edges (gate_start bench) |
-| lpf_c1_length_from_c2 | C1 of the filter given C2's side as its length (6.7 pF in place of 38.4 pF) | phase_margin_typical, the phase margin row held at tt (FAULT_PM degrees against 55, model bench at tt on a patched copy) |
+| lpf_c1_length_from_c2 | C1 of the filter given C2's side as its length (6.7 pF in place of 38.4 pF) | phase_margin_typical, the phase margin row held at tt (36.15 degrees against 55, model bench at tt on a patched copy) |
 | logic_gate_after_reference_loss | the output gate no longer follows the reference monitor, so clk_en stays high after the reference stops | logic bench case logic_ref_loss |
 | ring_stage_top_via_missing | the cut between each stage node and its capacitor bar left out of the drawing script | the ring configuration's LVS |
 

@@ -98,6 +98,15 @@ Each bench runs nominal. signoff sim also runs a bench's -40 C row at every corn
 | cp_enable | ff_wcs | 0.08 mV | within 3 mV | met | 69 |
 | cp_enable | ff_bcs | 0.11 mV | within 3 mV | met | 69 |
 
+## Check tolerances
+
+The loop bench's ten transistor cycles run at ngspice's default charge tolerance, because the pump's own tolerances (chgtol 1e-18, reltol 1e-4) cost about eight times the CPU there. `make loop_check_tolerances` settles the loop once at tt and runs the check from that state twice in parallel, at each setting. Its one run, on commit bd98df5 (the first filter and ring, and the 1.2 us settling run), gave the same verdict at both:
+
+| check | miscounts | lead cycles judged / wrong | lag cycles judged / wrong | divider delay (ps) | power (mW) | verdict | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| default tolerances | 0 | 4 / 0 | 6 / 0 | 541.6 | 2.9992 | 1 | 1,122 |
+| pump's tolerances | 0 | 4 / 0 | 6 / 0 | 540.1 | 2.9991 | 1 | 8,940 |
+
 ## Open
 
 - The detector under mismatch at ss -40 C holds 55.7 ps on its worst sample, 4.3 ps inside the limit. Its two output drivers trade this corner against ss 125 C (35.1 ps nominal there), so the margin cannot be moved to the cold corner without spending the hot one.

@@ -64,31 +64,31 @@ Each row of the specification at every corner. The margin column is the least di
 
 | parameter | tt | ss | ff | limit | margin | from | run |
 |---|---|---|---|---|---|---|---|
-| lowest band at the low end of the vctrl window (GHz) | {{v:range_low:tt:.3f}} | {{v:range_low:ss:.3f}} | {{v:range_low:ff:.3f}} | at most 0.49 | {{atmost:range_low:0.49:.3f}} | extracted ring | ring bench |
-| highest band at the high end of the vctrl window (GHz) | {{v:range_high:tt:.3f}} | {{v:range_high:ss:.3f}} ({{v:range_high_cold:ss temp=-40:.3f}} at -40 C) | {{v:range_high:ff:.3f}} | at least 1.0 | {{atleast:range_high_cold:1.0:.3f}} | extracted ring | ring bench |
-| smallest overlap of adjacent bands (%) | {{v:band_overlap:tt:.2f}} | {{v:band_overlap:ss:.2f}} | {{v:band_overlap:ff:.2f}} | at least 3 | {{atleast:band_overlap:3:.2f}} | extracted ring | ring bench |
-| ring drift at a fixed code (%/K) | {{v:ring_drift:tt:.3f}} | {{v:ring_drift:ss:.3f}} | {{v:ring_drift:ff:.3f}} | at most 0.1 | {{atmost:ring_drift:0.1:.3f}} | extracted ring | ring bench |
-| down-spread at 1.0 GHz (%) | {{v:spread_1g0:tt:.3f}} | {{v:spread_1g0:ss:.3f}} | {{v:spread_1g0:ff:.3f}} | 0.75 to 0.95 | {{within:spread_1g0:0.75:0.95:.3f}} | model | model bench |
-| down-spread at 0.5 GHz (%) | {{v:spread_0g5:tt:.3f}} | {{v:spread_0g5:ss:.3f}} | {{v:spread_0g5:ff:.3f}} | 0.75 to 0.95 | {{within:spread_0g5:0.75:0.95:.3f}} | model | model bench |
-| peak reduction at 1.0 GHz, power spectrum in 120 kHz (dB) | {{v:peak_reduction_1g0:tt:.2f}} | {{v:peak_reduction_1g0:ss:.2f}} | {{v:peak_reduction_1g0:ff:.2f}} | at least 12 | {{atleast:peak_reduction_1g0:12:.2f}} | model | model bench |
-| peak reduction at 0.5 GHz, power spectrum in 120 kHz (dB) | {{v:peak_reduction_0g5:tt:.2f}} | {{v:peak_reduction_0g5:ss:.2f}} | {{v:peak_reduction_0g5:ff:.2f}} | at least 10 | {{atleast:peak_reduction_0g5:10:.2f}} | model | model bench |
-| peak reduction at 1.0 / 0.5 GHz, peak detector in 120 kHz (dB) | {{c:model:tt:peak_detector_1g0_db:.2f}} / {{c:model:tt:peak_detector_0g5_db:.2f}} | {{c:model:ss:peak_detector_1g0_db:.2f}} / {{c:model:ss:peak_detector_0g5_db:.2f}} | {{c:model:ff:peak_detector_1g0_db:.2f}} / {{c:model:ff:peak_detector_0g5_db:.2f}} | none | | model | model bench |
-| duty cycle after trim at 1.0 GHz (%) | {{v:duty_cycle:tt:.2f}} | {{v:duty_cycle:ss:.2f}} ({{v:duty_cycle_cold:ss temp=-40:.2f}} at -40 C) | {{v:duty_cycle:ff:.2f}} | 48 to 52 | {{within:duty_cycle:48:52:.2f}} | extracted ring | duty bench |
-| duty cycle after trim, 20 mismatch samples (%) | {{min:duty_cycle_mismatch:.2f}} to {{max:duty_cycle_mismatch:.2f}} | | | 48 to 52 | {{within:duty_cycle_mismatch:48:52:.2f}} | extracted ring | duty bench, 20 samples at tt |
-| static phase error, integer mode, no trim (ps) | {{v:static_phase_error:tt:.1f}} | {{v:static_phase_error:ss:.1f}} ({{v:static_phase_error_cold:ss temp=-40:.1f}} at -40 C) | {{v:static_phase_error:ff:.1f}} | under 60 | {{atmost:static_phase_error:60:.1f}} | schematic | pfdcp bench |
-| static phase error, 20 mismatch samples (ps) | {{min:static_phase_error_mismatch:.1f}} to {{max:static_phase_error_mismatch:.1f}} | | | under 60 | {{atmost:static_phase_error_mismatch:60:.1f}} | schematic | pfdcp bench, 20 samples at tt |
-| phase margin, worst band, ratio and lock point (deg) | {{v:phase_margin:tt:.1f}} | {{v:phase_margin:ss:.1f}} | {{v:phase_margin:ff:.1f}} | at least 55 | {{atleast:phase_margin:55:.1f}} | model of the extracted ring | model bench, linear loop from the measured blocks |
-| period jitter at 1.0 GHz (ps rms, estimate) | | {{v:period_jitter:ss:.3f}} | | under 4 | {{atmost:period_jitter:4:.3f}} | estimate on the extracted ring | model bench, noise budget |
-| power of the analog blocks at 1.0 GHz (mW) | {{v:power:tt:.2f}} | | | under 12 | {{atmost:power:12:.2f}} | extracted ring | loop bench, ten transistor cycles |
-| relock from 0.5 to 1.0 GHz, band table (us) | {{v:relock:tt:.2f}} | {{v:relock:ss:.2f}} | {{v:relock:ff:.2f}} | 5 (stretch) | {{atmost:relock:5:.2f}} | model | model bench |
-| closed loop locked | {{v:lock_every_corner:tt:.0f}} | {{v:lock_every_corner:ss:.0f}} | {{v:lock_every_corner:ff:.0f}} | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
-| model against transistors on a 2 ns phase step (%) | {{v:model_agreement:tt:.2f}} | {{v:model_agreement:ss:.2f}} | {{v:model_agreement:ff:.2f}} | within 20 | {{atmost:model_agreement:20:.2f}} | model and extracted ring | loop bench |
-| tracking lag, settling run / model (ps) | {{c:loop:tt:tracking_lag_ps:.1f}} / {{c:loop:tt:model_tracking_lag_ps:.1f}} | {{c:loop:ss:tracking_lag_ps:.1f}} / {{c:loop:ss:model_tracking_lag_ps:.1f}} | {{c:loop:ff:tracking_lag_ps:.1f}} / {{c:loop:ff:model_tracking_lag_ps:.1f}} | within 20 % of each other | {{atmost:tracking_lag_agreement:20:.2f}} % | model and extracted ring | loop bench |
-| closed-loop bandwidth at the loop bench's lock point (MHz) | BW_TT | BW_SS | BW_FF | 1.0 planned | | linear loop | model/loop_linear.py on the lock point's Icp, Kvco and filter (arithmetic) |
+| lowest band at the low end of the vctrl window (GHz) | 0.344 | 0.279 | 0.419 | at most 0.49 | 0.071 | extracted ring | ring bench |
+| highest band at the high end of the vctrl window (GHz) | 1.515 | 1.152 (1.102 at -40 C) | 1.948 | at least 1.0 | 0.102 | extracted ring | ring bench |
+| smallest overlap of adjacent bands (%) | 5.46 | 4.50 | 7.06 | at least 3 | 1.50 | extracted ring | ring bench |
+| ring drift at a fixed code (%/K) | 0.017 | 0.031 | 0.039 | at most 0.1 | 0.061 | extracted ring | ring bench |
+| down-spread at 1.0 GHz (%) | 0.847 | 0.851 | 0.845 | 0.75 to 0.95 | 0.095 | model | model bench |
+| down-spread at 0.5 GHz (%) | 0.867 | 0.865 | 0.868 | 0.75 to 0.95 | 0.082 | model | model bench |
+| peak reduction at 1.0 GHz, power spectrum in 120 kHz (dB) | 15.94 | 16.04 | 15.93 | at least 12 | 3.93 | model | model bench |
+| peak reduction at 0.5 GHz, power spectrum in 120 kHz (dB) | 13.51 | 13.52 | 13.47 | at least 10 | 3.47 | model | model bench |
+| peak reduction at 1.0 / 0.5 GHz, peak detector in 120 kHz (dB) | 8.48 / 5.93 | 8.47 / 5.91 | 8.54 / 5.94 | none | | model | model bench |
+| duty cycle after trim at 1.0 GHz (%) | 50.05 | 50.30 (49.88 at -40 C) | 49.85 | 48 to 52 | 1.70 | extracted ring | duty bench |
+| duty cycle after trim, 20 mismatch samples (%) | 48.89 to 51.20 | | | 48 to 52 | 0.80 | extracted ring | duty bench, 20 samples at tt |
+| static phase error, integer mode, no trim (ps) | 14.6 | 36.1 (16.4 at -40 C) | 7.9 | under 60 | 23.9 | schematic | pfdcp bench |
+| static phase error, 20 mismatch samples (ps) | 9.6 to 36.2 | | | under 60 | 23.8 | schematic | pfdcp bench, 20 samples at tt |
+| phase margin, worst band, ratio and lock point (deg) | 63.4 | 64.3 | 62.7 | at least 55 | 7.7 | model of the extracted ring | model bench, linear loop from the measured blocks |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.374 | | under 4 | 2.626 | estimate on the extracted ring | model bench, noise budget |
+| power of the analog blocks at 1.0 GHz (mW) | 2.97 | | | under 12 | 9.03 | extracted ring | loop bench, ten transistor cycles |
+| relock from 0.5 to 1.0 GHz, band table (us) | 4.57 | 4.59 | 4.59 | 5 (stretch) | 0.41 | model | model bench |
+| closed loop locked | 1 | 1 | 1 | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
+| model against transistors on a 2 ns phase step (%) | 2.72 | 5.34 | 4.73 | within 20 | 14.66 | model and extracted ring | loop bench |
+| tracking lag, settling run / model (ps) | -168.8 / -170.4 | -251.9 / -241.1 | -108.0 / -108.4 | within 20 % of each other | 15.72 % | model and extracted ring | loop bench |
+| closed-loop bandwidth at the loop bench's lock point (MHz) | 1.68 | 1.24 | 2.16 | 1.0 planned | | linear loop | model/loop_linear.py on the settled vctrl's pump current (model bench table), the loop bench's Kvco / f (0.410, 0.330, 0.481) and the fitted filter, ratio 19.9, outside CI (arithmetic on the runs of commit 9a221d8) |
 
 The two peak-reduction readings differ by definition. The specification's row is the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB, against the unmodulated clock, as an average-power detector reads it. The peak detector reading is the largest instantaneous power at that filter's output, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about its own mean over a hold of 50 cycles or more, and ten reference cycles of the whole core on transistors started from its end. The tracking lag is the mean residual over the hold, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp.
+The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about its own mean over a hold of 50 cycles or more, and ten reference cycles of the whole core on transistors started from its end. The tracking lag is the mean residual over the hold, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp. The closed-loop bandwidth at the lock point is above the 1.0 MHz of the specification's loop, because the ring's stronger boost raised Kvco / f at the loop bench's bands (0.41 at tt in band 50) and the resized filter's R raised the crossover; the phase margin holds at every corner and crossing, and the difference stands in `signoff/pending`.
 
 ### Period jitter by source
 
@@ -96,11 +96,11 @@ The jitter at 1.0 GHz at ss is an estimate. The ring's line comes from .noise at
 
 | source | ps rms |
 |---|---|
-| ring, thermal and flicker | {{c:model:ss:jitter_ring_ps:.3f}} |
-| MASH quantization through the loop | {{c:model:ss:jitter_modulator_ps:.3f}} ({{c:model:ss:jitter_modulator_kvco_045_ps:.3f}} at Kvco / f of 0.45) |
-| charge pump, filter and reference | {{c:model:ss:jitter_pump_filter_ref_ps:.3f}} |
-| output buffer | {{c:model:ss:jitter_buffer_ps:.3f}} |
-| total, root sum of squares | {{c:model:ss:period_jitter_ps:.3f}} |
+| ring, thermal and flicker | 0.676 |
+| MASH quantization through the loop | 0.787 (1.078 at Kvco / f of 0.45) |
+| charge pump, filter and reference | 0.026 |
+| output buffer | 0.900 |
+| total, root sum of squares | 1.374 |
 
 ![Phase noise by source](phase_noise.png)
 
@@ -108,9 +108,9 @@ The jitter at 1.0 GHz at ss is an estimate. The ring's line comes from .noise at
 
 | part | mW | run |
 |---|---|---|
-| analog blocks (bias, detector, pump, filter, window comparators, ring, divider, buffer, sensor) | {{v:power:tt:.2f}} | loop bench, ten transistor cycles, extracted ring |
+| analog blocks (bias, detector, pump, filter, window comparators, ring, divider, buffer, sensor) | 2.97 | loop bench, ten transistor cycles, extracted ring |
 | logic, registers / clock tree / gates | 1.81 / 0.67 / 0.33 (flow bench run of commit 1c01c36, OpenSTA by group) | flow bench, gate-level activity of the routed logic in lock |
-| logic, total | {{c:flow:tt:power_mw:.2f}} | flow bench |
+| logic, total | 2.81 | flow bench |
 
 The analog blocks are measured together as the core's supply current, so their split by block is not given.
 
@@ -131,7 +131,7 @@ The passives were crossed against the process at six crossings (res and cap at w
 | part | area | run |
 |---|---|---|
 | ring, drawn | 159.6 x 66.8 um, 10,656 um2 | make layout, KLayout script |
-| goasc_ctrl, routed | {{c:flow:tt:cells:.0f}} cells, {{c:flow:tt:area_um2:.0f}} um2 of cells | flow bench |
+| goasc_ctrl, routed | 11118 cells, 190069 um2 of cells | flow bench |
 | loop filter, C1 and C2 | 26,384 um2 of cap_cmim (C1 160 x 160 um, C2 28 x 28 um) | circuits/lpf.spice |
 
 The other analog blocks are schematics and are not drawn yet.
@@ -145,6 +145,6 @@ The other analog blocks are schematics and are not drawn yet.
 
 ## Open items
 
-The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws {{c:flow:tt:power_mw:.2f}} mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop at tt (make loop_full) has not run to its end, and CI spends more than its 150 CPU-minutes.
+The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop at tt (make loop_full) has not run to its end, and CI spends more than its 150 CPU-minutes.
 
-The figures above come from the clean-clone CI run of commit CI_COMMIT, which ended with SIGNOFF PASS, unless a row names another run.
+The figures above come from the clean-clone CI run of commit b3ad763, which ended with SIGNOFF PASS, unless a row names another run.
