@@ -83,7 +83,7 @@ The model's pump carries the replica amplifier's effect: the amplifier sets the 
 
 ![Lock transient](doc/lock_transient.png)
 
-`make loop_full` runs the closed loop at tt with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, for 4 us from the loop bench's preset at a ratio of 19.9 with the spread on, and judges it as the settling run is judged. It is a one-off run outside CI, at the core deck's default tolerances and 50 steps a ring period, and it costs about 4.4 CPU-seconds a simulated nanosecond, so 4 us take about 5 CPU-hours. Its one run (commit 132bf3e, the resized filter with the first ring, started at 16:22) placed the first reference edge before the detector had seen the divider's first edges, so the detector started one cycle off and the loop slipped a cycle before pulling in (Design failures, section Full transistor loop). When this commit was made it had simulated 2.5 us in 3.2 CPU-hours, and its last judged checkpoint, 2.0 us after the step, had not settled: the residual's mean over its last 50 cycles was 1,019 ps and over its last 5 cycles 608 ps, still falling, with every count right. Its verdict is not recorded, and the run stands open in `signoff/pending`.
+`make loop_full` runs the closed loop at tt with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, for 4 us from the loop bench's preset at a ratio of 19.9 with the spread on, and judges it as the settling run is judged. It is a one-off run outside CI, at the core deck's default tolerances and 50 steps a ring period, and it costs about 4.4 CPU-seconds a simulated nanosecond, so 4 us take about 5 CPU-hours. Its one run (commit 132bf3e, the resized filter with the first ring, started at 16:22) placed the first reference edge before the detector had seen the divider's first edges, so the detector started one cycle off and the loop slipped a cycle before pulling in (Design failures, section Full transistor loop). It was stopped at 2.61 us of simulated time after 3.4 CPU-hours, when the session that ran it ended, so it has no verdict of its own. Read from its last waves (2.54 us), the residual's 5-cycle mean fell from 1.74 ns at 0.72 us through 0.97 ns at 1.52 us and 0.50 ns at 2.12 us to 0.32 ns at 2.50 us, every count right, so the loop had pulled in and was still settling on a slow tail of about 1 us; by the lock rule it had not settled. The judgement of that checkpoint itself read 4.3 ns over its last five cycles, because the waves end between the last feedback edge and its reference edge, and the judgement then compares that feedback edge with the reference edge before (an edge case of the lock judgement, noted in `signoff/pending`). The run stands open in `signoff/pending`.
 
 ## Ring layout
 
