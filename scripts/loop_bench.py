@@ -468,9 +468,8 @@ def settle_cycles(vco_period):
     return first, min(int(numpy.ceil(first * (1 + SETTLE_MARGIN))) + HOLD_CYCLES, SETTLE_CAP)
 
 
-def model_lag(settled, vco_period):
+def model_lag(settled, residual):
     """The model's mean residual over the settling run's hold, or its last HOLD_CYCLES unsettled."""
-    _, residual = model_residual(vco_period)
     end = settled["hold_start"] + settled["held_cycles"] if settled["hold_start"] >= 0 else settled["cycles"]
     start = settled["hold_start"] if settled["hold_start"] >= 0 else end - HOLD_CYCLES
     return float(numpy.mean(residual[start:end]))
@@ -577,7 +576,7 @@ def compare_model(settled):
     vco_period = settled["vco_period_ps"] * 1e-12
     model_trace = model_residual(vco_period)
     compared = step_compare.compare(step_compare.read_settle(folder() / "lock.csv"), model_trace)
-    model = model_lag(settled, vco_period)
+    model = model_lag(settled, model_trace[1])
     print(step_compare.report(*compared))
     lag = settled["tracking_lag_ps"] * 1e-12
     print(f"tracking_lag_ps = {lag * 1e12:.1f}")

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import subprocess
 import sys
 import threading
@@ -39,10 +38,10 @@ def judge(run_folder):
     references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], numpy.max(columns["v(ref_clk)"]) / 2)
     step = references[0]
     run_length = columns["time"][-1] - step
-    vco_period = counted["vco_period_ps"] * 1e-12
-    first, lag = lockcheck.settled_tail(trace["residual"], vco_period / 2, HOLD_CYCLES)
-    settled = first is not None
-    locked = settled and counted["count_errors"] == 0
+    first = counted["hold_start"]
+    settled = first >= 0
+    locked = bool(counted["locked"])
+    lag = counted["tracking_lag_ps"] * 1e-12
 
     # vctrl just ahead of the last reference edge, with the pump idle
     quiet = references[-1] - 0.5e-9
@@ -50,10 +49,9 @@ def judge(run_folder):
         "locked": int(locked),
         "settled": int(settled),
         "settle_time_us": (trace["time"][first] - step) * 1e6 if settled else float("nan"),
-        "held_cycles": len(trace["time"]) - first if settled else 0,
-        "tracking_lag_ps": lag * 1e12,
-        "residual_about_lag_max_ps": float(numpy.max(numpy.abs(trace["residual"][first:] - lag))) * 1e12
-        if settled else float("nan"),
+        "held_cycles": counted["held_cycles"],
+        "tracking_lag_ps": counted["tracking_lag_ps"],
+        "residual_about_lag_max_ps": counted["residual_max_ps"] if settled else float("nan"),
         "residual_last_5_mean_ps": float(numpy.mean(trace["residual"][-lockcheck.AVERAGE_CYCLES:])) * 1e12,
         "count_errors": counted["count_errors"],
         "vco_period_ps": counted["vco_period_ps"],
@@ -96,7 +94,7 @@ def watch(values, done):
             checkpoint.update(judge(FOLDER))
         except lockcheck.MeasurementError as error:
             checkpoint.update(locked="not judged", verdict=f"not judged: {error}")
-        checkpoint.update(cpu_s=cpu_seconds())
+        checkpoint.update(cpu_s=loop_bench.cpu_seconds())
         write_result(FOLDER / "result_checkpoint.txt", checkpoint, show=False)
 
 
@@ -109,11 +107,6 @@ def write_result(path, values, show=True):
     path.write_text("\n".join(lines) + "\n")
     if show:
         print("\n".join(lines), flush=True)
-
-
-def cpu_seconds():
-    cpu = os.times()
-    return cpu.children_user + cpu.children_system + cpu.user + cpu.system
 
 
 # RUN
@@ -143,21 +136,21 @@ def run(span):
         done = threading.Event()
         watcher = threading.Thread(target=watch, args=(dict(values), done), daemon=True)
         watcher.start()
-        before = cpu_seconds()
+        before = loop_bench.cpu_seconds()
         try:
             _, _, _, core_delay = loop_bench.core_run(band, vctrl, vctrl, loop_bench.PHASE_ERROR, PUMP_AFTER, 1,
                                                       0.0, span, loop_bench.RATIO)
         finally:
             done.set()
             watcher.join()
-        core_cpu = cpu_seconds() - before
+        core_cpu = loop_bench.cpu_seconds() - before
         values.update(core_divider_delay_ps=core_delay * 1e12)
         values.update(judge(FOLDER))
         status = 0
     except (loop_bench.BenchError, lockcheck.MeasurementError) as error:
         values.update(locked="not judged", verdict=f"not judged: {error}")
         status = 1
-    values.update(cpu_core_run_s=core_cpu, cpu_s=cpu_seconds(), wall_s=time.time() - started)
+    values.update(cpu_core_run_s=core_cpu, cpu_s=loop_bench.cpu_seconds(), wall_s=time.time() - started)
     write_result(FOLDER / "result.txt", values)
     return status
 
