@@ -248,7 +248,7 @@ We ran the flow on one core on the design with the clock gates (11,100 cells) to
 ## Loop filter resized for the slow process with fast passives
 
 - **Phase margin 52.56 degrees at ss_bcs.** The plan sized the filter for a ring gain of 0.20 to 0.45 /V of its frequency. At the slow process and 125 C the ring's gain flattens at the top of the window to 0.107 GHz/V near 1 GHz (about 0.11 /V), and the bcs passives shorten R C1 by a fifth. The crossover (256 kHz) then sat only 1.56 times above the zero (164 kHz). R was lengthened from 109 to 135 um at the same 1 um width as the bias cell's Rref, C1's side went from 167 to 160 um and C2's from 35 to 28 um (34.7 kOhm, 38.4 pF and 1.23 pF at tt). The model bench gives 59.34 degrees at ss_bcs and 65.42 to 67.22 degrees at the other crossings and at tt, ss and ff, and 62.57 degrees at ff_wcs by arithmetic on that run's block outputs. The jitter at ss rose from 1.147 to 1.213 ps rms. C2 is now below the 1.8 pF that the design review's fix for the modulator's ripple (R8) keeps, and the modulator's line at Kvco / f 0.45 rose from 0.722 to 1.092 ps against its 1.5 ps budget. Keeping C2 at 35 um (1.89 pF) with R at 125 um and C1 at 175 um gives a worst margin of 58.40 degrees (ff_wcs) by arithmetic on the first runs' tables with that filter fitted by the model's filter deck (no bench run). It takes 31,850 um2 of cap_cmim, and the model's pure step at tt settles by cycle 163, against 155 for the sizes chosen.
-- **Model bench stops at ff_wcs in the divider deck.** model_divider.sp ends with "measure tout when(WHEN) : out of interval" at ff_wcs with either filter, so the bench prints no model row there. The deck has taken the second and third fb_clk edges of its 32 ns run since it was last changed, after the crossings' first runs, in which ff_wcs passed. A copy of the ff_wcs deck run by hand to 60 ns puts the first fb_clk edge at 8.67 ns and the third at 32.67 ns, just past the stop, so the run is too short at this crossing. The deck is not changed in this tree.
+- **Model bench stops at ff_wcs in the divider deck.** model_divider.sp ends with "measure tout when(WHEN) : out of interval" at ff_wcs with either filter, so the bench prints no model row there. The deck has taken the second and third fb_clk edges of its 32 ns run since it was last changed, after the crossings' first runs, in which ff_wcs passed. A copy of the ff_wcs deck run by hand to 60 ns puts the first fb_clk edge at 8.67 ns and the third at 32.67 ns, just past the stop, so the run is too short at this crossing. The first edge can come up to a whole output period (12 ns) after the start, so the deck now runs 40 ns, and ff_wcs gives every model row.
 
 ## Block bench CPU time
 
