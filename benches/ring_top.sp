@@ -55,8 +55,8 @@ XCWclkb clk_out_b vss cparasitic c=200f
 set num_threads=1
 option noopiter
 * 8 ps steps give over 50 a period up to 2.5 GHz. The mirrors settle within 4 ns; ten whole
-* periods from 6 ns give the frequency.
-tran 8p 16n
+* periods from 6 ns give the frequency, and 18 ns hold them down to 0.9 GHz.
+tran 8p 18n
 let vm = v(vdd)[0]/2
 meas tran t_a when v(ring_out)=$&vm rise=1 td=6n
 meas tran t_b when v(ring_out)=$&vm rise=11 td=6n

@@ -44,9 +44,13 @@ XML2 vgp nmir vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 XCC vdd vgp cap_cmim w=30u l=30u $ 1.35 pF, dominant pole ahead of the xref pole
 
 * PUMP REFERENCE CURRENT
+* Three quarters of icp_ref come from the beta multiplier, whose current rises at the slow hot
+* corner and falls at the fast cold one, against the ring's Kvco/f which does the opposite.
+* The vdd/3 share over Rref keeps part of Icp x R tied to the filter's resistor.
 XMR xref vgp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 10 uA into Rref, long l for matching
 XRR xref vss vss rppd w=1u l=157u b=0 $ Rref, vdd/3 over it gives 10 uA
-XMO icp_ref vgp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ copy of XMR, 10 uA into the pump diode
+XMO icp_ref vgp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ a quarter of XMR, 2.5 uA into the pump diode
+XMOB icp_ref vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three quarters of a beta-multiplier unit, 7.5 uA into the pump diode
 
 * WIRE LOADS
 XCW1 vbp vss cparasitic c=6f

@@ -1,16 +1,16 @@
 .subckt lpf vdd vss vctrl preset_en
 
 * FILTER SIZES
-.param r_length=135u       $ 34.7 kOhm, 1 um wide as Rref in the bias cell, crossover twice the zero at ss_bcs
-.param c1_side=160u        $ 38.4 pF, zero at 119 kHz, settles faster than a larger C1
-.param c2_side=28u         $ 1.23 pF, holds the margin at ff_wcs with the longer R
+.param r_length=120u       $ 30.9 kOhm, 1 um wide as Rref in the bias cell, centres the closed-loop bandwidth in 0.7 to 1.4 MHz
+.param c1_side=160u        $ 38.4 pF, zero at 134 kHz, five times below the lowest crossover at tt
+.param c2_side=28u         $ 1.23 pF, pole at least 3.5 times the highest crossover at every corner and crossing
 
 * ZERO RESISTOR AND INTEGRATING CAPACITOR
 XR vctrl nzero vss rppd w=1u l={r_length} b=0 $ sets the zero with C1
 XC1 nzero vss cap_cmim w={c1_side} l={c1_side} $ integrating capacitor
 
 * RIPPLE CAPACITOR
-XC2 vctrl vss cap_cmim w={c2_side} l={c2_side} $ pole 3.85 MHz, 4.8 times above the tt crossover
+XC2 vctrl vss cap_cmim w={c2_side} l={c2_side} $ pole 4.3 MHz at tt
 
 * PRESET CONTROL
 XMIP preset_b preset_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ static control only

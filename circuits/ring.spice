@@ -16,7 +16,7 @@ XRdeg vi_s vss vss rppd w=0.5u l=26u b=0  $ 13 kOhm, 20 uA at vdd/2, sets Kvco/f
 XRfix pvco_r vss vss rppd w=0.5u l=68u b=0  $ 35 kOhm from pvco, 18 uA, also starts the diode
 XMfix_en pvco en pvco_r vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, 1 % of XRfix
 XMboost vb_d vctrl vb_s vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=9.74u pd=1.74u  $ extra slope while band5 is high, wide so that XRboost sets it, 6 fingers so that the pvco pad of XMboost_en leaves no notch beside a pmos pad on its Metal3 track
-XRboost vb_s vss vss rppd w=0.5u l=22u b=0  $ 11 kOhm, about doubles the slope, so the upper half keeps its 3 % band overlap at ss with bcs passives
+XRboost vb_s vss vss rppd w=0.5u l=54u b=0  $ 27 kOhm, half the slope of XMvctl's branch, which brings the upper half's Kvco/f down to the lower half's at the window bottom and leaves 3 % band overlap at ss
 XMboost_en pvco band5 vb_d vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ switch, 1 % of XRboost
 XMvctl_en pvco en vi_d vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ switch, small against XRdeg
 XMdio_a pvco pvco vdd vdd sg13_lv_pmos w=21.9u l=0.26u ng=6 as=4.234p ad=3.176p ps=9.04u pd=1.74u  $ diode, alone while band5 is high, wide enough that the stages stay starved at the top of the window and f_max holds with the boost

@@ -328,6 +328,22 @@ module goasc_model;
             && window_frequency >= f * (1.0 - SPREAD - 0.002) && window_frequency <= f * 1.002;
     endfunction
 
+    // A code next to the ratio: one of the two codes of a half whose frequencies at the
+    // preset bracket it, since a search of that half ends on one of them.
+    function automatic bit next_to_ratio(input int code, input real ratio);
+        real target;
+        target = ratio / analog.ref_period;
+        for (int below = 0; below < 63; below++) begin
+            if (below % 32 == 31)
+                continue;
+            if (analog.ring_frequency(below, analog.preset) <= target
+                && analog.ring_frequency(below + 1, analog.preset) >= target
+                && (code == below || code == below + 1))
+                return 1;
+        end
+        return 0;
+    endfunction
+
     // ALWAYS-ON CHECKS
     // Each check is counted and printed once a run, at its first miss. The gate
     // and lock rules are assertions in goasc_checks.
@@ -384,9 +400,11 @@ module goasc_model;
     always @(posedge fb_clk) begin
         if (!ref_run && $realtime > last_ref_edge + analog.ref_period * 1.0e9) begin
             fb_since_loss++;
+            // The C1 node and not vctrl: a down pulse that the first unmatched feedback edge
+            // starts puts Idn R across the filter's resistor, which is no change of the held value.
             if (fb_since_loss == 1) begin
                 analog.advance($realtime);
-                vctrl_at_loss = analog.vctrl;
+                vctrl_at_loss = analog.v1;
             end
             if (fb_since_loss >= REF_LOSS_CYCLES && (clk_en !== 1'b0 || locked !== 1'b0 || cp_en !== 1'b0)) begin
                 if (fb_since_loss == REF_LOSS_CYCLES)
@@ -652,6 +670,9 @@ module goasc_model;
         end else if (command == "expect_band_step") begin
             check(int'(band) - int'(saved_band) == int'(number(1)),
                   $sformatf("band went from %0d to %0d, a step of %0d expected", saved_band, band, int'(number(1))));
+        end else if (command == "expect_band_near") begin
+            check(next_to_ratio(band, number(1)),
+                  $sformatf("band %0d is not next to ratio %.4f at the preset", band, number(1)));
         end else if (command == "expect_band_in") begin
             check(band >= int'(number(1)) && band <= int'(number(2)),
                   $sformatf("band %0d outside %0d to %0d", band, int'(number(1)), int'(number(2))));

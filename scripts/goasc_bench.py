@@ -103,14 +103,10 @@ def model_bench(folder, corner):
     show("blocks_cpu_s", cpu_seconds(), ".1f")
 
     try:
-        degrees, band, ratio, vctrl, frequency = phase_margin.worst_margin(params)
-        show("phase_margin_min_deg", degrees, ".2f")
-        show("phase_margin_band", band)
-        show("phase_margin_ratio", ratio)
-        show("phase_margin_vctrl", vctrl)
-        show("phase_margin_crossover_mhz", frequency / 1e6)
+        for name, value in phase_margin.loop_figures(params).items():
+            show(name, value)
     except phase_margin.MarginError as error:
-        failures.append(f"phase margin: {error}")
+        failures.append(f"linear loop: {error}")
 
     model_runs(params_path, folder / "model", failures)
     jitter(corner, params, failures)
@@ -141,8 +137,14 @@ def main(argv):
             folder = ROOT / "build/model" / corner
             measure_blocks.standalone(corner, folder)
         if arguments.write_table:
+            digest = measure_blocks.source_digest()
             params, fits = measure_blocks.measure_all(folder, corner)
-            Path(arguments.write_table).write_text(measure_blocks.format_parameters(params, header_line(corner)))
+            # A source edited while the blocks ran would leave a table that passes for measured on
+            # the new one, so the table is not written.
+            if measure_blocks.source_digest() != digest:
+                raise measure_blocks.MeasureError("a source of the table changed during the measurement; run it again")
+            table = measure_blocks.format_parameters(params, header_line(corner), digest)
+            Path(arguments.write_table).write_text(table)
             for name, value in fits.items():
                 show(name, value)
             failures = []

@@ -1,5 +1,6 @@
 """Block measurements on transistors at one corner, and the model's parameter file."""
 
+import hashlib
 import math
 import os
 import re
@@ -14,6 +15,8 @@ STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ("bias", "pfd", "cp", "lpf", "vwin", "ring", "buffer", "sensor", "div23_tspc", "div23")
+DECKS = ("model_ring", "model_pump", "model_filter", "model_preset", "model_divider", "model_duty")
+DIGEST_MARK = "# sources sha256"
 CORNERS = {
     "tt": ("tt", "typ", 1.2, 25),
     "ss": ("ss", "wcs", 1.14, 125),
@@ -110,6 +113,8 @@ def unexpected_error(name, output):
 
 def run_deck(name, folder, params=None):
     """Copy benches/NAME.sp into the folder with its .param lines set, run it and check its sentinel."""
+    if name not in DECKS:
+        raise MeasureError(f"{name}.sp is not in DECKS, so the parameter table's digest would miss it")
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     for key, value in (params or {}).items():
         text, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", text, flags=re.MULTILINE)
@@ -438,8 +443,8 @@ def spaced(values, form):
     return " ".join(format(float(value), form) for value in values)
 
 
-def format_parameters(params, first_line):
-    lines = [first_line, f"corner {params['corner']}"]
+def format_parameters(params, first_line, digest=None):
+    lines = [first_line] + ([f"{DIGEST_MARK} {digest}"] if digest else []) + [f"corner {params['corner']}"]
     lines += [f"vdd {params['vdd']:.6g}", f"ref_period {params['ref_period']:.6g}",
               f"vwin_low {params['vwin_low']:.6g}", f"vwin_high {params['vwin_high']:.6g}",
               f"preset {params['preset']:.6g}", f"ring_vctrl {spaced(params['ring_vctrl'], '.6g')}"]
@@ -495,3 +500,49 @@ def read_parameters(path):
     params["ring_band"] = numpy.array([bands[code] for code in range(CODES)])
     check_parameters(params)
     return params
+
+
+# SOURCE DIGEST
+
+def digest_sources():
+    """Files that the parameter table is measured from, relative to the project, in the digest's order."""
+    return ([f"circuits/{cell}.spice" for cell in CELLS] + ["circuits/divider.spice", "layout/ring.py",
+            "scripts/merge_fingers.py"] + [f"benches/{deck}.sp" for deck in DECKS])
+
+
+def source_digest(root=ROOT, sources=None):
+    """SHA-256 over each source's path, length and contents; a missing source is an error."""
+    digest = hashlib.sha256()
+    for name in digest_sources() if sources is None else sources:
+        try:
+            content = (Path(root) / name).read_bytes()
+        except OSError as error:
+            raise MeasureError(f"cannot read {name} for the digest: {error}") from None
+        digest.update(f"{name}\0{len(content)}\0".encode() + content)
+    return digest.hexdigest()
+
+
+def table_digest(path):
+    """The digest stamped in a parameter table."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    found = [line[len(DIGEST_MARK):].strip() for line in lines if line.startswith(DIGEST_MARK)]
+    if len(found) != 1:
+        raise MeasureError(f"{path} holds {len(found)} lines '{DIGEST_MARK} HEX', one is needed")
+    if not re.fullmatch(r"[0-9a-f]{64}", found[0]):
+        raise MeasureError(f"{path}: {found[0]!r} is not a SHA-256 digest")
+    return found[0]
+
+
+def check_digest(path, root=ROOT):
+    """Raise unless the table's digest is that of the sources under root."""
+    stamped, present = table_digest(path), source_digest(root)
+    if stamped != present:
+        corner = read_parameters(path)["corner"]
+        shown = Path(path).resolve()
+        shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+        raise MeasureError(
+            f"{shown} was measured from other sources (digest {stamped[:12]}, sources {present[:12]}); regenerate "
+            f"it in {ROOT}: /usr/bin/python3 scripts/goasc_bench.py model --corner {corner} --write-table {shown}")

@@ -95,10 +95,11 @@ def test_icp_is_the_mean_of_up_and_down():
     degrees, band, ratio, vctrl, _ = phase_margin.worst_margin(params)
     assert band == 0
     assert ratio == pytest.approx(1e9 * REF_PERIOD * (1 + kvco * (vctrl - 0.6) / 1e9), rel=1e-9)
-    mean, _ = phase_margin.margin(10e-6, kvco, ratio, R, C1, C2, REF_PERIOD)
+    in_lock = 10e-6 * REF_PERIOD / (REF_PERIOD - params["pfd_overlap"])
+    mean, _ = phase_margin.margin(in_lock, kvco, ratio, R, C1, C2, REF_PERIOD)
     assert degrees == pytest.approx(mean, abs=1e-6)
-    for wrong in (5e-6, 15e-6, 20e-6):
-        assert abs(phase_margin.margin(wrong, kvco, ratio, R, C1, C2, REF_PERIOD)[0] - degrees) > 1
+    for wrong in (5e-6, 10e-6, 15e-6, 20e-6):
+        assert abs(phase_margin.margin(wrong, kvco, ratio, R, C1, C2, REF_PERIOD)[0] - degrees) > 0.1
 
 
 def test_ratios_outside_the_range_are_left_out():
@@ -126,3 +127,80 @@ def test_garbled_parameter_file_fails(tmp_path):
         phase_margin.main(["phase_margin.py", str(path)])
     with pytest.raises(SystemExit):
         phase_margin.main(["phase_margin.py", str(tmp_path / "missing.txt")])
+
+
+# GAIN IN LOCK AND LOCAL SLOPE
+
+def test_lock_gain_is_period_over_period_less_overlap():
+    params = parameters([(1.0e9, 0.3e9)])
+    assert phase_margin.lock_gain(params) == pytest.approx(20 / 19.25, rel=1e-12)
+    params["pfd_overlap"] = 0.0
+    with pytest.raises(phase_margin.MarginError):
+        phase_margin.lock_gain(params)
+    params["pfd_overlap"] = 12e-9
+    with pytest.raises(phase_margin.MarginError):
+        phase_margin.lock_gain(params)
+
+
+def test_local_slope_follows_a_curved_band():
+    levels = numpy.array([0.35, 0.475, 0.6, 0.725, 0.85])
+    curve = lambda v: 1e9 * (1 + 0.5 * (v - 0.6) - 0.4 * (v - 0.6) ** 2)
+    for vctrl in (0.4, 0.6, 0.8):
+        frequency, slope = phase_margin.ring_curve(levels, curve(levels), vctrl)
+        assert frequency == pytest.approx(curve(vctrl), rel=1e-9)
+        assert slope == pytest.approx(1e9 * (0.5 - 0.8 * (vctrl - 0.6)), rel=1e-6)
+    _, top = phase_margin.ring_curve(levels, curve(levels), 0.8)
+    _, bottom = phase_margin.ring_curve(levels, curve(levels), 0.4)
+    assert bottom / top == pytest.approx(0.66 / 0.34, rel=1e-6)
+
+
+# CLOSED-LOOP BANDWIDTH, PEAKING AND SPUR
+
+def second_order_bandwidth(icp, kvco, ratio):
+    """-3 dB frequency of the type-two loop without C2 or delay, from its natural frequency and damping."""
+    omega = math.sqrt(icp * kvco / (ratio * C1))
+    zeta = R / 2 * math.sqrt(icp * kvco * C1 / ratio)
+    x = 1 + 2 * zeta ** 2
+    return omega * math.sqrt(x + math.sqrt(x ** 2 + 1)) / (2 * math.pi)
+
+
+def test_bandwidth_of_a_second_order_loop():
+    for icp in (5e-6, 10e-6, 20e-6):
+        width, peaking = phase_margin.bandwidth(icp, 0.3e9, 20.0, R, C1, 1e-19, 1e-15)
+        assert width == pytest.approx(second_order_bandwidth(icp, 0.3e9, 20.0), rel=1e-4)
+        assert 0 < peaking < 3
+    narrow, _ = phase_margin.bandwidth(5e-6, 0.3e9, 20.0, R, C1, C2, REF_PERIOD)
+    wide, _ = phase_margin.bandwidth(10e-6, 0.3e9, 20.0, R, C1, C2, REF_PERIOD)
+    assert 1.5 < wide / narrow < 2.1
+
+
+def test_less_margin_peaks_more():
+    kvco, _, _ = type_two_case()
+    _, gentle = phase_margin.bandwidth(10e-6, kvco, 20.0, R, C1, C2, REF_PERIOD)
+    _, sharp = phase_margin.bandwidth(10e-6, kvco, 20.0, R, C1 * 1e-2, C2, REF_PERIOD)
+    assert sharp > gentle + 3
+
+
+def test_spur_follows_the_mismatch_charge():
+    base = phase_margin.reference_spur(10e-6, 10.1e-6, 0.6e-9, 0.4e9, R, C1, C2, REF_PERIOD)
+    swapped = phase_margin.reference_spur(10.1e-6, 10e-6, 0.6e-9, 0.4e9, R, C1, C2, REF_PERIOD)
+    double = phase_margin.reference_spur(10e-6, 10.2e-6, 0.6e-9, 0.4e9, R, C1, C2, REF_PERIOD)
+    assert swapped == pytest.approx(base, abs=1e-9)
+    assert double - base == pytest.approx(20 * math.log10(2), abs=1e-6)
+    charge = 0.6e-9 * 0.1e-6
+    s = 2j * math.pi * 50e6
+    impedance = abs((1 + s * R * C1) / (s * (C1 + C2) * (1 + s * R * C1 * C2 / (C1 + C2))))
+    expected = 20 * math.log10(0.4e9 * 2 * charge / REF_PERIOD * impedance / (2 * 50e6))
+    assert base == pytest.approx(expected, abs=1e-9)
+    assert -110 < base < -60
+
+
+def test_loop_figures_find_the_extremes_in_either_order():
+    gentle, steep = (1.0e9, 0.25e9), (0.99e9, 0.5e9)
+    first = phase_margin.loop_figures(parameters([gentle, steep]))
+    second = phase_margin.loop_figures(parameters([steep, gentle]))
+    assert first["loop_bandwidth_max_mhz"] == pytest.approx(second["loop_bandwidth_max_mhz"], rel=1e-9)
+    assert first["loop_bandwidth_min_mhz"] == pytest.approx(second["loop_bandwidth_min_mhz"], rel=1e-9)
+    assert (first["loop_bandwidth_max_band"], second["loop_bandwidth_max_band"]) == (1, 0)
+    assert first["loop_bandwidth_max_mhz"] > 1.5 * first["loop_bandwidth_min_mhz"]
+    assert first["phase_margin_min_deg"] == pytest.approx(phase_margin.worst_margin(parameters([gentle, steep]))[0])

@@ -65,7 +65,7 @@ def test_blocks_give_their_known_answers(tmp_path):
 # Filter run: model_preset.sp at tt on the schematic filter from 0.7476 V, read 0.80 us after
 # preset_en rises. Start and hold are those of the table relock in logic_relock_table_top.
 RELEASE_START, RELEASE_HOLD_NS = 0.7476, 800
-FILTER_AT_RELEASE = {"v1_release": 0.6948, "vctrl_release": 0.6234}
+FILTER_AT_RELEASE = {"v1_release": 0.6911, "vctrl_release": 0.6246}
 
 
 def test_preset_at_release_follows_the_filter_run(tmp_path):

@@ -295,3 +295,26 @@ The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in l
 ## Full transistor loop
 
 - **The detector started one cycle off.** The full transistor loop at tt (make loop_full, extracted ring, commit 132bf3e) placed the first reference edge 2 ns ahead of the divider's third feedback edge with the pump enabled 1 ns before it, as the loop bench's run with behavioural blocks does. The divider's first two edges come before any reference edge, so that reference edge only reset the detector's standing dn, and the third feedback edge then set dn for 18 ns until the next reference edge. vctrl fell from 0.60 to 0.36 V in 80 ns, the ring slowed to 929 MHz, the loop slipped a cycle near 0.17 us and was still pulling in at 0.54 us (ring at 987 MHz, vctrl 0.56 V, residual rising by 0.2 ns a cycle). The run therefore judges lock after a slip from an 18 ns error of the other sign, not from a 2 ns step. The transistor check avoids this because its third feedback edge comes within the detector's reset, 0.5 ns after the first reference edge. A fix to try for the next run is the check's start, with the reference then shifted so that its second edge leads the fourth feedback edge by 2 ns; it was not run here.
+
+## Loop gain over the window and the corners
+
+The closed-loop bandwidth ran from 0.77 MHz (ss, band 58 at the top of the window) to 2.39 MHz (ff, band 32 at the bottom) with the filter resized for the crossings, against 0.7 to 1.4 MHz. The loop gain goes as Icp R Kvco/f, and it spread 3.1 to 1 over the corners (model bench tables at tt, ss and ff on commit 3b26b7a's circuits, model/phase_margin.py). The lower half of the band code was not the problem: its Kvco/f stays within 0.24 to 0.33 /V over the window at every corner. The upper half's ran from 0.199 /V at ss at the top of the window to 0.553 /V at ff at the bottom, because the boost branch that is switched in with band5 doubles the slope where the stages are most starved, and at the slow hot corner the stages leave starvation at the top of the window.
+
+We ran the candidates below on the extracted ring's netlist with the one change made in place, the bias block and the output buffer as schematics, at 20 mV pairs about each window end and the middle (a study deck outside the project, faster ngspice build). The figures are Kvco/f in /V at the bottom, middle and top of the window.
+
+- **Enable switches in the way.** Moving XMvctl_en and XMboost_en to the source side of their branches gave 0.405, 0.339 and 0.222 at ss in band 32, against 0.410, 0.349 and 0.207 with them on the drain side. The headroom of the switches is not what flattens the top.
+- **No boost.** Without the boost branch, band 32 at ss reads 0.223, 0.216 and 0.161 and band 63 0.203, 0.196 and 0.146, so the upper half's stages droop by a quarter from the middle to the top of the window at ss even without it, where the lower half droops by a tenth. At ff the same bands read 0.288 to 0.254. An operating point at ss shows XMvctl's transconductance falling only from 52 to 44 uA/V over the top of the window, so most of the droop is in the stages, which run at 4.4 times the diode current in the upper half.
+- **Boost in both halves.** With XMboost_en tied to en, the lower half rose to 0.40 to 0.58 /V, above the upper half, because its stages are more starved. Rejected.
+- **Knee in the boost.** A long boost device (4 um by 2 um, 2 kOhm) or a boost returned to a tap on XRfix at about 0.14 V starts the boost later in the window at ff, but at ss, where the threshold is lowest, it is on across the whole window, and band 32 still read 0.446, 0.463 and 0.327 (long device) and 0.346, 0.335 and 0.221 (tap with 5.5 kOhm). Neither removes the droop at ss, and the tap needs a resistor and a net that the drawing does not have.
+- **A pump current that rises with vctrl.** An nmos of 0.5 by 3 um with its gate on vctrl beside the down source added 7 uA at tt and 11 uA at ff at 0.75 V, and almost nothing at the bottom of the window. It raised the largest bandwidth to 3.4 MHz at ff, since the fast cold corner gains most. Rejected.
+- **Fix: a weaker boost and a pump current from the beta multiplier.** XRboost is 27 kOhm in place of 11 kOhm, which brings the upper half's Kvco/f to 0.258 to 0.356 /V at tt, 0.173 to 0.309 at ss and 0.280 to 0.406 at ff (model bench tables of the study). Three quarters of icp_ref now come from the beta multiplier, whose current is 16 % higher at ss and 3 % lower at ff than at tt, while the vdd/3 share over Rref is 16 % lower at ss and 19 % higher at ff. Icp x R is then 0.408 V at ss against 0.352 V at ff, where it was 0.320 V against 0.357 V. With R shortened from 135 to 120 um (30.9 kOhm) the linear loop gives 0.756 to 1.322 MHz over tt, ss and ff, a spread of 1.75 to 1 in place of 3.1 to 1. What is left is the droop at ss, which holds both ends of the range: band 59 at the top of the window and band 32 at the bottom.
+- **The loop bench's lock point is not at 1 MHz.** At tt the loop bench locks in band 52 near vctrl 0.60 V, where the bandwidth is 1.19 MHz. Setting it to 1.0 MHz would take the slow corner's top of the window to 0.64 MHz, under the 0.7 MHz row, so the filter centres the whole range instead.
+
+## Logic bench on the regenerated table
+
+The typical table had been measured before the ring's boost was strengthened, and the logic bench's cases were written against it. On a table regenerated with that ring (boost 11 kOhm), seven of the 29 cases failed; on the table of the present ring (boost 27 kOhm, pump current from the beta multiplier, R 120 um), three did.
+
+- **Band numbers of the old table.** logic_command_in_sweep and logic_command_in_trial expected bands 48 to 49 and 47 to 48, the codes next to 1.0 and 0.975 GHz on the old table. On the new one 1.0 GHz falls between codes 52 and 53 at the preset and 0.975 GHz between 51 and 52, and the relocks ended on 52 and 51. Both cases now take the codes next to the command from the table they run on (expect_band_near).
+- **Held vctrl read inside a down pulse.** logic_ref_loss read vctrl at the first feedback edge one reference period after the last reference edge. On the table of the 11 kOhm boost that edge came 0.27 ns early, so it had already set the detector's down output, and vctrl read 0.4656 V with Idn R across the filter's resistor, against about 0.593 V before. The pump then stopped and vctrl held at 0.5609 V, yet the check read a move of 95 mV against its 50 mV. The model now takes the held value on the C1 node, which a pulse in flight moves by a few millivolts.
+- **A fold case one count from the next band.** logic_drift_fold_down commands band 32's frequency at the preset times 1.006 and expects the search to end on 32. On the new table band 32 is 0.60 % below that ratio and band 33 0.90 % above it, and the search ended on 33. One count of the search's window (256 reference cycles at modulus 16) is about 0.45 % of the count, so the two are a count or two apart and the count's phase decides, as it did the other way on the old table. The case now commands 1.004 times band 32, where 32 is 0.40 % away and 33 1.1 %, and it passes with the search, the fold step and the relock that it was written for.
+- **Drift and leave-band cases on the 11 kOhm boost.** With the strong boost each upper band spanned about 18 % of the window, so the 8 % speed-up of logic_drift_fold_down, the 7 % slow-down of logic_drift_step and the 10 % command of logic_leave_band left vctrl inside the window and raised no flag within the cases' time. With the 27 kOhm boost the bands span about 12 % and these cases pass unchanged.
