@@ -43,25 +43,27 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
 | lowest band at the low window end (GHz) | 0.344 | 0.279 | 0.419 | at most 0.49 | ring bench, extracted ring |
-| highest band at the high window end (GHz) | 1.515 | 1.152 (1.102 at -40 C) | 1.948 | at least 1.0 | ring bench, extracted ring |
-| smallest overlap of adjacent bands (%) | 5.46 | 4.50 | 7.06 | at least 3 | ring bench, extracted ring |
-| ring drift at codes 16 and 48 (%/K) | 0.017 | 0.031 | 0.039 | at most 0.1 | ring bench, extracted ring |
-| highest ring frequency, top band, vctrl at vdd (GHz) | 1.580 | 1.180 | 2.067 | counted by the divider | ring bench, extracted ring |
-| Kvco / f (1/V) | 0.274 to 0.426 | 0.264 to 0.344 | 0.299 to 0.480 | 0.20 to 0.45 planned | ring bench, extracted ring |
+| highest band at the high window end (GHz) | 1.431 | 1.101 (1.061 at -40 C) | 1.820 | at least 1.0 | ring bench, extracted ring |
+| smallest overlap of adjacent bands (%) | 5.46 | 4.51 | 7.06 | at least 3 | ring bench, extracted ring |
+| ring drift at codes 16 and 48 (%/K) | 0.008 | 0.027 | 0.039 | at most 0.1 | ring bench, extracted ring |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.485 | 1.126 | 1.916 | counted by the divider | ring bench, extracted ring |
+| Kvco / f at vdd/2 (1/V) | 0.274 to 0.331 | 0.249 to 0.286 | 0.299 to 0.371 | 0.20 to 0.45 planned | ring bench, extracted ring |
 | divider miscounts, every modulus at 1.1 times the ring's f_max | 0 | 0 | 0 | 0 | divider bench, extracted ring for f_max |
-| static phase error, worst over the window (ps) | 14.6 | 36.1 (16.4 at -40 C) | 7.9 | under 60 | pfdcp bench, schematic |
-| static phase error, worst of 20 mismatch samples (ps) | 36.2 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | 50.05 | 50.30 (49.88 at -40 C) | 49.85 | 50 +- 2 | duty bench, extracted ring |
-| duty cycle after trim, 20 mismatch samples (%) | 48.89 to 51.20 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
+| static phase error, worst over the window (ps) | 12.9 | 54.8 (27.6 at -40 C) | 10.7 | under 60 | pfdcp bench, schematic |
+| static phase error, worst of 20 mismatch samples (ps) | 43.7 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
+| duty cycle after trim at 1.0 GHz (%) | 50.01 | 50.23 (49.82 at -40 C) | 49.88 | 50 +- 2 | duty bench, extracted ring |
+| duty cycle after trim, 20 mismatch samples (%) | 48.96 to 50.99 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
 | clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, extracted ring |
-| vctrl step when the pump leaves disable (mV) | 0.25 | 0.50 | 0.14 | within 3 | cp_enable bench, schematic |
+| vctrl step when the pump leaves disable (mV) | 0.24 | 0.61 | 0.10 | within 3 | cp_enable bench, schematic |
 | window comparator offset, worst of 20 samples (mV) | 7.87 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
-| down-spread at 1.0 / 0.5 GHz (%) | 0.847 / 0.867 | 0.851 / 0.865 | 0.845 / 0.868 | 0.75 to 0.95 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 15.94 / 13.51 | 16.04 / 13.52 | 15.93 / 13.47 | at least 12 / 10 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.48 / 5.93 | 8.47 / 5.91 | 8.54 / 5.94 | printed beside it | model bench, model of the extracted ring |
-| phase margin, worst band, ratio and lock point (deg) | 63.4 | 64.3 | 62.7 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.374 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
-| relock from 0.5 to 1.0 GHz with the band table (us) | 4.57 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
+| down-spread at 1.0 / 0.5 GHz (%) | 0.849 / 0.865 | 0.853 / 0.865 | 0.849 / 0.867 | 0.75 to 0.95 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.10 / 13.52 | 16.10 / 13.52 | 16.08 / 13.50 | at least 12 / 10 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.51 / 5.96 | 8.41 / 5.91 | 8.55 / 6.00 | printed beside it | model bench, model of the extracted ring |
+| phase margin, worst band, ratio and lock point (deg) | 67.0 | 66.0 | 66.4 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
+| closed-loop bandwidth, least / largest over every band, lock point and ratio (MHz) | 0.928 / 1.251 | 0.756 / 1.323 | 0.947 / 1.306 | at least 0.7 / at most 1.4 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
+| peaking of the closed loop, largest (dB) / reference spur, estimate (dBc) | 1.27 / -79.9 | 1.25 / -78.3 | 1.48 / -79.5 | printed | model bench, linear loop |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
+| relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
 | closed loop locked (settling run and ten transistor cycles) | 1 (held from 0.76 us, 78 cycles) | 1 (0.52 us, 56 cycles) | 1 (1.04 us, 104 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
 | tracking lag, settling run / model (ps) | -168.8 / -170.4 | -251.9 / -241.1 | -108.0 / -108.4 | within 20 % | loop bench, model and settling run |
 | model against the settling run on a 2 ns phase step (%) | 2.72 | 5.34 | 4.73 | within 20 | loop bench, model and settling run |
@@ -73,7 +75,9 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | setup / hold slack, fast corner alone (ns) | 0.513 / 0.049 | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
 | logic power at 1.0 GHz (mW) | 2.81 | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
 
-The period-jitter estimate at ss splits into the ring (0.676 ps), the modulator's quantization through the loop (0.787 ps, 1.078 ps at Kvco / f of 0.45), the pump, filter and reference (0.026 ps) and the buffer (0.900 ps), with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The buffer's line is over its 0.5 ps share of the plan, while the total keeps a wide margin. The filter's C2 is 1.23 pF, under the 1.8 pF that the design review's ripple finding (R8) kept, because the filter was resized for the crossings of the passives; the modulator's line stays inside its 1.5 ps budget.
+The loop's gain is Icp R Kvco/f, and the closed-loop bandwidth follows it. Two changes hold it within about +-28 % over every band, lock point and ratio at tt, ss and ff. The ring's boost branch, which band5 switches in for the upper half, has a 27 kOhm resistor, so the upper half's Kvco/f starts the window near the lower half's instead of twice it. Three quarters of the pump's reference current come from the beta multiplier, whose current is 16 % higher at ss (125 C) and 3 % lower at ff (-40 C) than at tt, against the ring's Kvco/f, which does the opposite; the other quarter is vdd/3 over Rref, as before. The filter's R is 120 um (30.9 kOhm), with C1 and C2 unchanged, which puts the bandwidth between 0.756 and 1.323 MHz over the three corners and the phase margin at 66.0 degrees or more. The range is set by the slow corner alone: in the upper half at ss the stages leave starvation at the top of the window, and Kvco/f falls from 0.309 to 0.173 /V across it (Design failures, section Loop gain over the window and the corners). At the loop bench's lock point at tt (band 52, vctrl 0.60 V) the bandwidth is 1.19 MHz, above the specification's 1 MHz, because setting it there would put the slow corner's top of the window under 0.7 MHz. The model bench also prints the largest peaking and an estimate of the reference spur, from the charge that the pump's up and down mismatch leaves in the overlap each cycle.
+
+The period-jitter estimate at ss splits into the ring (0.731 ps), the modulator's quantization through the loop (0.770 ps, 1.391 ps at Kvco / f of 0.45), the pump, filter and reference (0.020 ps) and the buffer (0.895 ps), 1.389 ps in all, with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The modulator's line is highest at ff, where the loop's gain at 1.0 GHz is largest: `scripts/noise_budget.py --corner ff` (by hand, outside CI) gives the ring 0.748 ps, the modulator 1.329 ps, the pump, filter and reference 0.023 ps and the buffer 0.245 ps, 1.545 ps in all, and at tt 0.811, 1.012, 0.023 and 0.463 ps, 1.377 ps. The modulator's line stays inside its 1.5 ps budget at every corner, and the buffer's line at ss is over its 0.5 ps share while the total keeps a wide margin.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
@@ -97,7 +101,7 @@ The drawn ring is 159.6 by 66.8 um, 10,656 um2 (`make layout`). Before its boost
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The crossings (slow and cold, fast and hot at low supply, typical at both temperature ends, and the res and cap corners against each process) are recorded in doc/crossings.md. The passives' crossings come from a configuration of their own, `crossings/goasc_crossings.toml`, which `make crossings` runs outside CI. The first run missed the phase margin (52.56 degrees) and the band overlap (1.41 %) at the slow process with the fast passives. The filter is now 34.7 kOhm, 38.4 pF and 1.23 pF (28 kOhm, 41.9 pF and 1.89 pF before), and the ring's boost branch is stronger (11 kOhm in place of 27 kOhm, with a wider first diode), which keeps the upper half's stages starved up to the top of the window. On both changes the worst margin at the six crossings is 56.57 degrees at ff_wcs and the band overlap at ss_bcs 3.76 % (3.13 % at -40 C), model and ring benches outside CI. Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
+The crossings (slow and cold, fast and hot at low supply, typical at both temperature ends, and the res and cap corners against each process) are recorded in doc/crossings.md. The passives' crossings come from a configuration of their own, `crossings/goasc_crossings.toml`, which `make crossings` runs outside CI. The first run missed the phase margin (52.56 degrees) and the band overlap (1.41 %) at the slow process with the fast passives, and a stronger boost (11 kOhm) mended both. The loop of the held gain (boost 27 kOhm, pump current mostly from the beta multiplier, R 120 um) keeps the phase margin at 61.67 degrees or more at the six crossings, but gives back part of the overlap at ss_bcs (2.60 %, 3.13 % at -40 C), and its bandwidth there runs from 0.557 MHz (ss_bcs) to 1.427 MHz (ff_wcs), model and ring benches outside CI. Rows not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints at the end of every run.
 
 ## Logic
 

@@ -32,7 +32,31 @@ The passives enter the filter (rppd for R, cmim for C1 and C2), the ring (rppd d
 
 The runs below were made on commit 3aeb643 (tree ff6d3d3), by `CORNERS="tt_wcs tt_bcs ss_wcs ss_bcs ff_wcs ff_bcs" BENCHES="model pfdcp vwin_offset duty ring cp_enable" bash scripts/crossings.sh`, one at a time on one core. The ring is the extracted ring and every other block the schematic. The figures of the filter are fitted on the schematic filter.
 
-### Phase margin and the filter
+### Loop of the held gain
+
+The ring's boost resistor is now 27 kOhm, three quarters of the pump's reference current come from the beta multiplier, and R is 120 um long (Design failures, section Loop gain over the window and the corners). The model bench ran at the four crossings that CI does not reach, `CORNERS="tt_wcs tt_bcs ss_bcs ff_wcs" BENCHES="model ring" JOBS=4 bash scripts/crossings.sh` with the faster ngspice build, four runs at a time on 8 cores. ss_wcs and ff_bcs are CI's ss and ff, whose figures come from the model bench in this tree (0.756 to 1.323 MHz and 66.0 degrees at ss, 0.947 to 1.306 MHz and 66.4 degrees at ff). The bandwidth columns are the closed-loop -3 dB frequency, least and largest over every band, lock point in the window and ratio.
+
+| crossing | R (kOhm) | C1 (pF) | C2 (pF) | Kvco/f (1/V) | phase margin (deg) | least bandwidth (MHz) | largest bandwidth (MHz) | peaking (dB) | reference spur (dBc, estimate) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_wcs | 33.97 | 42.28 | 1.345 | 0.267 to 0.375 | 66.12 | 0.959 (band 31, 0.40 V) | 1.331 (band 32, 0.51 V) | 1.08 | -81.8 | 268 |
+| tt_bcs | 27.80 | 34.60 | 1.111 | 0.246 to 0.333 | 66.13 | 0.881 (band 31, 0.40 V) | 1.175 (band 32, 0.49 V) | 1.55 | -78.0 | 245 |
+| ss_bcs | 28.36 | 34.61 | 1.122 | 0.116 to 0.255 | 61.67 | 0.557 (band 53, 0.76 V) | 1.147 (band 13, 0.57 V) | 2.15 | -76.2 | 256 |
+| ff_wcs | 33.66 | 42.28 | 1.342 | 0.297 to 0.436 | 65.66 | 0.994 (band 31, 0.42 V) | 1.427 (band 32, 0.55 V) | 1.06 | -83.7 | 272 |
+
+The phase margin holds at every crossing, 61.67 degrees at ss_bcs the least, and C2's pole (3.50 MHz at ss the lowest) stays 3.8 times above the highest crossover (0.910 MHz at ff_wcs). The spread, peak reduction and relock rows were met at all four (0.849 to 0.853 % and 16.03 to 16.24 dB at 1.0 GHz, 0.865 to 0.869 % and 13.50 to 13.52 dB at 0.5 GHz, relock 4.59 us). The bandwidth leaves 0.7 to 1.4 MHz at two crossings. At ss_bcs the upper half's Kvco/f falls to 0.116 /V at the top of the window (band 53, 0.76 V), where the stages of the slow hot corner are no longer starved and the bcs resistors give the V-to-I more current, and at ff_wcs band 32 reaches 1.427 MHz. The gain is therefore held within about +-30 % at tt, ss and ff but not at these two crossings, and crossings_check in signoff/pending carries it.
+
+The ring bench at the same four crossings, on the extracted ring with the 27 kOhm boost (the same run):
+
+| crossing | f_low (GHz) | f_high (GHz) | overlap (%) | f_max (GHz) | drift (%/K) | at -40 C: f_high (GHz), overlap (%) | result | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_wcs | 0.296 | 1.308 | 5.71 | 1.364 | 0.007 | 1.295, 5.24 | met | 510 |
+| tt_bcs | 0.406 | 1.571 | 5.22 | 1.621 | 0.010 | 1.560, 4.96 | met | 518 |
+| ss_bcs | 0.380 | 1.274 | 2.60 | 1.292 | 0.047 | 1.226, 3.13 | overlap missed | 525 |
+| ff_wcs | 0.303 | 1.487 | 7.59 | 1.582 | 0.063 | (ff runs at -40 C) | met | 540 |
+
+The weaker boost gives back part of what the stronger one had bought at ss_bcs: the least overlap there is 2.60 % between codes 55 and 56 and 2.71 % between 59 and 60 (3.11 % between 61 and 62), against 3.76 % with the 11 kOhm boost, and it is met at -40 C (3.13 %). The carry steps of the bank in the upper half (Design failures, section Passives against the process) are what the narrower span of each band no longer covers. We kept the weaker boost, because the 11 kOhm boost puts the largest bandwidth at 2.39 MHz at ff and misses the locked bandwidth rows at the corners, while this crossing's overlap is not a row of CI. It stands in signoff/pending (crossings_check).
+
+### Phase margin and the filter, first loop
 
 The filter and the ring were both changed after the runs above, because ss_bcs missed the margin and the band overlap there. The filter is now R 135 um long at 1 um width, C1 160 by 160 um and C2 28 by 28 um (34.74 kOhm, 38.44 pF and 1.229 pF in the typical table), and the ring's boost branch is stronger (circuits/ring.spice, boost resistor 11 kOhm in place of 27 kOhm), which raises the upper half's gain. The rows below come from the model bench on both changes together (commit da29ab2 with the divider deck's 40 ns run of b18deb1), run with `signoff sim crossings/goasc_crossings.toml model --corner CROSSING -j 1` two or three at a time. ss_wcs and ff_bcs give the same figures as CI's ss and ff.
 

@@ -65,42 +65,48 @@ Each row of the specification at every corner. The margin column is the least di
 | parameter | tt | ss | ff | limit | margin | from | run |
 |---|---|---|---|---|---|---|---|
 | lowest band at the low end of the vctrl window (GHz) | 0.344 | 0.279 | 0.419 | at most 0.49 | 0.071 | extracted ring | ring bench |
-| highest band at the high end of the vctrl window (GHz) | 1.515 | 1.152 (1.102 at -40 C) | 1.948 | at least 1.0 | 0.102 | extracted ring | ring bench |
-| smallest overlap of adjacent bands (%) | 5.46 | 4.50 | 7.06 | at least 3 | 1.50 | extracted ring | ring bench |
-| ring drift at a fixed code (%/K) | 0.017 | 0.031 | 0.039 | at most 0.1 | 0.061 | extracted ring | ring bench |
-| down-spread at 1.0 GHz (%) | 0.847 | 0.851 | 0.845 | 0.75 to 0.95 | 0.095 | model | model bench |
-| down-spread at 0.5 GHz (%) | 0.867 | 0.865 | 0.868 | 0.75 to 0.95 | 0.082 | model | model bench |
-| peak reduction at 1.0 GHz, power spectrum in 120 kHz (dB) | 15.94 | 16.04 | 15.93 | at least 12 | 3.93 | model | model bench |
-| peak reduction at 0.5 GHz, power spectrum in 120 kHz (dB) | 13.51 | 13.52 | 13.47 | at least 10 | 3.47 | model | model bench |
-| peak reduction at 1.0 / 0.5 GHz, peak detector in 120 kHz (dB) | 8.48 / 5.93 | 8.47 / 5.91 | 8.54 / 5.94 | none | | model | model bench |
-| duty cycle after trim at 1.0 GHz (%) | 50.05 | 50.30 (49.88 at -40 C) | 49.85 | 48 to 52 | 1.70 | extracted ring | duty bench |
-| duty cycle after trim, 20 mismatch samples (%) | 48.89 to 51.20 | | | 48 to 52 | 0.80 | extracted ring | duty bench, 20 samples at tt |
-| static phase error, integer mode, no trim (ps) | 14.6 | 36.1 (16.4 at -40 C) | 7.9 | under 60 | 23.9 | schematic | pfdcp bench |
-| static phase error, 20 mismatch samples (ps) | 9.6 to 36.2 | | | under 60 | 23.8 | schematic | pfdcp bench, 20 samples at tt |
-| phase margin, worst band, ratio and lock point (deg) | 63.4 | 64.3 | 62.7 | at least 55 | 7.7 | model of the extracted ring | model bench, linear loop from the measured blocks |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.374 | | under 4 | 2.626 | estimate on the extracted ring | model bench, noise budget |
+| highest band at the high end of the vctrl window (GHz) | 1.431 | 1.101 (1.061 at -40 C) | 1.820 | at least 1.0 | 0.061 | extracted ring | ring bench |
+| smallest overlap of adjacent bands (%) | 5.46 | 4.51 | 7.06 | at least 3 | 1.51 | extracted ring | ring bench |
+| ring drift at a fixed code (%/K) | 0.008 | 0.027 | 0.039 | at most 0.1 | 0.061 | extracted ring | ring bench |
+| down-spread at 1.0 GHz (%) | 0.849 | 0.853 | 0.849 | 0.75 to 0.95 | 0.097 | model | model bench |
+| down-spread at 0.5 GHz (%) | 0.865 | 0.865 | 0.867 | 0.75 to 0.95 | 0.083 | model | model bench |
+| peak reduction at 1.0 GHz, power spectrum in 120 kHz (dB) | 16.10 | 16.10 | 16.08 | at least 12 | 4.08 | model | model bench |
+| peak reduction at 0.5 GHz, power spectrum in 120 kHz (dB) | 13.52 | 13.52 | 13.50 | at least 10 | 3.50 | model | model bench |
+| peak reduction at 1.0 / 0.5 GHz, peak detector in 120 kHz (dB) | 8.51 / 5.96 | 8.41 / 5.91 | 8.55 / 6.00 | none | | model | model bench |
+| duty cycle after trim at 1.0 GHz (%) | 50.01 | 50.23 (49.82 at -40 C) | 49.88 | 48 to 52 | 1.77 | extracted ring | duty bench |
+| duty cycle after trim, 20 mismatch samples (%) | 48.96 to 50.99 | | | 48 to 52 | 0.96 | extracted ring | duty bench, 20 samples at tt |
+| static phase error, integer mode, no trim (ps) | 12.9 | 54.8 (27.6 at -40 C) | 10.7 | under 60 | 5.2 | schematic | pfdcp bench |
+| static phase error, 20 mismatch samples (ps) | 9.0 to 43.7 | | | under 60 | 16.3 | schematic | pfdcp bench, 20 samples at tt |
+| phase margin, worst band, ratio and lock point (deg) | 67.0 | 66.0 | 66.4 | at least 55 | 11.0 |
+| closed-loop bandwidth, least over every band, lock point and ratio (MHz) | 0.928 | 0.756 | 0.947 | at least 0.7 | 0.056 | model of the extracted ring | model bench, linear loop from the measured blocks |
+| closed-loop bandwidth, largest over every band, lock point and ratio (MHz) | 1.251 | 1.323 | 1.306 | at most 1.4 | 0.077 | model of the extracted ring | model bench, linear loop from the measured blocks | model of the extracted ring | model bench, linear loop from the measured blocks |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | 2.611 | estimate on the extracted ring | model bench, noise budget |
 | power of the analog blocks at 1.0 GHz (mW) | 2.97 | | | under 12 | 9.03 | extracted ring | loop bench, ten transistor cycles |
-| relock from 0.5 to 1.0 GHz, band table (us) | 4.57 | 4.59 | 4.59 | 5 (stretch) | 0.41 | model | model bench |
+| relock from 0.5 to 1.0 GHz, band table (us) | 4.59 | 4.59 | 4.59 | 5 (stretch) | 0.41 | model | model bench |
 | closed loop locked | 1 | 1 | 1 | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
 | model against transistors on a 2 ns phase step (%) | 2.72 | 5.34 | 4.73 | within 20 | 14.66 | model and extracted ring | loop bench |
 | tracking lag, settling run / model (ps) | -168.8 / -170.4 | -251.9 / -241.1 | -108.0 / -108.4 | within 20 % of each other | 15.72 % | model and extracted ring | loop bench |
-| closed-loop bandwidth at the loop bench's lock point (MHz) | 1.68 | 1.24 | 2.16 | 1.0 planned | | linear loop | model/loop_linear.py on the settled vctrl's pump current (model bench table), the loop bench's Kvco / f (0.410, 0.330, 0.481) and the fitted filter, ratio 19.9, outside CI (arithmetic on the runs of commit 9a221d8) |
+| closed-loop bandwidth at the loop bench's lock point (MHz) | 1.19 (band 52, 0.60 V) | 1.15 (band 61, 0.59 V) | 1.27 (band 40, 0.62 V) | 1.0 nominal | | model of the extracted ring | model/phase_margin.py on the model bench's table at each corner, ratio 19.9, outside CI |
+| peaking of the closed loop, largest (dB) | 1.27 | 1.25 | 1.48 | none | | model of the extracted ring | model bench, linear loop |
+| reference spur, largest, estimate (dBc) | -79.9 | -78.3 | -79.5 | none | | model of the extracted ring | model bench, the pump's mismatch charge in the overlap through the filter |
 
 The two peak-reduction readings differ by definition. The specification's row is the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB, against the unmodulated clock, as an average-power detector reads it. The peak detector reading is the largest instantaneous power at that filter's output, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about its own mean over a hold of 50 cycles or more, and ten reference cycles of the whole core on transistors started from its end. The tracking lag is the mean residual over the hold, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp. The closed-loop bandwidth at the lock point is above the 1.0 MHz of the specification's loop, because the ring's stronger boost raised Kvco / f at the loop bench's bands (0.41 at tt in band 50) and the resized filter's R raised the crossover; the phase margin holds at every corner and crossing, and the difference stands in `signoff/pending`.
+The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about its own mean over a hold of 50 cycles or more, and ten reference cycles of the whole core on transistors started from its end. The tracking lag is the mean residual over the hold, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp.
+
+The closed-loop bandwidth is the frequency at which |L / (1 + L)| falls to 1 / sqrt(2), with L = Icp Kvco Z(s) exp(-s Tref / 2) / (N s), Icp the mean of the pump's up and down currents times its gain in lock T / (T - overlap), and Kvco the ring's slope over 4 mV at the lock point. The least and largest are taken over every band, lock point between the window thresholds and ratio that the band can hold. The range at tt, ss and ff is 0.756 to 1.323 MHz, and the slow corner holds both ends: band 59 at the top of the window, where the upper half's stages are no longer starved, and band 32 at the bottom. At the loop bench's lock point the bandwidth is 1.15 to 1.27 MHz, above the nominal 1 MHz, because the filter centres the whole range rather than that point (`signoff/pending`, loop_bandwidth_nominal). The reference spur is an estimate: the charge that the pump's up and down mismatch leaves in the overlap each cycle, as a narrow pulse through the filter, frequency-modulates the ring.
 
 ### Period jitter by source
 
-The jitter at 1.0 GHz at ss is an estimate. The ring's line comes from .noise at frozen points of its cycle weighted by its impulse sensitivity function, and the other sources pass through the closed loop.
+The jitter at 1.0 GHz is an estimate. The ring's line comes from .noise at frozen points of its cycle weighted by its impulse sensitivity function, and the other sources pass through the closed loop. The specification states it at ss, which the model bench runs. The modulator's line is highest at ff, where the loop's gain at the 1.0 GHz lock point is largest (Kvco/f 0.364 /V against 0.251 at ss), so the budget is given there too, from `scripts/noise_budget.py --corner ff` by hand outside CI, on the same blocks.
 
-| source | ps rms |
-|---|---|
-| ring, thermal and flicker | 0.676 |
-| MASH quantization through the loop | 0.787 (1.078 at Kvco / f of 0.45) |
-| charge pump, filter and reference | 0.026 |
-| output buffer | 0.900 |
-| total, root sum of squares | 1.374 |
+| source | ss, ps rms (model bench) | ff, ps rms (by hand) | budget |
+|---|---|---|---|
+| ring, thermal and flicker | 0.731 | 0.748 | 2.0 |
+| MASH quantization through the loop | 0.770 (1.391 at Kvco / f of 0.45) | 1.329 (1.651 at Kvco / f of 0.45) | 1.5 |
+| charge pump, filter and reference | 0.020 | 0.023 | 0.8 |
+| output buffer | 0.895 | 0.245 | 0.5 |
+| total, root sum of squares | 1.389 | 1.545 | 2.7, under 4.0 |
 
 ![Phase noise by source](phase_noise.png)
 
@@ -116,7 +122,7 @@ The analog blocks are measured together as the core's supply current, so their s
 
 ### Crossings
 
-The passives were crossed against the process at six crossings (res and cap at wcs and bcs against tt, ss and ff). The worst phase margin there is 56.57 degrees at ff_wcs and the least band overlap 3.76 % at ss_bcs (3.13 % at -40 C), both met (model and ring benches outside CI, doc/crossings.md). The slow and cold, fast and hot, and typical crossings at both temperature ends are recorded there too.
+The passives were crossed against the process at six crossings (res and cap at wcs and bcs against tt, ss and ff). On the loop of the held gain the worst phase margin there is 61.67 degrees at ss_bcs, and C2's pole stays 3.8 times above the highest crossover. Two crossings leave the corners' bandwidth range, ss_bcs at the top of the window (0.557 MHz) and ff_wcs in band 32 (1.427 MHz), and the band overlap at ss_bcs is 2.60 % (3.13 % at -40 C), under the 3 % that the corners meet (model and ring benches outside CI, doc/crossings.md). The slow and cold, fast and hot, and typical crossings at both temperature ends are recorded there too.
 
 ### Plots
 
