@@ -64,10 +64,10 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | peaking of the closed loop, largest (dB) / reference spur, estimate (dBc) | 1.27 / -79.9 | 1.25 / -78.3 | 1.48 / -79.5 | printed | model bench, linear loop |
 | period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
 | relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
-| closed loop locked (settling run and ten transistor cycles) | 1 (held from 0.76 us, 78 cycles) | 1 (0.52 us, 56 cycles) | 1 (1.04 us, 104 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
-| tracking lag, settling run / model (ps) | -168.8 / -170.4 | -251.9 / -241.1 | -108.0 / -108.4 | within 20 % | loop bench, model and settling run |
-| model against the settling run on a 2 ns phase step (%) | 2.72 | 5.34 | 4.73 | within 20 | loop bench, model and settling run |
-| power of the analog blocks at 1.0 GHz (mW) | 2.97 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
+| closed loop locked (settling run and ten transistor cycles) | 1 (held from 1.80 us, 96 cycles) | 1 (0.64 us, 135 cycles) | 1 (1.78 us, 83 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
+| tracking lag, settling run / model (ps) | -202.5 / -201.2 | -282.9 / -263.8 | -142.4 / -141.4 | within 20 % | loop bench, model and settling run |
+| model against the settling run on a 2 ns phase step (%) | 1.92 | 4.33 | 8.87 | within 20 | loop bench, model and settling run |
+| power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
 | logic bench failures (29 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 | routing violations of goasc_ctrl | 0 | | | 0 | flow bench, routed design |
@@ -139,7 +139,7 @@ The routed design is then timed by OpenSTA with one corner loaded at a time, its
 
 In the flow bench's run in CI, goasc_ctrl is 11118 cells (190069 um2 of cells), 1,669 of them flops, 704 in the band table, and it routes with no violation. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench took 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow). With the clock gates it took 54 CPU-minutes in the CI run of b3ad763, about a third of its detailed routing spent on one antenna diode that reruns pin access after routing (Design failures, section Logic flow CPU time).
 
-The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF (zero-delay activity, so glitches are not counted). Every register that holds still in lock is clocked through a gate of two kit cells, an sg13g2_dllrq_1 latch that is open while the clock is low and an sg13g2_and2_1 (`rtl/clock_gate.sv`), because the kit's own clock-gate cell is on the platform's don't-use list: the band table and the search, the written registers, the duty trim, the ratio crossing and the ramp's target, and the frequency counters, 1,160 of the 1,669 flops behind 11 gates. The clock-tree synthesis builds a tree behind each gate, and OpenSTA checks each gate's enable (path group "gated clock") besides the latch's own setup. The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. The 2.81 mW of the flow bench in CI are 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates in the flow bench's run of commit 1c01c36 on one core (OpenSTA by group, with the same logic), and with the analog blocks' 2.97 mW the clock generator draws about 5.8 mW, under the specification's 12 mW. What is left runs on every fb_clk edge in lock: the triangle, the modulator and the modulus register take 1.30 mW (336 flops) and the clock tree 0.67 mW, so the 1.0 mW that the plan gave the logic is out of reach with these flops, and it stands in `signoff/pending` with the three attempts (Design failures, section Logic's power in lock).
+The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF (zero-delay activity, so glitches are not counted). Every register that holds still in lock is clocked through a gate of two kit cells, an sg13g2_dllrq_1 latch that is open while the clock is low and an sg13g2_and2_1 (`rtl/clock_gate.sv`), because the kit's own clock-gate cell is on the platform's don't-use list: the band table and the search, the written registers, the duty trim, the ratio crossing and the ramp's target, and the frequency counters, 1,160 of the 1,669 flops behind 11 gates. The clock-tree synthesis builds a tree behind each gate, and OpenSTA checks each gate's enable (path group "gated clock") besides the latch's own setup. The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. The 2.81 mW of the flow bench in CI are 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates in the flow bench's run of commit 1c01c36 on one core (OpenSTA by group, with the same logic), and with the analog blocks' 2.91 mW the clock generator draws about 5.7 mW, under the specification's 12 mW. What is left runs on every fb_clk edge in lock: the triangle, the modulator and the modulus register take 1.30 mW (336 flops) and the clock tree 0.67 mW, so the 1.0 mW that the plan gave the logic is out of reach with these flops, and it stands in `signoff/pending` with the three attempts (Design failures, section Logic's power in lock).
 
 
 ## Planted faults

@@ -81,11 +81,11 @@ Each row of the specification at every corner. The margin column is the least di
 | closed-loop bandwidth, least over every band, lock point and ratio (MHz) | 0.928 | 0.756 | 0.947 | at least 0.7 | 0.056 | model of the extracted ring | model bench, linear loop from the measured blocks |
 | closed-loop bandwidth, largest over every band, lock point and ratio (MHz) | 1.251 | 1.323 | 1.306 | at most 1.4 | 0.077 | model of the extracted ring | model bench, linear loop from the measured blocks | model of the extracted ring | model bench, linear loop from the measured blocks |
 | period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | 2.611 | estimate on the extracted ring | model bench, noise budget |
-| power of the analog blocks at 1.0 GHz (mW) | 2.97 | | | under 12 | 9.03 | extracted ring | loop bench, ten transistor cycles |
+| power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | 9.09 | extracted ring | loop bench, ten transistor cycles |
 | relock from 0.5 to 1.0 GHz, band table (us) | 4.59 | 4.59 | 4.59 | 5 (stretch) | 0.41 | model | model bench |
 | closed loop locked | 1 | 1 | 1 | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
-| model against transistors on a 2 ns phase step (%) | 2.72 | 5.34 | 4.73 | within 20 | 14.66 | model and extracted ring | loop bench |
-| tracking lag, settling run / model (ps) | -168.8 / -170.4 | -251.9 / -241.1 | -108.0 / -108.4 | within 20 % of each other | 15.72 % | model and extracted ring | loop bench |
+| model against transistors on a 2 ns phase step (%) | 1.92 | 4.33 | 8.87 | within 20 | 11.13 | model and extracted ring | loop bench |
+| tracking lag, settling run / model (ps) | -202.5 / -201.2 | -282.9 / -263.8 | -142.4 / -141.4 | within 20 % of each other | 13.24 % | model and extracted ring | loop bench |
 | closed-loop bandwidth at the loop bench's lock point (MHz) | 1.19 (band 52, 0.60 V) | 1.15 (band 61, 0.59 V) | 1.27 (band 40, 0.62 V) | 1.0 nominal | | model of the extracted ring | model/phase_margin.py on the model bench's table at each corner, ratio 19.9, outside CI |
 | peaking of the closed loop, largest (dB) | 1.27 | 1.25 | 1.48 | none | | model of the extracted ring | model bench, linear loop |
 | reference spur, largest, estimate (dBc) | -79.9 | -78.3 | -79.5 | none | | model of the extracted ring | model bench, the pump's mismatch charge in the overlap through the filter |
@@ -114,7 +114,7 @@ The jitter at 1.0 GHz is an estimate. The ring's line comes from .noise at froze
 
 | part | mW | run |
 |---|---|---|
-| analog blocks (bias, detector, pump, filter, window comparators, ring, divider, buffer, sensor) | 2.97 | loop bench, ten transistor cycles, extracted ring |
+| analog blocks (bias, detector, pump, filter, window comparators, ring, divider, buffer, sensor) | 2.91 | loop bench, ten transistor cycles, extracted ring |
 | logic, registers / clock tree / gates | 1.81 / 0.67 / 0.33 (flow bench run of commit 1c01c36, OpenSTA by group) | flow bench, gate-level activity of the routed logic in lock |
 | logic, total | 2.81 | flow bench |
 
@@ -151,6 +151,6 @@ The other analog blocks are schematics and are not drawn yet.
 
 ## Open items
 
-The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop at tt (make loop_full) has not run to its end, and CI spends more than its 150 CPU-minutes.
+The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop at tt (make loop_full) has not run to its end, and CI spends more than its 150 CPU-minutes. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
 
 The figures above come from the clean-clone CI run of commit b3ad763, which ended with SIGNOFF PASS, unless a row names another run.

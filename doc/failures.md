@@ -307,7 +307,7 @@ We ran the candidates below on the extracted ring's netlist with the one change 
 - **Boost in both halves.** With XMboost_en tied to en, the lower half rose to 0.40 to 0.58 /V, above the upper half, because its stages are more starved. Rejected.
 - **Knee in the boost.** A long boost device (4 um by 2 um, 2 kOhm) or a boost returned to a tap on XRfix at about 0.14 V starts the boost later in the window at ff, but at ss, where the threshold is lowest, it is on across the whole window, and band 32 still read 0.446, 0.463 and 0.327 (long device) and 0.346, 0.335 and 0.221 (tap with 5.5 kOhm). Neither removes the droop at ss, and the tap needs a resistor and a net that the drawing does not have.
 - **A pump current that rises with vctrl.** An nmos of 0.5 by 3 um with its gate on vctrl beside the down source added 7 uA at tt and 11 uA at ff at 0.75 V, and almost nothing at the bottom of the window. It raised the largest bandwidth to 3.4 MHz at ff, since the fast cold corner gains most. Rejected.
-- **Fix: a weaker boost and a pump current from the beta multiplier.** XRboost is 27 kOhm in place of 11 kOhm, which brings the upper half's Kvco/f to 0.258 to 0.356 /V at tt, 0.173 to 0.309 at ss and 0.280 to 0.406 at ff (model bench tables of the study). Three quarters of icp_ref now come from the beta multiplier, whose current is 16 % higher at ss and 3 % lower at ff than at tt, while the vdd/3 share over Rref is 16 % lower at ss and 19 % higher at ff. Icp x R is then 0.408 V at ss against 0.352 V at ff, where it was 0.320 V against 0.357 V. With R shortened from 135 to 120 um (30.9 kOhm) the linear loop gives 0.756 to 1.322 MHz over tt, ss and ff, a spread of 1.75 to 1 in place of 3.1 to 1. What is left is the droop at ss, which holds both ends of the range: band 59 at the top of the window and band 32 at the bottom.
+- **Fix: a weaker boost and a pump current from the beta multiplier.** XRboost is 27 kOhm in place of 11 kOhm, which brings Kvco/f over every band and lock point to 0.258 to 0.356 /V at tt, 0.173 to 0.309 at ss and 0.280 to 0.406 at ff (model bench). Three quarters of icp_ref now come from the beta multiplier, whose current is 16 % higher at ss and 3 % lower at ff than at tt, while the vdd/3 share over Rref is 16 % lower at ss and 19 % higher at ff. Icp x R at vctrl 0.6 V is then 0.369 V at ss, 0.312 V at tt and 0.292 V at ff, 1.26 times as much at ss as at ff, where it was 0.90 times. With R shortened from 135 to 120 um (30.9 kOhm) the linear loop gives 0.756 to 1.323 MHz over tt, ss and ff (model bench), a spread of 1.75 to 1 in place of 3.1 to 1, and a phase margin of 66.0 degrees or more. We chose R from a sweep of R, C1 and C2 over the study's tables at the corners and four crossings, which kept C1 and C2 as they were. What is left is the droop at ss, which holds both ends of the range: band 59 at the top of the window and band 32 at the bottom.
 - **The loop bench's lock point is not at 1 MHz.** At tt the loop bench locks in band 52 near vctrl 0.60 V, where the bandwidth is 1.19 MHz. Setting it to 1.0 MHz would take the slow corner's top of the window to 0.64 MHz, under the 0.7 MHz row, so the filter centres the whole range instead.
 
 ## Logic bench on the regenerated table
