@@ -38,7 +38,7 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit b3ad763 gave every figure below. It took 64 minutes on 8 cores and 295 CPU-minutes. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit 4af488f gave every figure below, except the jitter at ff and tt, which comes from the noise budget run by hand on the same tree. It took 53 minutes on 8 cores and 240.5 CPU-minutes. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | duty cycle after trim, 20 mismatch samples (%) | 48.96 to 50.99 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
 | clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, extracted ring |
 | vctrl step when the pump leaves disable (mV) | 0.24 | 0.61 | 0.10 | within 3 | cp_enable bench, schematic |
-| window comparator offset, worst of 20 samples (mV) | 7.87 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
+| window comparator offset, worst of 20 samples (mV) | 5.61 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
 | down-spread at 1.0 / 0.5 GHz (%) | 0.849 / 0.865 | 0.853 / 0.865 | 0.849 / 0.867 | 0.75 to 0.95 | model bench, model of the extracted ring |
 | peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.10 / 13.52 | 16.10 / 13.52 | 16.08 / 13.50 | at least 12 / 10 | model bench, model of the extracted ring |
 | peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.51 / 5.96 | 8.41 / 5.91 | 8.55 / 6.00 | printed beside it | model bench, model of the extracted ring |
@@ -137,7 +137,7 @@ The routed design is then timed by OpenSTA with one corner loaded at a time, its
 | ref_clk | 20 ns | 20 ns | 50 MHz reference |
 | m[4:0] to the divider | 3 ns after fb_clk | 3 ns after fb_clk | the divider's window for the next modulus |
 
-In the flow bench's run in CI, goasc_ctrl is 11118 cells (190069 um2 of cells), 1,669 of them flops, 704 in the band table, and it routes with no violation. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench took 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow). With the clock gates it took 54 CPU-minutes in the CI run of b3ad763, about a third of its detailed routing spent on one antenna diode that reruns pin access after routing (Design failures, section Logic flow CPU time).
+In the flow bench's run in CI, goasc_ctrl is 11118 cells (190069 um2 of cells), 1,669 of them flops, 704 in the band table, and it routes with no violation. The slack rows above come from that run. The global router keeps Metal2 and Metal3 freer than the upper layers (0.7 and 0.5 against 0.3), since every pin's via lands on Metal2 and the detailed router adds a Metal2 jog on almost every net, and the detailed router reuses the pin access of the global route stage. Its first pass then leaves about 2,000 violations instead of 3,600, and the flow bench took 34 to 43 CPU-minutes instead of 62 to 77, most of them still in detailed routing (Design failures, section Logic's OpenROAD flow). With the clock gates it took 54 CPU-minutes in the CI run of b3ad763 and 44 in that of 4af488f, about a third of its detailed routing spent on one antenna diode that reruns pin access after routing (Design failures, section Logic flow CPU time).
 
 The logic's power comes from a gate-level run of the routed netlist in Icarus (`flow/tb_power.sv`) on a copy of the kit's cell models without their timing checks. It writes RATIO 20.0 and CTRL with the spread on, and dumps one triangle period in lock with both clocks at 50 MHz and the modulator running. OpenSTA reads that activity with the typical Liberty and the SPEF (zero-delay activity, so glitches are not counted). Every register that holds still in lock is clocked through a gate of two kit cells, an sg13g2_dllrq_1 latch that is open while the clock is low and an sg13g2_and2_1 (`rtl/clock_gate.sv`), because the kit's own clock-gate cell is on the platform's don't-use list: the band table and the search, the written registers, the duty trim, the ratio crossing and the ramp's target, and the frequency counters, 1,160 of the 1,669 flops behind 11 gates. The clock-tree synthesis builds a tree behind each gate, and OpenSTA checks each gate's enable (path group "gated clock") besides the latch's own setup. The clock tree is built of sg13g2_buf_4, which took it from 4.1 mW with the sg13g2_buf_16 that the tool chose alone. The 2.81 mW of the flow bench in CI are 1.81 mW in the registers, 0.67 mW in the clock tree and 0.33 mW in the gates in the flow bench's run of commit 1c01c36 on one core (OpenSTA by group, with the same logic), and with the analog blocks' 2.91 mW the clock generator draws about 5.7 mW, under the specification's 12 mW. What is left runs on every fb_clk edge in lock: the triangle, the modulator and the modulus register take 1.30 mW (336 flops) and the clock tree 0.67 mW, so the 1.0 mW that the plan gave the logic is out of reach with these flops, and it stands in `signoff/pending` with the three attempts (Design failures, section Logic's power in lock).
 

@@ -153,4 +153,4 @@ The other analog blocks are schematics and are not drawn yet.
 
 The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop at tt (make loop_full) has not run to its end, and CI spends more than its 150 CPU-minutes. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
 
-The figures above come from the clean-clone CI run of commit b3ad763, which ended with SIGNOFF PASS, unless a row names another run.
+The figures above come from the clean-clone CI run of commit 4af488f, which ended with SIGNOFF PASS on both configurations, unless a row names another run. The ring's plots and the lock transient are drawn from the same tree's runs: the tuning curve from that CI run's ring table at tt, the lock transient from the tt settling run of the loop bench run by signoff sim, and the phase noise from the model bench's noise budget at ss.

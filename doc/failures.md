@@ -308,6 +308,7 @@ We ran the candidates below on the extracted ring's netlist with the one change 
 - **Knee in the boost.** A long boost device (4 um by 2 um, 2 kOhm) or a boost returned to a tap on XRfix at about 0.14 V starts the boost later in the window at ff, but at ss, where the threshold is lowest, it is on across the whole window, and band 32 still read 0.446, 0.463 and 0.327 (long device) and 0.346, 0.335 and 0.221 (tap with 5.5 kOhm). Neither removes the droop at ss, and the tap needs a resistor and a net that the drawing does not have.
 - **A pump current that rises with vctrl.** An nmos of 0.5 by 3 um with its gate on vctrl beside the down source added 7 uA at tt and 11 uA at ff at 0.75 V, and almost nothing at the bottom of the window. It raised the largest bandwidth to 3.4 MHz at ff, since the fast cold corner gains most. Rejected.
 - **Fix: a weaker boost and a pump current from the beta multiplier.** XRboost is 27 kOhm in place of 11 kOhm, which brings Kvco/f over every band and lock point to 0.258 to 0.356 /V at tt, 0.173 to 0.309 at ss and 0.280 to 0.406 at ff (model bench). Three quarters of icp_ref now come from the beta multiplier, whose current is 16 % higher at ss and 3 % lower at ff than at tt, while the vdd/3 share over Rref is 16 % lower at ss and 19 % higher at ff. Icp x R at vctrl 0.6 V is then 0.369 V at ss, 0.312 V at tt and 0.292 V at ff, 1.26 times as much at ss as at ff, where it was 0.90 times. With R shortened from 135 to 120 um (30.9 kOhm) the linear loop gives 0.756 to 1.323 MHz over tt, ss and ff (model bench), a spread of 1.75 to 1 in place of 3.1 to 1, and a phase margin of 66.0 degrees or more. We chose R from a sweep of R, C1 and C2 over the study's tables at the corners and four crossings, which kept C1 and C2 as they were. What is left is the droop at ss, which holds both ends of the range: band 59 at the top of the window and band 32 at the bottom.
+- **The pump at ss runs closer to its headroom.** With three quarters of icp_ref from the beta multiplier the pump carries 10.7 uA at ss in place of 8.5 uA. The pfdcp bench's worst point is vctrl 0.85 V on 1.14 V, above the window's top (0.76 V), where the up source has 0.29 V left: its net charge there is 0.60 fC and the static phase error 54.8 ps, against 36.1 ps before, still under 60 ps; inside the window it is 30.7 ps or less (signoff sim pfdcp at ss, nominal). Under 20 mismatch samples at ss, which CI does not run (its samples run at tt), 10 samples read over 60 ps, up to 102.7 ps, where the tree before the change gives 12.4 to 71.8 ps with one sample over (signoff sim pfdcp at ss on commit 3b26b7a, by hand). A wider up source, or a smaller share from the beta multiplier, would give the headroom back; neither was tried. The cold end of ss, where the beta multiplier gives least, reads 27.6 ps.
 - **The loop bench's lock point is not at 1 MHz.** At tt the loop bench locks in band 52 near vctrl 0.60 V, where the bandwidth is 1.19 MHz. Setting it to 1.0 MHz would take the slow corner's top of the window to 0.64 MHz, under the 0.7 MHz row, so the filter centres the whole range instead.
 
 ## Logic bench on the regenerated table
