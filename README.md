@@ -121,7 +121,7 @@ The duty trim is a binary search of the buffer's 4-bit trim on the sensor's duty
 
 A RATIO or CTRL write during the band search or the table sweep restarts the search from its first trial. The search counter's open window is aborted whenever the search stops, and a trial opens its window only once the counter is idle, so every trial judges a count that it started itself. While the loop acquires, a vwin flag held 2 us after the search or after the last step (the loop's settling) steps the band again without waiting for whole lock windows, so acquisition keeps up with a ring that is still drifting.
 
-The model around goasc_ctrl (`model/`) carries immediate assertions, which the logic bench counts as failures: the modulus stays within 6 to 24 wherever the divider takes it with the ring running, vctrl stays inside the rails, clk_en is low while the pump is off, a search runs or the loop is open, STATUS.locked is high only with clk_en high, and each whole triangle period in steady lock spans exactly 1250 feedback cycles with a spread of 0.85 +- 0.1 %. The model presets the filter as the transistors do: C1 relaxes to the preset through R and the preset tap with the time constant that the model bench measures on the filter at the corner (1.71 us at tt, 2.15 us at ss and 1.34 us at ff, filter preset run on the schematic filter).
+The model around goasc_ctrl (`model/`) carries immediate assertions, which the logic bench counts as failures: the modulus stays within 6 to 24 wherever the divider takes it with the ring running, vctrl stays inside the rails, clk_en is low while the pump is off, a search runs or the loop is open, STATUS.locked is high only with clk_en high, and each whole triangle period in steady lock spans exactly 1250 feedback cycles with a spread of 0.85 +- 0.1 %. The model presets the filter as the transistors do: C1 relaxes to the preset through R and the preset tap with the time constant that the model bench measures on the filter at the corner (1.67 us at tt, 2.11 us at ss and 1.31 us at ff in the CI run of 4af488f, filter preset run on the schematic filter).
 
 With CTRL.band table set, calibration first counts every band code at the preset voltage (about 200 us in the model instead of about 47 us) and searches the stored counts. A later RATIO write whose count is more than an eighth away from the band in force cannot be held by that band, so it is not ramped: the output is gated, the band is taken from the table, vctrl is preset, lock is confirmed over three windows of 32 reference cycles and the duty is trimmed again. A write nearer the band is ramped as before, and a ramp that raises a vwin flag also takes its band from the table. This gives the relock from 0.5 to 1.0 GHz in under 5 us. The table is not refreshed in lock, so after a large temperature change a relock may need drift steps, and a CTRL write recalibrates it.
 
