@@ -18,11 +18,16 @@ class MarginError(Exception):
     pass
 
 
+def impedance(frequency, r, c1, c2):
+    """Z(s) of the filter: R in series with C1, both across C2."""
+    s = 2j * math.pi * numpy.asarray(frequency)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
 def open_loop(frequency, icp, kvco, ratio, r, c1, c2, ref_period):
     """L(s) = Icp Kvco Z(s) exp(-s Tref/2) / (N s), Kvco in Hz/V."""
     s = 2j * math.pi * numpy.asarray(frequency)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    return icp * kvco * impedance * numpy.exp(-s * ref_period / 2) / (ratio * s)
+    return icp * kvco * impedance(frequency, r, c1, c2) * numpy.exp(-s * ref_period / 2) / (ratio * s)
 
 
 def phase(frequency, r, c1, c2, ref_period):
@@ -97,9 +102,7 @@ def reference_spur(icp_up, icp_dn, overlap, kvco, r, c1, c2, ref_period):
     """
     f_ref = 1 / ref_period
     charge = overlap * abs(icp_dn - icp_up)
-    s = 2j * math.pi * f_ref
-    impedance = abs((1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2))))
-    ripple = 2 * charge / ref_period * impedance
+    ripple = 2 * charge / ref_period * abs(impedance(f_ref, r, c1, c2))
     sideband = kvco * ripple / (2 * f_ref)
     return 20 * math.log10(max(sideband, 1e-15))
 
