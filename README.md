@@ -75,7 +75,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | setup / hold slack, fast corner alone (ns) | 0.513 / 0.049 | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
 | logic power at 1.0 GHz (mW) | 2.81 | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
 
-The loop's gain is Icp R Kvco/f, and the closed-loop bandwidth follows it. Two changes hold it within about +-28 % over every band, lock point and ratio at tt, ss and ff. The ring's boost branch, which band5 switches in for the upper half, has a 27 kOhm resistor, so the upper half's Kvco/f starts the window near the lower half's instead of twice it. Three quarters of the pump's reference current come from the beta multiplier, whose current is 16 % higher at ss (125 C) and 3 % lower at ff (-40 C) than at tt, against the ring's Kvco/f, which does the opposite; the other quarter is vdd/3 over Rref, as before. The filter's R is 120 um (30.9 kOhm), with C1 and C2 unchanged, which puts the bandwidth between 0.756 and 1.323 MHz over the three corners and the phase margin at 66.0 degrees or more. The range is set by the slow corner alone: in the upper half at ss the stages leave starvation at the top of the window, and Kvco/f falls from 0.309 to 0.173 /V across it (Design failures, section Loop gain over the window and the corners). At the loop bench's lock point at tt (band 52, vctrl 0.60 V) the bandwidth is 1.19 MHz, above the specification's 1 MHz, because setting it there would put the slow corner's top of the window under 0.7 MHz. The model bench also prints the largest peaking and an estimate of the reference spur, from the charge that the pump's up and down mismatch leaves in the overlap each cycle.
+The loop's gain is Icp R Kvco/f, and the closed-loop bandwidth follows it. Two changes hold it within about +-28 % over every band, lock point and ratio at tt, ss and ff. The ring's boost branch, which band5 switches in for the upper half, has a 27 kOhm resistor, so the upper half's Kvco/f starts the window near the lower half's instead of twice it. Three quarters of the pump's reference current come from the beta multiplier, whose current is 16 % higher at ss (125 C) and 3 % lower at ff (-40 C) than at tt (an operating point of the schematic bias cell, by hand), against the ring's Kvco/f, which does the opposite; the other quarter is vdd/3 over Rref, as before. The filter's R is 120 um (30.9 kOhm), with C1 and C2 unchanged, which puts the bandwidth between 0.756 and 1.323 MHz over the three corners and the phase margin at 66.0 degrees or more (model bench, model of the extracted ring). The range is set by the slow corner alone: in the upper half at ss the stages leave starvation at the top of the window, and Kvco/f falls from 0.309 to 0.173 /V across it (Design failures, section Loop gain over the window and the corners). At the loop bench's lock point at tt (band 52, vctrl 0.60 V) the bandwidth is 1.19 MHz (model/phase_margin.py's linear loop on the model bench's tt table, model of the extracted ring, by hand), above the specification's 1 MHz, because setting it there would put the slow corner's top of the window under 0.7 MHz. The model bench also prints the largest peaking and an estimate of the reference spur, from the charge that the pump's up and down mismatch leaves in the overlap each cycle.
 
 The period-jitter estimate at ss splits into the ring (0.731 ps), the modulator's quantization through the loop (0.770 ps, 1.391 ps at Kvco / f of 0.45), the pump, filter and reference (0.020 ps) and the buffer (0.895 ps), 1.389 ps in all, with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The modulator's line is highest at ff, where the loop's gain at 1.0 GHz is largest: `scripts/noise_budget.py --corner ff` (by hand, outside CI) gives the ring 0.748 ps, the modulator 1.329 ps, the pump, filter and reference 0.023 ps and the buffer 0.245 ps, 1.545 ps in all, and at tt 0.811, 1.012, 0.023 and 0.463 ps, 1.377 ps. The modulator's line stays inside its 1.5 ps budget at every corner, and the buffer's line at ss is over its 0.5 ps share while the total keeps a wide margin.
 
