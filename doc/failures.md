@@ -319,3 +319,7 @@ The typical table had been measured before the ring's boost was strengthened, an
 - **Held vctrl read inside a down pulse.** logic_ref_loss read vctrl at the first feedback edge one reference period after the last reference edge. On the table of the 11 kOhm boost that edge came 0.27 ns early, so it had already set the detector's down output, and vctrl read 0.4656 V with Idn R across the filter's resistor, against about 0.593 V before. The pump then stopped and vctrl held at 0.5609 V, yet the check read a move of 95 mV against its 50 mV. The model now takes the held value on the C1 node, which a pulse in flight moves by a few millivolts.
 - **A fold case one count from the next band.** logic_drift_fold_down commands band 32's frequency at the preset times 1.006 and expects the search to end on 32. On the new table band 32 is 0.60 % below that ratio and band 33 0.90 % above it, and the search ended on 33. One count of the search's window (256 reference cycles at modulus 16) is about 0.45 % of the count, so the two are a count or two apart and the count's phase decides, as it did the other way on the old table. The case now commands 1.004 times band 32, where 32 is 0.40 % away and 33 1.1 %, and it passes with the search, the fold step and the relock that it was written for.
 - **Drift and leave-band cases on the 11 kOhm boost.** With the strong boost each upper band spanned about 18 % of the window, so the 8 % speed-up of logic_drift_fold_down, the 7 % slow-down of logic_drift_step and the 10 % command of logic_leave_band left vctrl inside the window and raised no flag within the cases' time. With the 27 kOhm boost the bands span about 12 % and these cases pass unchanged.
+
+## Ring configuration's top-band deck
+
+- **No tenth period at ss -40 C.** With the 27 kOhm boost the top band at ss -40 C runs at 1.062 GHz, and benches/ring_top.sp, which read ten periods from 6 ns in a 16 ns run, found no eleventh rising edge there ("measure t_b ... out of interval"), so range_high_extracted gave no value. The run is now 18 ns, which holds ten periods down to 0.9 GHz; the other five runs read the same frequencies as before.
