@@ -49,15 +49,17 @@ loop_check_tolerances: rtl layout
 		status=$$?; cat build/loop_check_tolerances.log; exit $$status
 
 # FULL TRANSISTOR LOOP
-# One-off run at tt outside CI: the whole core on transistors with the extracted ring and the
-# logic in d_cosim, from the loop bench's preset and a 2 ns phase error at 19.9 with the spread
-# on, for LOOP_FULL_NS of simulated time (about 3.3 CPU-hours on one core for 4 us). The
-# judgement and the CPU time go to build/loop_full/result.txt; a shorter LOOP_FULL_NS is a
-# smoke run, too short to judge.
+# One-off run outside CI at LOOP_FULL_CORNER: the whole core on transistors with the extracted
+# ring and the logic in d_cosim, from the loop bench's preset, started as the transistor check
+# starts and then given the 2 ns phase error at 19.9 with the spread on. It stops once the lock
+# rule holds on a checkpoint of its waves, or at LOOP_FULL_NS after the first reference edge.
+# The judgement and the CPU time go to build/loop_full/<corner>/result.txt. One thread a run,
+# so the three corners can run side by side.
 LOOP_FULL_NS ?= 4000
+LOOP_FULL_CORNER ?= tt
 loop_full: rtl layout
 	mkdir -p build/loop_full
-	$(PYTHON) scripts/loop_full.py --span-ns $(LOOP_FULL_NS)
+	$(PYTHON) scripts/loop_full.py --corner $(LOOP_FULL_CORNER) --span-ns $(LOOP_FULL_NS)
 
 # LOGIC FLOW
 # goasc_ctrl through the kit's OpenROAD flow, its timing at each corner and its power; everything

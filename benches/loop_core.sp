@@ -3,8 +3,11 @@ GOASC loop bench: the whole core on transistors, band and vctrl preset
 * Run from a folder that holds core.inc and the image core.vvp. core.inc includes the
 * corner's header and netlist, the kit's cells, the divider and goasc_core, and sets
 * band0 to band5, vctrl_start, nzero_start (the filter's C1 node), ring_on, ref_lead,
-* pump_after, modulus, ref_count, ref_shift, span and tstop. The reference gives ref_count
-* edges, then moves by ref_shift and runs on, and the run ends span after its first edge.
+* pump_after, modulus, ref_count, ref_shift, step_lead, ref_delay, span, checkpoint and tstop.
+* The reference gives ref_count edges, then moves by ref_shift and runs on, and the run ends
+* span after its first edge. A step_lead above zero places the moved reference instead, so
+* that at the detector it leads the feedback edge ref_count priming periods after the third
+* by step_lead, ref_delay being the reference path's delay from source to ref_clk.
 .include core.inc
 
 * SUPPLIES
@@ -110,6 +113,9 @@ xduty_in duty_high 0 cparasitic c=3f
 .csparam ref_count={ref_count}
 .csparam ref_shift={ref_shift}
 .csparam span={span}
+.csparam checkpoint={checkpoint}
+.csparam step_lead={step_lead}
+.csparam ref_delay={ref_delay}
 .csparam supply={vdd}
 
 .control
@@ -157,6 +163,9 @@ let ring_period = (ring_b - ring_a)/10
 let third = second + modulus*ring_period
 let ref_first = third - ref_lead
 let ref_later = ref_first + ref_count*20n + ref_shift
+if step_lead > 0
+  let ref_later = third + ref_count*modulus*ring_period - step_lead - ref_delay
+end
 let pump_on = ref_first + pump_after
 let pump_high = pump_on + 0.1n
 let run_end = ref_first + span
@@ -174,9 +183,9 @@ set wr_singlescale
 set wr_vecnames
 
 * CHECKPOINTS
-* A run longer than 0.5 us writes its waves at every 0.5 us, so that one stopped early
-* still leaves them to judge. The check's short run never reaches the first.
-let mark = ref_first + 500n
+* A run longer than a checkpoint writes its waves at every checkpoint, so that one stopped
+* early still leaves them to judge. The check's short run never reaches the first.
+let mark = ref_first + checkpoint
 while mark < run_end
   delete all
   stop when time = $&mark
@@ -184,7 +193,7 @@ while mark < run_end
   let clk_fb = v(xcore.clk_fb)
   wrdata core.txt v(ref_clk) v(fb_clk) clk_fb v(vctrl)
   echo "checkpoint = $&mark"
-  let mark = mark + 500n
+  let mark = mark + checkpoint
 end
 delete all
 stop when time = $&run_end

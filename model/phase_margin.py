@@ -92,6 +92,25 @@ def bandwidth(icp, kvco, ratio, r, c1, c2, ref_period):
     return math.sqrt(low * high), 20 * math.log10(peak)
 
 
+def slow_time_constant(icp, kvco, ratio, r, c1, c2, ref_period):
+    """The closed loop's slowest time constant in seconds, from the poles of L / (1 + L).
+
+    With the detector's half-period delay as a first-order Pade term, 1 + L = 0 reads
+    N (C1 + C2) s^2 (1 + s tp) (1 + s T/4) + Icp Kvco (1 + s tz) (1 - s T/4) = 0, tz = R C1 and
+    tp = R C1 C2 / (C1 + C2). Its slowest root sits near the zero when the zero is well below
+    crossover, and a settling residual's tail decays with it.
+    """
+    check_values(icp, kvco, ratio, r, c1, c2)
+    total, zero, pole, delay = c1 + c2, r * c1, r * c1 * c2 / (c1 + c2), ref_period / 4
+    gain = icp * kvco
+    loop = numpy.polymul([ratio * total, 0.0, 0.0], numpy.polymul([pole, 1.0], [delay, 1.0]))
+    drive = gain * numpy.polymul([zero, 1.0], [-delay, 1.0])
+    roots = numpy.roots(numpy.polyadd(loop, drive))
+    if numpy.any(roots.real >= 0):
+        raise MarginError(f"the closed loop has a pole in the right half plane: {roots}")
+    return float(1 / numpy.min(-roots.real))
+
+
 def reference_spur(icp_up, icp_dn, overlap, kvco, r, c1, c2, ref_period):
     """Sideband at the reference offset in dBc, an estimate.
 

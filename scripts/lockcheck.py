@@ -123,12 +123,31 @@ AVERAGE_CYCLES = 5
 SETTLE_BAND = 50e-12                  # s, the 5-cycle mean about the final value
 
 
-def settled_tail(residual, bound, hold_cycles, band=SETTLE_BAND, average=AVERAGE_CYCLES):
-    """First cycle of the longest tail over which the residual has settled, and its mean there.
+def asymptote(tail, tau):
+    """L of the least-squares fit of L + A exp(-n / tau) to the tail, n counted from its first cycle."""
+    cycle = numpy.arange(len(tail))
+    basis = numpy.column_stack([numpy.ones(len(tail)), numpy.exp(-cycle / tau)])
+    (final, _), *_ = numpy.linalg.lstsq(basis, tail, rcond=None)
+    return float(final)
 
-    Over the tail every 5-cycle mean (the cycle and the four before it) lies within band of
-    the tail's mean, and every cycle within bound of it; the tail must hold hold_cycles.
-    None and the mean over the last hold_cycles when no tail qualifies.
+
+def lowest_mean(residual, average=AVERAGE_CYCLES):
+    """The lowest 5-cycle mean of a residual: the undershoot of a loop that settles to a lag."""
+    residual = numpy.asarray(residual, dtype=float)
+    if len(residual) < average:
+        raise MeasurementError(f"{len(residual)} cycles, too few for a {average}-cycle mean")
+    return float(numpy.min(numpy.convolve(residual, numpy.ones(average) / average, mode="valid")))
+
+
+def settled_tail(residual, bound, hold_cycles, tau, band=SETTLE_BAND, average=AVERAGE_CYCLES):
+    """First cycle of the longest tail over which the residual has settled, and its final value.
+
+    The final value is the asymptote of the tail's slow decay: L of a fit of L + A exp(-n / tau)
+    over the tail, tau in cycles the linear loop's slow closed-loop time constant. Over the tail
+    every 5-cycle mean (the cycle and the four before it) lies within band of L and every cycle
+    within bound of it, and the tail holds hold_cycles or more. A residual that still drifts
+    has its asymptote beyond the drift, so its early means fall outside the band. None and the
+    asymptote of the last hold_cycles when no tail qualifies.
     """
     residual = numpy.asarray(residual, dtype=float)
     count = len(residual)
@@ -136,23 +155,26 @@ def settled_tail(residual, bound, hold_cycles, band=SETTLE_BAND, average=AVERAGE
         raise MeasurementError(f"{count} cycles, too few for a hold of {hold_cycles}")
     if not numpy.all(numpy.isfinite(residual)):
         raise MeasurementError("the residual holds a value that is not finite")
+    if not (math.isfinite(tau) and tau > 0):
+        raise MeasurementError(f"the slow time constant {tau} is not a positive number of cycles")
     means = numpy.convolve(residual, numpy.ones(average) / average, mode="valid")
-    sums = numpy.cumsum(residual[::-1])[::-1]
     for first in range(average - 1, count - hold_cycles + 1):
-        final = sums[first] / (count - first)
+        final = asymptote(residual[first:], tau)
         if numpy.all(numpy.abs(means[first - average + 1:] - final) <= band) and \
                 numpy.all(numpy.abs(residual[first:] - final) <= bound):
-            return first, float(final)
-    return None, float(numpy.mean(residual[-hold_cycles:]))
+            return first, final
+    return None, asymptote(residual[-hold_cycles:], tau)
 
 
-def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cycles, priming=0, band=SETTLE_BAND):
+def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cycles, tau, priming=0,
+          band=SETTLE_BAND):
     """Residual phase error after the modulator's own error, and the divider's counts.
 
     Period k of fb_clk counts the modulus launched at edge k - latency. The phase error
     pe[k] = t_fb[k] - t_ref[k] moves by (M - n_mod) VCO periods a cycle, so the residual
     pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, which settles to
-    the tracking lag.
+    the tracking lag. tau is the linear loop's slow time constant in reference cycles, for the
+    asymptote that the hold is judged about.
 
     The first `priming` launches are the rounded ratio while the modulator's pipe fills. At a
     fractional ratio their sum is a phase step that the loop removes, not modulator error, so
@@ -164,7 +186,13 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
         raise MeasurementError("no oscillator edges")
 
     # nearest reference edge to each feedback edge
+    # A run cut between a feedback edge and the reference edge that it leads would pair that
+    # edge with the reference edge a period earlier, so edges past the last reference edge's
+    # half period are dropped; only the end is cut, so the log's indices still hold.
     ref_period = numpy.median(numpy.diff(ref_edges))
+    fb_edges = fb_edges[fb_edges <= ref_edges[-1] + ref_period / 2]
+    if len(fb_edges) < hold_cycles + 2:
+        raise MeasurementError(f"too few feedback edges up to the last reference edge: {len(fb_edges)}")
     nearest = numpy.clip(numpy.searchsorted(ref_edges, fb_edges), 1, len(ref_edges) - 1)
     left, right = ref_edges[nearest - 1], ref_edges[nearest]
     phase_error = fb_edges - numpy.where(fb_edges - left < right - fb_edges, left, right)
@@ -188,10 +216,10 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
     offset = numpy.where(inside, modulator[numpy.clip(previous, 0, len(accumulated) - 1)], 0.0)
     residual = phase_error - vco_period * offset
 
-    # hold about the tracking lag to the end
+    # hold about the tracking lag, the residual's asymptote, to the end
     # Miscounts are counted over every logged period, because a miscount before the hold is
     # as wrong as one inside it.
-    first, lag = settled_tail(residual, vco_period / 2, hold_cycles, band)
+    first, lag = settled_tail(residual, vco_period / 2, hold_cycles, tau, band)
     count_errors = int(numpy.sum(count_wrong))
     settled = first is not None
     locked = settled and count_errors == 0
@@ -206,11 +234,12 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
         "residual_max_ps": float(numpy.max(numpy.abs(residual[first if settled else 0:] - lag))) * 1e12,
         "count_errors": count_errors,
         "vco_period_ps": vco_period * 1e12,
+        "tau_cycles": float(tau),
         "cycles": len(fb_edges),
     }
 
 
-def measure(waves, log, latency, hold_cycles, reset_time, priming=0, vco_events=None):
+def measure(waves, log, latency, hold_cycles, tau, reset_time, priming=0, vco_events=None):
     """Judge a wrdata file against the log; feedback edges before the logic's reset are not logged.
 
     The oscillator's edges come from the waves' clk_fb column, or from an eprint listing of
@@ -228,7 +257,7 @@ def measure(waves, log, latency, hold_cycles, reset_time, priming=0, vco_events=
     return judge(
         rising_edges(time, columns["v(ref_clk)"], threshold),
         fb_edges[fb_edges > reset_time],
-        vco_edges, moduli, accumulated, latency, hold_cycles, priming)
+        vco_edges, moduli, accumulated, latency, hold_cycles, tau, priming)
 
 
 def main(argv):
@@ -237,13 +266,14 @@ def main(argv):
     parser.add_argument("log")
     parser.add_argument("--latency", type=int, required=True)
     parser.add_argument("--hold", type=int, required=True)
+    parser.add_argument("--tau", type=float, required=True, help="slow closed-loop time constant in reference cycles")
     parser.add_argument("--reset-ns", type=float, required=True)
     parser.add_argument("--priming", type=int, default=0, help="launches of the rounded ratio after reset")
     parser.add_argument("--vco-events", help="eprint listing of a digital oscillator, for waves without clk_fb")
     arguments = parser.parse_args(argv[1:])
     try:
         _, result = measure(arguments.waves, arguments.log, arguments.latency, arguments.hold,
-                            arguments.reset_ns * 1e-9, arguments.priming, arguments.vco_events)
+                            arguments.tau, arguments.reset_ns * 1e-9, arguments.priming, arguments.vco_events)
     except MeasurementError as error:
         sys.exit(f"lockcheck: {error}")
     for name, value in result.items():

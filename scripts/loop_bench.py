@@ -17,6 +17,8 @@ import measure_blocks
 import step_compare
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "model"))
+import phase_margin  # noqa: E402
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -33,9 +35,14 @@ PRIMING = 5                           # launches of the rounded ratio while the 
 HOLD_CYCLES = 50
 SETTLE_MARGIN = 0.2                   # model_agreement allows the model 20 % on the settling time
 SETTLE_CAP = 400                      # cycles, well inside the triangle's first half
+SETTLE_STRETCH = 1.5                  # a settling run that has not settled runs again this much longer
 MODEL_CYCLES = 580                    # the model's step run, inside the first half too
 TRIANGLE_HALF = 600                   # logged cycles before the triangle turns, less margin
 BEHAVIOURAL_SPAN = 4e-6               # the whole core with blocks behavioural
+# The check and the behavioural runs judge counts, signs and a smoke verdict, not the settled
+# asymptote, so they take the linear loop's slow time constant at tt (46.7 cycles on the
+# clean-clone CI's tables) rather than measure the pump and filter again.
+NOMINAL_TAU = 47.0
 RESET_TIME = 2.1e-9                   # the logic leaves reset here and logs every edge after it
 FIRST_EDGE_STOP = 12e-9               # the fitted divider gives its first edge 1 ns after reset
 REFERENCE_PROBE = 8e-9                # source edge of the first-edge run, after the first feedback edge
@@ -96,8 +103,12 @@ def parameters(**values):
     return ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-def ngspice(deck, include, lines, log):
-    """Copy a deck from benches/ beside its include file and run it in the run folder."""
+def ngspice(deck, include, lines, log, until=None, poll=20):
+    """Copy a deck from benches/ beside its include file and run it in the run folder.
+
+    until, when given, is asked every poll seconds while the run goes; once it answers True
+    the run is stopped there, and its output so far is returned with the line stopped = 1.
+    """
     run_folder = folder()
     shutil.copyfile(ROOT / "benches" / f"{deck}.sp", run_folder / f"{deck}.sp")
     (run_folder / include).write_text("\n".join([f"* written by scripts/loop_bench.py for benches/{deck}.sp"] + lines) + "\n")
@@ -105,12 +116,25 @@ def ngspice(deck, include, lines, log):
     init += [f"osdi {OSDI / model}" for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (run_folder / ".spiceinit").write_text("\n".join(init) + "\n")
     # The log is written while the run goes, so a long run's progress can be read from it.
+    stopped = False
     with open(run_folder / log, "w") as handle:
-        run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run_folder, stdout=handle, stderr=subprocess.STDOUT)
+        run = subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=run_folder, stdout=handle, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                run.wait(timeout=poll if until else None)
+                break
+            except subprocess.TimeoutExpired:
+                if until():
+                    run.terminate()
+                    run.wait()
+                    stopped = True
+                    break
     output = (run_folder / log).read_text(errors="replace").replace("\r", "\n")
     output = "\n".join(line for line in output.splitlines() if not line.startswith("Reference value"))
+    if stopped:
+        output += "\nstopped = 1\n"
     (run_folder / log).write_text(output)
-    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+    if (run.returncode != 0 and not stopped) or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck}.sp; see {run_folder / log}")
     return output
 
@@ -248,14 +272,19 @@ def preset():
 
 # RUNS
 
-def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, span, ratio, options=()):
+def core_run(band, vctrl, nzero, ref_lead, pump_after, ref_count, ref_shift, span, ratio, options=(),
+             checkpoint=500e-9, until=None, step_lead=0.0, ref_delay=0.0):
     """The whole core from the preset with the reference aligned in the run to the third
-    feedback edge; the first reference edge and the pump's enable as placed."""
+    feedback edge; the first reference edge and the pump's enable as placed. The waves are
+    written every checkpoint, and until may stop the run between them (see ngspice). A
+    step_lead places the moved reference by the ring's period measured in the run instead of
+    ref_shift (see benches/loop_core.sp)."""
     stop = RING_START + ALIGN_BOUND + span
     lines = includes() + [band_bits(band), parameters(
         vctrl_start=vctrl, nzero_start=nzero, ring_on=RING_START, ref_lead=ref_lead, pump_after=pump_after,
-        modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, span=span, tstop=stop)] + list(options)
-    output = ngspice("loop_core", "core.inc", lines, "core.log")
+        modulus=round(ratio), ref_count=ref_count, ref_shift=ref_shift, step_lead=step_lead, ref_delay=ref_delay,
+        span=span, checkpoint=checkpoint, tstop=stop)] + list(options)
+    output = ngspice("loop_core", "core.inc", lines, "core.log", until=until)
     return (output,) + core_alignment(output, ref_lead)
 
 
@@ -307,7 +336,7 @@ def first_edge(fit, vctrl, delay):
     return first[0], reference[0] - REFERENCE_PROBE
 
 
-def settle(fit, vctrl, delay, first, reference_delay, cycles):
+def settle(fit, vctrl, delay, first, reference_delay, cycles, tau):
     """Behavioural oscillator and divider from the phase error, for cycles feedback periods.
 
     The source edge leads by the step and the reference path's delay, so the detector sees
@@ -316,10 +345,10 @@ def settle(fit, vctrl, delay, first, reference_delay, cycles):
     # the deck takes the stop time to six digits, so it is rounded here first
     stop = float(f"{first + (cycles - 0.5) * REF_PERIOD:.6g}")
     settle_deck(fit, vctrl, delay, first - PHASE_ERROR - reference_delay, stop)
-    return judge_settle(stop)
+    return judge_settle(stop, tau)
 
 
-def judge_settle(stop):
+def judge_settle(stop, tau):
     """Lock, lock.csv, the operating point and the ratio in force from the settling run's files."""
     waves, log, vco = folder() / "settle.txt", folder() / "settle_modulus.log", folder() / "settle_vco.txt"
     columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)", "v(xlpf.nzero)"])
@@ -328,8 +357,9 @@ def judge_settle(stop):
     moduli, _ = lockcheck.read_modulus_log(log)
     if len(moduli) > TRIANGLE_HALF:
         raise BenchError(f"the settling run logged {len(moduli)} cycles, past the triangle's first half")
-    trace, result = lockcheck.measure(waves, log, LATENCY, HOLD_CYCLES, RESET_TIME, PRIMING, vco_events=vco)
+    trace, result = lockcheck.measure(waves, log, LATENCY, HOLD_CYCLES, tau, RESET_TIME, PRIMING, vco_events=vco)
     result["step_ps"] = float(trace["phase_error"][0]) * 1e12
+    result["undershoot_ps"] = lockcheck.lowest_mean(trace["residual"]) * 1e12
     with open(folder() / "lock.csv", "w") as table:
         table.write(step_compare.SETTLE_HEADER + "\n")
         for edge, error, residual in zip(trace["time"], trace["phase_error"], trace["residual"]):
@@ -369,7 +399,7 @@ def check(band, vctrl, nzero, ratio, options=()):
 def judge_check(output, enable, core_delay):
     """Counts, the signs of the vctrl steps, power and the core's divider delay from check.txt."""
     trace, result = lockcheck.measure(folder() / "check.txt", folder() / "check_modulus.log", LATENCY, 3,
-                                      RESET_TIME, PRIMING)
+                                      NOMINAL_TAU, RESET_TIME, PRIMING)
     columns = lockcheck.read_wrdata(folder() / "check.txt", ["time", "v(vctrl)"])
     judged = {"lead": 0, "lag": 0}
     wrong = {"lead": 0, "lag": 0}
@@ -409,12 +439,13 @@ def divider_delay():
         raise BenchError(f"divider delay: {error}") from None
 
 
-def model_step(band, vctrl, fit, delay):
-    """The model's step run from the loop bench's band, vctrl and fit, MODEL_CYCLES long.
+def model_step(band, vctrl, kvco, fit, delay):
+    """The model's step run from the loop bench's band, vctrl and fit, MODEL_CYCLES long, and
+    the linear loop's slow time constant in reference cycles at the preset.
 
     Pump, overlap, filter and divider delay come from the model bench's decks at this corner.
+    The pump's current at the preset carries its gain in lock, T / (T - overlap).
     """
-    sys.path.insert(0, str(ROOT / "model"))
     try:
         import run_model
     except ImportError as error:
@@ -449,7 +480,31 @@ def model_step(band, vctrl, fit, delay):
         raise BenchError(f"model step run: {error}") from None
     if found["modulus_errors"] != 0:
         raise BenchError(f"the model's step run counted {found['modulus_errors']:.0f} modulus errors")
-    return found["cpu_s"]
+    return slow_tau(vctrl, kvco, (cp_vctrl, cp_up, cp_dn, overlap), (r, c1, c2))
+
+
+def slow_tau(vctrl, kvco, pump, filter_values):
+    """The linear loop's slow closed-loop time constant in reference cycles at vctrl, from the
+    pump's table, its overlap and the filter; the pump's current carries its gain in lock."""
+    cp_vctrl, cp_up, cp_dn, overlap = pump
+    icp = (abs(numpy.interp(vctrl, cp_vctrl, cp_up)) + abs(numpy.interp(vctrl, cp_vctrl, cp_dn))) / 2
+    icp *= REF_PERIOD / (REF_PERIOD - overlap)
+    try:
+        tau = phase_margin.slow_time_constant(icp, kvco, RATIO, *filter_values, REF_PERIOD)
+    except phase_margin.MarginError as error:
+        raise BenchError(f"the linear loop at vctrl {vctrl:.4f} V: {error}") from None
+    return tau / REF_PERIOD
+
+
+def measured_tau(vctrl, kvco):
+    """slow_tau from the model bench's pump and filter decks, run at this corner."""
+    measure_blocks, run_folder = blocks()
+    try:
+        pump = measure_blocks.measure_pump(run_folder)
+        _, filter_values, _ = measure_blocks.measure_filter(run_folder)
+    except measure_blocks.MeasureError as error:
+        raise BenchError(f"block measurement for the linear loop: {error}") from None
+    return slow_tau(vctrl, kvco, pump, filter_values)
 
 
 def model_residual(vco_period):
@@ -459,20 +514,21 @@ def model_residual(vco_period):
     return time[:MODEL_CYCLES], residual[:MODEL_CYCLES]
 
 
-def settle_cycles(vco_period):
+def settle_cycles(vco_period, tau):
     """Length of the settling run from the cycle at which the model's residual settles."""
     _, residual = model_residual(vco_period)
-    first, _ = lockcheck.settled_tail(residual, vco_period / 2, HOLD_CYCLES)
+    first, _ = lockcheck.settled_tail(residual, vco_period / 2, HOLD_CYCLES, tau)
     if first is None:
         raise BenchError(f"the model's residual has not settled in {MODEL_CYCLES} cycles")
     return first, min(int(numpy.ceil(first * (1 + SETTLE_MARGIN))) + HOLD_CYCLES, SETTLE_CAP)
 
 
 def model_lag(settled, residual):
-    """The model's mean residual over the settling run's hold, or its last HOLD_CYCLES unsettled."""
+    """The model's asymptote over the settling run's hold (its last HOLD_CYCLES unsettled),
+    fitted as the settling run's is, with the same slow time constant."""
     end = settled["hold_start"] + settled["held_cycles"] if settled["hold_start"] >= 0 else settled["cycles"]
     start = settled["hold_start"] if settled["hold_start"] >= 0 else end - HOLD_CYCLES
-    return float(numpy.mean(residual[start:end]))
+    return lockcheck.asymptote(residual[start:end], settled["tau_cycles"])
 
 
 # STANDALONE RUNS
@@ -527,7 +583,7 @@ def behavioural_loop():
     core_image(RATIO, "core_modulus.log")
     core_run(band, vctrl, vctrl, PHASE_ERROR, -1e-9, 1, 0.0, BEHAVIOURAL_SPAN, RATIO)
     _, result = lockcheck.measure(folder() / "core.txt", folder() / "core_modulus.log", LATENCY, HOLD_CYCLES,
-                                  RESET_TIME, PRIMING)
+                                  NOMINAL_TAU, RESET_TIME, PRIMING)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
@@ -539,18 +595,28 @@ def cpu_seconds():
     return cpu.children_user + cpu.children_system + cpu.user + cpu.system
 
 
-def settling(band, vctrl, fit):
-    """The model's step run sets the settling run's length; the settling run from the step."""
+def settling(band, vctrl, kvco, fit):
+    """The model's step run sets the settling run's length; the settling run from the step.
+
+    A settling run whose residual has not settled by the lock rule runs again longer, up to
+    SETTLE_CAP cycles, so the run lasts until the rule holds.
+    """
     before = cpu_seconds()
     delay = divider_delay()
-    model_step(band, vctrl, fit, delay)
-    model_first, cycles = settle_cycles(REF_PERIOD / RATIO)
+    tau = model_step(band, vctrl, kvco, fit, delay)
+    model_first, cycles = settle_cycles(REF_PERIOD / RATIO, tau)
     started = cpu_seconds()
     first, reference_delay = first_edge(fit, vctrl, delay)
-    settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, reference_delay, cycles)
+    runs = 0
+    while True:
+        runs += 1
+        settled, vctrl_settled, nzero_settled, ratio = settle(fit, vctrl, delay, first, reference_delay, cycles, tau)
+        if settled["hold_start"] >= 0 or cycles >= SETTLE_CAP:
+            break
+        cycles = min(SETTLE_CAP, int(numpy.ceil(cycles * SETTLE_STRETCH)))
     figures = {"divider_delay_ps": delay * 1e12, "reference_delay_ps": reference_delay * 1e12,
-               "model_settle_cycle": model_first, "settle_run_cycles": cycles,
-               "cpu_model_s": started - before, "cpu_settle_s": cpu_seconds() - started}
+               "slow_tau_cycles": tau, "model_settle_cycle": model_first, "settle_run_cycles": cycles,
+               "settle_runs": runs, "cpu_model_s": started - before, "cpu_settle_s": cpu_seconds() - started}
     return settled, {"vctrl": vctrl_settled, "nzero": nzero_settled, "ratio": ratio}, figures
 
 
@@ -632,8 +698,8 @@ def tolerance_check():
     print(f"corner = {os.environ['SIGNOFF_CORNER']}")
     print(f"run_folder = {folder()}", flush=True)
     try:
-        band, vctrl, _, fit = preset()
-        settled, state, figures = settling(band, vctrl, fit)
+        band, vctrl, kvco, fit = preset()
+        settled, state, figures = settling(band, vctrl, kvco, fit)
     except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
     show_settled(band, vctrl, settled, state, figures)
@@ -692,7 +758,7 @@ def main():
     try:
         band, vctrl, kvco, fit = preset()
         probes = cpu_seconds()
-        settled, state, figures = settling(band, vctrl, fit)
+        settled, state, figures = settling(band, vctrl, kvco, fit)
         figures["cpu_probes_s"] = probes
         print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
         if "--settle-only" in arguments:

@@ -1,10 +1,17 @@
-"""Closed loop at tt with every block on transistors and the logic in d_cosim, judged for lock."""
+"""Closed loop at one corner with every block on transistors and the logic in d_cosim, judged for lock.
+
+The run starts as the loop bench's transistor check starts: the reference's first edge leads the
+third feedback edge by the check's lead, the pump is enabled after that edge's reset, and the
+reference then moves so that the detector sees the 2 ns step at its second edge (placed in the
+run by the ring's measured period and the reference path's delay). It stops once
+the lock rule holds on a checkpoint of its waves, or at the cap.
+"""
 
 import argparse
 import json
+import shutil
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -14,34 +21,40 @@ import lockcheck
 import loop_bench
 
 ROOT = Path.cwd()
-FOLDER = ROOT / "build/loop_full"
-CORNER = "tt"
-SPAN_NS = 4000
-PUMP_AFTER = -1e-9                    # pump enabled just ahead of the first reference edge
-HOLD_CYCLES = 50
-CHECKPOINT_POLL = 60                  # s between looks at the waves
-STALE = ("core.txt", "core_modulus.log", "core.log", "run.json", "result.txt", "result_checkpoint.txt",
-         "result_rejudged.txt")
+SPAN_NS = 4000                        # cap, simulated time after the first reference edge
+CHECKPOINT = 200e-9                   # the waves are written and judged this often
+HOLD_CYCLES = loop_bench.HOLD_CYCLES
+STEP_EDGE = 1                         # index of the reference edge that carries the step
+FIRST_EDGE_DELAY = 0.5e-9             # divider delay for the first-edge run, which reads only the reference path
+STALE = ("core.txt", "core_judged.txt", "core_modulus.log", "core.log", "run.json", "result.txt",
+         "result_checkpoint.txt", "result_rejudged.txt")
+
+
+def folder_of(corner):
+    return ROOT / "build/loop_full" / corner
 
 
 # JUDGEMENT
 
-def judge(run_folder):
-    """Lock from the run's waves and modulus log, as the plan defines it for the settling run.
-
-    Times are taken from the first reference edge, where the phase error is applied.
-    """
-    waves, log = run_folder / "core.txt", run_folder / "core_modulus.log"
-    trace, counted = lockcheck.measure(waves, log, loop_bench.LATENCY, HOLD_CYCLES,
+def judge(run_folder, tau, waves_name="core.txt"):
+    """Lock from the run's waves and modulus log by the lock rule, times from the step's edge."""
+    waves, log = run_folder / waves_name, run_folder / "core_modulus.log"
+    trace, counted = lockcheck.measure(waves, log, loop_bench.LATENCY, HOLD_CYCLES, tau,
                                        loop_bench.RESET_TIME, loop_bench.PRIMING)
     columns = lockcheck.read_wrdata(waves, ["time", "v(ref_clk)", "v(vctrl)"])
     references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], numpy.max(columns["v(ref_clk)"]) / 2)
-    step = references[0]
+    if len(references) <= STEP_EDGE:
+        raise lockcheck.MeasurementError(f"the waves hold {len(references)} reference edges, none with the step")
+    step = references[STEP_EDGE]
     run_length = columns["time"][-1] - step
     first = counted["hold_start"]
     settled = first >= 0
     locked = bool(counted["locked"])
     lag = counted["tracking_lag_ps"] * 1e-12
+
+    # the residual's 5-cycle means from the step on: their lowest is the undershoot
+    after = trace["residual"][trace["time"] > step - loop_bench.REF_PERIOD / 2]
+    at_step = numpy.argmin(numpy.abs(trace["time"] - step))
 
     # vctrl just ahead of the last reference edge, with the pump idle
     quiet = references[-1] - 0.5e-9
@@ -51,51 +64,65 @@ def judge(run_folder):
         "settle_time_us": (trace["time"][first] - step) * 1e6 if settled else float("nan"),
         "held_cycles": counted["held_cycles"],
         "tracking_lag_ps": counted["tracking_lag_ps"],
+        "undershoot_ps": lockcheck.lowest_mean(after) * 1e12,
         "residual_about_lag_max_ps": counted["residual_max_ps"] if settled else float("nan"),
         "residual_last_5_mean_ps": float(numpy.mean(trace["residual"][-lockcheck.AVERAGE_CYCLES:])) * 1e12,
         "count_errors": counted["count_errors"],
         "vco_period_ps": counted["vco_period_ps"],
+        "tau_cycles": tau,
         "feedback_cycles": len(trace["time"]),
         "vctrl_final": float(numpy.interp(quiet, columns["time"], columns["v(vctrl)"])),
-        "first_reference_ns": step * 1e9,
+        "step_reference_ns": step * 1e9,
+        "step_ps": float(trace["phase_error"][at_step]) * 1e12,
         "judged_ns": run_length * 1e9,
         "time_points": len(columns["time"]),
     }
     if locked:
-        words = (f"locked: the residual settled {result['settle_time_us']:.3f} us after the step to a tracking lag "
+        words = (f"locked: the residual settled {result['settle_time_us']:.3f} us after the step to an asymptote "
                  f"of {lag * 1e12:.0f} ps and held {result['held_cycles']} cycles to the end, every count right")
     elif settled:
         words = f"not locked: the residual settled, but {counted['count_errors']} counts were wrong"
     else:
         words = (f"not locked: the residual has not settled {run_length * 1e9:.0f} ns after the step (no tail of "
                  f"{HOLD_CYCLES} cycles or more holds its 5-cycle mean within {lockcheck.SETTLE_BAND * 1e12:.0f} ps of "
-                 "its own mean and every cycle within half a VCO period of it)")
+                 f"the asymptote of its slow decay, tau {tau:.1f} cycles, and every cycle within half a VCO period)")
     result["verdict"] = words
     return result
 
 
-def watch(values, done):
-    """Judge each checkpoint of the waves once ngspice has finished writing it."""
-    waves = FOLDER / "core.txt"
-    judged, seen = None, None
-    while not done.wait(CHECKPOINT_POLL):
+class Watch:
+    """Asked while the run goes: judges each checkpoint of the waves once ngspice has finished
+    writing it (the file unchanged over a poll), on a copy, and answers True once locked."""
+
+    def __init__(self, run_folder, values, tau):
+        self.folder, self.values, self.tau = run_folder, values, tau
+        self.seen = self.judged = None
+        self.locked = False
+
+    def __call__(self):
+        waves = self.folder / "core.txt"
         try:
             stamp = (waves.stat().st_mtime, waves.stat().st_size)
         except OSError:
-            continue
-        if stamp != seen:
-            seen = stamp
-            continue
-        if stamp == judged:
-            continue
-        judged = stamp
-        checkpoint = dict(values)
+            return False
+        if stamp != self.seen:
+            self.seen = stamp
+            return False
+        if stamp == self.judged:
+            return False
+        shutil.copyfile(waves, self.folder / "core_judged.txt")
+        if (waves.stat().st_mtime, waves.stat().st_size) != stamp:
+            return False
+        self.judged = stamp
+        checkpoint = dict(self.values)
         try:
-            checkpoint.update(judge(FOLDER))
+            checkpoint.update(judge(self.folder, self.tau, "core_judged.txt"))
         except lockcheck.MeasurementError as error:
             checkpoint.update(locked="not judged", verdict=f"not judged: {error}")
         checkpoint.update(cpu_s=loop_bench.cpu_seconds())
-        write_result(FOLDER / "result_checkpoint.txt", checkpoint, show=False)
+        write_result(self.folder / "result_checkpoint.txt", checkpoint, show=False)
+        self.locked = checkpoint["locked"] == 1
+        return self.locked
 
 
 def write_result(path, values, show=True):
@@ -111,69 +138,72 @@ def write_result(path, values, show=True):
 
 # RUN
 
-def run(span):
+def run(corner, span):
     commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    run_folder = folder_of(corner)
+    run_folder.mkdir(parents=True, exist_ok=True)
     for name in STALE:
-        (FOLDER / name).unlink(missing_ok=True)
-    loop_bench.standalone(CORNER, [], run_folder=FOLDER)
-    values = {"commit": commit + (" with local changes" if dirty else ""), "corner": CORNER,
-              "span_ns": span * 1e9, "ratio": loop_bench.RATIO, "spread": 1,
-              "phase_error_ns": loop_bench.PHASE_ERROR * 1e9}
-    print(f"run_folder = {FOLDER}", flush=True)
+        (run_folder / name).unlink(missing_ok=True)
+    loop_bench.standalone(corner, [], run_folder=run_folder)
+    values = {"commit": commit + (" with local changes" if dirty else ""), "corner": corner,
+              "cap_ns": span * 1e9, "ratio": loop_bench.RATIO, "spread": 1,
+              "phase_error_ns": loop_bench.PHASE_ERROR * 1e9, "reference_lead_ns": loop_bench.CHECK_LEAD * 1e9}
+    print(f"run_folder = {run_folder}", flush=True)
     started = time.time()
     core_cpu = float("nan")
     try:
-        band, vctrl, kvco, _ = loop_bench.preset()
-        values.update(band=band, vctrl_preset=vctrl, kvco_per_f=kvco / loop_bench.TARGET_HZ)
-        print(f"band = {band}\nvctrl_preset = {vctrl:.4f}", flush=True)
-        (FOLDER / "run.json").write_text(json.dumps(values))
+        band, vctrl, kvco, fit = loop_bench.preset()
+        tau = loop_bench.measured_tau(vctrl, kvco)
+        # the reference path's delay from its source to ref_clk, from the settling run's deck
+        _, reference_delay = loop_bench.first_edge(fit, vctrl, FIRST_EDGE_DELAY)
+        values.update(band=band, vctrl_preset=vctrl, kvco_per_f=kvco / loop_bench.TARGET_HZ, tau_cycles=tau,
+                      reference_delay_ps=reference_delay * 1e12)
+        print(f"band = {band}\nvctrl_preset = {vctrl:.4f}\ntau_cycles = {tau:.2f}", flush=True)
+        (run_folder / "run.json").write_text(json.dumps(values))
         loop_bench.core_image(loop_bench.RATIO, "core_modulus.log", spread=True)
 
-        # Each checkpoint is judged as it comes, so a run stopped early still leaves a verdict.
-        done = threading.Event()
-        watcher = threading.Thread(target=watch, args=(dict(values), done), daemon=True)
-        watcher.start()
+        watch = Watch(run_folder, values, tau)
         before = loop_bench.cpu_seconds()
-        try:
-            _, _, _, core_delay = loop_bench.core_run(band, vctrl, vctrl, loop_bench.PHASE_ERROR, PUMP_AFTER, 1,
-                                                      0.0, span, loop_bench.RATIO)
-        finally:
-            done.set()
-            watcher.join()
+        output, _, _, core_delay = loop_bench.core_run(
+            band, vctrl, vctrl, loop_bench.CHECK_LEAD, loop_bench.PUMP_AFTER_REFERENCE, 1, 0.0, span,
+            loop_bench.RATIO, checkpoint=CHECKPOINT, until=watch, step_lead=loop_bench.PHASE_ERROR,
+            ref_delay=reference_delay)
         core_cpu = loop_bench.cpu_seconds() - before
-        values.update(core_divider_delay_ps=core_delay * 1e12)
-        values.update(judge(FOLDER))
+        stopped = "stopped = 1" in output
+        values.update(stopped_on_lock=int(stopped), core_divider_delay_ps=core_delay * 1e12)
+        values.update(judge(run_folder, tau, "core_judged.txt" if stopped else "core.txt"))
         status = 0
     except (loop_bench.BenchError, lockcheck.MeasurementError) as error:
         values.update(locked="not judged", verdict=f"not judged: {error}")
         status = 1
     values.update(cpu_core_run_s=core_cpu, cpu_s=loop_bench.cpu_seconds(), wall_s=time.time() - started)
-    write_result(FOLDER / "result.txt", values)
+    write_result(run_folder / "result.txt", values)
     return status
 
 
-def rejudge():
+def rejudge(corner):
     """Judge the folder's waves again, for instance a checkpoint of a run that stopped early."""
-    values = json.loads((FOLDER / "run.json").read_text())
+    run_folder = folder_of(corner)
+    values = json.loads((run_folder / "run.json").read_text())
     try:
-        values.update(judge(FOLDER))
+        values.update(judge(run_folder, values["tau_cycles"]))
         status = 0
     except lockcheck.MeasurementError as error:
         values.update(locked="not judged", verdict=f"not judged: {error}")
         status = 1
-    write_result(FOLDER / "result_rejudged.txt", values)
+    write_result(run_folder / "result_rejudged.txt", values)
     return status
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="the closed loop at tt with every block on transistors")
-    parser.add_argument("--span-ns", type=float, default=SPAN_NS, help="simulated time after the first reference edge")
+    parser = argparse.ArgumentParser(description="the closed loop at one corner with every block on transistors")
+    parser.add_argument("--corner", default="tt", choices=sorted(loop_bench.CORNERS))
+    parser.add_argument("--span-ns", type=float, default=SPAN_NS, help="cap on the simulated time after the first reference edge")
     parser.add_argument("--judge", action="store_true", help="judge the waves already in the run folder")
     arguments = parser.parse_args(argv[1:])
-    return rejudge() if arguments.judge else run(arguments.span_ns * 1e-9)
+    return rejudge(arguments.corner) if arguments.judge else run(arguments.corner, arguments.span_ns * 1e-9)
 
 
 if __name__ == "__main__":

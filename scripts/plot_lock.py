@@ -1,5 +1,6 @@
 """Lock transient from a loop bench run folder: vctrl and the residual phase error."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -29,12 +30,16 @@ def main(argv):
     upper.grid(alpha=0.3)
     lower.plot(table[:, 0] * 1e6, residual * 1e12, ".", markersize=2)
     lower.set_ylim(-1000, 4000)
-    # hold about the tracking lag, with half the nominal VCO period as its bound
-    first, lag = lockcheck.settled_tail(residual, 0.5 * 20e-9 / 19.9, 50)
+    # hold about the tracking lag, with half the nominal VCO period as its bound and the run's
+    # own slow time constant, as the loop bench printed it
+    printed = re.findall(r"^slow_tau_cycles = (\S+)", (folder / "command.log").read_text(), re.MULTILINE)
+    if not printed:
+        sys.exit(f"plot_lock: {folder / 'command.log'} prints no slow_tau_cycles")
+    first, lag = lockcheck.settled_tail(residual, 0.5 * 20e-9 / 19.9, 50, float(printed[-1]))
     if first is not None:
         hold = [table[first, 0] * 1e6, table[-1, 0] * 1e6]
         lower.fill_between(hold, lag * 1e12 - 50, lag * 1e12 + 50, color="tab:green", alpha=0.3,
-                           label=f"hold from {hold[0]:.2f} us, lag {lag * 1e12:.0f} ps +-50 ps")
+                           label=f"hold from {hold[0]:.2f} us, asymptote {lag * 1e12:.0f} ps +-50 ps")
     lower.set_ylabel("residual phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)

@@ -12,7 +12,10 @@ import lockcheck  # noqa: E402
 RATIO = 19.83
 VCO_PERIOD = 1.0e-9
 REF_PERIOD = RATIO * VCO_PERIOD
-KICK_LEFT_PS = 5.2                    # what is left of the kick, averaged over the hold of a 200-cycle run
+# The kick decays in 15 cycles, faster than the slow time constant that the fit takes, so the
+# fitted asymptote of a 200-cycle run sits this far from the static error.
+KICK_LEFT_PS = -4.8
+TAU = 47.0                            # cycles, the linear loop's slow time constant at tt
 
 
 def mash111(fraction, cycles):
@@ -66,7 +69,7 @@ def make_run(cycles=200, latency=1, static=30e-12, kick=2e-9, settle=0.3e-6, del
 
 def test_settling_loop_is_locked_with_its_offset():
     ref, fb, vco, moduli, accumulated = make_run()
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, tau=TAU)
     assert result["locked"] == 1
     assert result["count_errors"] == 0
     assert result["tracking_lag_ps"] == pytest.approx(30 + KICK_LEFT_PS, abs=1)
@@ -80,14 +83,14 @@ def test_settling_loop_is_locked_with_its_offset():
 
 def test_offset_sign_follows_the_feedback_edge():
     ref, fb, vco, moduli, accumulated = make_run(static=-45e-12)
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, tau=TAU)
     assert result["tracking_lag_ps"] == pytest.approx(-45 + KICK_LEFT_PS, abs=1)
 
 
 def test_modulator_error_must_be_subtracted_with_its_sign():
     ref, fb, vco, moduli, accumulated = make_run()
     assert numpy.ptp(accumulated) > 1.5
-    _, flipped = lockcheck.judge(ref, fb, vco, moduli, -accumulated, latency=1, hold_cycles=50)
+    _, flipped = lockcheck.judge(ref, fb, vco, moduli, -accumulated, latency=1, hold_cycles=50, tau=TAU)
     assert flipped["locked"] == 0
     assert flipped["residual_max_ps"] > 1000
 
@@ -95,12 +98,12 @@ def test_modulator_error_must_be_subtracted_with_its_sign():
 def test_priming_launches_stay_in_the_residual():
     ref, fb, vco, moduli, accumulated = make_run(priming=5)
     assert list(moduli[:5]) == [20] * 5
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, priming=5)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, tau=TAU, priming=5)
     assert result["locked"] == 1
     assert result["tracking_lag_ps"] == pytest.approx(30 + KICK_LEFT_PS, abs=1)
 
     # without it the five launches of 20 at 19.83 read as 0.85 VCO periods of lag
-    _, ignored = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    _, ignored = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, tau=TAU)
     assert ignored["tracking_lag_ps"] == pytest.approx(30 - 850 + KICK_LEFT_PS, abs=3)
 
 
@@ -134,7 +137,7 @@ def old_rule_holds(residual, bound=500e-12, hold=35):
 
 
 def test_lock_at_a_300_ps_lag():
-    trace, result = lockcheck.judge(*make_run(static=-300e-12), latency=1, hold_cycles=50)
+    trace, result = lockcheck.judge(*make_run(static=-300e-12), latency=1, hold_cycles=50, tau=TAU)
     assert result["locked"] == 1
     assert result["tracking_lag_ps"] == pytest.approx(-300 + KICK_LEFT_PS, abs=1)
     assert result["held_cycles"] >= 50
@@ -144,7 +147,7 @@ def test_lock_at_a_300_ps_lag():
 def test_a_sweep_through_the_bound_is_not_lock():
     # The residual still falls 5 ps a cycle at the end, through the old +-500 ps window.
     sweep = lambda t: 500e-12 - 250e-12 * t / 1e-6
-    trace, result = lockcheck.judge(*make_run(static=0.0, excess=sweep), latency=1, hold_cycles=50)
+    trace, result = lockcheck.judge(*make_run(static=0.0, excess=sweep), latency=1, hold_cycles=50, tau=TAU)
     assert old_rule_holds(trace["residual"])
     assert result["locked"] == 0
     assert result["held_cycles"] == 0
@@ -155,26 +158,64 @@ def test_a_slow_tail_through_the_bound_is_not_lock():
     # An overshoot whose slow tail is still 150 ps from the lag when the run ends.
     tail = lambda t: 2e-9 * numpy.exp(-t / 0.15e-6) - 900e-12 * numpy.exp(-t / 1.5e-6)
     trace, result = lockcheck.judge(*make_run(cycles=120, static=-200e-12, excess=tail), latency=1,
-                                    hold_cycles=50)
+                                    hold_cycles=50, tau=TAU)
     assert old_rule_holds(trace["residual"])
     assert result["locked"] == 0
 
 
+def mean_rule_holds(residual, hold=50, band=50e-12):
+    """The earlier judgement: the last hold cycles' 5-cycle means within band of their own mean."""
+    tail = residual[-hold - 4:]
+    means = numpy.convolve(tail, numpy.ones(5) / 5, mode="valid")
+    return bool(numpy.all(numpy.abs(means - numpy.mean(tail[4:])) <= band))
+
+
+def test_a_residual_still_drifting_is_not_lock():
+    # 0.9 ps a cycle to the end of a 100-cycle run: 90 ps that never settle, which a hold
+    # judged about its own mean took for lock
+    drift = lambda t: -0.9e-12 * t / REF_PERIOD
+    trace, result = lockcheck.judge(*make_run(cycles=100, static=-200e-12, kick=0.0, excess=drift), latency=1,
+                                    hold_cycles=50, tau=TAU)
+    assert mean_rule_holds(trace["residual"])
+    assert numpy.ptp(trace["residual"][1:]) == pytest.approx(90e-12, abs=3e-12)
+    assert result["locked"] == 0
+    assert result["held_cycles"] == 0
+
+    # the same drift at the slow pole of a loop whose zero is 67 cycles fails as well
+    first, _ = lockcheck.settled_tail(trace["residual"], 500e-12, 50, 67.0)
+    assert first is None
+
+
+def test_an_exponential_tail_settles_at_its_asymptote():
+    # a fast overshoot and a slow tail at the loop's time constant, to a 300 ps lag
+    slow = TAU * REF_PERIOD
+    tail = lambda t: 2e-9 * numpy.exp(-t / 0.15e-6) + 200e-12 * numpy.exp(-t / slow)
+    trace, result = lockcheck.judge(*make_run(cycles=150, static=-300e-12, kick=0.0, excess=tail), latency=1,
+                                    hold_cycles=50, tau=TAU)
+    assert result["locked"] == 1
+    assert result["held_cycles"] >= 50
+    assert result["tracking_lag_ps"] == pytest.approx(-300, abs=5)
+
+    # the mean over the same hold sits on the tail, well off the asymptote
+    hold = trace["residual"][result["hold_start"]:]
+    assert numpy.mean(hold) * 1e12 > -300 + 10
+
+
 def test_a_hold_shorter_than_50_cycles_is_not_lock():
-    # settled from about cycle 55 on, so 45 cycles to the end
-    trace, short = lockcheck.judge(*make_run(cycles=100, static=-300e-12), latency=1, hold_cycles=50)
+    # settled from about cycle 60 on, so 40 cycles to the end
+    trace, short = lockcheck.judge(*make_run(cycles=100, static=-300e-12), latency=1, hold_cycles=50, tau=TAU)
     assert short["locked"] == 0
-    _, longer = lockcheck.judge(*make_run(cycles=120, static=-300e-12), latency=1, hold_cycles=50)
+    _, longer = lockcheck.judge(*make_run(cycles=120, static=-300e-12), latency=1, hold_cycles=50, tau=TAU)
     assert longer["locked"] == 1
-    assert 60 <= longer["held_cycles"] <= 70
+    assert 55 <= longer["held_cycles"] <= 65
     assert short["held_cycles"] == 0
 
 
 def test_one_cycle_beyond_half_a_vco_period_breaks_lock():
     residual = numpy.full(120, -300e-12)
-    assert lockcheck.settled_tail(residual, 500e-12, 50) == (4, pytest.approx(-300e-12))
+    assert lockcheck.settled_tail(residual, 500e-12, 50, TAU) == (4, pytest.approx(-300e-12))
     residual[100] += 560e-12
-    first, _ = lockcheck.settled_tail(residual, 500e-12, 50, band=200e-12)
+    first, _ = lockcheck.settled_tail(residual, 500e-12, 50, TAU, band=200e-12)
     assert first is None
 
 
@@ -182,7 +223,7 @@ def test_a_late_miscount_breaks_lock():
     ref, fb, vco, moduli, accumulated = make_run()
     wrong = moduli.copy()
     wrong[180] += 1
-    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, hold_cycles=50, tau=TAU)
     assert result["locked"] == 0
     assert result["count_errors"] == 1
 
@@ -190,14 +231,14 @@ def test_a_late_miscount_breaks_lock():
 def test_an_early_miscount_is_counted_outside_the_lock_window():
     ref, fb, vco, moduli, accumulated = make_run(cycles=12, kick=0.0)
     assert len(fb) == 13
-    _, clean = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=8)
+    _, clean = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=8, tau=TAU)
     assert clean["locked"] == 1
     assert clean["count_errors"] == 0
 
     # period 3 runs from edge 2 to edge 3 and counts the modulus launched at edge 1
     wrong = moduli.copy()
     wrong[1] += 1
-    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, hold_cycles=8)
+    _, result = lockcheck.judge(ref, fb, vco, wrong, accumulated, latency=1, hold_cycles=8, tau=TAU)
     assert result["held_cycles"] >= 8
     assert result["count_errors"] == 1
     assert result["locked"] == 0
@@ -205,7 +246,7 @@ def test_an_early_miscount_is_counted_outside_the_lock_window():
 
 def test_wrong_latency_is_seen_in_the_counts():
     ref, fb, vco, moduli, accumulated = make_run(latency=1)
-    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=0, hold_cycles=50)
+    _, result = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=0, hold_cycles=50, tau=TAU)
     assert result["locked"] == 0
     assert result["count_errors"] > 50
 
@@ -213,7 +254,7 @@ def test_wrong_latency_is_seen_in_the_counts():
 def test_too_short_a_run_cannot_be_judged():
     ref, fb, vco, moduli, accumulated = make_run(cycles=30)
     with pytest.raises(lockcheck.MeasurementError):
-        lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+        lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, tau=TAU)
 
 
 def test_rising_edges_only_and_interpolated():
@@ -286,8 +327,8 @@ def test_waves_with_oscillator_events(tmp_path):
     events.write_text("".join(f"{edge:.15e} 1s\n{edge + 0.5e-9:.15e} 0s\n" for edge in numpy.concatenate([[0.0], vco])))
     log = tmp_path / "modulus.log"
     log.write_text("".join(f"{k + 1} {m} {round(a * 2**24)}\n" for k, (m, a) in enumerate(zip(moduli, accumulated))))
-    _, result = lockcheck.measure(waves, log, 1, 50, 0.0, vco_events=events)
-    _, direct = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50)
+    _, result = lockcheck.measure(waves, log, 1, 50, TAU, 0.0, vco_events=events)
+    _, direct = lockcheck.judge(ref, fb, vco, moduli, accumulated, latency=1, hold_cycles=50, tau=TAU)
     assert result["locked"] == 1
     assert result["count_errors"] == 0
     assert result["tracking_lag_ps"] == pytest.approx(direct["tracking_lag_ps"], abs=0.01)
@@ -295,7 +336,7 @@ def test_waves_with_oscillator_events(tmp_path):
 
 def test_command_fails_on_missing_input(tmp_path):
     script = Path(lockcheck.__file__)
-    arguments = ["--latency", "1", "--hold", "50", "--reset-ns", "2"]
+    arguments = ["--latency", "1", "--hold", "50", "--tau", "47", "--reset-ns", "2"]
     run = subprocess.run([sys.executable, str(script), str(tmp_path / "none.txt"), str(tmp_path / "none.log")] + arguments,
                          capture_output=True, text=True)
     assert run.returncode != 0

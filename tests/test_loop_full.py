@@ -10,6 +10,7 @@ import loop_full  # noqa: E402
 
 BOUND = 500e-12                       # half of a 1 ns VCO period
 CYCLES = 200
+TAU = 30.0                            # cycles, the slow time constant of these residuals
 
 
 def settling(lag=300e-12, kick=2e-9, tau=30, noise=10e-12, cycles=CYCLES):
@@ -20,36 +21,37 @@ def settling(lag=300e-12, kick=2e-9, tau=30, noise=10e-12, cycles=CYCLES):
 
 def test_settled_residual_holds_about_its_lag():
     residual = settling()
-    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
-    assert lag == pytest.approx(numpy.mean(residual[first:]))
+    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES, TAU)
+    assert lag == pytest.approx(lockcheck.asymptote(residual[first:], TAU))
 
-    # The hold starts where the decay of 1.7 ns is near 65 ps, and its mean keeps
-    # about 18 ps of the tail.
-    assert 90 <= first <= 110
-    assert lag == pytest.approx(300e-12, abs=25e-12)
+    # The hold starts where the decay of 1.7 ns is near 50 ps, and the fit finds the lag
+    # under the tail that the hold's mean would keep (about 14 ps).
+    assert 90 <= first <= 115
+    assert lag == pytest.approx(300e-12, abs=5e-12)
+    assert numpy.mean(residual[first:]) - 300e-12 > 8e-12
 
 
 def test_residual_sweeping_through_the_bound_has_not_settled():
     residual = numpy.linspace(400e-12, -450e-12, CYCLES)
-    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
+    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES, TAU)
     assert first is None
-    assert lag == pytest.approx(numpy.mean(residual[-50:]))
+    assert lag == pytest.approx(lockcheck.asymptote(residual[-50:], TAU))
 
 
 def test_hold_shorter_than_fifty_cycles_has_not_settled():
     residual = numpy.concatenate([numpy.full(CYCLES - 40, 600e-12), numpy.full(40, 300e-12)])
-    first, _ = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
+    first, _ = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES, TAU)
     assert first is None
 
 
 def test_one_cycle_outside_the_bound_starts_the_hold_after_it():
     residual = settling()
     residual[150] += 600e-12
-    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
+    first, lag = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES, TAU)
     assert first is None or first > 150
     residual = settling(cycles=300)
     residual[150] += 600e-12
-    first, _ = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
+    first, _ = lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES, TAU)
     assert first is not None and first > 150
 
 
@@ -57,16 +59,16 @@ def test_garbled_residual_fails():
     residual = settling()
     residual[120] = numpy.nan
     with pytest.raises(lockcheck.MeasurementError):
-        lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES)
+        lockcheck.settled_tail(residual, BOUND, loop_full.HOLD_CYCLES, TAU)
     with pytest.raises(lockcheck.MeasurementError):
-        lockcheck.settled_tail(settling(cycles=40), BOUND, loop_full.HOLD_CYCLES)
+        lockcheck.settled_tail(settling(cycles=40), BOUND, loop_full.HOLD_CYCLES, TAU)
 
 
 def test_garbled_waves_fail(tmp_path):
     (tmp_path / "core.txt").write_text(" time v(ref_clk) v(fb_clk) clk_fb v(vctrl)\n0 0 0 0 0.6\n1e-9 1.2 x 0 0.6\n")
     (tmp_path / "core_modulus.log").write_text("1 20 0\n")
     with pytest.raises(lockcheck.MeasurementError):
-        loop_full.judge(tmp_path)
+        loop_full.judge(tmp_path, TAU)
 
 
 def write_run(folder, lag=250e-12, kick=2e-9, tau=0.4e-6, cycles=200, wrong_count=None):
@@ -114,17 +116,17 @@ def write_run(folder, lag=250e-12, kick=2e-9, tau=0.4e-6, cycles=200, wrong_coun
         logged[wrong_count] += 1
     q24 = numpy.round(accumulated * 2**24).astype(int)
     (folder / "core_modulus.log").write_text("".join(f"{k + 1} {m} {a}\n" for k, (m, a) in enumerate(zip(logged, q24))))
-    return reference[0]
+    return reference[loop_full.STEP_EDGE]
 
 
 def test_judged_run_settles_at_its_lag(tmp_path):
     step = write_run(tmp_path)
-    result = loop_full.judge(tmp_path)
+    result = loop_full.judge(tmp_path, TAU)
     assert result["locked"] == 1
     assert result["count_errors"] == 0
     assert result["tracking_lag_ps"] == pytest.approx(250, abs=25)
     assert result["vco_period_ps"] == pytest.approx(20e3 / 19.9, rel=1e-3)
-    assert result["first_reference_ns"] == pytest.approx(step * 1e9, abs=0.01)
+    assert result["step_reference_ns"] == pytest.approx(step * 1e9, abs=0.01)
     assert 0 < result["settle_time_us"] < 3
     assert result["vctrl_final"] == pytest.approx(0.61, abs=1e-3)
     assert result["verdict"].startswith("locked")
@@ -132,7 +134,7 @@ def test_judged_run_settles_at_its_lag(tmp_path):
 
 def test_judged_run_that_is_still_moving_is_not_locked(tmp_path):
     write_run(tmp_path, tau=4e-6)
-    result = loop_full.judge(tmp_path)
+    result = loop_full.judge(tmp_path, TAU)
     assert result["settled"] == 0
     assert result["locked"] == 0
     assert "has not settled" in result["verdict"]
@@ -140,6 +142,19 @@ def test_judged_run_that_is_still_moving_is_not_locked(tmp_path):
 
 def test_miscount_fails_a_settled_run(tmp_path):
     write_run(tmp_path, wrong_count=120)
-    result = loop_full.judge(tmp_path)
+    result = loop_full.judge(tmp_path, TAU)
     assert result["count_errors"] >= 1
     assert result["locked"] == 0
+
+
+def test_watch_stops_a_run_only_on_a_locked_checkpoint(tmp_path):
+    write_run(tmp_path, tau=4e-6)
+    watch = loop_full.Watch(tmp_path, {"corner": "tt"}, TAU)
+    assert watch() is False                       # a new file may still be written
+    assert watch() is False                       # unchanged, judged: still moving
+    assert "locked = 0" in (tmp_path / "result_checkpoint.txt").read_text()
+    write_run(tmp_path)
+    assert watch() is False
+    assert watch() is True
+    assert "locked = 1" in (tmp_path / "result_checkpoint.txt").read_text()
+    assert (tmp_path / "core_judged.txt").read_text() == (tmp_path / "core.txt").read_text()

@@ -204,3 +204,20 @@ def test_loop_figures_find_the_extremes_in_either_order():
     assert (first["loop_bandwidth_max_band"], second["loop_bandwidth_max_band"]) == (1, 0)
     assert first["loop_bandwidth_max_mhz"] > 1.5 * first["loop_bandwidth_min_mhz"]
     assert first["phase_margin_min_deg"] == pytest.approx(phase_margin.worst_margin(parameters([gentle, steep]))[0])
+
+
+def test_slow_time_constant_of_a_second_order_loop():
+    # With C2 and the delay made negligible, 1 + L = 0 is N C s^2 + Icp Kvco (1 + s R C) = 0,
+    # whose slower root is (a - sqrt(a^2 - 4 b)) / 2 with a = Icp Kvco R / N, b = Icp Kvco / (N C).
+    icp, kvco, ratio, r, c = 10e-6, 300e6, 19.9, 30e3, 40e-12
+    a, b = icp * kvco * r / ratio, icp * kvco / (ratio * c)
+    slow = (a - math.sqrt(a * a - 4 * b)) / 2
+    tau = phase_margin.slow_time_constant(icp, kvco, ratio, r, c, 1e-18, 1e-15)
+    assert tau == pytest.approx(1 / slow, rel=1e-4)
+
+    # the slow pole lies above the zero and nears it as the gain rises
+    low = phase_margin.slow_time_constant(icp, kvco, ratio, r, c, 1.2e-12, 20e-9)
+    high = phase_margin.slow_time_constant(4 * icp, kvco, ratio, r, c, 1.2e-12, 20e-9)
+    assert low < high < r * c
+    with pytest.raises(phase_margin.MarginError):
+        phase_margin.slow_time_constant(icp, kvco, ratio, r, -c, 1.2e-12, 20e-9)
