@@ -19,6 +19,7 @@ import numpy
 
 import lockcheck
 import loop_bench
+import step_compare
 
 ROOT = Path.cwd()
 SPAN_NS = 4000                        # cap, simulated time after the first reference edge
@@ -183,6 +184,36 @@ def run(corner, span):
     return status
 
 
+def compare_settling(run_folder, settle_folder):
+    """The full loop against the loop bench's settling run at the same corner, on the step
+    comparison of the model agreement row, over the span that both runs cover.
+
+    Both residuals start at the edge that carries the 2 ns step. The settling run's table is
+    its lock.csv; its slow time constant is the full loop's, since both start from the same
+    preset at the same corner.
+    """
+    values = json.loads((run_folder / "run.json").read_text())
+    waves = "core_judged.txt" if (run_folder / "core_judged.txt").exists() else "core.txt"
+    trace, _ = lockcheck.measure(run_folder / waves, run_folder / "core_modulus.log", loop_bench.LATENCY,
+                                 HOLD_CYCLES, values["tau_cycles"], loop_bench.RESET_TIME, loop_bench.PRIMING)
+    columns = lockcheck.read_wrdata(run_folder / waves, ["time", "v(ref_clk)"])
+    references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], numpy.max(columns["v(ref_clk)"]) / 2)
+    at_step = int(numpy.argmin(numpy.abs(trace["time"] - references[STEP_EDGE])))
+    full = (trace["time"][at_step:], trace["residual"][at_step:])
+    settle = step_compare.read_settle(Path(settle_folder) / "lock.csv")
+    span = min(full[0][-1] - full[0][0], settle[0][-1] - settle[0][0])
+    settle = tuple(column[settle[0] - settle[0][0] <= span + 1e-12] for column in settle)
+    parts, ours, theirs = step_compare.compare(settle, full)
+    found = {"corner": values["corner"], "settle_folder": str(settle_folder), "span_us": span * 1e6}
+    for line in step_compare.report(parts, ours, theirs).replace("model_", "full_").splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    found.update(settle_undershoot_ps=lockcheck.lowest_mean(settle[1]) * 1e12,
+                 full_undershoot_ps=lockcheck.lowest_mean(full[1]) * 1e12)
+    write_result(run_folder / "result_compare.txt", found)
+    return 0
+
+
 def rejudge(corner):
     """Judge the folder's waves again, for instance a checkpoint of a run that stopped early."""
     run_folder = folder_of(corner)
@@ -202,7 +233,11 @@ def main(argv):
     parser.add_argument("--corner", default="tt", choices=sorted(loop_bench.CORNERS))
     parser.add_argument("--span-ns", type=float, default=SPAN_NS, help="cap on the simulated time after the first reference edge")
     parser.add_argument("--judge", action="store_true", help="judge the waves already in the run folder")
+    parser.add_argument("--compare", metavar="SETTLE_FOLDER",
+                        help="compare the run folder's waves with a loop bench settling run's lock.csv")
     arguments = parser.parse_args(argv[1:])
+    if arguments.compare:
+        return compare_settling(folder_of(arguments.corner), arguments.compare)
     return rejudge(arguments.corner) if arguments.judge else run(arguments.corner, arguments.span_ns * 1e-9)
 
 

@@ -158,3 +158,19 @@ def test_watch_stops_a_run_only_on_a_locked_checkpoint(tmp_path):
     assert watch() is True
     assert "locked = 1" in (tmp_path / "result_checkpoint.txt").read_text()
     assert (tmp_path / "core_judged.txt").read_text() == (tmp_path / "core.txt").read_text()
+
+
+def test_a_run_compared_with_its_own_settling_table_agrees(tmp_path):
+    write_run(tmp_path, tau=0.3e-6)
+    (tmp_path / "run.json").write_text('{"corner": "tt", "ratio": 19.9, "tau_cycles": 30.0}')
+    trace, _ = lockcheck.measure(tmp_path / "core.txt", tmp_path / "core_modulus.log", 1, 50, TAU, 2.1e-9, 5)
+    settle = tmp_path / "settle"
+    settle.mkdir()
+    start = loop_full.STEP_EDGE                   # the feedback edge of the step's reference edge
+    rows = [f"{t:.9e},{e:.9e},{e - r:.9e}" for t, e, r in
+            zip(trace["time"][start:], trace["phase_error"][start:], trace["residual"][start:])]
+    (settle / "lock.csv").write_text("time_s,fb_minus_ref_s,modulator_s\n" + "\n".join(rows) + "\n")
+    assert loop_full.compare_settling(tmp_path, settle) == 0
+    found = dict(line.split(" = ") for line in (tmp_path / "result_compare.txt").read_text().splitlines())
+    assert float(found["step_error_pct"]) < 0.1
+    assert float(found["full_undershoot_ps"]) == pytest.approx(float(found["settle_undershoot_ps"]))
