@@ -441,3 +441,40 @@ signoff/pending.
      - tests/test_params_digest.py: the table in the tree matches its sources, and a
        copy with tests/cases/digest_ring_device.patch (a deliberate test bug that
        narrows the ring's first diode) fails the check.
+   * - Q2
+     - Lock was judged about the hold's own mean, so a residual drifting 0.9 ps a cycle to
+       the end of a 100-cycle run passed, and the printed lag sat on the slow tail: the
+       settling runs of the clean-clone CI of 9ffd796 printed -202.5, -282.9 and
+       -142.4 ps at tt, ss and ff, where their asymptotes are -173.2, -236.7 and
+       -120.8 ps.
+     - moderate
+     - scripts/lockcheck.py judges the hold about the asymptote L of a least-squares fit
+       of L + A exp(-n / tau) over the hold, tau the slowest closed-loop time constant of
+       the linear loop at the preset (model/phase_margin.py, slow_time_constant, from
+       the pump and filter measured at the corner and the ring's Kvco at the preset):
+       every 5-cycle mean within 50 ps of L and every cycle within half a VCO period for
+       50 cycles or more to the end. tracking_lag_ps is L, and the model's lag is the same
+       fit over the same cycles of its residual. A settling run that has not settled runs
+       again 1.5 times longer, up to 400 cycles. A feedback edge after the last
+       reference edge's half period is no longer paired with the edge before.
+     - tests/test_lockcheck.py: the drifting residual fails (the mean rule passes it), an
+       exponential tail to a 300 ps lag passes with its asymptote within 5 ps (the hold's
+       mean 10 ps or more off), the sweep through the old bound still fails;
+       tests/test_phase_margin.py: the slow time constant of a second-order loop against
+       its closed form. Rows lock_every_corner and tracking_lag_agreement on the new rule
+       in the clean-clone CI.
+   * - Q5
+     - make loop_full placed the first reference edge before the detector had seen the
+       divider's first edges, so the loop slipped a cycle, and a fixed 4 us span at about
+       4.4 CPU-seconds a nanosecond needed about 5 CPU-hours; the run had no verdict.
+     - moderate
+     - scripts/loop_full.py starts as the transistor check starts (first reference edge
+       0.5 ns ahead of the third feedback edge, pump enabled 3 ns after it), and places
+       the second reference edge in the run from the ring's measured period and the
+       reference path's delay so that the detector sees the 2 ns step there. The waves are
+       written every 200 ns, each checkpoint is judged by the lock rule of Q2 on a copy,
+       and the run stops once it holds, with a cap of 4 us; LOOP_FULL_CORNER picks the
+       corner. --compare sets a run beside the loop bench's settling run at the same
+       corner on the step comparison of the model agreement row.
+     - tests/test_loop_full.py (a checkpoint judged only once written, a stop only on a
+       locked checkpoint, a run compared with its own settling table); the runs of Q8.

@@ -92,7 +92,7 @@ Each row of the specification at every corner. The margin column is the least di
 
 The two peak-reduction readings differ by definition. The specification's row is the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB, against the unmodulated clock, as an average-power detector reads it. The peak detector reading is the largest instantaneous power at that filter's output, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about its own mean over a hold of 50 cycles or more, and ten reference cycles of the whole core on transistors started from its end. The tracking lag is the mean residual over the hold, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp.
+The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about the asymptote of its slow tail (a fit of L + A exp(-n / tau) over a hold of 50 cycles or more, tau the slowest closed-loop time constant of the linear loop at the corner), and ten reference cycles of the whole core on transistors started from its end. The tracking lag is that asymptote, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp.
 
 The closed-loop bandwidth is the frequency at which |L / (1 + L)| falls to 1 / sqrt(2), with L = Icp Kvco Z(s) exp(-s Tref / 2) / (N s), Icp the mean of the pump's up and down currents times its gain in lock T / (T - overlap), and Kvco the ring's slope over 4 mV at the lock point. The least and largest are taken over every band, lock point between the window thresholds and ratio that the band can hold. The range at tt, ss and ff is 0.756 to 1.323 MHz, and the slow corner holds both ends: band 59 at the top of the window, where the upper half's stages are no longer starved, and band 32 at the bottom. At the loop bench's lock point the bandwidth is 1.15 to 1.27 MHz, above the nominal 1 MHz, because the filter centres the whole range rather than that point (`signoff/pending`, loop_bandwidth_nominal). The reference spur is an estimate: the charge that the pump's up and down mismatch leaves in the overlap each cycle, as a narrow pulse through the filter, frequency-modulates the ring.
 

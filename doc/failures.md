@@ -295,6 +295,13 @@ The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in l
 ## Full transistor loop
 
 - **The detector started one cycle off.** The full transistor loop at tt (make loop_full, extracted ring, commit 132bf3e) placed the first reference edge 2 ns ahead of the divider's third feedback edge with the pump enabled 1 ns before it, as the loop bench's run with behavioural blocks does. The divider's first two edges come before any reference edge, so that reference edge only reset the detector's standing dn, and the third feedback edge then set dn for 18 ns until the next reference edge. vctrl fell from 0.60 to 0.36 V in 80 ns, the ring slowed to 929 MHz, the loop slipped a cycle near 0.17 us and was still pulling in at 0.54 us (ring at 987 MHz, vctrl 0.56 V, residual rising by 0.2 ns a cycle). The run therefore judges lock after a slip from an 18 ns error of the other sign, not from a 2 ns step. The transistor check avoids this because its third feedback edge comes within the detector's reset, 0.5 ns after the first reference edge. A fix to try for the next run is the check's start, with the reference then shifted so that its second edge leads the fourth feedback edge by 2 ns; it was not run here.
+- **The check's start with a fixed shift gave a 1.80 ns step.** make loop_full now starts as the check starts (first reference edge 0.5 ns ahead of the third feedback edge, pump enabled 3 ns after it). A smoke run at tt (300 ns, f19c53f's parent tree) moved the reference by a shift computed from the nominal ratio, -1.40 ns, and the detector saw 0.35 ns at the first edge and 1.80 ns at the second: the reference path's buffer takes 0.15 ns of the lead, and the ring at the preset ran 0.26 % fast, so the priming period of 20 ring cycles ended 48 ps late instead of 100 ps. The deck now places the second reference edge in the run, from the ring's measured period, the priming modulus and the reference path's delay (measured by the settling run's first-edge deck), and the runs at tt and ss saw 2.022 and 1.989 ns at that edge.
+
+## Lock about the hold's own mean (design review Q2)
+
+- **A drifting residual passed, and the lag sat on the slow tail.** lockcheck took the final value as the mean of the tail that it judged, so a residual drifting 0.9 ps a cycle to the end of a 100-cycle run (90 ps, never settling) was judged settled, and the printed tracking lag was the mean of a tail still decaying with the loop's slow time constant. Refitted by hand with L + A exp(-n / tau), the settling runs of the clean-clone CI of 9ffd796 had asymptotes of -173.2, -236.7 and -120.8 ps at tt, ss and ff against printed lags (hold means) of -202.5, -282.9 and -142.4 ps. The model's lag was taken over the same cycles by the same mean, so tracking_lag_agreement could not see the bias. Cause: the final value of a loop whose slowest closed-loop pole sits near its zero (R C1 about 1.2 us, 60 cycles) is not reached within a 50-cycle hold, and a mean of the hold keeps a share of the tail. Fix: the hold is judged about the asymptote L of a least-squares fit of L + A exp(-n / tau) over the hold, tau the slowest closed-loop time constant of the linear loop at the preset (model/phase_margin.py, slow_time_constant: the quartic of 1 + L = 0 with the detector's half-period delay as a first-order Pade term; 46.7, 61.0 and 36.5 cycles at tt, ss and ff from the pump and filter at the corner). The 5-cycle means must lie within 50 ps of L for 50 cycles or more to the end. A residual that still drifts has its asymptote beyond the drift, so its early means fall outside the band and it fails; tracking_lag_ps is L, and the model's lag is the same fit over the same cycles of its own residual.
+- **The settling run's length.** The model's step run sets the length as before (its first settled cycle on the new rule, 20 % more, and the hold); a settling run that has not settled by the rule runs again 1.5 times longer, up to 400 cycles, so the run lasts until the rule holds. In the hand runs of f19c53f at ss and ff (loop bench with --settle-only) no second run was needed: 191 and 174 cycles, holds from cycle 97 at both.
+- **A run cut between a feedback edge and its reference edge.** The judgement paired each feedback edge with its nearest reference edge, so on waves that end just after a feedback edge that leads its reference edge, that edge was paired with the reference edge a period before and read about 20 ns. Feedback edges later than half a period after the last reference edge are now dropped; only the end is cut, so the log's indices still hold.
 
 ## Loop gain over the window and the corners
 
