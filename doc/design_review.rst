@@ -6,7 +6,8 @@ reading of the plan added three cases (S1 to S3). The first loop was then review
 (L1 to L9), and so was the plan for the logic and the model (M1 to M5). A third review
 read the landed design with the drawn ring (N1 to N9; the rows below carry all nine,
 and N8 is still open). A fourth review read the settled loop (Q1 to Q8); the rows below
-carry Q1 and Q3, and the others stand in signoff/pending until they are built. Each row gives
+carry Q1 to Q3, Q5 and Q8 (Q8 still open), and Q4, Q6 and Q7 stand in signoff/pending until
+they are built. Each row gives
 the failing case, its severity, the fix that the design carries, and the test or run
 that covers it. A run named as not built yet, or a finding still open, stands in
 signoff/pending.
@@ -478,3 +479,20 @@ signoff/pending.
        corner on the step comparison of the model agreement row.
      - tests/test_loop_full.py (a checkpoint judged only once written, a stop only on a
        locked checkpoint, a run compared with its own settling table); the runs of Q8.
+   * - Q8
+     - The full transistor loop undershoots deeper than the settling run: on f19c53f it
+       bottoms at -428, -563 and -421 ps at tt, ss and ff against the settling run's -332,
+       -330 and -339 ps, and the step comparison of the model agreement row reads 20 to
+       31 % between them at ss on the spans that both cover.
+     - moderate
+     - Open. The cause is found: the ring in the running core runs 0.08, 0.15 and 0.06 %
+       faster than the loop bench's fit, which is taken 30 ns after the ring's enable,
+       because the bottom plates of the bank capacitors whose switches are off float and
+       settle over hundreds of nanoseconds (at ss, +126 mV from 30 to 590 ns), and the
+       core adds about 0.05 %. The loop then starts with a frequency step besides the
+       phase step. The settling run with its oscillator shifted by those offsets
+       undershoots to -435, -547 and -408 ps. The mend (a defined level on the off bank
+       plates, or a fit from a settled ring and a full loop started from it) is not built;
+       doc/failures.md, section Full transistor loop against the settling run.
+     - make loop_full at tt, ss and ff (LOOP_FULL_CORNER), one thread each, its --compare
+       against the settling run at the same corner; signoff/pending row full_loop.

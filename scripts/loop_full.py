@@ -194,8 +194,9 @@ def compare_settling(run_folder, settle_folder):
     """
     values = json.loads((run_folder / "run.json").read_text())
     waves = "core_judged.txt" if (run_folder / "core_judged.txt").exists() else "core.txt"
+    # only the trace is used here, so a checkpoint shorter than the hold compares too
     trace, _ = lockcheck.measure(run_folder / waves, run_folder / "core_modulus.log", loop_bench.LATENCY,
-                                 HOLD_CYCLES, values["tau_cycles"], loop_bench.RESET_TIME, loop_bench.PRIMING)
+                                 3, values["tau_cycles"], loop_bench.RESET_TIME, loop_bench.PRIMING)
     columns = lockcheck.read_wrdata(run_folder / waves, ["time", "v(ref_clk)"])
     references = lockcheck.rising_edges(columns["time"], columns["v(ref_clk)"], numpy.max(columns["v(ref_clk)"]) / 2)
     at_step = int(numpy.argmin(numpy.abs(trace["time"] - references[STEP_EDGE])))
@@ -237,7 +238,10 @@ def main(argv):
                         help="compare the run folder's waves with a loop bench settling run's lock.csv")
     arguments = parser.parse_args(argv[1:])
     if arguments.compare:
-        return compare_settling(folder_of(arguments.corner), arguments.compare)
+        try:
+            return compare_settling(folder_of(arguments.corner), arguments.compare)
+        except (lockcheck.MeasurementError, step_compare.MeasurementError) as error:
+            sys.exit(f"loop_full: {error}")
     return rejudge(arguments.corner) if arguments.judge else run(arguments.corner, arguments.span_ns * 1e-9)
 
 

@@ -87,7 +87,17 @@ The model's pump carries the replica amplifier's effect: the amplifier sets the 
 
 ![Lock transient](doc/lock_transient.png)
 
-`make loop_full` runs the closed loop at tt with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, for 4 us from the loop bench's preset at a ratio of 19.9 with the spread on, and judges it as the settling run is judged. It is a one-off run outside CI, at the core deck's default tolerances and 50 steps a ring period, and it costs about 4.4 CPU-seconds a simulated nanosecond, so 4 us take about 5 CPU-hours. Its one run (commit 132bf3e, the resized filter with the first ring, started at 16:22) placed the first reference edge before the detector had seen the divider's first edges, so the detector started one cycle off and the loop slipped a cycle before pulling in (Design failures, section Full transistor loop). It was stopped at 2.61 us of simulated time after 3.4 CPU-hours, when the session that ran it ended, so it has no verdict of its own. Read from its last waves (2.54 us), the residual's 5-cycle mean fell from 1.74 ns at 0.72 us through 0.97 ns at 1.52 us and 0.50 ns at 2.12 us to 0.32 ns at 2.50 us, every count right, so the loop had pulled in and was still settling on a slow tail of about 1 us; by the lock rule it had not settled. The judgement of that checkpoint itself read 4.3 ns over its last five cycles, because the waves end between the last feedback edge and its reference edge, and the judgement then compares that feedback edge with the reference edge before (an edge case of the lock judgement, noted in `signoff/pending`). The run stands open in `signoff/pending`.
+`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.989 and 2.061 ns at tt, ss and ff). The waves are written every 200 ns, each checkpoint is judged by the lock rule above, and the run stops once the rule holds, or at 4 us. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it costs 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff, so a run to lock takes 3 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
+
+The runs of commit f19c53f, started together at 05:44 UTC, one thread each, against the loop bench's settling runs of the same tree (signoff sim at tt, `scripts/loop_bench.py --settle-only` by hand at ss and ff):
+
+| corner | full loop: verdict, simulated time after the step | undershoot (ps) | asymptote over its last hold, or last 5-cycle mean (ps) | counts wrong | CPU of its core run (s) | settling run: verdict, hold from | undershoot (ps) | asymptote (ps) | step comparison, full loop against settling run, over the span both cover |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | not locked at its last checkpoint, 1.78 us (still running) | -428.5 | -290.4 (last 5 cycles) | 0 | 6990 so far | locked from 2.10 us (191 cycles) | -331.6 | -173.1 | 20.5 % over 1.78 us |
+| ss | not locked at its last checkpoint, 2.58 us (still running) | -562.0 | -340.6 (last 5 cycles) | 0 | 6991 so far | locked from 1.94 us (191 cycles) | -330.2 | -235.1 | 31.1 % over 2.38 us |
+| ff | not locked at its last checkpoint, 1.38 us (still running) | -420.7 | -254.7 (last 5 cycles) | 0 | 6974 so far | locked from 1.94 us (174 cycles) | -338.8 | -120.8 | 16.7 % over 1.38 us |
+
+At every corner the full loop undershoots deeper than the settling run. The ring in the running core is faster than the loop bench's fit at the same vctrl waveform, by 0.08 % at tt and 0.06 % at ff from the first cycles, and at ss by 0.07 % rising to 0.15 % within 0.13 us: the fit is taken 30 ns after the ring's enable, and the bottom plates of the bank capacitors whose switches are off float and settle over hundreds of nanoseconds (Design failures, section Full transistor loop against the settling run). The loop therefore starts with a frequency step besides the phase step. The settling run with its fitted oscillator shifted by those offsets and nothing else undershoots to -435, -547 and -408 ps (hand runs on the same tree), where the full loop reads -428, -563 and -421. The mend, a defined level on the off plates or a fit from a settled ring, is not built, and the runs and the finding stand open in `signoff/pending` (row full_loop, design review Q8).
 
 ## Ring layout
 

@@ -124,6 +124,10 @@ The analog blocks are measured together as the core's supply current, so their s
 
 The passives were crossed against the process at six crossings (res and cap at wcs and bcs against tt, ss and ff). On the loop of the held gain the worst phase margin there is 61.67 degrees at ss_bcs, and C2's pole stays 3.8 times above the highest crossover. Two crossings leave the corners' bandwidth range, ss_bcs at the top of the window (0.557 MHz) and ff_wcs in band 32 (1.427 MHz), and the band overlap at ss_bcs is 2.60 % (3.13 % at -40 C), under the 3 % that the corners meet (model and ring benches outside CI, doc/crossings.md). The slow and cold, fast and hot, and typical crossings at both temperature ends are recorded there too.
 
+### Full transistor loop
+
+`make loop_full` runs the whole core on transistors (extracted ring) with the logic in d_cosim from the loop bench's preset, started as the transistor check starts and given the 2 ns step at its second reference edge, and stops once the lock rule holds or at 4 us, one thread a corner. On the stock ngspice it costs 3.2 to 5.4 CPU-seconds a simulated nanosecond, and the runs of commit f19c53f at tt, ss and ff had not reached lock when the session that ran them ended; the README gives each with its last checkpoint beside the settling run at the same corner. Every count was right in all three. They undershoot to -428, -563 and -421 ps against the settling run's -332, -330 and -339 ps, because the ring in the running core is 0.08, 0.15 and 0.06 % faster than the loop bench's fit (taken 30 ns after the ring's enable, while the bottom plates of the off bank capacitors are still settling), so the full loop starts with a frequency step as well as the phase step; with its oscillator shifted by those offsets the settling run undershoots to -435, -547 and -408 ps (hand runs). The mend is open (`signoff/pending`, full_loop).
+
 ### Plots
 
 ![Tuning curves](tuning_curve.png)
@@ -151,6 +155,6 @@ The other analog blocks are schematics and are not drawn yet.
 
 ## Open items
 
-The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop at tt (make loop_full) has not run to its end, and CI spends more than its 150 CPU-minutes. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
+The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) has not run to lock at any corner, and it undershoots deeper than the settling run because the bench's fit of the ring misses the settling of the off bank capacitors' plates; CI spends more than its 150 CPU-minutes. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
 
 The figures above come from the clean-clone CI run of commit 4af488f, which ended with SIGNOFF PASS on both configurations, unless a row names another run. The ring's plots and the lock transient are drawn from the same tree's runs: the tuning curve from that CI run's ring table at tt, the lock transient from the tt settling run of the loop bench run by signoff sim, and the phase noise from the model bench's noise budget at ss.

@@ -303,6 +303,13 @@ The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in l
 - **The settling run's length.** The model's step run sets the length as before (its first settled cycle on the new rule, 20 % more, and the hold); a settling run that has not settled by the rule runs again 1.5 times longer, up to 400 cycles, so the run lasts until the rule holds. In the hand runs of f19c53f at ss and ff (loop bench with --settle-only) no second run was needed: 191 and 174 cycles, holds from cycle 97 at both.
 - **A run cut between a feedback edge and its reference edge.** The judgement paired each feedback edge with its nearest reference edge, so on waves that end just after a feedback edge that leads its reference edge, that edge was paired with the reference edge a period before and read about 20 ns. Feedback edges later than half a period after the last reference edge are now dropped; only the end is cut, so the log's indices still hold.
 
+## Full transistor loop against the settling run (design review Q8)
+
+- **The full loop undershoots deeper than the settling run at every corner.** make loop_full on f19c53f (started as the check starts, 2 ns step at the second reference edge, one thread a corner, stock ngspice) against the loop bench's settling runs of the same tree at the same corner (signoff sim at tt, loop bench --settle-only by hand at ss and ff), compared on the model agreement row's step comparison over the span that both runs cover: the full loop's residual bottoms at -428, -563 and -421 ps at tt, ss and ff against the settling run's -332, -330 and -339 ps, and the comparison reads 18.0, 29.8 and 16.7 % (spans of 1.38, 1.98 and 0.98 us on checkpoints of the runs), over the 20 % that the row allows at ss.
+- **Cause: the ring in the running core is faster than its fit.** Counting ring edges against the time-average of the fitted frequency at the core's own vctrl waveform, the transistor ring runs 0.080 % (tt) and 0.06 % (ff) fast from the first cycles, and at ss 0.07 % fast at first, rising to 0.15 % by 0.13 us and staying there; the slope over the vctrl that the loop swept matches the fit within 1 %. The loop therefore starts with a frequency step of 0.6 to 1.5 MHz besides the phase step, which a linear loop at ss turns into about -290 ps of extra transient for 0.16 %. The settling run with its fitted oscillator shifted by those offsets and nothing else (a hand run of loop_bench's settling on the same preset) undershoots to -435, -547 and -408 ps, against the full loop's -428, -563 and -421, and the comparison falls to 13.2, 12.5 and 13.2 % on its gap (crossings 6.9, 3.3 and 6.7 %).
+- **Where the offset comes from.** The loop bench's fit is taken from ring-alone decks 30 ns after the ring is enabled. At ss, band 61, vctrl 0.5786 V, the same deck reads 993.40 MHz at 30 ns, 993.78 at 70 ns, 994.21 at 300 ns and 994.41 at 600 ns, still rising; with the rppd's self-heating removed (thermal conductance raised in a copy of the kit's model) it reads the same at 300 ns, so it is not heating. The bottom plates of the bank capacitors whose switches are off float: in that run they rose by 126 mV in stages 1 and 3 and fell by 11 mV in stage 2 between 30 and 590 ns, still moving, and the switches' junction capacitance falls as they rise. The whole core with vctrl forced (pump off, reference parked, then with the reference and pump running) reads 994.22 to 994.28 MHz at 60 ns at the same vctrl, so the core's own context adds about 0.05 %.
+- **Not mended here.** The same creep follows every band change in the product: after a drift step or a search trial the ring speeds up by about 0.1 % over a microsecond at ss, which a trial's 256-cycle count and the loop both see. Two mends are open: a defined level on the off bank plates (a weak pull on each bottom plate while its switch is off, in circuits/ring.spice and the drawn ring), or, on the benches' side, a fit from a ring whose plates have settled and a full loop started from it. Neither fits in this session with the ring's layout, extraction and every bench to rerun, so the finding stands open in signoff/pending (row full_loop).
+
 ## Loop gain over the window and the corners
 
 The closed-loop bandwidth ran from 0.77 MHz (ss, band 58 at the top of the window) to 2.39 MHz (ff, band 32 at the bottom) with the filter resized for the crossings, against 0.7 to 1.4 MHz. The loop gain goes as Icp R Kvco/f, and it spread 3.1 to 1 over the corners (model bench tables at tt, ss and ff on commit 3b26b7a's circuits, model/phase_margin.py). The lower half of the band code was not the problem: its Kvco/f stays within 0.24 to 0.33 /V over the window at every corner. The upper half's ran from 0.199 /V at ss at the top of the window to 0.553 /V at ff at the bottom, because the boost branch that is switched in with band5 doubles the slope where the stages are most starved, and at the slow hot corner the stages leave starvation at the top of the window.
