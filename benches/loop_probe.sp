@@ -1,7 +1,9 @@
 GOASC loop bench: ring frequency at one band and control voltage
 
 * Run from a folder that holds probe.inc: the corner's header and netlist, the kit's cells
-* and .param lines for vctrl and band0 to band5.
+* and .param lines for vctrl, band0 to band5 and late. With late above zero the run goes on
+* and reads the frequency again there: the ring speeds up for some hundred nanoseconds after
+* its enable, as the bottom plates of the bank capacitors whose switches are off drift.
 .include probe.inc
 
 * SUPPLIES
@@ -58,14 +60,23 @@ xicp icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.
 xring vdd_core 0 vctrl_in ibias_vco band0 band1 band2 band3 band4 band5 ring_en ring_out ring
 xbuffer vdd_core 0 ring_out lo lo lo hi lo clk_out clk_out_b clk_fb buffer
 xload_fb clk_fb 0 cparasitic c=10f
+
+* WIRE LOADS
+* As goasc_core carries them between its blocks. The 8 fF on ibias_vco filters the ring's
+* kicks into its bias, and without these loads the ring read 0.04 % slower than in the core.
+xw_ring_out ring_out 0 cparasitic c=3f
+xw_icp icp_ref 0 cparasitic c=8f
+xw_ivco ibias_vco 0 cparasitic c=8f
+xw_iaux ibias_aux 0 cparasitic c=12f
 xload_p clk_out 0 cap_cmim w=11.5u l=11.5u
 xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
 
 * No pump here, so the default tolerances stand. The tight ones of the loop decks cost
 * 3.5 times the time for a 0.05 % change of frequency.
 .options method=trap
-.tran 20p 44n 0 20p
+.tran 20p {44n + late} 0 20p
 .csparam half={vdd / 2}
+.csparam late={late}
 
 .control
 set num_threads=1
@@ -74,17 +85,34 @@ run
 * FREQUENCY
 * Four periods after 30 ns. The ring's mirrors start from off at its enable and settle in about
 * 25 ns at ss (821 MHz read at 10 ns against 1324 MHz settled, band 63 at vdd/2), and a band
-* down to 0.45 GHz still fits.
+* down to 0.45 GHz still fits. The first edge after td is skipped: where a time step straddles
+* td, meas placed that edge 15 ps before td although the waves cross 11 ps after it (ss,
+* band 61, 0.57 V), which read the ring 0.37 % slow.
 let first = -1
 let fifth = -1
-meas tran first when v(clk_fb)=$&half rise=1 td=30n
-meas tran fifth when v(clk_fb)=$&half rise=5 td=30n
+meas tran first when v(clk_fb)=$&half rise=2 td=30n
+meas tran fifth when v(clk_fb)=$&half rise=6 td=30n
 if first <= 0 or fifth <= first
-  echo loop_probe: fewer than five clk_fb edges after 30 ns
+  echo loop_probe: fewer than six clk_fb edges after 30 ns
   quit 1
 end
 let ring_hz = 4 / (fifth - first)
 echo "ring_hz = $&ring_hz"
+
+* LATE FREQUENCY
+* Twenty periods from the second edge after late.
+if late > 0
+  let first_late = -1
+  let last_late = -1
+  meas tran first_late when v(clk_fb)=$&half rise=2 td=$&late
+  meas tran last_late when v(clk_fb)=$&half rise=22 td=$&late
+  if first_late <= 0 or last_late <= first_late
+    echo loop_probe: fewer than 22 clk_fb edges after late
+    quit 1
+  end
+  let ring_late_hz = 20 / (last_late - first_late)
+  echo "ring_late_hz = $&ring_late_hz"
+end
 quit 0
 .endc
 .end

@@ -58,7 +58,9 @@ SIGN_THRESHOLD = 0.1e-9               # above the 60 ps static error, so the sig
 
 BAND_STEP = 1.024                     # nominal ratio of neighbouring codes, for a search's first trial
 WINDOW_MARGIN = 0.025                 # V inside the vwin thresholds for the fit's end points
-BRACKET = (-0.02, 0.01)               # V about the preset, the spread's side the wider
+BRACKET = (-0.02, 0.01, 0.035)        # V about the preset: the spread's side the wider, and the
+                                      # step's overshoot, 27 to 36 mV in the full transistor loop
+DRIFT_AGE = 600e-9                    # the ring's age at which the fit is scaled to its frequency
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vwin", "ring", "buffer", "sensor", "divider")
 CORNERS = {
@@ -191,9 +193,12 @@ endmodule
 
 # PRESET
 
-def ring_frequency(band, vctrl):
-    output = ngspice("loop_probe", "probe.inc", includes(core=False) + [band_bits(band), parameters(vctrl=vctrl)],
-                     "probe.log")
+def ring_frequency(band, vctrl, late=0.0):
+    """The ring's frequency 30 ns after its enable; with late, also its frequency from then on."""
+    output = ngspice("loop_probe", "probe.inc",
+                     includes(core=False) + [band_bits(band), parameters(vctrl=vctrl, late=late)], "probe.log")
+    if late:
+        return printed(output, "ring_hz"), printed(output, "ring_late_hz")
     return printed(output, "ring_hz")
 
 
@@ -239,7 +244,9 @@ def band_search(probe, target):
 
 
 def preset():
-    """Band nearest the target at vdd/2, the ring's curve there, and the preset vctrl."""
+    """Band nearest the target at vdd/2, the ring's curve there scaled to its drifted frequency,
+    the preset vctrl, the slope there and the drift (the ring's late frequency at the preset over
+    the curve's before scaling)."""
     middle = vdd() / 2
     band, measured = band_search(lambda code: ring_frequency(code, middle), TARGET_HZ)
 
@@ -265,9 +272,18 @@ def preset():
     if not frequencies[0] < TARGET_HZ < frequencies[-1]:
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz inside the window")
     vctrl = float(numpy.interp(TARGET_HZ, frequencies, controls))
+
+    # The probes read the ring 30 ns after its enable, and it then speeds up as the floating
+    # plates of its off bank capacitors drift: by about 0.1 % at ss over 600 ns, where a running
+    # loop's ring has long been. The whole curve is scaled to pass through the ring's frequency
+    # at the preset DRIFT_AGE after its enable, read over twenty periods.
+    _, late = ring_frequency(band, vctrl, late=DRIFT_AGE)
+    drift = late / float(numpy.interp(vctrl, controls, frequencies))
+    frequencies = frequencies * drift
+    vctrl = float(numpy.interp(TARGET_HZ, frequencies, controls))
     near = numpy.argsort(numpy.abs(controls - vctrl))[:2]
     kvco = float(numpy.diff(frequencies[sorted(near)])[0] / numpy.diff(controls[sorted(near)])[0])
-    return band, vctrl, kvco, (controls, frequencies)
+    return band, vctrl, kvco, (controls, frequencies), drift
 
 
 # RUNS
@@ -698,7 +714,7 @@ def tolerance_check():
     print(f"corner = {os.environ['SIGNOFF_CORNER']}")
     print(f"run_folder = {folder()}", flush=True)
     try:
-        band, vctrl, kvco, fit = preset()
+        band, vctrl, kvco, fit, drift = preset()
         settled, state, figures = settling(band, vctrl, kvco, fit)
     except (BenchError, lockcheck.MeasurementError, step_compare.MeasurementError) as error:
         sys.exit(f"loop bench: {error}")
@@ -756,11 +772,12 @@ def main():
 
     started = time.time()
     try:
-        band, vctrl, kvco, fit = preset()
+        band, vctrl, kvco, fit, drift = preset()
         probes = cpu_seconds()
         settled, state, figures = settling(band, vctrl, kvco, fit)
         figures["cpu_probes_s"] = probes
         print(f"kvco_per_f = {kvco / TARGET_HZ:.4f}")
+        print(f"ring_drift_pct = {(drift - 1) * 100:.4f}")
         if "--settle-only" in arguments:
             show_settled(band, vctrl, settled, state, figures)
             compare_model(settled)

@@ -155,12 +155,12 @@ def run(corner, span):
     started = time.time()
     core_cpu = float("nan")
     try:
-        band, vctrl, kvco, fit = loop_bench.preset()
+        band, vctrl, kvco, fit, drift = loop_bench.preset()
         tau = loop_bench.measured_tau(vctrl, kvco)
         # the reference path's delay from its source to ref_clk, from the settling run's deck
         _, reference_delay = loop_bench.first_edge(fit, vctrl, FIRST_EDGE_DELAY)
-        values.update(band=band, vctrl_preset=vctrl, kvco_per_f=kvco / loop_bench.TARGET_HZ, tau_cycles=tau,
-                      reference_delay_ps=reference_delay * 1e12)
+        values.update(band=band, vctrl_preset=vctrl, kvco_per_f=kvco / loop_bench.TARGET_HZ,
+                      ring_drift_pct=(drift - 1) * 100, tau_cycles=tau, reference_delay_ps=reference_delay * 1e12)
         print(f"band = {band}\nvctrl_preset = {vctrl:.4f}\ntau_cycles = {tau:.2f}", flush=True)
         (run_folder / "run.json").write_text(json.dumps(values))
         loop_bench.core_image(loop_bench.RATIO, "core_modulus.log", spread=True)

@@ -70,3 +70,29 @@ def test_geometric_bands_take_few_probes():
     counts = [len(search(table, target)[1]) for target in numpy.geomspace(table.min(), table.max(), 200)]
     assert max(counts) <= 5
     assert numpy.mean(counts) < 4.5
+
+
+# PRESET
+
+def test_preset_scales_the_curve_to_the_drifted_ring(monkeypatch):
+    """A ring whose frequency rises 0.1 % after the early reading: the fit carries the rise, and
+    the preset is where the drifted ring reaches the target, not where the early one does."""
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    table = geometric(1.02423, 0.85)
+    slope = 0.3                                   # Kvco / f, per volt, about vdd / 2
+    drift = 1.001
+
+    def ring(band, vctrl, late=0.0):
+        early = float(table[band]) * (1 + slope * (vctrl - 0.6))
+        return (early, early * drift) if late else early
+
+    monkeypatch.setattr(loop_bench, "ring_frequency", ring)
+    band, vctrl, kvco, (controls, frequencies), found = loop_bench.preset()
+    assert found == pytest.approx(drift)
+    assert numpy.interp(vctrl, controls, frequencies) == pytest.approx(loop_bench.TARGET_HZ, rel=1e-9)
+    early_preset = 0.6 + (loop_bench.TARGET_HZ / table[band] - 1) / slope
+    assert vctrl == pytest.approx(early_preset - (drift - 1) / slope / (1 + slope * (early_preset - 0.6)) / drift,
+                                  abs=2e-4)
+    assert kvco / loop_bench.TARGET_HZ == pytest.approx(slope * table[band] * drift / loop_bench.TARGET_HZ, rel=1e-6)
+    # the step's overshoot side is inside the fitted points, so the oscillator does not extrapolate there
+    assert any(abs(v - (early_preset + 0.035)) < 0.006 for v in controls)
