@@ -62,8 +62,8 @@ xbuffer vdd_core 0 ring_out lo lo lo hi lo clk_out clk_out_b clk_fb buffer
 xload_fb clk_fb 0 cparasitic c=10f
 
 * WIRE LOADS
-* As goasc_core carries them between its blocks. The 8 fF on ibias_vco filters the ring's
-* kicks into its bias, and without these loads the ring read 0.04 % slower than in the core.
+* As goasc_core carries them between its blocks. Without them the ring read 0.04 % slower
+* than in the whole core with vctrl forced (ss, band 61, 0.62 V).
 xw_ring_out ring_out 0 cparasitic c=3f
 xw_icp icp_ref 0 cparasitic c=8f
 xw_ivco ibias_vco 0 cparasitic c=8f

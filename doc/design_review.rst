@@ -6,7 +6,7 @@ reading of the plan added three cases (S1 to S3). The first loop was then review
 (L1 to L9), and so was the plan for the logic and the model (M1 to M5). A third review
 read the landed design with the drawn ring (N1 to N9; the rows below carry all nine,
 and N8 is still open). A fourth review read the settled loop (Q1 to Q8); the rows below
-carry Q1 to Q3, Q5 and Q8 (Q8 still open), and Q4, Q6 and Q7 stand in signoff/pending until
+carry Q1 to Q3, Q5 and Q8 (Q8 partly mended, the rest open), and Q4, Q6 and Q7 stand in signoff/pending until
 they are built. Each row gives
 the failing case, its severity, the fix that the design carries, and the test or run
 that covers it. A run named as not built yet, or a finding still open, stands in
@@ -485,14 +485,27 @@ signoff/pending.
        -330 and -339 ps, and the step comparison of the model agreement row reads 20 to
        31 % between them at ss on the spans that both cover.
      - moderate
-     - Open. The cause is found: the ring in the running core runs 0.08, 0.15 and 0.06 %
-       faster than the loop bench's fit, which is taken 30 ns after the ring's enable,
-       because the bottom plates of the bank capacitors whose switches are off float and
-       settle over hundreds of nanoseconds (at ss, +126 mV from 30 to 590 ns), and the
-       core adds about 0.05 %. The loop then starts with a frequency step besides the
-       phase step. The settling run with its oscillator shifted by those offsets
-       undershoots to -435, -547 and -408 ps. The mend (a defined level on the off bank
-       plates, or a fit from a settled ring and a full loop started from it) is not built;
-       doc/failures.md, section Full transistor loop against the settling run.
+     - Partly mended. The ring in the running core ran 0.08, 0.15 and 0.06 % faster
+       than the loop bench's fit, so the full loop started with a frequency step besides
+       the phase step. Three causes were found and mended in the bench (loop_probe.sp,
+       loop_bench.preset): the probe lacked the core's wire loads (0.04 % at ss), a
+       probe could misread its first edge after td by up to 0.4 %, and the ring speeds
+       up after its enable as the floating bottom plates of its off bank capacitors
+       settle (0.10 % at ss over 600 ns). The fit now carries the wire loads, skips that
+       edge, has a point on the step's overshoot side, and is scaled to the ring's
+       frequency at the preset 600 ns after its enable. On e4c2cfe the full
+       loop locks at tt, ss and ff and undershoots to -365.9, -337.0 and
+       -415.5 ps against the settling run's -321.6, -317.2 and -338.6 ps; the
+       run before the mend at ss undershot to -561.7 ps and had not locked at 4 us.
+       The step comparison reads 13.4, 20.0 and 17.9 % between the two. What is left:
+       at tt and ff the running core is still 0.04 and 0.06 % faster than the fit (at
+       ff the whole core with vctrl forced from a source reads the fit, with the pump
+       enabled or the reference running; with the logic running and vctrl on the filter
+       it reads 0.056 % over it), and at ss the ring keeps creeping by about 0.024 % a
+       microsecond after 600 ns, a third of the triangle's ramp, so the full loop holds
+       a lag of -327 ps against the settling run's -232 ps. A defined level on the off
+       plates (a weak pull on each while its switch is off, in the ring and its
+       drawing) would remove the creep in the product too; it is not built. Design
+       failures, section Full transistor loop against the settling run.
      - make loop_full at tt, ss and ff (LOOP_FULL_CORNER), one thread each, its --compare
        against the settling run at the same corner; signoff/pending row full_loop.

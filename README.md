@@ -38,7 +38,7 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit 4af488f gave every figure below, except the jitter at ff and tt, which comes from the noise budget run by hand on the same tree. It took 53 minutes on 8 cores and 240.5 CPU-minutes. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit 3375792 gave every figure below, except the jitter at ff and tt, which comes from the noise budget run by hand on the tree of commit 4af488f, whose blocks are the same. It took 34 minutes on 8 cores and 147.9 CPU-minutes on this machine, where the same benches of commit 4249ab5 took 238.1 CPU-minutes on the machine of the session before (its loop bench at tt 1,683 CPU-seconds against 1,179 here). The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
@@ -64,9 +64,9 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | peaking of the closed loop, largest (dB) / reference spur, estimate (dBc) | 1.27 / -79.9 | 1.25 / -78.3 | 1.48 / -79.5 | printed | model bench, linear loop |
 | period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
 | relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
-| closed loop locked (settling run and ten transistor cycles) | 1 (held from 1.80 us, 96 cycles) | 1 (0.64 us, 135 cycles) | 1 (1.78 us, 83 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
-| tracking lag, settling run / model (ps) | -202.5 / -201.2 | -282.9 / -263.8 | -142.4 / -141.4 | within 20 % | loop bench, model and settling run |
-| model against the settling run on a 2 ns phase step (%) | 1.92 | 4.33 | 8.87 | within 20 | loop bench, model and settling run |
+| closed loop locked (settling run and ten transistor cycles) | 1 (held from 2.06 us, 88 cycles) | 1 (1.84 us, 75 cycles) | 1 (1.94 us, 77 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
+| tracking lag, settling run / model (ps) | -166.6 / -164.4 | -231.9 / -214.4 | -122.7 / -118.8 | within 20 % | loop bench, model and settling run |
+| model against the settling run on a 2 ns phase step (%) | 1.92 | 4.37 | 8.81 | within 20 | loop bench, model and settling run |
 | power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
 | logic bench failures (29 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
@@ -87,17 +87,19 @@ The model's pump carries the replica amplifier's effect: the amplifier sets the 
 
 ![Lock transient](doc/lock_transient.png)
 
-`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.989 and 2.061 ns at tt, ss and ff). The waves are written every 200 ns, each checkpoint is judged by the lock rule above, and the run stops once the rule holds, or at 4 us. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it costs 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff, so a run to lock takes 3 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
+`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.879 and 2.059 ns at tt, ss and ff in the runs below; the ring's period is read early in the run, while the ring is still speeding up). The waves are written every 200 ns, each checkpoint is judged by the lock rule above, and the run stops once the rule holds, or at 4 us. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it cost 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff on the machine of the session before this one and 1.5 to 2.6 on this one, so a run to lock takes about 1 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
 
-The runs of commit f19c53f, started together at 05:44 UTC, one thread each, against the loop bench's settling runs of the same tree (signoff sim at tt, `scripts/loop_bench.py --settle-only` by hand at ss and ff):
+The runs of commit e4c2cfe (the fit mended as below), one thread a corner, started together at 15:18 UTC and shared the machine with a clean-clone CI run for 34 minutes, against the loop bench's settling runs of the same tree at the same corner (signoff sim at tt, `scripts/loop_bench.py --settle-only` by hand at ss and ff; the same figures as the clean-clone CI run of 3375792):
 
-| corner | full loop: verdict, simulated time after the step | undershoot (ps) | asymptote over its last hold, or last 5-cycle mean (ps) | counts wrong | CPU of its core run (s) | settling run: verdict, hold from | undershoot (ps) | asymptote (ps) | step comparison, full loop against settling run, over the span both cover |
+| corner | full loop: verdict | undershoot (ps) | asymptote (ps) | counts wrong | CPU of its core run (s) | settling run: verdict, hold from | undershoot (ps) | asymptote (ps) | step comparison, full loop against settling run, over the span both cover |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | not locked at its last checkpoint, 1.78 us (still running) | -428.5 | -290.4 (last 5 cycles) | 0 | 6990 so far | locked from 2.10 us (191 cycles) | -331.6 | -173.1 | 20.5 % over 1.78 us |
-| ss | not locked at its last checkpoint, 2.58 us (still running) | -562.0 | -340.6 (last 5 cycles) | 0 | 6991 so far | locked from 1.94 us (191 cycles) | -330.2 | -235.1 | 31.1 % over 2.38 us |
-| ff | not locked at its last checkpoint, 1.38 us (still running) | -420.7 | -254.7 (last 5 cycles) | 0 | 6974 so far | locked from 1.94 us (174 cycles) | -338.8 | -120.8 | 16.7 % over 1.38 us |
+| tt | locked: settled 2.36 us after the step, held 52 cycles, stopped at 3.38 us | -365.9 | -172.0 | 0 | 7324 | locked from 2.06 us (191 cycles) | -321.6 | -166.6 | 13.4 % over 3.38 us |
+| ss | locked: settled 0.68 us after the step, held 56 cycles, stopped at 1.78 us | -337.0 | -326.5 | 0 | 2804 | locked from 1.84 us (167 cycles) | -317.2 | -231.9 | 20.0 % over 1.78 us (the crossing part; gap 12.1 %) |
+| ff | locked: settled 2.06 us after the step, held 57 cycles, stopped at 3.18 us | -415.5 | -119.2 | 0 | 8360 | locked from 1.94 us (174 cycles) | -338.6 | -122.7 | 17.9 % over 3.18 us |
 
-At every corner the full loop undershoots deeper than the settling run. The ring in the running core is faster than the loop bench's fit at the same vctrl waveform, by 0.08 % at tt and 0.06 % at ff from the first cycles, and at ss by 0.07 % rising to 0.15 % within 0.13 us: the fit is taken 30 ns after the ring's enable, and the bottom plates of the bank capacitors whose switches are off float and settle over hundreds of nanoseconds (Design failures, section Full transistor loop against the settling run). The loop therefore starts with a frequency step besides the phase step. The settling run with its fitted oscillator shifted by those offsets and nothing else undershoots to -435, -547 and -408 ps (hand runs on the same tree), where the full loop reads -428, -563 and -421. The mend, a defined level on the off plates or a fit from a settled ring, is not built, and the runs and the finding stand open in `signoff/pending` (row full_loop, design review Q8).
+Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
+
+The fit of the ring was the cause of most of the difference (Design failures, section Full transistor loop against the settling run). Before the mend the ring in the running core ran 0.08, 0.15 and 0.06 % faster than the fit at tt, ss and ff, so the full loop started with a frequency step besides the phase step: the probe lacked the core's wire loads, could misread its first edge by up to 0.4 %, and read the ring 30 ns after its enable, while the floating bottom plates of its off bank capacitors still settle and speed it up (0.10 % at ss over 600 ns). The probe now carries the wire loads and skips that edge, the fit has a point on the step's overshoot side, and the curve is scaled to the ring's frequency at the preset 600 ns after its enable. The undershoot at ss now agrees within 20 ps. Two differences are left and stand in `signoff/pending` (row full_loop, design review Q8). At tt and ff the running core is still 0.04 and 0.06 % faster than the fit, so the full loop undershoots 44 and 77 ps deeper, while the asymptotes agree within 6 ps; at ff the whole core with vctrl forced from a source reads the fit, with the pump enabled or the reference running (study decks outside the project), but the whole core with the logic running and vctrl held on the filter (pump never enabled) reads 0.056 % over it at ff, so the offset comes with the modulus switching or with vctrl on the filter, which were not separated. At ss the ring keeps creeping after 600 ns, by about 0.024 % a microsecond from 0.3 to 1.5 us in the full loop, a third of the triangle's ramp, so the full loop holds a lag of -327 ps where the settling run's asymptote is -232 ps (41 % apart, against the 20 % that the model's lag is allowed). A defined level on the off bank plates (a weak pull on each while its switch is off) would remove the creep, here and after every band change in the product; it needs the ring's drawing, extraction, tables and benches again and is not built.
 
 ## Ring layout
 

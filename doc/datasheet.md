@@ -84,8 +84,8 @@ Each row of the specification at every corner. The margin column is the least di
 | power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | 9.09 | extracted ring | loop bench, ten transistor cycles |
 | relock from 0.5 to 1.0 GHz, band table (us) | 4.59 | 4.59 | 4.59 | 5 (stretch) | 0.41 | model | model bench |
 | closed loop locked | 1 | 1 | 1 | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
-| model against transistors on a 2 ns phase step (%) | 1.92 | 4.33 | 8.87 | within 20 | 11.13 | model and extracted ring | loop bench |
-| tracking lag, settling run / model (ps) | -202.5 / -201.2 | -282.9 / -263.8 | -142.4 / -141.4 | within 20 % of each other | 13.24 % | model and extracted ring | loop bench |
+| model against transistors on a 2 ns phase step (%) | 1.92 | 4.37 | 8.81 | within 20 | 11.19 | model and extracted ring | loop bench |
+| tracking lag, settling run / model (ps) | -166.6 / -164.4 | -231.9 / -214.4 | -122.7 / -118.8 | within 20 % of each other | 12.43 % | model and extracted ring | loop bench |
 | closed-loop bandwidth at the loop bench's lock point (MHz) | 1.19 (band 52, 0.60 V) | 1.15 (band 61, 0.59 V) | 1.27 (band 40, 0.62 V) | 1.0 nominal | | model of the extracted ring | model/phase_margin.py on the model bench's table at each corner, ratio 19.9, outside CI |
 | peaking of the closed loop, largest (dB) | 1.27 | 1.25 | 1.48 | none | | model of the extracted ring | model bench, linear loop |
 | reference spur, largest, estimate (dBc) | -79.9 | -78.3 | -79.5 | none | | model of the extracted ring | model bench, the pump's mismatch charge in the overlap through the filter |
@@ -126,7 +126,15 @@ The passives were crossed against the process at six crossings (res and cap at w
 
 ### Full transistor loop
 
-`make loop_full` runs the whole core on transistors (extracted ring) with the logic in d_cosim from the loop bench's preset, started as the transistor check starts and given the 2 ns step at its second reference edge, and stops once the lock rule holds or at 4 us, one thread a corner. On the stock ngspice it costs 3.2 to 5.4 CPU-seconds a simulated nanosecond, and the runs of commit f19c53f at tt, ss and ff had not reached lock when the session that ran them ended; the README gives each with its last checkpoint beside the settling run at the same corner. Every count was right in all three. They undershoot to -428, -563 and -421 ps against the settling run's -332, -330 and -339 ps, because the ring in the running core is 0.08, 0.15 and 0.06 % faster than the loop bench's fit (taken 30 ns after the ring's enable, while the bottom plates of the off bank capacitors are still settling), so the full loop starts with a frequency step as well as the phase step; with its oscillator shifted by those offsets the settling run undershoots to -435, -547 and -408 ps (hand runs). The mend is open (`signoff/pending`, full_loop).
+`make loop_full` runs the whole core on transistors (extracted ring) with the logic in d_cosim from the loop bench's preset, started as the transistor check starts and given the 2 ns step at its second reference edge, and stops once the lock rule holds or at 4 us, one thread a corner; on this machine's stock ngspice it costs 1.5 to 2.6 CPU-seconds a simulated nanosecond. The runs of commit e4c2cfe, against the loop bench's settling run of the same tree at the same corner (the README's section on the full transistor loop):
+
+| corner | full loop | undershoot, full / settling (ps) | asymptote, full / settling (ps) | step comparison over the span both cover | CPU of the core run (s) |
+|---|---|---|---|---|---|
+| tt | locked, settled 2.36 us after the step, every count right | -365.9 / -321.6 | -172.0 / -166.6 | 13.4 % over 3.38 us | 7324 |
+| ss | locked, settled 0.68 us after the step, every count right | -337.0 / -317.2 | -326.5 / -231.9 | 20.0 % over 1.78 us | 2804 |
+| ff | locked, settled 2.06 us after the step, every count right | -415.5 / -338.6 | -119.2 / -122.7 | 17.9 % over 3.18 us | 8360 |
+
+The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. Two differences remain (`signoff/pending`, full_loop): at tt and ff the running core is 0.04 and 0.06 % faster than the fit, which deepens the full loop's undershoot by 44 and 77 ps; and at ss the ring keeps creeping by about 0.024 % a microsecond, so the full loop holds a lag of -327 ps against the settling run's -232 ps. A defined level on the off plates is the mend that would remove the creep; it is not built.
 
 ### Plots
 
@@ -155,6 +163,6 @@ The other analog blocks are schematics and are not drawn yet.
 
 ## Open items
 
-The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) has not run to lock at any corner, and it undershoots deeper than the settling run because the bench's fit of the ring misses the settling of the off bank capacitors' plates; CI spends more than its 150 CPU-minutes. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
+The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) locks at tt, ss and ff, but at ss it holds a lag 41 % beyond the settling run's, because the ring keeps creeping as the floating plates of its off bank capacitors settle, and at tt and ff it undershoots 44 and 77 ps deeper than the settling run; CI took 147.9 CPU-minutes on this session's machine, within its 150 by 1.4 % only, where the same benches took 238.1 on the machine before it, so the budget stays open. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
 
-The figures above come from the clean-clone CI run of commit 4af488f, which ended with SIGNOFF PASS on both configurations, unless a row names another run. The ring's plots and the lock transient are drawn from the same tree's runs: the tuning curve from that CI run's ring table at tt, the lock transient from the tt settling run of the loop bench run by signoff sim, and the phase noise from the model bench's noise budget at ss.
+The figures above come from the clean-clone CI run of commit 3375792, which ended with SIGNOFF PASS on both configurations, unless a row names another run; its blocks are those of commit 4af488f, whose runs the rows outside CI name. The tuning curve is drawn from the ring table at tt of the CI run of 4af488f (the same blocks), the lock transient from the tt settling run of the CI run of 3375792, and the phase noise from the model bench's noise budget at ss.

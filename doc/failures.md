@@ -308,7 +308,10 @@ The plan gives the logic 1.0 mW at 1.0 GHz. The flow bench's gate-level run in l
 - **The full loop undershoots deeper than the settling run at every corner.** make loop_full on f19c53f (started as the check starts, 2 ns step at the second reference edge, one thread a corner, stock ngspice) against the loop bench's settling runs of the same tree at the same corner (signoff sim at tt, loop bench --settle-only by hand at ss and ff), compared on the model agreement row's step comparison over the span that both runs cover: the full loop's residual bottoms at -428, -563 and -421 ps at tt, ss and ff against the settling run's -332, -330 and -339 ps, and the comparison reads 18.0, 29.8 and 16.7 % (spans of 1.38, 1.98 and 0.98 us on checkpoints of the runs), over the 20 % that the row allows at ss.
 - **Cause: the ring in the running core is faster than its fit.** Counting ring edges against the time-average of the fitted frequency at the core's own vctrl waveform, the transistor ring runs 0.080 % (tt) and 0.06 % (ff) fast from the first cycles, and at ss 0.07 % fast at first, rising to 0.15 % by 0.13 us and staying there; the slope over the vctrl that the loop swept matches the fit within 1 %. The loop therefore starts with a frequency step of 0.6 to 1.5 MHz besides the phase step, which a linear loop at ss turns into about -290 ps of extra transient for 0.16 %. The settling run with its fitted oscillator shifted by those offsets and nothing else (a hand run of loop_bench's settling on the same preset) undershoots to -435, -547 and -408 ps, against the full loop's -428, -563 and -421, and the comparison falls to 13.2, 12.5 and 13.2 % on its gap (crossings 6.9, 3.3 and 6.7 %).
 - **Where the offset comes from.** The loop bench's fit is taken from ring-alone decks 30 ns after the ring is enabled. At ss, band 61, vctrl 0.5786 V, the same deck reads 993.40 MHz at 30 ns, 993.78 at 70 ns, 994.21 at 300 ns and 994.41 at 600 ns, still rising; with the rppd's self-heating removed (thermal conductance raised in a copy of the kit's model) it reads the same at 300 ns, so it is not heating. The bottom plates of the bank capacitors whose switches are off float: in that run they rose by 126 mV in stages 1 and 3 and fell by 11 mV in stage 2 between 30 and 590 ns, still moving, and the switches' junction capacitance falls as they rise. The whole core with vctrl forced (pump off, reference parked, then with the reference and pump running) reads 994.22 to 994.28 MHz at 60 ns at the same vctrl, so the core's own context adds about 0.05 %.
-- **Not mended here.** The same creep follows every band change in the product: after a drift step or a search trial the ring speeds up by about 0.1 % over a microsecond at ss, which a trial's 256-cycle count and the loop both see. Two mends are open: a defined level on the off bank plates (a weak pull on each bottom plate while its switch is off, in circuits/ring.spice and the drawn ring), or, on the benches' side, a fit from a ring whose plates have settled and a full loop started from it. Neither fits in this session with the ring's layout, extraction and every bench to rerun, so the finding stands open in signoff/pending (row full_loop).
+- **A probe that misread an edge at its start.** The probes read four periods from the first clk_fb edge after 30 ns. Where a time step straddles that instant, ngspice's meas placed the edge 15 ps before it although the waves cross 11 ps after it (ss, band 61, 0.57 V: 987.9 MHz read, 991.6 MHz on the waves), so a probe could read up to 0.4 % slow; it showed as a slope of 0.78 /V between two fit points 6 mV apart. The probe now skips that edge. Other decks take edges after a td in the same way (ring_top.sp, loop_core.sp's ring period, the duty and divider decks); they were not checked.
+- **Mend, on the bench's side.** The probe deck carries the core's wire loads (3 fF on ring_out, 8 fF on icp_ref and ibias_vco, 12 fF on ibias_aux): without them the ring read 0.04 % slower than in the whole core with vctrl forced (ss, band 61, 0.62 V). The fit gains a point 35 mV above the preset, where the step's overshoot takes vctrl (27 to 36 mV in the full loop); there the fit's chord read 0.05 % below the ring at ss. And one probe at the preset runs 600 ns and reads twenty periods there; the whole curve is scaled to pass through that frequency (ring_drift_pct: +0.014, +0.102 and +0.006 % at tt, ss and ff on e4c2cfe). The loop bench costs about a minute more a corner. A defined level on the off plates, which would also remove the creep after every band change in the product, was not built: it needs the ring's layout, extraction, tables and every bench again.
+- **What the mend gives.** make loop_full on e4c2cfe (one thread a corner) against the loop bench's settling runs of the same tree: at ss the full loop locks, settled 0.68 us after the step, and undershoots to -337.0 ps against the settling run's -317.2 ps, where the fit before the mend gave -561.7 ps and no lock by the 4 us cap (run of 4249ab5 at ss); at tt it locks, settled 2.36 us after the step, with an asymptote of -172.0 ps against -166.6 ps and an undershoot of -365.9 against -321.6 ps; at ff it locks, settled 2.06 us after the step, with an asymptote of -119.2 ps against -122.7 ps and an undershoot of -415.5 against -338.6 ps. The comparison of the model agreement row reads 13.4, 20.0 and 17.9 % at tt, ss and ff over spans of 3.38, 1.78 and 3.18 us, against 20.5, 31.1 and 16.7 % on shorter spans before.
+- **What is left.** With the mended fit the full loop's ring sits on the fit at ss at 0.3 us (0.003 %) and then creeps (below), but at tt and ff it still runs 0.04 and 0.06 % fast, evenly over the reference cycle. The whole core with vctrl forced reads the fit at ff (994.85 to 994.96 MHz at 0.6171 V from 100 to 600 ns, where the fit gives 995.0), and so it does with the pump enabled (994.86 to 995.11 MHz) and with the reference running (994.91 to 995.22 MHz; study decks outside the project, stock ngspice). The whole core with the logic running and vctrl held on the filter, the pump never enabled, reads 0.056 % over the fit at ff (0.1 to 0.5 us, vctrl 0.6177 V), so the offset comes with the moduli switching or with vctrl on the filter rather than a source; the two were not separated. The ring also keeps creeping at ss after 600 ns, by about 0.024 % a microsecond (0.003 to 0.032 % over the mended fit in the full loop's windows from 0.3 to 1.5 us), a third of the triangle's ramp of 0.068 % a microsecond, which the fit's 600 ns does not carry: the loop must pull vctrl down that much faster, so the full loop at ss holds a lag of -327 ps where the settling run's asymptote is -232 ps. At tt the creep is about 0.007 % a microsecond. A defined level on the off bank plates would remove it.
 
 ## Loop gain over the window and the corners
 
