@@ -194,12 +194,10 @@ endmodule
 # PRESET
 
 def ring_frequency(band, vctrl, late=0.0):
-    """The ring's frequency 30 ns after its enable; with late, also its frequency from then on."""
+    """The ring's frequency 30 ns after its enable, or with late, its frequency from then on."""
     output = ngspice("loop_probe", "probe.inc",
                      includes(core=False) + [band_bits(band), parameters(vctrl=vctrl, late=late)], "probe.log")
-    if late:
-        return printed(output, "ring_hz"), printed(output, "ring_late_hz")
-    return printed(output, "ring_hz")
+    return printed(output, "ring_late_hz" if late else "ring_hz")
 
 
 def band_search(probe, target):
@@ -269,17 +267,17 @@ def preset():
     frequencies = numpy.array([curve[v] for v in controls])
     if numpy.any(numpy.diff(frequencies) <= 0):
         raise BenchError(f"the ring's curve at band {band} does not rise with vctrl: {frequencies}")
-    if not frequencies[0] < TARGET_HZ < frequencies[-1]:
-        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz inside the window")
-    vctrl = float(numpy.interp(TARGET_HZ, frequencies, controls))
 
     # The probes read the ring 30 ns after its enable, and it then speeds up as the floating
     # plates of its off bank capacitors drift: by about 0.1 % at ss over 600 ns, where a running
     # loop's ring has long been. The whole curve is scaled to pass through the ring's frequency
-    # at the preset DRIFT_AGE after its enable, read over twenty periods.
-    _, late = ring_frequency(band, vctrl, late=DRIFT_AGE)
-    drift = late / float(numpy.interp(vctrl, controls, frequencies))
+    # at the preset DRIFT_AGE after its enable, read over twenty periods; the window is judged
+    # on the scaled curve.
+    vctrl = float(numpy.interp(TARGET_HZ, frequencies, controls))
+    drift = ring_frequency(band, vctrl, late=DRIFT_AGE) / float(numpy.interp(vctrl, controls, frequencies))
     frequencies = frequencies * drift
+    if not frequencies[0] < TARGET_HZ < frequencies[-1]:
+        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz inside the window")
     vctrl = float(numpy.interp(TARGET_HZ, frequencies, controls))
     near = numpy.argsort(numpy.abs(controls - vctrl))[:2]
     kvco = float(numpy.diff(frequencies[sorted(near)])[0] / numpy.diff(controls[sorted(near)])[0])

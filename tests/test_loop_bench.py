@@ -84,7 +84,7 @@ def test_preset_scales_the_curve_to_the_drifted_ring(monkeypatch):
 
     def ring(band, vctrl, late=0.0):
         early = float(table[band]) * (1 + slope * (vctrl - 0.6))
-        return (early, early * drift) if late else early
+        return early * drift if late else early
 
     monkeypatch.setattr(loop_bench, "ring_frequency", ring)
     band, vctrl, kvco, (controls, frequencies), found = loop_bench.preset()
