@@ -121,14 +121,21 @@ def rising_edges(time, value, threshold):
 
 AVERAGE_CYCLES = 5
 SETTLE_BAND = 50e-12                  # s, the 5-cycle mean about the final value
+REMAINDER_BAND = 10e-12               # s, the fit's slow term left at the tail's last cycle
+
+
+def tail_fit(tail, tau):
+    """L and the remainder A exp(-n_end / tau) of the least-squares fit of L + A exp(-n / tau) to
+    the tail, n counted from its first cycle and n_end its last."""
+    cycle = numpy.arange(len(tail))
+    basis = numpy.column_stack([numpy.ones(len(tail)), numpy.exp(-cycle / tau)])
+    (final, amplitude), *_ = numpy.linalg.lstsq(basis, tail, rcond=None)
+    return float(final), float(amplitude * basis[-1, 1])
 
 
 def asymptote(tail, tau):
-    """L of the least-squares fit of L + A exp(-n / tau) to the tail, n counted from its first cycle."""
-    cycle = numpy.arange(len(tail))
-    basis = numpy.column_stack([numpy.ones(len(tail)), numpy.exp(-cycle / tau)])
-    (final, _), *_ = numpy.linalg.lstsq(basis, tail, rcond=None)
-    return float(final)
+    """L of the fit of L + A exp(-n / tau) to the tail (see tail_fit)."""
+    return tail_fit(tail, tau)[0]
 
 
 def lowest_mean(residual, average=AVERAGE_CYCLES):
@@ -139,15 +146,20 @@ def lowest_mean(residual, average=AVERAGE_CYCLES):
     return float(numpy.min(numpy.convolve(residual, numpy.ones(average) / average, mode="valid")))
 
 
-def settled_tail(residual, bound, hold_cycles, tau, band=SETTLE_BAND, average=AVERAGE_CYCLES):
+def settled_tail(residual, bound, hold_cycles, tau, band=SETTLE_BAND, average=AVERAGE_CYCLES,
+                 remainder_band=REMAINDER_BAND):
     """First cycle of the longest tail over which the residual has settled, and its final value.
 
     The final value is the asymptote of the tail's slow decay: L of a fit of L + A exp(-n / tau)
     over the tail, tau in cycles the linear loop's slow closed-loop time constant. Over the tail
     every 5-cycle mean (the cycle and the four before it) lies within band of L and every cycle
-    within bound of it, and the tail holds hold_cycles or more. A residual that still drifts
-    has its asymptote beyond the drift, so its early means fall outside the band. None and the
-    asymptote of the last hold_cycles when no tail qualifies.
+    within bound of it, the fit's remainder A exp(-n / tau) at the tail's last cycle is within
+    remainder_band, and the tail holds hold_cycles or more. A residual that drifts fast has its
+    asymptote beyond the drift, so its early means fall outside the band. A slower drift can keep
+    its means inside the band, and is caught by the remainder instead, which grows with the slope
+    and shrinks as the tail lengthens: a straight drift of 0.5 ps a cycle leaves 12 ps over 60
+    cycles at tau 47, but only 7 ps over 100. None and the asymptote of the last hold_cycles when
+    no tail qualifies.
     """
     residual = numpy.asarray(residual, dtype=float)
     count = len(residual)
@@ -159,8 +171,9 @@ def settled_tail(residual, bound, hold_cycles, tau, band=SETTLE_BAND, average=AV
         raise MeasurementError(f"the slow time constant {tau} is not a positive number of cycles")
     means = numpy.convolve(residual, numpy.ones(average) / average, mode="valid")
     for first in range(average - 1, count - hold_cycles + 1):
-        final = asymptote(residual[first:], tau)
-        if numpy.all(numpy.abs(means[first - average + 1:] - final) <= band) and \
+        final, remainder = tail_fit(residual[first:], tau)
+        if abs(remainder) <= remainder_band and \
+                numpy.all(numpy.abs(means[first - average + 1:] - final) <= band) and \
                 numpy.all(numpy.abs(residual[first:] - final) <= bound):
             return first, final
     return None, asymptote(residual[-hold_cycles:], tau)
@@ -174,7 +187,8 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
     pe[k] = t_fb[k] - t_ref[k] moves by (M - n_mod) VCO periods a cycle, so the residual
     pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, which settles to
     the tracking lag. tau is the linear loop's slow time constant in reference cycles, for the
-    asymptote that the hold is judged about.
+    asymptote that the hold is judged about and the remainder that its fit leaves at the last
+    cycle (tail_remainder_ps, over the last hold_cycles when no tail has settled).
 
     The first `priming` launches are the rounded ratio while the modulator's pipe fills. At a
     fractional ratio their sum is a phase step that the loop removes, not modulator error, so
@@ -222,6 +236,7 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
     first, lag = settled_tail(residual, vco_period / 2, hold_cycles, tau, band)
     count_errors = int(numpy.sum(count_wrong))
     settled = first is not None
+    _, remainder = tail_fit(residual[first if settled else -hold_cycles:], tau)
     locked = settled and count_errors == 0
     held = len(fb_edges) - first if settled else 0
     trace = {"time": fb_edges, "phase_error": phase_error, "residual": residual}
@@ -231,6 +246,7 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
         "held_cycles": int(held),
         "hold_start": int(first) if settled else -1,
         "tracking_lag_ps": lag * 1e12,
+        "tail_remainder_ps": remainder * 1e12,
         "residual_max_ps": float(numpy.max(numpy.abs(residual[first if settled else 0:] - lag))) * 1e12,
         "count_errors": count_errors,
         "vco_period_ps": vco_period * 1e12,

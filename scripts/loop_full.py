@@ -3,8 +3,10 @@
 The run starts as the loop bench's transistor check starts: the reference's first edge leads the
 third feedback edge by the check's lead, the pump is enabled after that edge's reset, and the
 reference then moves so that the detector sees the 2 ns step at its second edge (placed in the
-run by the ring's measured period and the reference path's delay). It stops once
-the lock rule holds on a checkpoint of its waves, or at the cap.
+run by the ring's measured period and the reference path's delay). Once the lock rule holds
+on a checkpoint of its waves, the run goes on for one slow time constant (to the first checkpoint
+at or past it) and is judged again on the longer waves; that second judgement is the verdict.
+A run that reaches the cap before then is not locked.
 """
 
 import argparse
@@ -65,6 +67,7 @@ def judge(run_folder, tau, waves_name="core.txt"):
         "settle_time_us": (trace["time"][first] - step) * 1e6 if settled else float("nan"),
         "held_cycles": counted["held_cycles"],
         "tracking_lag_ps": counted["tracking_lag_ps"],
+        "tail_remainder_ps": counted["tail_remainder_ps"],
         "undershoot_ps": lockcheck.lowest_mean(after) * 1e12,
         "residual_about_lag_max_ps": counted["residual_max_ps"] if settled else float("nan"),
         "residual_last_5_mean_ps": float(numpy.mean(trace["residual"][-lockcheck.AVERAGE_CYCLES:])) * 1e12,
@@ -86,19 +89,21 @@ def judge(run_folder, tau, waves_name="core.txt"):
     else:
         words = (f"not locked: the residual has not settled {run_length * 1e9:.0f} ns after the step (no tail of "
                  f"{HOLD_CYCLES} cycles or more holds its 5-cycle mean within {lockcheck.SETTLE_BAND * 1e12:.0f} ps of "
-                 f"the asymptote of its slow decay, tau {tau:.1f} cycles, and every cycle within half a VCO period)")
+                 f"the asymptote of its slow decay, tau {tau:.1f} cycles, every cycle within half a VCO period, and "
+                 f"the fit's remainder at the end within {lockcheck.REMAINDER_BAND * 1e12:.0f} ps)")
     result["verdict"] = words
     return result
 
 
 class Watch:
     """Asked while the run goes: judges each checkpoint of the waves once ngspice has finished
-    writing it (the file unchanged over a poll), on a copy, and answers True once locked."""
+    writing it (the file unchanged over a poll), on a copy. The first locked judgement is kept,
+    and the watch answers True at the first checkpoint one slow time constant past it."""
 
     def __init__(self, run_folder, values, tau):
         self.folder, self.values, self.tau = run_folder, values, tau
         self.seen = self.judged = None
-        self.locked = False
+        self.first = None
 
     def __call__(self):
         waves = self.folder / "core.txt"
@@ -115,15 +120,40 @@ class Watch:
         if (waves.stat().st_mtime, waves.stat().st_size) != stamp:
             return False
         self.judged = stamp
-        checkpoint = dict(self.values)
         try:
-            checkpoint.update(judge(self.folder, self.tau, "core_judged.txt"))
+            judged = judge(self.folder, self.tau, "core_judged.txt")
         except lockcheck.MeasurementError as error:
-            checkpoint.update(locked="not judged", verdict=f"not judged: {error}")
-        checkpoint.update(cpu_s=loop_bench.cpu_seconds())
-        write_result(self.folder / "result_checkpoint.txt", checkpoint, show=False)
-        self.locked = checkpoint["locked"] == 1
-        return self.locked
+            judged = {"locked": "not judged", "verdict": f"not judged: {error}"}
+        judged.update(cpu_s=loop_bench.cpu_seconds())
+        write_result(self.folder / "result_checkpoint.txt", dict(self.values, **judged), show=False)
+        if self.first is None:
+            if judged["locked"] == 1:
+                self.first = judged
+            return False
+        return bool("judged_ns" in judged and judged["judged_ns"] >= self.first["judged_ns"] + confirm_ns(self.tau))
+
+
+def confirm_ns(tau):
+    """Simulated time from the first locked checkpoint to the second judgement."""
+    return tau * loop_bench.REF_PERIOD * 1e9
+
+
+def confirmed(final, first, tau):
+    """The final judgement with the first locked one beside it under first_. A final judgement
+    less than one slow time constant after the first lock is not locked, whatever it reads."""
+    if first is None and final["locked"] == 1:
+        first = final
+    if first is None:
+        return dict(final, after_first_lock_ns=float("nan"))
+    result = dict(final)
+    result.update({f"first_{name}": value for name, value in first.items()})
+    after = final["judged_ns"] - first["judged_ns"]
+    result["after_first_lock_ns"] = after
+    if final["locked"] == 1 and after < confirm_ns(tau):
+        result["locked"] = 0
+        result["verdict"] = (f"not locked: the run ended {after:.0f} ns after its first locked checkpoint, short of "
+                             f"one slow time constant ({confirm_ns(tau):.0f} ns) for the second judgement")
+    return result
 
 
 def write_result(path, values, show=True):
@@ -174,7 +204,8 @@ def run(corner, span):
         core_cpu = loop_bench.cpu_seconds() - before
         stopped = "stopped = 1" in output
         values.update(stopped_on_lock=int(stopped), core_divider_delay_ps=core_delay * 1e12)
-        values.update(judge(run_folder, tau, "core_judged.txt" if stopped else "core.txt"))
+        final = judge(run_folder, tau, "core_judged.txt" if stopped else "core.txt")
+        values.update(confirmed(final, watch.first, tau))
         status = 0
     except (loop_bench.BenchError, lockcheck.MeasurementError) as error:
         values.update(locked="not judged", verdict=f"not judged: {error}")

@@ -186,6 +186,68 @@ def test_a_residual_still_drifting_is_not_lock():
     assert first is None
 
 
+def drift(slope, cycles, flat=4, lag=-200e-12, seed=3):
+    """Residual that sits at lag with 5 ps of noise for flat cycles, then drifts slope a cycle for cycles more."""
+    random = numpy.random.default_rng(seed)
+    line = -slope * numpy.concatenate([numpy.zeros(flat), numpy.arange(1, cycles + 1)])
+    return lag + line + 5e-12 * random.standard_normal(flat + cycles)
+
+
+DRIFTS = [
+    pytest.param(0.6e-12, 60, 47.0, id="0.6ps-60-tau47"),
+    pytest.param(0.5e-12, 60, 47.0, id="0.5ps-60-tau47"),
+    pytest.param(0.5e-12, 60, 61.0, id="0.5ps-60-tau61"),
+    # A straight line over a tail of 96 cycles leaves a remainder of only 7 ps at tau 47, so
+    # 0.5 ps a cycle is caught on tails up to about 70 cycles at this time constant.
+    pytest.param(0.5e-12, 100, 47.0, id="0.5ps-100-tau47",
+                 marks=pytest.mark.xfail(strict=True, reason="remainder of 7 ps, inside the 10 ps band")),
+    pytest.param(0.5e-12, 100, 61.0, id="0.5ps-100-tau61"),
+]
+
+
+@pytest.mark.parametrize("slope, cycles, tau", DRIFTS)
+def test_a_slow_drift_leaves_a_remainder(slope, cycles, tau):
+    residual = drift(slope, cycles)
+
+    # every condition but the remainder holds, so the band and bound alone take it for settled
+    first, _ = lockcheck.settled_tail(residual, 500e-12, 50, tau, remainder_band=math.inf)
+    assert first is not None
+    _, remainder = lockcheck.tail_fit(residual[first:], tau)
+    assert abs(remainder) > lockcheck.REMAINDER_BAND
+
+    first, _ = lockcheck.settled_tail(residual, 500e-12, 50, tau)
+    assert first is None
+
+
+@pytest.mark.parametrize("tau", [36.5, 47.0, 61.0])
+def test_an_exponential_tail_held_for_two_time_constants_settles(tau):
+    # The 5-cycle mean, centred two cycles back, enters the band where the tail is 50 ps,
+    # and the run goes on for two time constants after that, leaving about 7 ps.
+    lag, start = -200e-12, 400e-12
+    entry = math.ceil(tau * math.log(start / lockcheck.SETTLE_BAND)) + 2
+    cycle = numpy.arange(entry + round(2 * tau))
+    random = numpy.random.default_rng(11)
+    residual = lag + start * numpy.exp(-cycle / tau) + 5e-12 * random.standard_normal(len(cycle))
+    first, final = lockcheck.settled_tail(residual, 500e-12, 50, tau)
+    assert first is not None
+    assert len(residual) - first >= 2 * tau - 3
+    assert final == pytest.approx(lag, abs=10e-12)
+    _, remainder = lockcheck.tail_fit(residual[first:], tau)
+    assert abs(remainder) <= lockcheck.REMAINDER_BAND
+
+
+def test_garbled_residual_still_fails():
+    residual = drift(0.0, 100)
+    for bad in (numpy.nan, numpy.inf):
+        garbled = residual.copy()
+        garbled[80] = bad
+        with pytest.raises(lockcheck.MeasurementError):
+            lockcheck.settled_tail(garbled, 500e-12, 50, TAU)
+    for tau in (0.0, -TAU, numpy.nan):
+        with pytest.raises(lockcheck.MeasurementError):
+            lockcheck.settled_tail(residual, 500e-12, 50, tau)
+
+
 def test_an_exponential_tail_settles_at_its_asymptote():
     # a fast overshoot and a slow tail at the loop's time constant, to a 300 ps lag
     slow = TAU * REF_PERIOD
@@ -195,6 +257,7 @@ def test_an_exponential_tail_settles_at_its_asymptote():
     assert result["locked"] == 1
     assert result["held_cycles"] >= 50
     assert result["tracking_lag_ps"] == pytest.approx(-300, abs=5)
+    assert abs(result["tail_remainder_ps"]) <= 10
 
     # the mean over the same hold sits on the tail, well off the asymptote
     hold = trace["residual"][result["hold_start"]:]
@@ -207,8 +270,12 @@ def test_a_hold_shorter_than_50_cycles_is_not_lock():
     assert short["locked"] == 0
     _, longer = lockcheck.judge(*make_run(cycles=120, static=-300e-12), latency=1, hold_cycles=50, tau=TAU)
     assert longer["locked"] == 1
-    assert 55 <= longer["held_cycles"] <= 65
     assert short["held_cycles"] == 0
+
+    # The kick's 15-cycle decay is still 30 ps at cycle 63, and the slow fit reads it as a
+    # remainder of just over 10 ps at the end, so the hold starts a few cycles after the band allows.
+    assert 50 <= longer["held_cycles"] <= 60
+    assert abs(longer["tail_remainder_ps"]) <= 10
 
 
 def test_one_cycle_beyond_half_a_vco_period_breaks_lock():

@@ -1,3 +1,5 @@
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -5,6 +7,7 @@ import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import lockcheck  # noqa: E402
 import loop_bench  # noqa: E402
 
 
@@ -96,3 +99,61 @@ def test_preset_scales_the_curve_to_the_drifted_ring(monkeypatch):
     assert kvco / loop_bench.TARGET_HZ == pytest.approx(slope * table[band] * drift / loop_bench.TARGET_HZ, rel=1e-6)
     # the step's overshoot side is inside the fitted points, so the oscillator does not extrapolate there
     assert any(abs(v - (early_preset + 0.035)) < 0.006 for v in controls)
+
+
+# SETTLING RUN LENGTH
+
+def test_a_settling_run_with_a_slow_remainder_runs_again_longer(monkeypatch, capsys):
+    """A tail of 400 ps at tau 47 has its 5-cycle mean in the band from about cycle 100, but
+    leaves more than 10 ps of its fit at the end of a 160-cycle run, so the run goes again
+    1.5 times longer and settles there."""
+    tau = 47.0
+    curve = -170e-12 + 400e-12 * numpy.exp(-numpy.arange(loop_bench.SETTLE_CAP) / tau)
+    bound = 0.5 * loop_bench.REF_PERIOD / loop_bench.RATIO
+    runs = []
+
+    def settle(fit, vctrl, delay, first, reference_delay, cycles, slow):
+        runs.append(cycles)
+        residual = curve[:cycles]
+        start, lag = lockcheck.settled_tail(residual, bound, loop_bench.HOLD_CYCLES, slow)
+        _, remainder = lockcheck.tail_fit(residual[start if start is not None else -loop_bench.HOLD_CYCLES:], slow)
+        settled = {"locked": int(start is not None), "hold_start": -1 if start is None else start,
+                   "tracking_lag_ps": lag * 1e12, "tail_remainder_ps": remainder * 1e12}
+        return settled, 0.6, 0.6, loop_bench.RATIO
+
+    monkeypatch.setattr(loop_bench, "divider_delay", lambda: 0.0)
+    monkeypatch.setattr(loop_bench, "model_step", lambda *arguments: tau)
+    monkeypatch.setattr(loop_bench, "settle_cycles", lambda vco_period, slow: (92, 160))
+    monkeypatch.setattr(loop_bench, "first_edge", lambda fit, vctrl, delay: (0.0, 0.0))
+    monkeypatch.setattr(loop_bench, "settle", settle)
+
+    # the band and bound alone pass the first run
+    assert lockcheck.settled_tail(curve[:160], bound, loop_bench.HOLD_CYCLES, tau, remainder_band=math.inf)[0]
+
+    settled, state, figures = loop_bench.settling(32, 0.6, 1e8, None)
+    assert runs == [160, 240]
+    assert figures["settle_runs"] == 2
+    assert figures["settle_run_cycles"] == 240
+    assert settled["locked"] == 1
+    assert abs(settled["tail_remainder_ps"]) <= 10
+
+    loop_bench.show_settled(32, 0.6, settled, state, figures)
+    assert re.search(r"^settle_tail_remainder_ps = \S+$", capsys.readouterr().out, re.MULTILINE)
+
+
+def test_a_settling_run_that_never_settles_stops_at_the_cap(monkeypatch):
+    runs = []
+
+    def settle(fit, vctrl, delay, first, reference_delay, cycles, slow):
+        runs.append(cycles)
+        return {"locked": 0, "hold_start": -1}, 0.6, 0.6, loop_bench.RATIO
+
+    monkeypatch.setattr(loop_bench, "divider_delay", lambda: 0.0)
+    monkeypatch.setattr(loop_bench, "model_step", lambda *arguments: 47.0)
+    monkeypatch.setattr(loop_bench, "settle_cycles", lambda vco_period, slow: (150, 230))
+    monkeypatch.setattr(loop_bench, "first_edge", lambda fit, vctrl, delay: (0.0, 0.0))
+    monkeypatch.setattr(loop_bench, "settle", settle)
+    settled, _, figures = loop_bench.settling(32, 0.6, 1e8, None)
+    assert runs == [230, 345, loop_bench.SETTLE_CAP]
+    assert settled["locked"] == 0
+    assert figures["settle_runs"] == 3

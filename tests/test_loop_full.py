@@ -147,17 +147,85 @@ def test_miscount_fails_a_settled_run(tmp_path):
     assert result["locked"] == 0
 
 
-def test_watch_stops_a_run_only_on_a_locked_checkpoint(tmp_path):
+def test_watch_stops_a_run_one_time_constant_after_its_first_lock(tmp_path):
     write_run(tmp_path, tau=4e-6)
     watch = loop_full.Watch(tmp_path, {"corner": "tt"}, TAU)
     assert watch() is False                       # a new file may still be written
     assert watch() is False                       # unchanged, judged: still moving
     assert "locked = 0" in (tmp_path / "result_checkpoint.txt").read_text()
+    assert watch.first is None
+
+    # first locked checkpoint: kept, and the run goes on
     write_run(tmp_path)
     assert watch() is False
-    assert watch() is True
+    assert watch() is False
     assert "locked = 1" in (tmp_path / "result_checkpoint.txt").read_text()
+    assert watch.first["locked"] == 1
+    first_ns = watch.first["judged_ns"]
+
+    # 20 cycles (400 ns) later is short of one time constant (600 ns)
+    write_run(tmp_path, cycles=220)
+    assert watch() is False
+    assert watch() is False
+    assert watch.first["judged_ns"] == first_ns
+
+    # 40 cycles later: judged again, and the run stops there
+    write_run(tmp_path, cycles=240)
+    assert watch() is False
+    assert watch() is True
+    checkpoint = (tmp_path / "result_checkpoint.txt").read_text()
+    assert "locked = 1" in checkpoint
     assert (tmp_path / "core_judged.txt").read_text() == (tmp_path / "core.txt").read_text()
+    second = loop_full.judge(tmp_path, TAU, "core_judged.txt")
+    assert second["judged_ns"] - first_ns == pytest.approx(800, abs=1)
+
+
+def test_second_judgement_is_the_verdict(tmp_path):
+    write_run(tmp_path)
+    first = loop_full.judge(tmp_path, TAU)
+    write_run(tmp_path, cycles=240)
+    later = loop_full.judge(tmp_path, TAU)
+    assert first["locked"] == later["locked"] == 1
+    assert abs(later["tail_remainder_ps"]) <= 10
+
+    result = loop_full.confirmed(later, first, TAU)
+    assert result["locked"] == 1
+    assert result["verdict"] == later["verdict"]
+    assert result["first_locked"] == 1
+    assert result["first_judged_ns"] == first["judged_ns"]
+    assert result["first_tracking_lag_ps"] == first["tracking_lag_ps"]
+    assert result["after_first_lock_ns"] == pytest.approx(800, abs=1)
+
+    # the longer waves decide, also against a first lock
+    moving = dict(later, locked=0, settled=0, verdict="not locked: the residual has not settled")
+    result = loop_full.confirmed(moving, first, TAU)
+    assert result["locked"] == 0
+    assert result["first_locked"] == 1
+
+
+def test_a_lock_the_cap_leaves_unconfirmed_is_not_lock(tmp_path):
+    write_run(tmp_path)
+    first = loop_full.judge(tmp_path, TAU)
+    write_run(tmp_path, cycles=220)
+    later = loop_full.judge(tmp_path, TAU)
+    result = loop_full.confirmed(later, first, TAU)
+    assert later["locked"] == 1
+    assert result["locked"] == 0
+    assert "short of one slow time constant" in result["verdict"]
+
+    # locked only on the waves at the cap, with no checkpoint before it
+    result = loop_full.confirmed(later, None, TAU)
+    assert result["locked"] == 0
+    assert result["after_first_lock_ns"] == 0
+
+
+def test_a_run_that_never_locked_has_no_first_judgement(tmp_path):
+    write_run(tmp_path, tau=4e-6)
+    final = loop_full.judge(tmp_path, TAU)
+    result = loop_full.confirmed(final, None, TAU)
+    assert result["locked"] == 0
+    assert not any(name.startswith("first_") for name in result)
+    assert numpy.isnan(result["after_first_lock_ns"])
 
 
 def test_a_run_compared_with_its_own_settling_table_agrees(tmp_path):
