@@ -5,7 +5,7 @@ CORNER ?= tt
 # The kit's Python with the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean loop_check_tolerances loop_full
+.PHONY: all setup rtl gds layout test loop model ring pfdcp duty divider cp_enable vwin_offset gate_start logic reset flow noise signoff crossings plots clean loop_check_tolerances loop_full ring_hold
 
 all: rtl
 
@@ -60,6 +60,17 @@ LOOP_FULL_CORNER ?= tt
 loop_full: rtl layout
 	mkdir -p build/loop_full
 	$(PYTHON) scripts/loop_full.py --corner $(LOOP_FULL_CORNER) --span-ns $(LOOP_FULL_NS)
+
+# RING HOLD
+# One-off runs outside CI: the ring's frequency 30 ns and 10 us after its enable and after a
+# band change (one code, 16 to 15, and the fold, 32 to 31) at ss and ff, four runs side by side
+# with one thread each, about an hour. Each writes build/ring_hold/<corner>_<case>/result.txt.
+ring_hold: layout
+	mkdir -p build/ring_hold
+	for corner in ss ff; do for case in code fold; do \
+		$(PYTHON) scripts/ring_hold.py --corner $$corner --case $$case > build/ring_hold/$$corner-$$case.log 2>&1 & \
+	done; done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+		cat build/ring_hold/*/result.txt; exit $$status
 
 # LOGIC FLOW
 # goasc_ctrl through the kit's OpenROAD flow, its timing at each corner and its power; everything

@@ -12,9 +12,13 @@ Floorplan (y grows upwards):
   channel C1  Metal3 tracks of pvco, ngate, the stage nodes and the local nets
   pmos row    diodes and switches on the left, then each stage's source, switch and load copy
   channel C2  Metal3 tracks of the switches' gate lines and vss, and of en, en_b, band5 and
-              band5_b at the left end
+              band5_b at the left end; band0 to band4 run from the decode to the plate pulls
   switch row  the decode inverters (kit cells) on the left, each stage's five bank switches
-  caps        each stage's 40 fF capacitor and its 31 unit capacitors, top plates on TopMetal1
+  pull row    over the switches' substrate tap, one plate pull per bit on its switch's drain
+              riser, drawn upside down (gate below, source above) and gated by the bit's band
+              input
+  caps        each stage's fixed capacitor and its unit capacitors, a larger lead unit first in
+              bits 0 to 2, top plates on TopMetal1
 Each stage sits in its own column beside its own bank, with the V-to-I and decode at the left end.
 
 Wiring: every transistor gets its gates on a Metal1 bar above its active, its sources on a
@@ -24,6 +28,13 @@ Metal2 from the pmos row and the resistor heads, so that wires from the rows on 
 channel never meet. Risers at the left edge join a net's tracks in different channels. Tracks
 are given by hand below; the script checks that no two nets touch on Metal2 to Metal5 before it
 writes.
+
+The plate pulls' sources join the stage node without a track: bit 0's on Metal1 to the stage
+node's riser beside the array, the others through Metal5 and TopVia1 to the TopMetal1 strip of
+the nearest unit column, lengthened down to the pull row. Each pull adds about 0.8 fF to its
+stage node, most of it the source's own Metal1 and the strip's extension. With the gates above,
+the source bars lay beside the substrate tap and the extensions were longer, which cost about
+0.8 fF more on every stage node.
 """
 
 import os
@@ -62,7 +73,6 @@ EXT = 0.80         # a transistor's gate bar runs this far right of its active, 
 GAP = 0.50         # between two transistors' extended bars
 CAP_PITCH = 3.35   # unit capacitor grid: 2.9 um Metal5 plates 0.45 apart, and TopMetal1 strips
 #                    of 1.64 um over the unit columns 1.71 um apart (1.64 um the minimum)
-UNIT = 1.7         # unit MIM side, as in the schematic
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -92,10 +102,11 @@ def label(layer, net, x, y):
     top.shapes(ly.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(um(x), um(y))))
 
 
-def place(cellname, params, x, y, rot=0):
-    """Places a kit PCell with its origin at (x, y); rot is a multiple of 90 degrees."""
+def place(cellname, params, x, y, rot=0, mirror=False):
+    """Places a kit PCell with its origin at (x, y); rot is a multiple of 90 degrees, and mirror
+    flips the cell about its x axis first."""
     cell = ly.create_cell(cellname, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot // 90, False, um(x), um(y))))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot // 90, mirror, um(x), um(y))))
     return cell
 
 
@@ -141,6 +152,7 @@ def read_schematic():
 
 
 DEV = read_schematic()
+UNIT = float(DEV["XCb1_1"][2]["w"].rstrip("u"))   # unit MIM side
 
 
 # ---------------------------------------------------------------------------------------------
@@ -158,11 +170,12 @@ def pin(net, x, y, metal, channel, drop, pad=True):
         pins.append((net, x, y, metal, channel, drop, pad))
 
 
-def mos(name, x, y, channel, drop):
+def mos(name, x, y, channel, drop, flip=False):
     """A transistor of the schematic with its active's lower left corner at (x, y).
 
     Gates join a poly bar above the active (a Metal1 bar over contacts), sources a Metal1 bar
-    below, drains a Metal2 bar across the middle. The pins go to the given channel (one name
+    below, drains a Metal2 bar across the middle; flip mirrors the device about its middle, so
+    that the gates lie below and the sources above. The pins go to the given channel (one name
     for all three, or a dict by terminal) on the drop metal. Returns the right end of the
     gate bar."""
     kind, (d, g, s, _b), p = DEV[name]
@@ -171,7 +184,9 @@ def mos(name, x, y, channel, drop):
     m = int(p.get("m", "1"))
     w = float(p["w"].rstrip("u")) * m
     ng = int(p.get("ng", "1")) * m
-    cell = place(pcell, {"w": "%gu" % w, "l": p["l"], "ng": str(ng)}, x, y)
+    height = w / ng
+    cell = place(pcell, {"w": "%gu" % w, "l": p["l"], "ng": str(ng)}, x,
+                 y + height if flip else y, mirror=flip)
     strips = sorted({(round(s_.dbbox().left, 3), round(s_.dbbox().right, 3))
                      for s_ in cell.each_shape(ly.layer(*LAYER["Metal1"]))
                      if s_.dbbox().bottom >= -1e-6})
@@ -179,30 +194,39 @@ def mos(name, x, y, channel, drop):
                     for s_ in cell.each_shape(ly.layer(*LAYER["GatPoly"]))})
     width = max(r for _, r in strips) + 0.07
     wf = max(s_.dbbox().top for s_ in cell.each_shape(ly.layer(*LAYER["Metal1"])))
+    assert not flip or abs(wf - height) < 1e-6, name
+
+    def fy(v):
+        return 2 * y + wf - v if flip else v
+
     ch = channel if isinstance(channel, dict) else {"d": channel, "g": channel, "s": channel}
     # gates: poly bar 0.18 above the active, one contact over each gate
     yb = y + wf + 0.18
     x0 = x + min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.15)
-    box("GatPoly", x0, yb, x + width + EXT, yb + 0.36)
+    box("GatPoly", x0, fy(yb), x + width + EXT, fy(yb + 0.36))
     for gl, gr in gates:
         xc = x + (gl + gr) / 2
-        box("Cont", xc - 0.08, yb + 0.1, xc + 0.08, yb + 0.26)
-    box("Metal1", x0, yb + 0.02, x + width + EXT, yb + 0.42)
-    last["g"] = (g, x + width + EXT - PAD / 2, yb + 0.22, "Metal1")
+        box("Cont", xc - 0.08, fy(yb + 0.1), xc + 0.08, fy(yb + 0.26))
+    box("Metal1", x0, fy(yb + 0.02), x + width + EXT, fy(yb + 0.42))
+    last["g"] = (g, x + width + EXT - PAD / 2, fy(yb + 0.22), "Metal1")
     pin(*last["g"], ch["g"], drop)
     # sources (even strips) down to a bar below the active
     src = strips[0::2]
     for sl, sr in src:
-        box("Metal1", x + sl, y - 0.72, x + sr, y)
-    box("Metal1", x - EXT, y - 0.72, x + src[-1][1], y - 0.32)
-    last["s"] = (s, x - EXT + PAD / 2, y - 0.52, "Metal1")
+        box("Metal1", x + sl, fy(y - 0.72), x + sr, fy(y))
+    box("Metal1", x - EXT, fy(y - 0.72), x + src[-1][1], fy(y - 0.32))
+    last["s"] = (s, x - EXT + PAD / 2, fy(y - 0.52), "Metal1")
     pin(*last["s"], ch["s"], drop)
     # drains (odd strips) up a via each to a Metal2 bar across the middle
     drn = strips[1::2]
     ym = snap(y + wf / 2)
+    # a 0.3 um device's drain pad is cut to 0.34 to keep 0.18 from the gate bar, and widened
+    # for the Metal1 area
+    hp = min(0.2, wf / 2 + 0.02)
+    wp = 0.115 if hp == 0.2 else 0.135
     for dl, dr in drn:
         xc = x + (dl + dr) / 2
-        box("Metal1", xc - 0.115, ym - 0.2, xc + 0.115, ym + 0.2)
+        box("Metal1", xc - wp, ym - hp, xc + wp, ym + hp)
         box("Via1", xc - VIA / 2, ym - VIA / 2, xc + VIA / 2, ym + VIA / 2)
     xd1 = x + (drn[0][0] + drn[0][1]) / 2
     xd2 = x + (drn[-1][0] + drn[-1][1]) / 2
@@ -253,7 +277,7 @@ TRACK = {
     "C1": ["vss", "ct_g", "n3", "ct_d", "vdd", "ibias", "n1", "vctrl", "pvco", "band5_b", "n2",
            "band5", "ngate", "en", "en_b", "vi_d|ps", "vb_d|ns", "range_gate|tap|out"],
     "C2": ["vss", "en|bank_on0", "en_b|bank_on1", "band5|bank_on2", "band5_b|bank_on3",
-           "bank_on4"],
+           "bank_on4", "band0", "band1", "band2", "band3", "band4"],
 }
 C0_NETS = {"vi_s", "pvco_r", "vb_s", "ct_s"}
 POWER_NETS = {"vdd", "vss"}
@@ -270,12 +294,13 @@ Y_NTAP = Y_P + 5.8                               # above the tallest pmos (4.8 u
 Y_C2 = Y_NTAP + 2.0
 Y_S = Y_C2 + (len(TRACK["C2"]) - 1) * PITCH + 1.4  # switch row active, decode cells' rail
 Y_PTAP_S = Y_S + 1.5                             # substrate tap above the switches
+Y_PULL = Y_S + 2.75                              # pull row active, gates down, sources up
 Y_CAP = Y_S + 4.4                                # lowest Metal5 plate of the capacitor arrays
 STAGE = 34.0       # stage pitch: riser column, nine capacitor columns and TopMetal1 spacing
 ARRAY = 2.4        # capacitor array starts this far right of its stage's left edge
 Y_CH = {"C0": Y_C0, "C1": Y_C1, "C2": Y_C2}
 
-# unit capacitors by bit: (column, row) on the CAP_PITCH grid; the 40 fF capacitor takes
+# unit capacitors by bit: (column, row) on the CAP_PITCH grid; the fixed capacitor takes
 # columns 0 and 1 of rows 2 and 3
 BANK = {0: [(0, 0)], 1: [(1, 0), (1, 1)], 2: [(2, r) for r in range(4)],
         3: [(c, r) for c in (3, 4) for r in range(4)],
@@ -313,10 +338,7 @@ def left_section():
                  "Xbank_inv3", "Xbank_inv4"]:
         _k, (y_net, a_net, _vdd, _vss), _p = DEV[name]
         stdcell("sg13g2_inv_1", xd, Y_S)
-        if a_net.startswith("band") and a_net != "band5":
-            label("Metal1", a_net, xd + 0.4675, Y_S + 1.685)    # a port on the cell's pin
-        else:
-            pin(a_net, xd + 0.4675, Y_S + 1.685, "Metal1", "C2", "Metal2", pad=False)
+        pin(a_net, xd + 0.4675, Y_S + 1.685, "Metal1", "C2", "Metal2", pad=False)
         pin(y_net, xd + 0.97, Y_S + 2.6, "Metal1", "C2", "Metal4", pad=False)
         xd += 1.44
     for y, net in [(Y_S, "vss"), (Y_S + 3.78, "vdd")]:
@@ -354,27 +376,36 @@ def stage(k, xs):
     # substrate tap above the switches, tied to the vss track of C2 at the riser column
     place("ptap1", {"w": "%gu" % round(ARRAY + ncol * CAP_PITCH, 2), "l": "0.5u"}, xs, Y_PTAP_S)
     pin("vss", xs + 0.4, Y_PTAP_S + 0.25, "Metal1", "C2", "Metal4")
-    # 40 fF capacitor, bottom plate to the substrate tap by a Metal4 wire down the array's edge
+    # fixed capacitor, bottom plate to the substrate tap by a Metal4 wire down the array's edge
     _kk, (_t, _b), p = DEV["XCfix%d" % k]
     place("cmim", {"w": p["w"], "l": p["l"]}, xa + 0.6, Y_CAP + 2 * CAP_PITCH + 0.6)
-    box("TopMetal1", xa + 0.58, Y_CAP + 2 * CAP_PITCH + 5.6, xa + 5.62, y_top + 0.6)  # no notch
+    wfix, lfix = float(p["w"].rstrip("u")), float(p["l"].rstrip("u"))
+    # The PCell's top plate stops short of the MIM's top edge where w and l differ, so the bar
+    # that joins it to the strips' bar starts inside the MIM to leave no notch.
+    box("TopMetal1", xa + 0.58, Y_CAP + 2 * CAP_PITCH + 0.2 + lfix, xa + 0.62 + wfix, y_top + 0.6)
     xv = xa + 0.3
     yv = Y_CAP + 2 * CAP_PITCH + 0.3
     via(xv, yv, "Metal4", "Metal5", "vss")
     wire("Metal4", xv, yv, xv, Y_PTAP_S + 0.25, "vss")
     via(xv, Y_PTAP_S + 0.25, "Metal1", "Metal4", "vss")
-    # unit capacitors: Metal5 bottom plates of one bit joined across their gaps
+    # unit capacitors: Metal5 bottom plates of one bit joined across their gaps; the bit's
+    # first cell holds its lead unit, centred on the cell so that its wider plate keeps its
+    # spacing on both sides
     for bit, cells in BANK.items():
+        lead = DEV.get("XCl%d_%d" % (k, bit))
         for c, r in cells:
-            place("cmim", {"w": "%gu" % UNIT, "l": "%gu" % UNIT},
-                  xa + c * CAP_PITCH + 0.6, Y_CAP + r * CAP_PITCH + 0.6)
+            side = float(lead[2]["w"].rstrip("u")) if lead and (c, r) == cells[0] else UNIT
+            shift = 0.6 - (side - UNIT) / 2
+            place("cmim", {"w": "%gu" % side, "l": "%gu" % side},
+                  xa + c * CAP_PITCH + shift, Y_CAP + r * CAP_PITCH + shift)
             x0, y0 = xa + c * CAP_PITCH, Y_CAP + r * CAP_PITCH
             if (c + 1, r) in cells:
                 box("Metal5", x0 + 2.9, y0 + 1.0, x0 + CAP_PITCH, y0 + 1.9, "bank%d_%d" % (k, bit))
             if (c, r + 1) in cells:
                 box("Metal5", x0 + 1.0, y0 + 2.9, x0 + 1.9, y0 + CAP_PITCH, "bank%d_%d" % (k, bit))
-    # the switches side by side under the array, each drain rising to its bit's lowest plate
-    xsw = xa
+    # the switches side by side under the array, each drain rising to its bit's lowest plate;
+    # the first starts 0.3 um in, so that bit 0's pull gate line clears the vss drop at xa + 0.3
+    xsw = xa + 0.3
     for bit, cells in BANK.items():
         cols = sorted({c for c, _r in cells})
         name = "XMb%d_%d" % (k, bit)
@@ -384,8 +415,40 @@ def stage(k, xs):
         via(xd, yd, "Metal2", "Metal4", net)
         wire("Metal4", xd, yd, xd, Y_CAP + 0.3, net)
         via(xd, Y_CAP + 0.3, "Metal4", "Metal5", net)
+        pull(k, bit, xs, xd)
     return xa + ncol * CAP_PITCH
 
+
+def pull(k, bit, xs, xd):
+    """The plate pull of bit in stage k from xs, its drain on the switch's riser at xd."""
+    node = "n%d" % k
+    name = "XMpl%d_%d" % (k, bit)
+    mos(name, xd - 0.66, Y_PULL, None, None, flip=True)
+    net, xp, yp, _m = last["d"]
+    assert abs(xp - xd) < 1e-6, name
+    via(xd, yp, "Metal2", "Metal4", net)
+
+    # gate line down between the switch's source drop and the riser
+    gate, _x, yg, _m = last["g"]
+    box("Metal1", xd - 0.63, yg - 0.2, xd - 0.3, yg + 0.2)
+    pin(gate, xd - 0.63, yg, "Metal1", "C2", "Metal4")
+
+    # source to the stage node: bit 0 on Metal1 to the node's riser, the others up to the
+    # TopMetal1 strip of the nearest unit column, lengthened down to the pull
+    _s, xsrc, ysrc, _m = last["s"]
+    if bit == 0:
+        xr = xs + 1.2
+        box("Metal1", xr - PAD / 2, ysrc - 0.2, xsrc, ysrc + 0.2)
+        via(xr, ysrc, "Metal1", "Metal4", node)
+        return
+    xa = xs + ARRAY
+    column = round((xsrc - xa - 0.6 - UNIT / 2) / CAP_PITCH)
+    xm = xa + column * CAP_PITCH + 0.6 + UNIT / 2
+    via(xsrc, ysrc, "Metal1", "Metal5", node)
+    wire("Metal5", xsrc, ysrc, xm, ysrc, node)
+    box("Metal5", xm - 0.31, ysrc - 0.31, xm + 0.31, ysrc + 0.31, node)
+    box("TopVia1", xm - 0.21, ysrc - 0.21, xm + 0.21, ysrc + 0.21)
+    box("TopMetal1", xm - 0.82, ysrc - 0.82, xm + 0.82, Y_CAP + 1.0)
 
 
 def taps(x_end):
@@ -428,7 +491,8 @@ def route():
     for (channel, net), xs in spans.items():
         w = POWER if net in POWER_NETS else WIRE
         wire("Metal3", min(xs), track_y(channel, net), max(xs), track_y(channel, net), net, w)
-    for net in ["vdd", "vss", "vctrl", "ibias", "en", "band5", "out"]:
+    for net in ["vdd", "vss", "vctrl", "ibias", "en", "band0", "band1", "band2", "band3", "band4",
+                "band5", "out"]:
         channel = next(c for c, n in spans if n == net)
         xs = spans[(channel, net)]
         label("Metal3", net, (min(xs) + max(xs)) / 2, track_y(channel, net))
