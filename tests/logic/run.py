@@ -23,6 +23,7 @@ RUN_BOUND_US = 400.0                    # a case still running here fails
 RING_ENDS = {"tt": (0.346e9, 1.484e9), "ss": (0.307e9, 1.213e9), "ff": (0.402e9, 1.783e9)}
 
 RATIO_TOKEN = re.compile(r"\$ratio\((\d+),\s*([0-9.]+|preset)(?:,\s*([0-9.]+))?\)")
+BAND_TOKEN = re.compile(r"\$band\(([0-9.]+)\)")
 
 
 class CaseError(Exception):
@@ -69,6 +70,15 @@ def band_frequency(rows, code, vctrl):
             slope = (table[index + 1] - table[index]) / (points[index + 1] - points[index])
             return table[index] + slope * (vctrl - points[index])
     raise CaseError(f"no ring_band {code}")
+
+
+def nearest_band(rows, ratio):
+    """The band that search gives a ratio at the preset: the half by code 32, then the code
+    nearest in log frequency within that half."""
+    preset = values(rows, "preset")[0]
+    target = ratio * REF_HZ
+    half = range(0, 32) if band_frequency(rows, 32, preset) >= target else range(32, 64)
+    return min(half, key=lambda code: abs(math.log(band_frequency(rows, code, preset) / target)))
 
 
 def scale_bands(rows, factor_of):
@@ -125,7 +135,8 @@ def prepare(case, base_rows, folder):
     """Case file to a parameter table and a script.
 
     $ratio(CODE,VCTRL) is the ratio of that band at that vctrl (or at the table's preset),
-    and $ratio(CODE,VCTRL,FACTOR) the same times FACTOR.
+    and $ratio(CODE,VCTRL,FACTOR) the same times FACTOR. $band(RATIO) is the band that search
+    gives that ratio on the case's table, and may stand for CODE.
     """
     rows = base_rows
     script = []
@@ -143,6 +154,7 @@ def prepare(case, base_rows, folder):
         if match.group(3):
             value *= float(match.group(3))
         return f"{value:.6f}"
+    text = BAND_TOKEN.sub(lambda match: str(nearest_band(rows, float(match.group(1)))), text)
     text = RATIO_TOKEN.sub(ratio, text)
     table = folder / f"{case.stem}.params"
     write_table(rows, table, f"band table of the logic case {case.stem}")
