@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, and a second
-reading of the plan added three cases (S1 to S3). The first loop was then reviewed
+reading of the plan added three cases (P1 to P3). The first loop was then reviewed
 (L1 to L9), and so was the plan for the logic and the model (M1 to M5). A third review
 read the landed design with the drawn ring (N1 to N9; the rows below carry all nine,
 and N8 is still open). A fourth review read the settled loop (Q1 to Q8); the rows below
 carry Q1 to Q3, Q5 and Q8 (Q8 partly mended, the rest open), and Q4, Q6 and Q7 stand in signoff/pending until
-they are built. Each row gives
+they are built. A fifth review read the 1 MHz loop and the settled verdict (S1 to S5);
+the rows below carry S3 and S4, and S1, S2 and S5 stand in signoff/pending. Each row gives
 the failing case, its severity, the fix that the design carries, and the test or run
 that covers it. A run named as not built yet, or a finding still open, stands in
 signoff/pending.
@@ -105,7 +106,7 @@ signoff/pending.
        power and 8.28 / 5.66 dB peak detector, a tone reads 0 dB, two tones, a garbled
        edge file fails); peak_reduction rows at tt, ss and ff, with the peak-detector
        reading printed beside them.
-   * - S1
+   * - P1
      - Duty trim runs while the gate still holds clk_out static, so the sensor sees no
        clock and the search runs to an end code.
      - serious
@@ -114,7 +115,7 @@ signoff/pending.
      - Logic bench case logic_duty_trim, whose check that the trim moves only with the
        gate open and locked low passes; its check of the trimmed duty misses (the trim's
        range, pending row of logic_bench).
-   * - S2
+   * - P2
      - The ring was measured over 0.35 to 0.85 V while the logic accepts only vctrl
        between the vwin taps (0.40 and 0.80 V, 0.38 and 0.76 V at ss), so a passing
        range_high could still leave 1.0 GHz refused.
@@ -124,7 +125,7 @@ signoff/pending.
      - ring bench at tt, ss and ff (range_low, range_high, band_overlap). The vwin
        offset is held by the vwin_offset bench with the real bias, 20 samples at tt
        (own row vwin_offset, at most 25 mV).
-   * - S3
+   * - P3
      - After a failed calibration a small command is ramped in place with the loop
        open, and a command during a search ends on a half-searched code.
      - serious

@@ -337,6 +337,15 @@ The typical table had been measured before the ring's boost was strengthened, an
 - **A fold case one count from the next band.** logic_drift_fold_down commands band 32's frequency at the preset times 1.006 and expects the search to end on 32. On the new table band 32 is 0.60 % below that ratio and band 33 0.90 % above it, and the search ended on 33. One count of the search's window (256 reference cycles at modulus 16) is about 0.45 % of the count, so the two are a count or two apart and the count's phase decides, as it did the other way on the old table. The case now commands 1.004 times band 32, where 32 is 0.40 % away and 33 1.1 %, and it passes with the search, the fold step and the relock that it was written for.
 - **Drift and leave-band cases on the 11 kOhm boost.** With the strong boost each upper band spanned about 18 % of the window, so the 8 % speed-up of logic_drift_fold_down, the 7 % slow-down of logic_drift_step and the 10 % command of logic_leave_band left vctrl inside the window and raised no flag within the cases' time. With the 27 kOhm boost the bands span about 12 % and these cases pass unchanged.
 
+- **A relock case written on band 17.** On the table of the ring with its plates held, lock at 10.0 comes on band 18, where logic_relock_table_top expected the band 17 of the tables before and ramped to that band's ratio at 0.75 V. Search was right, since band 18 is now the nearer code at the preset. The case now names the band by $band(10.0), the code that the bench works out from the case's own table by the search's rule (the half by code 32, then the nearest code in log frequency), which gives 17 on the old table and 18 on the new.
+
 ## Ring configuration's top-band deck
 
 - **No tenth period at ss -40 C.** With the 27 kOhm boost the top band at ss -40 C runs at 1.062 GHz, and benches/ring_top.sp, which read ten periods from 6 ns in a 16 ns run, found no eleventh rising edge there ("measure t_b ... out of interval"), so range_high_extracted gave no value. The run is now 18 ns, which holds ten periods down to 0.9 GHz; the other five runs read the same frequencies as before.
+
+## Bank plates held (design review S3)
+
+- **A floating plate crept.** The bottom plate of a bank unit whose switch is off saw only the switch's junction, so it followed most of its stage's swing, went below vss on every falling edge and was pumped through the junction. At ss, band 31 (every unit off), vctrl at vdd/2, the ring read 623.39 MHz 30 ns after its enable, then +0.042 % at 300 ns, +0.063 % at 600 ns and +0.078 % at 1 us; the plates of stages 1 and 3 swung from -0.33 to +0.65 V at 30 ns and from -0.16 to +0.81 V at 1.1 us, those of stage 2 from 0 to 0.98 V. At ff, band 63, it read +0.037 % at 300 ns and +0.046 % at 450 ns. These and the runs below are study decks outside the project: the extracted ring's netlist with the new devices added in place, the bias and the output buffer as schematics, stock ngspice, 15 ps steps.
+- **A pull to a fixed mid-supply level rectified the swing.** An nmos from each plate net to an ideal vdd/2, gated by its band bit, conducts hard while the plate is below the level and weakly above it, so the plate's mean rose until its low side barely reached the level. With a smallest device (0.15 by 0.13 um) the plates swung from 0.45 to 1.29 V at ss, above vdd, and the ring ran 5.3 % fast; with a 1 um channel 0.36 to 1.15 V and 1.7 % fast; with 4 um of channel its gate's capacitance slowed the ring by 17 %. A transmission gate of 1 um channels held 0.32 to 0.95 V but slowed the ring by 4 %, needs an n-well in the switch row, and still needs a mid-supply source. Each held the frequency from 30 to 300 ns.
+- **Fix: each off plate tied to its own stage node.** XMpl, an nmos of 0.3 by 0.13 um per plate net gated by the band bit, conducts in the low part of each cycle and sets the plate to the node there, so the plate follows the node inside the rails and the unit carries no swing; at ss, band 31, the plates swing from 0.03 to 0.99 V and the ring reads the same frequency to six digits at 30 and 300 ns. Before the enable the plates of stages 1 and 3 wait near vdd less a threshold; the first cycles pull them down within a few nanoseconds. The pulls slow the top of each half by 1.2 % (ss, band 31) to 2.5 % (ff, band 63), through their gates and junctions.
+- **The carries of the bank grew with the pulls.** Each plate net's own wiring, its switch's junction and now its pull add a fixed capacitance to the bit while it is off, so the bits weighed 1 : 2.4 : 5.1 : 10.7 : 21.5 in place of 1 : 2 : 4 : 8 : 16 (a least-squares fit of 1/f over each half, ring bench at ss_bcs), and the carry steps were two to three times the single-unit step. The least overlap at ss_bcs fell from 2.60 % to 2.25 % (codes 55 to 56). Smaller units (1.55 um in place of 1.7 um) gave only 2.55 % and raised f_low at ff to 0.458 GHz. One unit of each bit is now a lead unit of 1.95 um, 1.3 units, which makes up the bit's fixed share: the bits weigh 1 : 2.0 : 3.9 : 7.9 : 15.6 and the least overlap at ss_bcs is 3.19 % (codes 61 to 62, the top of the half), with f_low at ff 0.406 GHz and f_high at ss -40 C 1.037 GHz (ring bench on the netlist with the devices added in place).
