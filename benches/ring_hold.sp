@@ -63,6 +63,8 @@ xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
+* Only clk_fb is kept: every node over 20 us took 9 GB a run.
+save clk_fb
 run
 
 * FREQUENCY

@@ -510,3 +510,27 @@ signoff/pending.
        failures, section Full transistor loop against the settling run.
      - make loop_full at tt, ss and ff (LOOP_FULL_CORNER), one thread each, its --compare
        against the settling run at the same corner; signoff/pending row full_loop.
+   * - S4
+     - The lock rule passes a straight drift: with 5 ps of noise, lockcheck judged
+       settled a drift of 0.6 ps a cycle over 60 cycles at tau 47, 0.5 ps a cycle over
+       60 cycles at tau 61 and 0.5 ps a cycle over 100 cycles at tau 47 and 61. A drift
+       of 0.5 ps a cycle is a frequency error of 25 ppm. make loop_full stopped at the
+       first checkpoint at which the rule held, the shortest tail.
+     - moderate
+     - Partly mended. The tail also needs the slow fit's remainder at its last cycle,
+       A exp(-n_end / tau), within 10 ps (lockcheck.REMAINDER_BAND), and the judgement
+       prints it (tail_remainder_ps). make loop_full goes on for one tau after the first
+       checkpoint at which the rule holds and judges again; the second judgement is the
+       verdict. Three of the four drifts now fail. A line of 0.5 ps a cycle over 100
+       cycles at tau 47 leaves a remainder of 6.8 ps and still passes, and at ff's tau
+       of 36.5 a tail of 50 cycles or more leaves under 10 ps for that slope, so the
+       rule as defined cannot see it; signoff/pending row lock_rule_drift. The loop
+       bench at tt on the same waves reads a remainder of -7.55 ps and the same lock,
+       lag and hold as before.
+     - tests/test_lockcheck.py: each drift passes with the remainder set aside and
+       fails on it (the tau-47 100-cycle drift kept as an expected failure), an
+       exponential tail held for two time constants settles at tau 36.5, 47 and 61 with
+       its asymptote within 10 ps, a residual or tau that is not finite fails;
+       tests/test_loop_full.py (the second judgement one tau on, a cap before it is not
+       lock); tests/test_loop_bench.py (a settling run that has not settled runs again
+       1.5 times longer, up to 400 cycles).

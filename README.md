@@ -38,36 +38,38 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The run of commit 3375792 gave every figure below, except the jitter at ff and tt, which comes from the noise budget run by hand on the tree of commit 4af488f, whose blocks are the same. It took 34 minutes on 8 cores and 147.9 CPU-minutes on this machine, where the same benches of commit 4249ab5 took 238.1 CPU-minutes on the machine of the session before (its loop bench at tt 1,683 CPU-seconds against 1,179 here). The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The clean-clone run of commit e96392d gave every figure below, the first on the ring with its bank plates held. It took 41 minutes on 8 cores and 159.6 CPU-minutes on this machine while five one-thread runs outside CI shared it (the loop bench 61.2 CPU-minutes, the flow bench 23.0, the model bench 17.6 with its two new temperature ends); the run of commit 3375792 took 147.9 with two such runs beside it and that of bdefe2d 124.4 on the idle machine. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
-| lowest band at the low window end (GHz) | 0.344 | 0.279 | 0.419 | at most 0.49 | ring bench, extracted ring |
-| highest band at the high window end (GHz) | 1.431 | 1.101 (1.061 at -40 C) | 1.820 | at least 1.0 | ring bench, extracted ring |
-| smallest overlap of adjacent bands (%) | 5.46 | 4.51 | 7.06 | at least 3 | ring bench, extracted ring |
-| ring drift at codes 16 and 48 (%/K) | 0.008 | 0.027 | 0.039 | at most 0.1 | ring bench, extracted ring |
-| highest ring frequency, top band, vctrl at vdd (GHz) | 1.485 | 1.126 | 1.916 | counted by the divider | ring bench, extracted ring |
-| Kvco / f at vdd/2 (1/V) | 0.274 to 0.331 | 0.249 to 0.286 | 0.299 to 0.371 | 0.20 to 0.45 planned | ring bench, extracted ring |
+| lowest band at the low window end (GHz) | 0.340 | 0.276 | 0.413 | at most 0.49 | ring bench, extracted ring |
+| highest band at the high window end (GHz) | 1.412 | 1.091 (1.051 at -40 C) | 1.786 | at least 1.0 | ring bench, extracted ring |
+| smallest overlap of adjacent bands (%) | 5.98 | 4.86 | 7.68 | at least 3 | ring bench, extracted ring |
+| ring drift at codes 16 and 48 (%/K) | 0.007 | 0.027 | 0.040 | at most 0.1 | ring bench, extracted ring |
+| highest ring frequency, top band, vctrl at vdd (GHz) | 1.465 | 1.116 | 1.881 | counted by the divider | ring bench, extracted ring |
+| Kvco / f at vdd/2 (1/V) | 0.276 to 0.331 | 0.250 to 0.286 | 0.303 to 0.371 | 0.20 to 0.45 planned | ring bench, extracted ring |
+| ring frequency 600 ns after its enable against 30 ns, at the loop's preset (%) | +0.021 | +0.012 | -0.003 | near zero | loop bench, ring probe, extracted ring |
 | divider miscounts, every modulus at 1.1 times the ring's f_max | 0 | 0 | 0 | 0 | divider bench, extracted ring for f_max |
 | static phase error, worst over the window (ps) | 12.9 | 54.8 (27.6 at -40 C) | 10.7 | under 60 | pfdcp bench, schematic |
-| static phase error, worst of 20 mismatch samples (ps) | 43.7 | | | under 60 | pfdcp bench, 20 samples at tt, schematic |
-| duty cycle after trim at 1.0 GHz (%) | 50.01 | 50.23 (49.82 at -40 C) | 49.88 | 50 +- 2 | duty bench, extracted ring |
-| duty cycle after trim, 20 mismatch samples (%) | 48.96 to 50.99 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
+| static phase error, worst of 20 mismatch samples (ps) | 43.7 | 102.7 (10 of 20 over 60) | | under 60 | pfdcp bench, 20 samples at tt and at ss, schematic; ss not met, signoff/pending |
+| duty cycle after trim at 1.0 GHz (%) | 50.02 | 50.27 (49.87 at -40 C) | 49.93 | 50 +- 2 | duty bench, extracted ring |
+| duty cycle after trim, 20 mismatch samples (%) | 49.27 to 50.98 | | | 50 +- 2 | duty bench, 20 samples at tt, extracted ring |
 | clk_out edges while clk_en is low, synchroniser set at start | 0 | 0 | 0 | 0 | gate_start bench, extracted ring |
 | vctrl step when the pump leaves disable (mV) | 0.24 | 0.61 | 0.10 | within 3 | cp_enable bench, schematic |
 | window comparator offset, worst of 20 samples (mV) | 5.61 | | | within 25 | vwin_offset bench, 20 samples at tt, schematic |
-| down-spread at 1.0 / 0.5 GHz (%) | 0.849 / 0.865 | 0.853 / 0.865 | 0.849 / 0.867 | 0.75 to 0.95 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.10 / 13.52 | 16.10 / 13.52 | 16.08 / 13.50 | at least 12 / 10 | model bench, model of the extracted ring |
-| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.51 / 5.96 | 8.41 / 5.91 | 8.55 / 6.00 | printed beside it | model bench, model of the extracted ring |
-| phase margin, worst band, ratio and lock point (deg) | 67.0 | 66.0 | 66.4 | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
-| closed-loop bandwidth, least / largest over every band, lock point and ratio (MHz) | 0.928 / 1.251 | 0.756 / 1.323 | 0.947 / 1.306 | at least 0.7 / at most 1.4 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
-| peaking of the closed loop, largest (dB) / reference spur, estimate (dBc) | 1.27 / -79.9 | 1.25 / -78.3 | 1.48 / -79.5 | printed | model bench, linear loop |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
+| down-spread at 1.0 / 0.5 GHz (%) | 0.851 / 0.867 | 0.851 / 0.865 | 0.849 / 0.867 | 0.75 to 0.95 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, average power in 120 kHz (dB) | 16.08 / 13.52 | 16.08 / 13.52 | 16.07 / 13.50 | at least 12 / 10 | model bench, model of the extracted ring |
+| peak reduction at 1.0 / 0.5 GHz, peak detector (dB) | 8.53 / 5.96 | 8.49 / 5.92 | 8.54 / 6.00 | printed beside it | model bench, model of the extracted ring |
+| phase margin, worst band, ratio and lock point (deg) | 67.0 | 66.0 (65.6 at -40 C) | 66.6 (none at 125 C) | at least 55 | model bench, linear loop from the measured blocks, extracted ring's Kvco |
+| closed-loop bandwidth, least / largest over every band, lock point and ratio (MHz) | 0.945 / 1.256 | 0.762 / 1.327 (0.499 / 0.708 at -40 C) | 0.993 / 1.307 (none at 125 C) | at least 0.7 / at most 1.4 | model bench, linear loop from the measured blocks, extracted ring's Kvco; ss -40 C and ff 125 C not met, signoff/pending |
+| peaking of the closed loop, largest (dB) / reference spur, estimate (dBc) | 1.25 / -79.8 | 1.24 / -78.1 | 1.43 / -79.4 | printed | model bench, linear loop |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.443 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
 | relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
-| closed loop locked (settling run and ten transistor cycles) | 1 (held from 2.06 us, 88 cycles) | 1 (1.84 us, 75 cycles) | 1 (1.94 us, 77 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
-| tracking lag, settling run / model (ps) | -166.6 / -164.4 | -231.9 / -214.4 | -122.7 / -118.8 | within 20 % | loop bench, model and settling run |
-| model against the settling run on a 2 ns phase step (%) | 1.92 | 4.37 | 8.81 | within 20 | loop bench, model and settling run |
-| power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
+| closed loop locked (settling run and ten transistor cycles) | 1 (held from 2.06 us, 88 cycles) | 1 (1.94 us, 154 cycles) | 1 (1.94 us, 77 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
+| fit's remainder at the end of the settling run (ps) | -7.6 | -4.0 | -5.1 | within 10 | loop bench, settling run |
+| tracking lag, settling run / model (ps) | -174.1 / -165.9 | -231.8 / -207.3 | -124.2 / -119.9 | within 20 % | loop bench, model and settling run |
+| model against the settling run on a 2 ns phase step (%) | 2.29 | 4.62 | 8.90 | within 20 | loop bench, model and settling run |
+| power of the analog blocks at 1.0 GHz (mW) | 2.93 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
 | logic bench failures (29 cases, assertion messages counted) | 0 | | | 0 | logic bench, model around the RTL with the typical table of the extracted ring |
 | outputs unknown after reset | 0 | | | 0 | reset test, Icarus |
 | routing violations of goasc_ctrl | 0 | | | 0 | flow bench, routed design |
@@ -75,19 +77,19 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | setup / hold slack, fast corner alone (ns) | 0.513 / 0.049 | | | at least 0 | flow bench, routed design, OpenSTA with the fast Liberty and SPEF |
 | logic power at 1.0 GHz (mW) | 2.81 | | | printed, see below | flow bench, gate-level activity of the routed design in lock |
 
-The loop's gain is Icp R Kvco/f, and the closed-loop bandwidth follows it. Two changes hold it within about +-28 % over every band, lock point and ratio at tt, ss and ff. The ring's boost branch, which band5 switches in for the upper half, has a 27 kOhm resistor, so the upper half's Kvco/f starts the window near the lower half's instead of twice it. Three quarters of the pump's reference current come from the beta multiplier, whose current is 16 % higher at ss (125 C) and 3 % lower at ff (-40 C) than at tt (an operating point of the schematic bias cell, by hand), against the ring's Kvco/f, which does the opposite; the other quarter is vdd/3 over Rref, as before. The filter's R is 120 um (30.9 kOhm), with C1 and C2 unchanged, which puts the bandwidth between 0.756 and 1.323 MHz over the three corners and the phase margin at 66.0 degrees or more (model bench, model of the extracted ring). The range is set by the slow corner alone: in the upper half at ss the stages leave starvation at the top of the window, and Kvco/f falls from 0.309 to 0.173 /V across it (Design failures, section Loop gain over the window and the corners). At the loop bench's lock point at tt (band 52, vctrl 0.60 V) the bandwidth is 1.19 MHz (model/phase_margin.py's linear loop on the model bench's tt table, model of the extracted ring, by hand), above the specification's 1 MHz, because setting it there would put the slow corner's top of the window under 0.7 MHz. The model bench also prints the largest peaking and an estimate of the reference spur, from the charge that the pump's up and down mismatch leaves in the overlap each cycle.
+The loop's gain is Icp R Kvco/f, and the closed-loop bandwidth follows it. Two changes hold it within about +-28 % over every band, lock point and ratio at tt, ss and ff. The ring's boost branch, which band5 switches in for the upper half, has a 27 kOhm resistor, so the upper half's Kvco/f starts the window near the lower half's instead of twice it. Three quarters of the pump's reference current come from the beta multiplier, whose current is 16 % higher at ss (125 C) and 3 % lower at ff (-40 C) than at tt (an operating point of the schematic bias cell, by hand), against the ring's Kvco/f, which does the opposite; the other quarter is vdd/3 over Rref, as before. The filter's R is 120 um (30.9 kOhm), with C1 and C2 unchanged, which puts the bandwidth between 0.762 and 1.327 MHz over the three corners and the phase margin at 66.0 degrees or more (model bench, model of the extracted ring). At the temperature ends that the corners do not pair the share works the wrong way: at ss -40 C the least bandwidth is 0.499 MHz, and at ff 125 C the model bench stops on its filter fit before any loop figure; both stand in signoff/pending for the pump current code set at calibration. The range is set by the slow corner alone: in the upper half at ss the stages leave starvation at the top of the window, and Kvco/f falls from 0.309 to 0.173 /V across it (Design failures, section Loop gain over the window and the corners). At the loop bench's lock point at tt (band 52, vctrl 0.60 V) the bandwidth is 1.19 MHz (model/phase_margin.py's linear loop on the model bench's tt table, model of the extracted ring, by hand), above the specification's 1 MHz, because setting it there would put the slow corner's top of the window under 0.7 MHz. The model bench also prints the largest peaking and an estimate of the reference spur, from the charge that the pump's up and down mismatch leaves in the overlap each cycle.
 
-The period-jitter estimate at ss splits into the ring (0.731 ps), the modulator's quantization through the loop (0.770 ps, 1.391 ps at Kvco / f of 0.45), the pump, filter and reference (0.020 ps) and the buffer (0.895 ps), 1.389 ps in all, with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The modulator's line is highest at ff, where the loop's gain at 1.0 GHz is largest: `scripts/noise_budget.py --corner ff` (by hand, outside CI) gives the ring 0.748 ps, the modulator 1.329 ps, the pump, filter and reference 0.023 ps and the buffer 0.245 ps, 1.545 ps in all, and at tt 0.811, 1.012, 0.023 and 0.463 ps, 1.377 ps. The modulator's line stays inside its 1.5 ps budget at every corner, and the buffer's line at ss is over its 0.5 ps share while the total keeps a wide margin.
+The period-jitter estimate at ss splits into the ring (0.788 ps), the modulator's quantization through the loop (0.794 ps, 1.367 ps at Kvco / f of 0.45), the pump, filter and reference (0.021 ps) and the buffer (0.912 ps), 1.443 ps in all, with the extracted ring in the noise runs. It comes from .noise at 12 frozen points of the ring's cycle weighted by its impulse sensitivity function, which 24 charge kicks of 4 fC in one transient give, and the other sources through the closed loop. The modulator's line is highest at ff, where the loop's gain at 1.0 GHz is largest: `scripts/noise_budget.py --corner ff` (by hand, outside CI, on the ring before its plates were held) gives the ring 0.748 ps, the modulator 1.329 ps, the pump, filter and reference 0.023 ps and the buffer 0.245 ps, 1.545 ps in all, and at tt 0.811, 1.012, 0.023 and 0.463 ps, 1.377 ps. The modulator's line stays inside its 1.5 ps budget at every corner, and the buffer's line at ss is over its 0.5 ps share while the total keeps a wide margin.
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (the window's ends, vdd/2 and three points about the lock point, one of them on the step's overshoot side, each read 30 ns after the ring's enable in a deck that carries the core's wire loads; the whole curve is then scaled to the ring's frequency at the preset 600 ns after its enable, since the ring speeds up by up to 0.1 % at ss as the bottom plates of its off bank capacitors settle) and the divider counting in Icarus with the delay of the transistor divider. It starts from a 2 ns phase step as the detector sees it (the reference buffer's delay is measured first) at a ratio of 19.9 with the spread on. Its length comes from the model's step run at the same corner: the cycle from which the model's residual settles, 20 % more, and a hold of 50 reference cycles; a settling run that has not settled by then runs again 1.5 times longer, up to 400 cycles. The settling run is judged on its own waves. Its residual (the phase error less the modulator's logged accumulated error) settles to the tracking lag that the triangle's ramp leaves along the slow tail of the loop's slowest closed-loop pole, which sits near the filter's zero, so the final value is the asymptote L of a fit of L + A exp(-n / tau) over the hold, with tau that pole's time constant in the linear loop at the preset (`model/phase_margin.py`, from the pump and filter measured at the corner; 46.7, 61.0 and 36.5 reference cycles at tt, ss and ff). `locked` is 1 only if the residual's 5-cycle mean stays within 50 ps of L for at least 50 cycles to the end, every cycle of the hold lies within half a VCO period of L, every count is right, and the ten-cycle check counts right in every cycle and corrects the right way in at least three judged cycles of each sign. A residual that still drifts has its asymptote beyond the drift and fails. L is the tracking lag, and the bench prints it beside the model's asymptote fitted over the same cycles (row tracking_lag_agreement). The settling run uses a charge tolerance of 1 fC with the default relative tolerance and KLU, which puts the feedback edges within 1.5 ps of the pump's own tolerances at a quarter of the time points (Design failures, section Settling run length and lock about the tracking lag). The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes.
+The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (the window's ends, vdd/2 and three points about the lock point, one of them on the step's overshoot side, each read 30 ns after the ring's enable in a deck that carries the core's wire loads; the whole curve is then scaled to the ring's frequency at the preset 600 ns after its enable, printed as ring_drift_pct; it stays near zero now that the off bank plates are tied to their stage nodes, where it read up to 0.1 % at ss while they floated) and the divider counting in Icarus with the delay of the transistor divider. It starts from a 2 ns phase step as the detector sees it (the reference buffer's delay is measured first) at a ratio of 19.9 with the spread on. Its length comes from the model's step run at the same corner: the cycle from which the model's residual settles, 20 % more, and a hold of 50 reference cycles; a settling run that has not settled by then runs again 1.5 times longer, up to 400 cycles. The settling run is judged on its own waves. Its residual (the phase error less the modulator's logged accumulated error) settles to the tracking lag that the triangle's ramp leaves along the slow tail of the loop's slowest closed-loop pole, which sits near the filter's zero, so the final value is the asymptote L of a fit of L + A exp(-n / tau) over the hold, with tau that pole's time constant in the linear loop at the preset (`model/phase_margin.py`, from the pump and filter measured at the corner; 46.7, 61.0 and 36.5 reference cycles at tt, ss and ff). `locked` is 1 only if the residual's 5-cycle mean stays within 50 ps of L for at least 50 cycles to the end, every cycle of the hold lies within half a VCO period of L, the fit's remainder at the last cycle, A exp(-n_end / tau), is within 10 ps (printed as tail_remainder_ps), every count is right, and the ten-cycle check counts right in every cycle and corrects the right way in at least three judged cycles of each sign. A residual that still drifts has its asymptote beyond the drift, or leaves a remainder at its end, and fails; a straight drift of 0.5 ps a cycle over a 100-cycle hold at tt's tau leaves only 7 ps and is not caught (signoff/pending, lock_rule_drift). L is the tracking lag, and the bench prints it beside the model's asymptote fitted over the same cycles (row tracking_lag_agreement). The settling run uses a charge tolerance of 1 fC with the default relative tolerance and KLU, which puts the feedback edges within 1.5 ps of the pump's own tolerances at a quarter of the time points (Design failures, section Settling run length and lock about the tracking lag). The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes.
 
 The model's pump carries the replica amplifier's effect: the amplifier sets the up source so that the dump node takes no mean current, which raises the pump's gain in lock by T / (T - overlap), about 3 % at tt. Without it the model's lag sat 7 % above the transistors' and its undershoot deeper.
 
 ![Lock transient](doc/lock_transient.png)
 
-`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.879 and 2.059 ns at tt, ss and ff in the runs below; the ring's period is read early in the run, while the ring is still speeding up). The waves are written every 200 ns, each checkpoint is judged by the lock rule above, and the run stops once the rule holds, or at 4 us. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it cost 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff on the machine of the session before this one and 1.5 to 2.6 on this one, so a run to lock takes about 1 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
+`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.879 and 2.059 ns at tt, ss and ff in the runs below; the ring's period is read early in the run, while the ring is still speeding up). The waves are written every 200 ns and each checkpoint is judged by the lock rule above. Once the rule holds, the run goes on for one slow time constant tau and is judged again on the longer waves, and that second judgement is the verdict; a run that reaches 4 us first is not locked. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it cost 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff on the machine of the session before this one and 1.5 to 2.6 on this one, so a run to lock takes about 1 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
 
 The runs of commit e4c2cfe (the fit mended as below), one thread a corner, started together at 15:18 UTC and shared the machine with a clean-clone CI run for 34 minutes, against the loop bench's settling runs of the same tree at the same corner (signoff sim at tt, `scripts/loop_bench.py --settle-only` by hand at ss and ff; the same figures as the clean-clone CI run of 3375792):
 
@@ -105,9 +107,9 @@ The fit of the ring was the cause of most of the difference (Design failures, se
 
 ![Ring layout](doc/ring_layout.png)
 
-The ring is drawn by `layout/ring.py`, a short KLayout script that places the kit's parameterised cells (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1) and seven of the kit's inverters, wires them on Metal1 to TopMetal1 and labels the ports; the picture above comes from the same script (`make plots`). Along the bottom lie the four rppd resistors; above them the nmos row, a channel of Metal3 tracks, the pmos row under its n-well tap, a second channel, and the row of bank switches with the decode inverters at its left end. Each stage has its own column: source, switch and load copy in the pmos row, sink and switch in the nmos row, and above its switches the 40 fF capacitor with the 31 unit capacitors of its bank, their top plates joined by TopMetal1 strips over the unit columns. The V-to-I, diodes and temperature balance sit at the left end. Every stage node has a track on either side that is empty under the stages.
+The ring is drawn by `layout/ring.py`, a short KLayout script that places the kit's parameterised cells (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1) and seven of the kit's inverters, wires them on Metal1 to TopMetal1 and labels the ports; the picture above comes from the same script (`make plots`). Along the bottom lie the four rppd resistors; above them the nmos row, a channel of Metal3 tracks, the pmos row under its n-well tap, a second channel, and the row of bank switches with the decode inverters at its left end. Each stage has its own column: source, switch and load copy in the pmos row, sink and switch in the nmos row, above its switches a row of five plate pulls, one for each bit, and above them the 34 fF capacitor with the unit capacitors of its bank, their top plates joined by TopMetal1 strips over the unit columns. Each pull ties its bit's bottom plates to the stage node while the bit is off, through the TopMetal1 strip of the nearest column; bits 0 to 2 each have one larger lead unit, which makes up the fixed capacitance that each plate net's own wiring, switch and pull add while the bit is off, so the bank's steps stay binary. The V-to-I, diodes and temperature balance sit at the left end. Every stage node has a track on either side that is empty under the stages.
 
-The drawn ring is 159.6 by 66.8 um, 10,656 um2 (`make layout`). Before its boost branch was widened for the crossings, Magic extracted 580 fF of wiring capacitance in all, 40 to 42 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only). DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
+The drawn ring is 159.6 by 70.8 um, 11,295 um2 (`make layout`). Magic extracts 698 fF of wiring capacitance in all, 44.7 to 47.0 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only); before the plate pulls and their band lines it was 580 fF and 40 to 42 fF. DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). The weaker boost took it to 1.062 GHz; the plate pulls and their band lines to 1.009 GHz, and the 34 fF fixed capacitor in place of 40 fF back to 1.054 GHz (signoff run signoff/ring.toml on 978456a). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
 
 ![Tuning curves](doc/tuning_curve.png)
 

@@ -1,15 +1,15 @@
 # Crossings
 
-The corners in CI put the slow process with the low supply at 125 C and the fast process with the high supply at -40 C. The crossings below are the other ends that the specification's ranges allow. Each block's bench runs at them under `make crossings`, which calls `signoff sim` once for each line and collects the figures in `build/crossings/summary.txt`. The ring is the extracted ring as drawn (layout/ring.py), and every other block the schematic with estimated wire loads. The ring, duty and divider lines come from `BENCHES="ring duty divider" make crossings` on the tree of this commit, after the ring was drawn and the duty sensor changed; the detector and window-comparator lines come from the earlier whole run, whose blocks and benches these changes do not touch. The slow and cold corner (ss, 1.14 V, -40 C) of the ring, duty and detector benches is also held in CI by the rows range_high_cold, duty_cycle_cold and static_phase_error_cold.
+The corners in CI put the slow process with the low supply at 125 C and the fast process with the high supply at -40 C. The crossings below are the other ends that the specification's ranges allow. Each block's bench runs at them under `make crossings`, which calls `signoff sim` once for each line and collects the figures in `build/crossings/summary.txt`. The ring is the extracted ring as drawn (layout/ring.py), and every other block the schematic with estimated wire loads. The ring lines come from `BENCHES=ring make crossings` on commit 978456a, the ring with its bank plates held; the duty and divider lines from `BENCHES="ring duty divider" make crossings` after the ring was first drawn and the duty sensor changed; the detector and window-comparator lines come from the earlier whole run, whose blocks and benches these changes do not touch. The slow and cold corner (ss, 1.14 V, -40 C) of the ring, duty and detector benches is also held in CI by the rows range_high_cold, duty_cycle_cold and static_phase_error_cold.
 
 ## Results
 
 | bench | crossing | figure | limit | result |
 |---|---|---|---|---|
-| ring | ss, 1.14 V, -40 C | f_low 0.272 GHz, f_high 1.125 GHz, overlap 3.48 %, f_max 1.158 GHz, drift 0.028 %/K | 0.49, 1.0, 3 %, 0.1 %/K | met |
-| ring | ff, 1.14 V, 125 C | f_low 0.390 GHz, f_high 1.774 GHz, overlap 6.39 %, f_max 1.820 GHz, Kvco/f up to 0.398 /V, drift 0.012 %/K | as above | met |
-| ring | tt, 1.2 V, -40 C | f_low 0.343 GHz, f_high 1.526 GHz, overlap 5.09 %, f_max 1.584 GHz | as above | met |
-| ring | tt, 1.2 V, 125 C | f_low 0.337 GHz, f_high 1.537 GHz, overlap 5.91 %, f_max 1.578 GHz | as above | met |
+| ring | ss, 1.14 V, -40 C | f_low 0.268 GHz, f_high 1.051 GHz, overlap 3.97 %, f_max 1.088 GHz, drift 0.027 %/K | 0.49, 1.0, 3 %, 0.1 %/K | met |
+| ring | ff, 1.14 V, 125 C | f_low 0.384 GHz, f_high 1.632 GHz, overlap 8.08 %, f_max 1.683 GHz, Kvco/f up to 0.399 /V, drift 0.012 %/K | as above | met |
+| ring | tt, 1.2 V, -40 C | f_low 0.338 GHz, f_high 1.401 GHz, overlap 5.73 %, f_max 1.462 GHz | as above | met |
+| ring | tt, 1.2 V, 125 C | f_low 0.332 GHz, f_high 1.419 GHz, overlap 7.41 %, f_max 1.465 GHz | as above | met |
 | pfdcp | ss, 1.14 V, -40 C, nominal | 14.9 ps | under 60 ps | met |
 | pfdcp | ss, 1.14 V, -40 C, 20 samples | 6.3 to 55.7 ps | under 60 ps | met |
 | pfdcp | ff, 1.14 V, 125 C | 31.3 ps | under 60 ps | met |
@@ -31,6 +31,25 @@ The corners in CI tie the passives to the process: typical resistors and capacit
 The passives enter the filter (rppd for R, cmim for C1 and C2), the ring (rppd degeneration and cmim band capacitors), the bias cell's Rref, which sets the pump current, the pump's compensation, the window comparator's ladder, and the duty sensor's averaging RC with the buffer's trim stages. The model bench fits the filter at each crossing and computes the phase margin from the fitted R, C1 and C2 with the pump current and the ring's gain measured at the same crossing. Its noise budget runs only at the corner named ss, so the period-jitter row is not measured at any crossing, and signoff sim ends every model run with exit status 1 for that row alone. The other rows of the model bench (spread and peak reduction at 1.0 and 0.5 GHz, relock) were judged too and were met at all six crossings.
 
 The runs below were made on commit 3aeb643 (tree ff6d3d3), by `CORNERS="tt_wcs tt_bcs ss_wcs ss_bcs ff_wcs ff_bcs" BENCHES="model pfdcp vwin_offset duty ring cp_enable" bash scripts/crossings.sh`, one at a time on one core. The ring is the extracted ring and every other block the schematic. The figures of the filter are fitted on the schematic filter.
+
+### Ring with its bank plates held
+
+The ring now ties each off bank plate to its own stage node, gives bits 0 to 2 a larger lead unit so that the bank stays binary with the plates' own wiring, and has a 34 fF fixed capacitor in place of 40 fF (Design failures, section Bank plates held). Its bench ran at every ring line of `make crossings`, `BENCHES=ring JOBS=2 bash scripts/crossings.sh` on commit 978456a, two runs at a time on the stock ngspice, on the extracted ring as drawn and with the bias and output buffer as schematics.
+
+| crossing | f_low (GHz) | f_high (GHz) | overlap (%) | f_max (GHz) | drift (%/K) | Kvco/f at vdd/2 (1/V) | at -40 C: f_high (GHz), overlap (%) | result | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_wcs | 0.293 | 1.296 | 5.99 | 1.351 | 0.008 | 0.286 to 0.352 | 1.283, 5.57 | met | 259 |
+| tt_bcs | 0.400 | 1.544 | 5.97 | 1.593 | 0.009 | 0.265 to 0.309 | 1.534, 5.77 | met | 239 |
+| ss_wcs (CI's ss) | 0.276 | 1.091 | 4.86 | 1.116 | 0.027 | 0.250 to 0.286 | 1.051, 3.97 | met | 231 |
+| ss_bcs | 0.375 | 1.254 | 3.19 | 1.270 | 0.047 | 0.187 to 0.256 | 1.207, 3.82 | met | 229 |
+| ff_wcs | 0.300 | 1.471 | 7.93 | 1.565 | 0.064 | 0.326 to 0.401 | (ff runs at -40 C) | met | 222 |
+| ff_bcs (CI's ff) | 0.413 | 1.786 | 7.68 | 1.881 | 0.040 | 0.303 to 0.371 | (ff runs at -40 C) | met | 247 |
+| tt, 1.2 V, -40 C | 0.338 | 1.401 | 5.73 | 1.462 | 0.007 | 0.267 to 0.334 | | met | 107 |
+| tt, 1.2 V, 125 C | 0.332 | 1.419 | 7.41 | 1.465 | 0.007 | 0.298 to 0.341 | | met | 103 |
+| ff, 1.14 V, 125 C | 0.384 | 1.632 | 8.08 | 1.683 | 0.012 | 0.330 to 0.399 | | met | 123 |
+| ss, 1.14 V, -40 C | 0.268 | 1.051 | 3.97 | 1.088 | 0.027 | 0.234 to 0.262 | | met | 127 |
+
+The band overlap is met at every crossing, 3.19 % at ss_bcs the least (codes 61 to 62, at the top of the upper half, where the total capacitance is least and each step largest). With the plates held but no lead units it read 2.25 % there, because each plate net's fixed share made the carries up to three times the single step. What is left of the carries comes from the coupling between neighbouring bits' bottom plates, which loads the node only while one of the two is on. The model bench was not run at the crossings on this ring, so the bandwidth and margin below are those of the ring before it.
 
 ### Loop of the held gain
 

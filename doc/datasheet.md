@@ -64,49 +64,51 @@ Each row of the specification at every corner. The margin column is the least di
 
 | parameter | tt | ss | ff | limit | margin | from | run |
 |---|---|---|---|---|---|---|---|
-| lowest band at the low end of the vctrl window (GHz) | 0.344 | 0.279 | 0.419 | at most 0.49 | 0.071 | extracted ring | ring bench |
-| highest band at the high end of the vctrl window (GHz) | 1.431 | 1.101 (1.061 at -40 C) | 1.820 | at least 1.0 | 0.061 | extracted ring | ring bench |
-| smallest overlap of adjacent bands (%) | 5.46 | 4.51 | 7.06 | at least 3 | 1.51 | extracted ring | ring bench |
-| ring drift at a fixed code (%/K) | 0.008 | 0.027 | 0.039 | at most 0.1 | 0.061 | extracted ring | ring bench |
-| down-spread at 1.0 GHz (%) | 0.849 | 0.853 | 0.849 | 0.75 to 0.95 | 0.097 | model | model bench |
-| down-spread at 0.5 GHz (%) | 0.865 | 0.865 | 0.867 | 0.75 to 0.95 | 0.083 | model | model bench |
-| peak reduction at 1.0 GHz, power spectrum in 120 kHz (dB) | 16.10 | 16.10 | 16.08 | at least 12 | 4.08 | model | model bench |
+| lowest band at the low end of the vctrl window (GHz) | 0.340 | 0.276 | 0.413 | at most 0.49 | 0.077 | extracted ring | ring bench |
+| highest band at the high end of the vctrl window (GHz) | 1.412 | 1.091 (1.051 at -40 C) | 1.786 | at least 1.0 | 0.051 | extracted ring | ring bench |
+| smallest overlap of adjacent bands (%) | 5.98 | 4.86 | 7.68 | at least 3 | 1.86 | extracted ring | ring bench |
+| ring drift at a fixed code (%/K) | 0.007 | 0.027 | 0.040 | at most 0.1 | 0.060 | extracted ring | ring bench |
+| down-spread at 1.0 GHz (%) | 0.851 | 0.851 | 0.849 | 0.75 to 0.95 | 0.099 | model | model bench |
+| down-spread at 0.5 GHz (%) | 0.867 | 0.865 | 0.867 | 0.75 to 0.95 | 0.083 | model | model bench |
+| peak reduction at 1.0 GHz, power spectrum in 120 kHz (dB) | 16.08 | 16.08 | 16.07 | at least 12 | 4.07 | model | model bench |
 | peak reduction at 0.5 GHz, power spectrum in 120 kHz (dB) | 13.52 | 13.52 | 13.50 | at least 10 | 3.50 | model | model bench |
-| peak reduction at 1.0 / 0.5 GHz, peak detector in 120 kHz (dB) | 8.51 / 5.96 | 8.41 / 5.91 | 8.55 / 6.00 | none | | model | model bench |
-| duty cycle after trim at 1.0 GHz (%) | 50.01 | 50.23 (49.82 at -40 C) | 49.88 | 48 to 52 | 1.77 | extracted ring | duty bench |
-| duty cycle after trim, 20 mismatch samples (%) | 48.96 to 50.99 | | | 48 to 52 | 0.96 | extracted ring | duty bench, 20 samples at tt |
+| peak reduction at 1.0 / 0.5 GHz, peak detector in 120 kHz (dB) | 8.53 / 5.96 | 8.49 / 5.92 | 8.54 / 6.00 | none | | model | model bench |
+| duty cycle after trim at 1.0 GHz (%) | 50.02 | 50.27 (49.87 at -40 C) | 49.93 | 48 to 52 | 1.73 | extracted ring | duty bench |
+| duty cycle after trim, 20 mismatch samples (%) | 49.27 to 50.98 | | | 48 to 52 | 1.02 | extracted ring | duty bench, 20 samples at tt |
 | static phase error, integer mode, no trim (ps) | 12.9 | 54.8 (27.6 at -40 C) | 10.7 | under 60 | 5.2 | schematic | pfdcp bench |
-| static phase error, 20 mismatch samples (ps) | 9.0 to 43.7 | | | under 60 | 16.3 | schematic | pfdcp bench, 20 samples at tt |
-| phase margin, worst band, ratio and lock point (deg) | 67.0 | 66.0 | 66.4 | at least 55 | 11.0 |
-| closed-loop bandwidth, least over every band, lock point and ratio (MHz) | 0.928 | 0.756 | 0.947 | at least 0.7 | 0.056 | model of the extracted ring | model bench, linear loop from the measured blocks |
-| closed-loop bandwidth, largest over every band, lock point and ratio (MHz) | 1.251 | 1.323 | 1.306 | at most 1.4 | 0.077 | model of the extracted ring | model bench, linear loop from the measured blocks | model of the extracted ring | model bench, linear loop from the measured blocks |
-| period jitter at 1.0 GHz (ps rms, estimate) | | 1.389 | | under 4 | 2.611 | estimate on the extracted ring | model bench, noise budget |
-| power of the analog blocks at 1.0 GHz (mW) | 2.91 | | | under 12 | 9.09 | extracted ring | loop bench, ten transistor cycles |
+| static phase error, 20 mismatch samples (ps) | 9.0 to 43.7 | 12.0 to 102.7 | | under 60 | not met at ss (10 of 20 over) | schematic | pfdcp bench, 20 samples at tt and at ss |
+| phase margin, worst band, ratio and lock point (deg) | 67.0 | 66.0 (65.6 at -40 C) | 66.6 (no figure at 125 C) | at least 55 | 10.6; not measured at ff 125 C | model of the extracted ring | model bench, linear loop from the measured blocks |
+| closed-loop bandwidth, least over every band, lock point and ratio (MHz) | 0.945 | 0.762 (0.499 at -40 C) | 0.993 (no figure at 125 C) | at least 0.7 | 0.062 at the corners; not met at ss -40 C, not measured at ff 125 C | model of the extracted ring | model bench, linear loop from the measured blocks |
+| closed-loop bandwidth, largest over every band, lock point and ratio (MHz) | 1.256 | 1.327 (0.708 at -40 C) | 1.307 (no figure at 125 C) | at most 1.4 | 0.073; not measured at ff 125 C | model of the extracted ring | model bench, linear loop from the measured blocks |
+| period jitter at 1.0 GHz (ps rms, estimate) | | 1.443 | | under 4 | 2.557 | estimate on the extracted ring | model bench, noise budget |
+| power of the analog blocks at 1.0 GHz (mW) | 2.93 | | | under 12 | 9.07 | extracted ring | loop bench, ten transistor cycles |
 | relock from 0.5 to 1.0 GHz, band table (us) | 4.59 | 4.59 | 4.59 | 5 (stretch) | 0.41 | model | model bench |
 | closed loop locked | 1 | 1 | 1 | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
-| model against transistors on a 2 ns phase step (%) | 1.92 | 4.37 | 8.81 | within 20 | 11.19 | model and extracted ring | loop bench |
-| tracking lag, settling run / model (ps) | -166.6 / -164.4 | -231.9 / -214.4 | -122.7 / -118.8 | within 20 % of each other | 12.43 % | model and extracted ring | loop bench |
-| closed-loop bandwidth at the loop bench's lock point (MHz) | 1.19 (band 52, 0.60 V) | 1.15 (band 61, 0.59 V) | 1.27 (band 40, 0.62 V) | 1.0 nominal | | model of the extracted ring | model/phase_margin.py on the model bench's table at each corner, ratio 19.9, outside CI |
-| peaking of the closed loop, largest (dB) | 1.27 | 1.25 | 1.48 | none | | model of the extracted ring | model bench, linear loop |
-| reference spur, largest, estimate (dBc) | -79.9 | -78.3 | -79.5 | none | | model of the extracted ring | model bench, the pump's mismatch charge in the overlap through the filter |
+| model against transistors on a 2 ns phase step (%) | 2.29 | 4.62 | 8.90 | within 20 | 11.10 | model and extracted ring | loop bench |
+| tracking lag, settling run / model (ps) | -174.1 / -165.9 | -231.8 / -207.3 | -124.2 / -119.9 | within 20 % of each other | 9.44 % | model and extracted ring | loop bench |
+| fit's remainder at the end of the settling run (ps) | -7.6 | -4.0 | -5.1 | within 10 | 2.4 | extracted ring | loop bench, settling run |
+| ring frequency 600 ns after its enable against 30 ns, at the preset (%) | +0.021 | +0.012 | -0.003 | near zero | | extracted ring | loop bench, ring probe |
+| closed-loop bandwidth at the loop bench's lock point (MHz) | 1.19 (band 52, 0.60 V) | 1.15 (band 61, 0.59 V) | 1.27 (band 40, 0.62 V) | 1.0 nominal | | model of the extracted ring before its plates were held | model/phase_margin.py on the model bench's table at each corner, ratio 19.9, outside CI |
+| peaking of the closed loop, largest (dB) | 1.25 | 1.24 | 1.43 | none | | model of the extracted ring | model bench, linear loop |
+| reference spur, largest, estimate (dBc) | -79.8 | -78.1 | -79.4 | none | | model of the extracted ring | model bench, the pump's mismatch charge in the overlap through the filter |
 
 The two peak-reduction readings differ by definition. The specification's row is the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB, against the unmodulated clock, as an average-power detector reads it. The peak detector reading is the largest instantaneous power at that filter's output, which resolves the triangle's turning points and reads about 7.5 dB less.
 
 The closed-loop rows come from two runs, as the specification allows: a settling run with the oscillator and divider fitted to their benches and every other block on transistors, which lasts until the residual phase error has settled and is judged about the asymptote of its slow tail (a fit of L + A exp(-n / tau) over a hold of 50 cycles or more, tau the slowest closed-loop time constant of the linear loop at the corner), and ten reference cycles of the whole core on transistors started from its end. The tracking lag is that asymptote, the lag that the triangle's ramp leaves, about (C1 + C2) dV/dt Tref / Icp.
 
-The closed-loop bandwidth is the frequency at which |L / (1 + L)| falls to 1 / sqrt(2), with L = Icp Kvco Z(s) exp(-s Tref / 2) / (N s), Icp the mean of the pump's up and down currents times its gain in lock T / (T - overlap), and Kvco the ring's slope over 4 mV at the lock point. The least and largest are taken over every band, lock point between the window thresholds and ratio that the band can hold. The range at tt, ss and ff is 0.756 to 1.323 MHz, and the slow corner holds both ends: band 59 at the top of the window, where the upper half's stages are no longer starved, and band 32 at the bottom. At the loop bench's lock point the bandwidth is 1.15 to 1.27 MHz, above the nominal 1 MHz, because the filter centres the whole range rather than that point (`signoff/pending`, loop_bandwidth_nominal). The reference spur is an estimate: the charge that the pump's up and down mismatch leaves in the overlap each cycle, as a narrow pulse through the filter, frequency-modulates the ring.
+The closed-loop bandwidth is the frequency at which |L / (1 + L)| falls to 1 / sqrt(2), with L = Icp Kvco Z(s) exp(-s Tref / 2) / (N s), Icp the mean of the pump's up and down currents times its gain in lock T / (T - overlap), and Kvco the ring's slope over 4 mV at the lock point. The least and largest are taken over every band, lock point between the window thresholds and ratio that the band can hold. The range at tt, ss and ff is 0.762 to 1.327 MHz, and the slow corner holds both ends: band 60 at the top of the window, where the upper half's stages are no longer starved, and band 32 at the bottom. At the loop bench's lock point the bandwidth was 1.15 to 1.27 MHz on the ring before its plates were held (by hand), above the nominal 1 MHz, because the filter centres the whole range rather than that point (`signoff/pending`, loop_bandwidth_nominal). The reference spur is an estimate: the charge that the pump's up and down mismatch leaves in the overlap each cycle, as a narrow pulse through the filter, frequency-modulates the ring.
 
 ### Period jitter by source
 
-The jitter at 1.0 GHz is an estimate. The ring's line comes from .noise at frozen points of its cycle weighted by its impulse sensitivity function, and the other sources pass through the closed loop. The specification states it at ss, which the model bench runs. The modulator's line is highest at ff, where the loop's gain at the 1.0 GHz lock point is largest (Kvco/f 0.364 /V against 0.251 at ss), so the budget is given there too, from `scripts/noise_budget.py --corner ff` by hand outside CI, on the same blocks.
+The jitter at 1.0 GHz is an estimate. The ring's line comes from .noise at frozen points of its cycle weighted by its impulse sensitivity function, and the other sources pass through the closed loop. The specification states it at ss, which the model bench runs. The modulator's line is highest at ff, where the loop's gain at the 1.0 GHz lock point is largest (Kvco/f 0.364 /V against 0.251 at ss), so the budget is given there too, from `scripts/noise_budget.py --corner ff` by hand outside CI, on the ring before its plates were held (commit 4af488f).
 
 | source | ss, ps rms (model bench) | ff, ps rms (by hand) | budget |
 |---|---|---|---|
-| ring, thermal and flicker | 0.731 | 0.748 | 2.0 |
-| MASH quantization through the loop | 0.770 (1.391 at Kvco / f of 0.45) | 1.329 (1.651 at Kvco / f of 0.45) | 1.5 |
-| charge pump, filter and reference | 0.020 | 0.023 | 0.8 |
-| output buffer | 0.895 | 0.245 | 0.5 |
-| total, root sum of squares | 1.389 | 1.545 | 2.7, under 4.0 |
+| ring, thermal and flicker | 0.788 | 0.748 | 2.0 |
+| MASH quantization through the loop | 0.794 (1.367 at Kvco / f of 0.45) | 1.329 (1.651 at Kvco / f of 0.45) | 1.5 |
+| charge pump, filter and reference | 0.021 | 0.023 | 0.8 |
+| output buffer | 0.912 | 0.245 | 0.5 |
+| total, root sum of squares | 1.443 | 1.545 | 2.7, under 4.0 |
 
 ![Phase noise by source](phase_noise.png)
 
@@ -114,7 +116,7 @@ The jitter at 1.0 GHz is an estimate. The ring's line comes from .noise at froze
 
 | part | mW | run |
 |---|---|---|
-| analog blocks (bias, detector, pump, filter, window comparators, ring, divider, buffer, sensor) | 2.91 | loop bench, ten transistor cycles, extracted ring |
+| analog blocks (bias, detector, pump, filter, window comparators, ring, divider, buffer, sensor) | 2.93 | loop bench, ten transistor cycles, extracted ring |
 | logic, registers / clock tree / gates | 1.81 / 0.67 / 0.33 (flow bench run of commit 1c01c36, OpenSTA by group) | flow bench, gate-level activity of the routed logic in lock |
 | logic, total | 2.81 | flow bench |
 
@@ -122,7 +124,7 @@ The analog blocks are measured together as the core's supply current, so their s
 
 ### Crossings
 
-The passives were crossed against the process at six crossings (res and cap at wcs and bcs against tt, ss and ff). On the loop of the held gain the worst phase margin there is 61.67 degrees at ss_bcs, and C2's pole stays 3.8 times above the highest crossover. Two crossings leave the corners' bandwidth range, ss_bcs at the top of the window (0.557 MHz) and ff_wcs in band 32 (1.427 MHz), and the band overlap at ss_bcs is 2.60 % (3.13 % at -40 C), under the 3 % that the corners meet (model and ring benches outside CI, doc/crossings.md). The slow and cold, fast and hot, and typical crossings at both temperature ends are recorded there too.
+The passives were crossed against the process at six crossings (res and cap at wcs and bcs against tt, ss and ff). On the loop of the held gain the worst phase margin there is 61.67 degrees at ss_bcs, and C2's pole stays 3.8 times above the highest crossover. Two crossings leave the corners' bandwidth range, ss_bcs at the top of the window (0.557 MHz) and ff_wcs in band 32 (1.427 MHz) (model bench outside CI on the ring before its plates were held, doc/crossings.md). On the ring with its plates held the band overlap is 3.19 % or more at every crossing, 3.19 % at ss_bcs the least (3.82 % at -40 C), and f_high 1.051 GHz or more (ring bench outside CI, BENCHES=ring make crossings on commit 978456a). The slow and cold, fast and hot, and typical crossings at both temperature ends are recorded there too.
 
 ### Full transistor loop
 
@@ -148,7 +150,7 @@ The loop bench's fit of the ring was mended for them: the probe carries the core
 
 | part | area | run |
 |---|---|---|
-| ring, drawn | 159.6 x 66.8 um, 10,656 um2 | make layout, KLayout script |
+| ring, drawn | 159.6 x 70.8 um, 11,295 um2 | make layout, KLayout script |
 | goasc_ctrl, routed | 11118 cells, 190069 um2 of cells | flow bench |
 | loop filter, C1 and C2 | 26,384 um2 of cap_cmim (C1 160 x 160 um, C2 28 x 28 um) | circuits/lpf.spice |
 
@@ -165,4 +167,4 @@ The other analog blocks are schematics and are not drawn yet.
 
 The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) locks at tt, ss and ff, but at ss it holds a lag 41 % beyond the settling run's, because the ring keeps creeping as the floating plates of its off bank capacitors settle, and at tt and ff it undershoots 44 and 77 ps deeper than the settling run; CI took 147.9 CPU-minutes on this session's machine, within its 150 by 1.4 % only, where the same benches took 238.1 on the machine before it, so the budget stays open. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
 
-The figures above come from the clean-clone CI run of commit 3375792, which ended with SIGNOFF PASS on both configurations, unless a row names another run; its blocks are those of commit 4af488f, whose runs the rows outside CI name. The tuning curve is drawn from the ring table at tt of the CI run of 4af488f (the same blocks), the lock transient from the tt settling run of the CI run of 3375792, and the phase noise from the model bench's noise budget at ss.
+The figures above come from the clean-clone CI run of commit e96392d, which ended with SIGNOFF OPEN on the goasc configuration (every row met but the five locked rows that stand in `signoff/pending`: the detector under mismatch at ss, the least bandwidth at ss -40 C and the three loop rows at ff 125 C) and SIGNOFF PASS on the ring's, unless a row names another run. Its ring is the ring with its bank plates held. The tuning curve is drawn from the ring table at tt of that run, the lock transient from the tt settling run of the same run, and the phase noise from the model bench's noise budget at ss of the same run.
