@@ -51,8 +51,9 @@ loop_check_tolerances: rtl layout
 # FULL TRANSISTOR LOOP
 # One-off run outside CI at LOOP_FULL_CORNER: the whole core on transistors with the extracted
 # ring and the logic in d_cosim, from the loop bench's preset, started as the transistor check
-# starts and then given the 2 ns phase error at 19.9 with the spread on. It stops once the lock
-# rule holds on a checkpoint of its waves, or at LOOP_FULL_NS after the first reference edge.
+# starts and then given the 2 ns phase error at 19.9 with the spread on. Once the lock rule holds
+# on a checkpoint of its waves it runs one slow time constant more and is judged again, and it
+# stops there or at LOOP_FULL_NS after the first reference edge.
 # The judgement and the CPU time go to build/loop_full/<corner>/result.txt. One thread a run,
 # so the three corners can run side by side.
 LOOP_FULL_NS ?= 4000
