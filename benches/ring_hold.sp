@@ -68,14 +68,16 @@ save clk_fb
 run
 
 * FREQUENCY
-* Twenty periods from the second clk_fb edge after each start: 30 ns after the enable, 100 ns
-* before the change, 30 ns after it and 100 ns before the end. The first edge after a start is
-* skipped, since meas can place it before the start where a time step straddles it.
+* Two hundred periods from the second clk_fb edge after each start: 30 ns after the enable,
+* 500 ns before the change, 30 ns after it and 500 ns before the end. Each edge is interpolated
+* between time points, a few picoseconds off, so twenty periods read up to 0.03 % apart in one
+* steady run. The first edge after a start is skipped, since meas can place it before the start
+* where a time step straddles it.
 let start = vector(4)
 let start[0] = 31n
-let start[1] = 1n + change - 100n
+let start[1] = 1n + change - 500n
 let start[2] = 1n + change + 30n
-let start[3] = 1n + 2*change - 100n
+let start[3] = 1n + 2*change - 500n
 let hz = vector(4)
 let i = 0
 while i < 4
@@ -83,12 +85,12 @@ while i < 4
   let first = -1
   let last = -1
   meas tran first when v(clk_fb)=$&half rise=2 td=$&td
-  meas tran last when v(clk_fb)=$&half rise=22 td=$&td
+  meas tran last when v(clk_fb)=$&half rise=202 td=$&td
   if first <= td or last <= first
-    echo ring hold: fewer than 22 clk_fb edges after $&td s
+    echo ring hold: fewer than 202 clk_fb edges after $&td s
     quit 1
   end
-  let hz[i] = 20 / (last - first)
+  let hz[i] = 200 / (last - first)
   let i = i + 1
 end
 
