@@ -98,7 +98,8 @@ def judge(run_folder, tau, waves_name="core.txt"):
 class Watch:
     """Asked while the run goes: judges each checkpoint of the waves once ngspice has finished
     writing it (the file unchanged over a poll), on a copy. The first locked judgement is kept,
-    and the watch answers True at the first checkpoint one slow time constant past it."""
+    and the watch answers True at the first checkpoint one slow time constant past it if that
+    checkpoint is locked too; if it is not, the first lock is dropped and the run goes on."""
 
     def __init__(self, run_folder, values, tau):
         self.folder, self.values, self.tau = run_folder, values, tau
@@ -130,7 +131,12 @@ class Watch:
             if judged["locked"] == 1:
                 self.first = judged
             return False
-        return bool("judged_ns" in judged and judged["judged_ns"] >= self.first["judged_ns"] + confirm_ns(self.tau))
+        if "judged_ns" not in judged or judged["judged_ns"] < self.first["judged_ns"] + confirm_ns(self.tau):
+            return False
+        if judged["locked"] == 1:
+            return True
+        self.first = None
+        return False
 
 
 def confirm_ns(tau):

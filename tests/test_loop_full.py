@@ -180,6 +180,21 @@ def test_watch_stops_a_run_one_time_constant_after_its_first_lock(tmp_path):
     assert second["judged_ns"] - first_ns == pytest.approx(800, abs=1)
 
 
+def test_watch_goes_on_when_the_second_judgement_is_not_locked(tmp_path):
+    watch = loop_full.Watch(tmp_path, {"corner": "tt"}, TAU)
+    write_run(tmp_path)
+    assert watch() is False
+    assert watch() is False
+    assert watch.first["locked"] == 1
+
+    # one time constant later the waves no longer hold: the first lock is dropped
+    write_run(tmp_path, cycles=240, tau=4e-6)
+    assert watch() is False
+    assert watch() is False
+    assert "locked = 0" in (tmp_path / "result_checkpoint.txt").read_text()
+    assert watch.first is None
+
+
 def test_second_judgement_is_the_verdict(tmp_path):
     write_run(tmp_path)
     first = loop_full.judge(tmp_path, TAU)

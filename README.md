@@ -89,7 +89,7 @@ The model's pump carries the replica amplifier's effect: the amplifier sets the 
 
 ![Lock transient](doc/lock_transient.png)
 
-`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.879 and 2.059 ns at tt, ss and ff in the runs below; the ring's period is read early in the run, while the ring is still speeding up). The waves are written every 200 ns and each checkpoint is judged by the lock rule above. Once the rule holds, the run goes on for one slow time constant tau and is judged again on the longer waves, and that second judgement is the verdict; a run that reaches 4 us first is not locked. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it cost 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff on the machine of the session before this one and 1.5 to 2.6 on this one, so a run to lock takes about 1 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
+`make loop_full` (LOOP_FULL_CORNER=tt, ss or ff) runs the closed loop with every block on transistors (the core with the extracted ring) and the triangle, modulator and modulus in Icarus through `d_cosim`, from the loop bench's preset at a ratio of 19.9 with the spread on. It starts as the transistor check starts: the first reference edge leads the third feedback edge by 0.5 ns, the pump is enabled 3 ns after it, and the second reference edge is placed in the run, from the ring's measured period and the reference path's delay, so that the detector sees the 2 ns step there (2.021, 1.879 and 2.059 ns at tt, ss and ff in the runs below; the ring's period is read early in the run, while the ring is still speeding up). The waves are written every 200 ns and each checkpoint is judged by the lock rule above. Once the rule holds, the run goes on for one slow time constant tau and is judged again on the longer waves, and that second judgement is the verdict; if it does not hold there, the first lock is dropped and the run goes on, and a run that reaches 4 us before a second judgement holds is not locked. It is a one-off run outside CI, one thread a corner, at the core deck's default tolerances and 50 steps a ring period. On the stock ngspice it cost 3.2 to 5.4 CPU-seconds a simulated nanosecond at tt, ss and ff on the machine of the session before this one and 1.5 to 2.6 on this one, so a run to lock takes about 1 to 5 CPU-hours. `scripts/loop_full.py --corner C --compare FOLDER` sets a run beside the loop bench's settling run at the same corner, on the step comparison of the model agreement row over the span that both cover.
 
 The runs of commit e4c2cfe (the fit mended as below), one thread a corner, started together at 15:18 UTC and shared the machine with a clean-clone CI run for 34 minutes, against the loop bench's settling runs of the same tree at the same corner (signoff sim at tt, `scripts/loop_bench.py --settle-only` by hand at ss and ff; the same figures as the clean-clone CI run of 3375792):
 
@@ -99,9 +99,9 @@ The runs of commit e4c2cfe (the fit mended as below), one thread a corner, start
 | ss | locked: settled 0.68 us after the step, held 56 cycles, stopped at 1.78 us | -337.0 | -326.5 | 0 | 2804 | locked from 1.84 us (167 cycles) | -317.2 | -231.9 | 20.0 % over 1.78 us (the crossing part; gap 12.1 %) |
 | ff | locked: settled 2.06 us after the step, held 57 cycles, stopped at 3.18 us | -415.5 | -119.2 | 0 | 8360 | locked from 1.94 us (174 cycles) | -338.6 | -122.7 | 17.9 % over 3.18 us |
 
-Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
+On the ring with its bank plates held (commit 978456a, one thread, beside the other runs of this ring), the full loop at ss no longer creeps. Its lock rule first held at 1.58 us, 0.60 us after the step, on a 50-cycle tail with an asymptote of -298 ps and a remainder of -7.3 ps; one time constant later, at 2.98 us, the longer waves gave an asymptote of -236.8 ps with a remainder of -18.5 ps, so the tail was still settling and the run is not locked by the rule (it stopped there, since the watch then stopped at the second judgement whatever it read; it now goes on). The asymptote of -236.8 ps is 2.2 % from the settling run's -231.8 ps, where the floating plates gave -326.5 against -231.9 ps (41 %), the undershoot is -328.6 ps against -327.5 ps, every count is right, and the core run took 4,420 CPU-seconds. The settling run at ss needs 251 cycles (5.0 us) before its own remainder is within 10 ps, so the full loop's 4 us cap leaves no room for a confirmed lock at ss. Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
 
-The fit of the ring was the cause of most of the difference (Design failures, section Full transistor loop against the settling run). Before the mend the ring in the running core ran 0.08, 0.15 and 0.06 % faster than the fit at tt, ss and ff, so the full loop started with a frequency step besides the phase step: the probe lacked the core's wire loads, could misread its first edge by up to 0.4 %, and read the ring 30 ns after its enable, while the floating bottom plates of its off bank capacitors still settle and speed it up (0.10 % at ss over 600 ns). The probe now carries the wire loads and skips that edge, the fit has a point on the step's overshoot side, and the curve is scaled to the ring's frequency at the preset 600 ns after its enable. The undershoot at ss now agrees within 20 ps. Two differences are left and stand in `signoff/pending` (row full_loop, design review Q8). At tt and ff the running core is still 0.04 and 0.06 % faster than the fit, so the full loop undershoots 44 and 77 ps deeper, while the asymptotes agree within 6 ps; at ff the whole core with vctrl forced from a source reads the fit, with the pump enabled or the reference running (study decks outside the project), but the whole core with the logic running and vctrl held on the filter (pump never enabled) reads 0.056 % over it at ff, so the offset comes with the modulus switching or with vctrl on the filter, which were not separated. At ss the ring keeps creeping after 600 ns, by about 0.024 % a microsecond from 0.3 to 1.5 us in the full loop, a third of the triangle's ramp, so the full loop holds a lag of -327 ps where the settling run's asymptote is -232 ps (41 % apart, against the 20 % that the model's lag is allowed). A defined level on the off bank plates (a weak pull on each while its switch is off) would remove the creep, here and after every band change in the product; it needs the ring's drawing, extraction, tables and benches again and is not built.
+The fit of the ring was the cause of most of the difference (Design failures, section Full transistor loop against the settling run). Before the mend the ring in the running core ran 0.08, 0.15 and 0.06 % faster than the fit at tt, ss and ff, so the full loop started with a frequency step besides the phase step: the probe lacked the core's wire loads, could misread its first edge by up to 0.4 %, and read the ring 30 ns after its enable, while the floating bottom plates of its off bank capacitors still settle and speed it up (0.10 % at ss over 600 ns). The probe now carries the wire loads and skips that edge, the fit has a point on the step's overshoot side, and the curve is scaled to the ring's frequency at the preset 600 ns after its enable. The undershoot at ss now agrees within 20 ps. Two differences are left and stand in `signoff/pending` (row full_loop, design review Q8). At tt and ff the running core is still 0.04 and 0.06 % faster than the fit, so the full loop undershoots 44 and 77 ps deeper, while the asymptotes agree within 6 ps; at ff the whole core with vctrl forced from a source reads the fit, with the pump enabled or the reference running (study decks outside the project), but the whole core with the logic running and vctrl held on the filter (pump never enabled) reads 0.056 % over it at ff, so the offset comes with the modulus switching or with vctrl on the filter, which were not separated. At ss the ring keeps creeping after 600 ns, by about 0.024 % a microsecond from 0.3 to 1.5 us in the full loop, a third of the triangle's ramp, so the full loop holds a lag of -327 ps where the settling run's asymptote is -232 ps (41 % apart, against the 20 % that the model's lag is allowed). The off bank plates are now tied to their stage nodes, which removed the creep (above and Design failures, section Bank plates held).
 
 ## Ring layout
 

@@ -128,7 +128,7 @@ The passives were crossed against the process at six crossings (res and cap at w
 
 ### Full transistor loop
 
-`make loop_full` runs the whole core on transistors (extracted ring) with the logic in d_cosim from the loop bench's preset, started as the transistor check starts and given the 2 ns step at its second reference edge, and stops once the lock rule holds or at 4 us, one thread a corner; on this machine's stock ngspice it costs 1.5 to 2.6 CPU-seconds a simulated nanosecond. The runs of commit e4c2cfe, against the loop bench's settling run of the same tree at the same corner (the README's section on the full transistor loop):
+`make loop_full` runs the whole core on transistors (extracted ring) with the logic in d_cosim from the loop bench's preset, started as the transistor check starts and given the 2 ns step at its second reference edge, and goes on one slow time constant after the lock rule first holds to judge again, or to 4 us, one thread a corner; on this machine's stock ngspice it costs 1.5 to 2.6 CPU-seconds a simulated nanosecond. The runs of commit e4c2cfe, against the loop bench's settling run of the same tree at the same corner (the README's section on the full transistor loop):
 
 | corner | full loop | undershoot, full / settling (ps) | asymptote, full / settling (ps) | step comparison over the span both cover | CPU of the core run (s) |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The passives were crossed against the process at six crossings (res and cap at w
 | ss | locked, settled 0.68 us after the step, every count right | -337.0 / -317.2 | -326.5 / -231.9 | 20.0 % over 1.78 us | 2804 |
 | ff | locked, settled 2.06 us after the step, every count right | -415.5 / -338.6 | -119.2 / -122.7 | 17.9 % over 3.18 us | 8360 |
 
-The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. Two differences remain (`signoff/pending`, full_loop): at tt and ff the running core is 0.04 and 0.06 % faster than the fit, which deepens the full loop's undershoot by 44 and 77 ps; and at ss the ring keeps creeping by about 0.024 % a microsecond, so the full loop holds a lag of -327 ps against the settling run's -232 ps. A defined level on the off plates is the mend that would remove the creep; it is not built.
+The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. On the ring with its bank plates held (commit 978456a) the full loop at ss no longer creeps: its asymptote at 2.98 us is -236.8 ps against the settling run's -231.8 ps (2.2 %), and its undershoot -328.6 against -327.5 ps, every count right, 4,420 CPU-seconds. It is not locked by the rule: the rule first held at 1.58 us on a 50-cycle tail (asymptote -298 ps), and one time constant later the tail's remainder was -18.5 ps, still settling, where the settling run needs 5.0 us to pass; the cap of 4 us leaves no room for a confirmed lock at ss. At tt and ff the runs above are on the ring before the mend, where the running core was 0.04 and 0.06 % faster than the fit; they were not run again (`signoff/pending`, full_loop).
 
 ### Plots
 
@@ -165,6 +165,6 @@ The other analog blocks are schematics and are not drawn yet.
 
 ## Open items
 
-The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) locks at tt, ss and ff, but at ss it holds a lag 41 % beyond the settling run's, because the ring keeps creeping as the floating plates of its off bank capacitors settle, and at tt and ff it undershoots 44 and 77 ps deeper than the settling run; CI took 147.9 CPU-minutes on this session's machine, within its 150 by 1.4 % only, where the same benches took 238.1 on the machine before it, so the budget stays open. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz) and the band overlap (2.60 %) fall short of what the corners meet.
+The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) at ss on the ring with its plates held holds the settling run's lag within 2.2 %, but the 4 us cap leaves no room for the lock rule's second judgement there; tt and ff were not run again on this ring. CI took 159.6 CPU-minutes on this machine while five runs outside CI shared it, over its 150, so the budget stays open. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz, on the ring before its plates were held) falls short of what the corners meet. The loop's bandwidth at ss -40 C (0.499 MHz) and at ff 125 C (no figure), and the detector under mismatch at ss (102.7 ps), wait for the pump current code set at calibration.
 
 The figures above come from the clean-clone CI run of commit e96392d, which ended with SIGNOFF OPEN on the goasc configuration (every row met but the five locked rows that stand in `signoff/pending`: the detector under mismatch at ss, the least bandwidth at ss -40 C and the three loop rows at ff 125 C) and SIGNOFF PASS on the ring's, unless a row names another run. Its ring is the ring with its bank plates held. The tuning curve is drawn from the ring table at tt of that run, the lock transient from the tt settling run of the same run, and the phase noise from the model bench's noise budget at ss of the same run.
