@@ -57,7 +57,7 @@ xload_p clk_out 0 cap_cmim w=11.5u l=11.5u
 xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
 
 .options method=trap
-.tran 20p {1n + 2*change} 0 20p
+.tran 20p {1n + 2*change + 200n} 0 20p
 .csparam half={vdd / 2}
 .csparam change={change}
 
@@ -69,7 +69,8 @@ run
 
 * FREQUENCY
 * Two hundred periods from the second clk_fb edge after each start: 30 ns after the enable,
-* 500 ns before the change, 30 ns after it and 500 ns before the end. Each edge is interpolated
+* 500 ns before the change, 30 ns after it and 10 us less 500 ns after it; the run goes on
+* 200 ns past that, so that two hundred periods fit down to 0.29 GHz. Each edge is interpolated
 * between time points, a few picoseconds off, so twenty periods read up to 0.03 % apart in one
 * steady run. The first edge after a start is skipped, since meas can place it before the start
 * where a time step straddles it.

@@ -510,6 +510,33 @@ signoff/pending.
        failures, section Full transistor loop against the settling run.
      - make loop_full at tt, ss and ff (LOOP_FULL_CORNER), one thread each, its --compare
        against the settling run at the same corner; signoff/pending row full_loop.
+   * - S3
+     - The bottom plate of a bank unit whose switch is off floats: it follows most of
+       its stage's swing, goes below vss on every falling edge and is pumped through the
+       switch's junction, so the ring speeds up 0.10 % over 600 ns at ss and creeps on,
+       and the full transistor loop at ss held -326.5 ps against the settling run's
+       -231.9 ps. Every band change starts the creep again.
+     - serious
+     - Mended. Each plate net has a pull, an nmos of 0.3 by 0.13 um gated by its band
+       bit, that ties the plates to their own stage node while the bit is off; it
+       conducts in the low part of each cycle, so the plate follows the node inside the
+       rails and no junction turns on. A pull to a fixed mid-supply level was tried and
+       rectified the swing (Design failures, section Bank plates held). Bits 0 to 2 have
+       a lead unit of 1.3 or 1.18 units that makes up each plate net's fixed share, so
+       the bank stays binary and the band overlap holds 3 % at every crossing, and the
+       fixed capacitor is 34 fF so that the top band keeps 5 % over 1 GHz at ss -40 C.
+       The ring is redrawn (159.6 by 70.8 um, DRC and LVS clean, signoff/ring.toml) and
+       the typical table regenerated. The ring read within 0.0045 % from 30 ns to 10 us
+       after its enable and after the band change in 3 of the four runs at ss and ff
+       (make ring_hold on commit 0eef4dd, one thread each, 200 periods a reading); ss
+       code gave no figure (table) (signoff/pending, ring_hold). The full transistor
+       loop at ss on the new ring holds an asymptote of -236.8 ps against the settling
+       run's -231.8 ps (2.2 %) and undershoots to -328.6 against -327.5 ps, but it is
+       not locked by the rule within its 4 us cap (signoff/pending, full_loop).
+     - make ring_hold (the ring read 30 ns and 10 us after its enable and 30 ns and
+       10 us after a band change, 16 to 15 and 32 to 31, at ss and ff); the loop
+       bench's ring_drift_pct at every corner in CI; make loop_full at ss;
+       BENCHES=ring make crossings.
    * - S4
      - The lock rule passes a straight drift: with 5 ps of noise, lockcheck judged
        settled a drift of 0.6 ps a cycle over 60 cycles at tau 47, 0.5 ps a cycle over

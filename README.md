@@ -111,6 +111,15 @@ The ring is drawn by `layout/ring.py`, a short KLayout script that places the ki
 
 The drawn ring is 159.6 by 70.8 um, 11,295 um2 (`make layout`). Magic extracts 698 fF of wiring capacitance in all, 44.7 to 47.0 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only); before the plate pulls and their band lines it was 580 fF and 40 to 42 fF. DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). The weaker boost took it to 1.062 GHz; the plate pulls and their band lines to 1.009 GHz, and the 34 fF fixed capacitor in place of 40 fF back to 1.054 GHz (signoff run signoff/ring.toml on 978456a). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
 
+The ring's frequency is held after its enable and after a band change, since every off bank plate follows its own stage node. `make ring_hold` runs benches/ring_hold.sp on the extracted ring at ss and ff, with the bias and output buffer as in the loop bench's ring probe and vctrl at vdd/2: it reads two hundred periods of clk_fb 30 ns and 10 us after the enable, then changes the band code (16 to 15, which switches fifteen units out and sixteen in, and the fold 32 to 31, which switches every unit out) and reads again 30 ns and 10 us after the change. Every pair of the runs with figures is within 0.01 %; the runs marked below gave none (signoff/pending, ring_hold):
+
+| corner | band change | 30 ns after enable (MHz) | 10 us after enable (MHz) | hold (%) | 30 ns after change (MHz) | 10 us after change (MHz) | hold (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ff | 16 to 15 | 591.464 | 591.466 | +0.0003 | 577.634 | 577.634 | +0.0000 | 4316 |
+| ff | 32 to 31 | 868.014 | 868.014 | -0.0000 | 899.928 | 899.888 | -0.0045 | 4690 |
+| ss | 32 to 31 | 519.397 | 519.397 | +0.0000 | 617.303 | 617.303 | -0.0000 | 4188 |
+| ss | 16 to 15 | | | | | | | no reading: the last window of two hundred periods did not fit before the run's end at code 15 (0.41 GHz); the deck now runs 200 ns longer, not run again |
+
 ![Tuning curves](doc/tuning_curve.png)
 
 ![Phase noise by source](doc/phase_noise.png)

@@ -138,6 +138,17 @@ The passives were crossed against the process at six crossings (res and cap at w
 
 The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. On the ring with its bank plates held (commit 978456a) the full loop at ss no longer creeps: its asymptote at 2.98 us is -236.8 ps against the settling run's -231.8 ps (2.2 %), and its undershoot -328.6 against -327.5 ps, every count right, 4,420 CPU-seconds. It is not locked by the rule: the rule first held at 1.58 us on a 50-cycle tail (asymptote -298 ps), and one time constant later the tail's remainder was -18.5 ps, still settling, where the settling run needs 5.0 us to pass; the cap of 4 us leaves no room for a confirmed lock at ss. At tt and ff the runs above are on the ring before the mend, where the running core was 0.04 and 0.06 % faster than the fit; they were not run again (`signoff/pending`, full_loop).
 
+### Ring frequency after enable and band change
+
+`make ring_hold` reads the extracted ring at vctrl = vdd/2, two hundred periods at a time, 30 ns and 10 us after its enable and 30 ns and 10 us after a band change (runs outside CI, commit 0eef4dd). Every pair of the runs with figures is within 0.01 %; the runs marked below gave none (signoff/pending, ring_hold):
+
+| corner | band change | 30 ns after enable (MHz) | 10 us after enable (MHz) | hold (%) | 30 ns after change (MHz) | 10 us after change (MHz) | hold (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ff | 16 to 15 | 591.464 | 591.466 | +0.0003 | 577.634 | 577.634 | +0.0000 | 4316 |
+| ff | 32 to 31 | 868.014 | 868.014 | -0.0000 | 899.928 | 899.888 | -0.0045 | 4690 |
+| ss | 32 to 31 | 519.397 | 519.397 | +0.0000 | 617.303 | 617.303 | -0.0000 | 4188 |
+| ss | 16 to 15 | | | | | | | no reading: the last window of two hundred periods did not fit before the run's end at code 15 (0.41 GHz); the deck now runs 200 ns longer, not run again |
+
 ### Plots
 
 ![Tuning curves](tuning_curve.png)
