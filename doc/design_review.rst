@@ -548,14 +548,15 @@ signoff/pending.
        A exp(-n_end / tau), within 10 ps (lockcheck.REMAINDER_BAND), and the judgement
        prints it (tail_remainder_ps). make loop_full goes on for one tau after the first
        checkpoint at which the rule holds and judges again; the second judgement is the
-       verdict. Three of the four drifts now fail. A line of 0.5 ps a cycle over 100
-       cycles at tau 47 leaves a remainder of 6.8 ps and still passes, and at ff's tau
-       of 36.5 a tail of 50 cycles or more leaves under 10 ps for that slope, so the
-       rule as defined cannot see it; signoff/pending row lock_rule_drift. The loop
-       bench at tt on the same waves reads a remainder of -7.55 ps and the same lock,
-       lag and hold as before.
+       verdict. The whole tail's fit bends to follow a long line, so 0.5 ps a cycle
+       over 100 cycles at tau 47 left 6.8 ps and passed; the remainder is now also
+       taken from the same fit over the tail's last tau cycles, where it stays near
+       0.6 slope x tau (14 ps there), and the larger of the two is judged. All four
+       drifts fail. At ff's tau of 36.5 a drift of 0.5 ps a cycle moves 18 ps over
+       one time constant, as a true tail with a 10 ps remainder does, and is not
+       caught; signoff/pending row lock_rule_drift.
      - tests/test_lockcheck.py: each drift passes with the remainder set aside and
-       fails on it (the tau-47 100-cycle drift kept as an expected failure), an
+       fails on it (a drift at tau 36.5 kept as an expected failure), an
        exponential tail held for two time constants settles at tau 36.5, 47 and 61 with
        its asymptote within 10 ps, a residual or tau that is not finite fails;
        tests/test_loop_full.py (the second judgement one tau on, a cap before it is not

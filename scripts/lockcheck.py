@@ -133,6 +133,17 @@ def tail_fit(tail, tau):
     return float(final), float(amplitude * basis[-1, 1])
 
 
+def end_remainder(tail, tau):
+    """The remainder at the tail's last cycle by two fits of L + A exp(-n / tau), over the whole
+    tail and over its last tau cycles, whichever is larger. Over a long tail a straight drift is
+    fitted by an exponential that has flattened by the end (0.5 ps a cycle over 96 cycles leaves
+    6.8 ps at tau 47), where over one time constant the fit keeps the drift's slope and leaves
+    about 14 ps; on a true tail both fits find the same remainder."""
+    _, whole = tail_fit(tail, tau)
+    _, last = tail_fit(tail[-min(len(tail), round(tau)):], tau)
+    return whole if abs(whole) >= abs(last) else last
+
+
 def asymptote(tail, tau):
     """L of the fit of L + A exp(-n / tau) to the tail (see tail_fit)."""
     return tail_fit(tail, tau)[0]
@@ -153,13 +164,14 @@ def settled_tail(residual, bound, hold_cycles, tau, band=SETTLE_BAND, average=AV
     The final value is the asymptote of the tail's slow decay: L of a fit of L + A exp(-n / tau)
     over the tail, tau in cycles the linear loop's slow closed-loop time constant. Over the tail
     every 5-cycle mean (the cycle and the four before it) lies within band of L and every cycle
-    within bound of it, the fit's remainder A exp(-n / tau) at the tail's last cycle is within
-    remainder_band, and the tail holds hold_cycles or more. A residual that drifts fast has its
+    within bound of it, the remainder A exp(-n / tau) at the tail's last cycle is within
+    remainder_band by the fit over the tail and by the fit over its last tau cycles
+    (end_remainder), and the tail holds hold_cycles or more. A residual that drifts fast has its
     asymptote beyond the drift, so its early means fall outside the band. A slower drift can keep
-    its means inside the band, and is caught by the remainder instead, which grows with the slope
-    and shrinks as the tail lengthens: a straight drift of 0.5 ps a cycle leaves 12 ps over 60
-    cycles at tau 47, but only 7 ps over 100. None and the asymptote of the last hold_cycles when
-    no tail qualifies.
+    its means inside the band, and is caught by the remainder instead: a straight drift of 0.5 ps
+    a cycle leaves 12 ps over 60 cycles at tau 47 by the whole tail's fit, but only 7 ps over 100,
+    where the fit over the last 47 cycles leaves about 14 ps. None and the asymptote of the last
+    hold_cycles when no tail qualifies.
     """
     residual = numpy.asarray(residual, dtype=float)
     count = len(residual)
@@ -171,8 +183,8 @@ def settled_tail(residual, bound, hold_cycles, tau, band=SETTLE_BAND, average=AV
         raise MeasurementError(f"the slow time constant {tau} is not a positive number of cycles")
     means = numpy.convolve(residual, numpy.ones(average) / average, mode="valid")
     for first in range(average - 1, count - hold_cycles + 1):
-        final, remainder = tail_fit(residual[first:], tau)
-        if abs(remainder) <= remainder_band and \
+        final, _ = tail_fit(residual[first:], tau)
+        if abs(end_remainder(residual[first:], tau)) <= remainder_band and \
                 numpy.all(numpy.abs(means[first - average + 1:] - final) <= band) and \
                 numpy.all(numpy.abs(residual[first:] - final) <= bound):
             return first, final
@@ -187,8 +199,8 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
     pe[k] = t_fb[k] - t_ref[k] moves by (M - n_mod) VCO periods a cycle, so the residual
     pe[k] - T_vco * accumulated[k - 1 - latency] is the loop's own error, which settles to
     the tracking lag. tau is the linear loop's slow time constant in reference cycles, for the
-    asymptote that the hold is judged about and the remainder that its fit leaves at the last
-    cycle (tail_remainder_ps, over the last hold_cycles when no tail has settled).
+    asymptote that the hold is judged about and the remainder that its fits leave at the last
+    cycle (end_remainder; tail_remainder_ps, over the last hold_cycles when no tail has settled).
 
     The first `priming` launches are the rounded ratio while the modulator's pipe fills. At a
     fractional ratio their sum is a phase step that the loop removes, not modulator error, so
@@ -236,7 +248,7 @@ def judge(ref_edges, fb_edges, vco_edges, moduli, accumulated, latency, hold_cyc
     first, lag = settled_tail(residual, vco_period / 2, hold_cycles, tau, band)
     count_errors = int(numpy.sum(count_wrong))
     settled = first is not None
-    _, remainder = tail_fit(residual[first if settled else -hold_cycles:], tau)
+    remainder = end_remainder(residual[first if settled else -hold_cycles:], tau)
     locked = settled and count_errors == 0
     held = len(fb_edges) - first if settled else 0
     trace = {"time": fb_edges, "phase_error": phase_error, "residual": residual}

@@ -90,7 +90,8 @@ def judge(run_folder, tau, waves_name="core.txt"):
         words = (f"not locked: the residual has not settled {run_length * 1e9:.0f} ns after the step (no tail of "
                  f"{HOLD_CYCLES} cycles or more holds its 5-cycle mean within {lockcheck.SETTLE_BAND * 1e12:.0f} ps of "
                  f"the asymptote of its slow decay, tau {tau:.1f} cycles, every cycle within half a VCO period, and "
-                 f"the fit's remainder at the end within {lockcheck.REMAINDER_BAND * 1e12:.0f} ps)")
+                 f"the remainder at the end within {lockcheck.REMAINDER_BAND * 1e12:.0f} ps by the fits over the tail and "
+                 f"over its last tau cycles)")
     result["verdict"] = words
     return result
 

@@ -197,11 +197,14 @@ DRIFTS = [
     pytest.param(0.6e-12, 60, 47.0, id="0.6ps-60-tau47"),
     pytest.param(0.5e-12, 60, 47.0, id="0.5ps-60-tau47"),
     pytest.param(0.5e-12, 60, 61.0, id="0.5ps-60-tau61"),
-    # A straight line over a tail of 96 cycles leaves a remainder of only 7 ps at tau 47, so
-    # 0.5 ps a cycle is caught on tails up to about 70 cycles at this time constant.
-    pytest.param(0.5e-12, 100, 47.0, id="0.5ps-100-tau47",
-                 marks=pytest.mark.xfail(strict=True, reason="remainder of 7 ps, inside the 10 ps band")),
+    # A straight line over a tail of 96 cycles leaves only 7 ps in the whole tail's fit at tau
+    # 47; the fit over its last 47 cycles leaves about 14 ps.
+    pytest.param(0.5e-12, 100, 47.0, id="0.5ps-100-tau47"),
     pytest.param(0.5e-12, 100, 61.0, id="0.5ps-100-tau61"),
+    # At ff's tau of 36.5 a drift of 0.5 ps a cycle is 18 ps over one time constant, about what
+    # a true tail with a remainder of 10 ps moves, so neither fit tells them apart.
+    pytest.param(0.5e-12, 100, 36.5, id="0.5ps-100-tau36.5",
+                 marks=pytest.mark.xfail(strict=True, reason="a drift that one time constant cannot tell from a tail")),
 ]
 
 
@@ -212,8 +215,7 @@ def test_a_slow_drift_leaves_a_remainder(slope, cycles, tau):
     # every condition but the remainder holds, so the band and bound alone take it for settled
     first, _ = lockcheck.settled_tail(residual, 500e-12, 50, tau, remainder_band=math.inf)
     assert first is not None
-    _, remainder = lockcheck.tail_fit(residual[first:], tau)
-    assert abs(remainder) > lockcheck.REMAINDER_BAND
+    assert abs(lockcheck.end_remainder(residual[first:], tau)) > lockcheck.REMAINDER_BAND
 
     first, _ = lockcheck.settled_tail(residual, 500e-12, 50, tau)
     assert first is None
@@ -232,8 +234,7 @@ def test_an_exponential_tail_held_for_two_time_constants_settles(tau):
     assert first is not None
     assert len(residual) - first >= 2 * tau - 3
     assert final == pytest.approx(lag, abs=10e-12)
-    _, remainder = lockcheck.tail_fit(residual[first:], tau)
-    assert abs(remainder) <= lockcheck.REMAINDER_BAND
+    assert abs(lockcheck.end_remainder(residual[first:], tau)) <= lockcheck.REMAINDER_BAND
 
 
 def test_garbled_residual_still_fails():

@@ -116,7 +116,7 @@ def test_a_settling_run_with_a_slow_remainder_runs_again_longer(monkeypatch, cap
         runs.append(cycles)
         residual = curve[:cycles]
         start, lag = lockcheck.settled_tail(residual, bound, loop_bench.HOLD_CYCLES, slow)
-        _, remainder = lockcheck.tail_fit(residual[start if start is not None else -loop_bench.HOLD_CYCLES:], slow)
+        remainder = lockcheck.end_remainder(residual[start if start is not None else -loop_bench.HOLD_CYCLES:], slow)
         settled = {"locked": int(start is not None), "hold_start": -1 if start is None else start,
                    "tracking_lag_ps": lag * 1e12, "tail_remainder_ps": remainder * 1e12}
         return settled, 0.6, 0.6, loop_bench.RATIO

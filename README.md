@@ -83,7 +83,7 @@ The period-jitter estimate at ss splits into the ring (0.788 ps), the modulator'
 
 The two peak-reduction readings differ by design. The rows judge the time-averaged power spectrum of the output through a Gaussian filter of 120 kHz at -3 dB against the unmodulated clock. The peak detector reading is the largest instantaneous power of the same filter's output in time, which resolves the triangle's turning points and reads about 7.5 dB less.
 
-The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (the window's ends, vdd/2 and three points about the lock point, one of them on the step's overshoot side, each read 30 ns after the ring's enable in a deck that carries the core's wire loads; the whole curve is then scaled to the ring's frequency at the preset 600 ns after its enable, printed as ring_drift_pct; it stays near zero now that the off bank plates are tied to their stage nodes, where it read up to 0.1 % at ss while they floated) and the divider counting in Icarus with the delay of the transistor divider. It starts from a 2 ns phase step as the detector sees it (the reference buffer's delay is measured first) at a ratio of 19.9 with the spread on. Its length comes from the model's step run at the same corner: the cycle from which the model's residual settles, 20 % more, and a hold of 50 reference cycles; a settling run that has not settled by then runs again 1.5 times longer, up to 400 cycles. The settling run is judged on its own waves. Its residual (the phase error less the modulator's logged accumulated error) settles to the tracking lag that the triangle's ramp leaves along the slow tail of the loop's slowest closed-loop pole, which sits near the filter's zero, so the final value is the asymptote L of a fit of L + A exp(-n / tau) over the hold, with tau that pole's time constant in the linear loop at the preset (`model/phase_margin.py`, from the pump and filter measured at the corner; 46.7, 61.0 and 36.5 reference cycles at tt, ss and ff). `locked` is 1 only if the residual's 5-cycle mean stays within 50 ps of L for at least 50 cycles to the end, every cycle of the hold lies within half a VCO period of L, the fit's remainder at the last cycle, A exp(-n_end / tau), is within 10 ps (printed as tail_remainder_ps), every count is right, and the ten-cycle check counts right in every cycle and corrects the right way in at least three judged cycles of each sign. A residual that still drifts has its asymptote beyond the drift, or leaves a remainder at its end, and fails; a straight drift of 0.5 ps a cycle over a 100-cycle hold at tt's tau leaves only 7 ps and is not caught (signoff/pending, lock_rule_drift). L is the tracking lag, and the bench prints it beside the model's asymptote fitted over the same cycles (row tracking_lag_agreement). The settling run uses a charge tolerance of 1 fC with the default relative tolerance and KLU, which puts the feedback edges within 1.5 ps of the pump's own tolerances at a quarter of the time points (Design failures, section Settling run length and lock about the tracking lag). The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes.
+The closed loop on transistors costs about 35 ms of CPU a time point, so the loop bench uses the two runs that the specification allows. The settling run keeps the detector, pump, filter, bias and vwin on transistors, with the oscillator as an XSPICE `d_osc` fitted to the ring at the same corner (the window's ends, vdd/2 and three points about the lock point, one of them on the step's overshoot side, each read 30 ns after the ring's enable in a deck that carries the core's wire loads; the whole curve is then scaled to the ring's frequency at the preset 600 ns after its enable, printed as ring_drift_pct; it stays near zero now that the off bank plates are tied to their stage nodes, where it read up to 0.1 % at ss while they floated) and the divider counting in Icarus with the delay of the transistor divider. It starts from a 2 ns phase step as the detector sees it (the reference buffer's delay is measured first) at a ratio of 19.9 with the spread on. Its length comes from the model's step run at the same corner: the cycle from which the model's residual settles, 20 % more, and a hold of 50 reference cycles; a settling run that has not settled by then runs again 1.5 times longer, up to 400 cycles. The settling run is judged on its own waves. Its residual (the phase error less the modulator's logged accumulated error) settles to the tracking lag that the triangle's ramp leaves along the slow tail of the loop's slowest closed-loop pole, which sits near the filter's zero, so the final value is the asymptote L of a fit of L + A exp(-n / tau) over the hold, with tau that pole's time constant in the linear loop at the preset (`model/phase_margin.py`, from the pump and filter measured at the corner; 46.7, 61.0 and 36.5 reference cycles at tt, ss and ff). `locked` is 1 only if the residual's 5-cycle mean stays within 50 ps of L for at least 50 cycles to the end, every cycle of the hold lies within half a VCO period of L, the remainder at the last cycle, A exp(-n_end / tau), is within 10 ps both by the fit over the hold and by the same fit over the hold's last tau cycles (the larger is printed as tail_remainder_ps), every count is right, and the ten-cycle check counts right in every cycle and corrects the right way in at least three judged cycles of each sign. A residual that still drifts has its asymptote beyond the drift, or leaves a remainder at its end, and fails: over a 100-cycle hold at tt's tau a straight drift of 0.5 ps a cycle leaves 7 ps in the whole hold's fit, which flattens by its end, and about 14 ps in the fit over the last 47 cycles. At ff's tau of 36.5 such a drift moves 18 ps over one time constant, as a true tail with a 10 ps remainder does, and is not caught (signoff/pending, lock_rule_drift). L is the tracking lag, and the bench prints it beside the model's asymptote fitted over the same cycles (row tracking_lag_agreement). The settling run uses a charge tolerance of 1 fC with the default relative tolerance and KLU, which puts the feedback edges within 1.5 ps of the pump's own tolerances at a quarter of the time points (Design failures, section Settling run length and lock about the tracking lag). The second run is the whole core on transistors for ten reference cycles, started from the settled vctrl and filter node at the ratio then in force, with the reference 0.5 ns ahead for half the cycles and about 0.8 ns behind for the rest. The run places its own reference: it stops once it has the divider's second logged edge, predicts the third from the ring's period, and moves the reference and the pump's enable there before it resumes.
 
 The model's pump carries the replica amplifier's effect: the amplifier sets the up source so that the dump node takes no mean current, which raises the pump's gain in lock by T / (T - overlap), about 3 % at tt. Without it the model's lag sat 7 % above the transistors' and its undershoot deeper.
 

@@ -350,3 +350,9 @@ The typical table had been measured before the ring's boost was strengthened, an
 - **Fix: each off plate tied to its own stage node.** XMpl, an nmos of 0.3 by 0.13 um per plate net gated by the band bit, conducts in the low part of each cycle and sets the plate to the node there, so the plate follows the node inside the rails and the unit carries no swing; at ss, band 31, the plates swing from 0.03 to 0.99 V and the ring reads the same frequency to six digits at 30 and 300 ns. Before the enable the plates of stages 1 and 3 wait near vdd less a threshold; the first cycles pull them down within a few nanoseconds. The pulls slow the top of each half by 1.2 % (ss, band 31) to 2.5 % (ff, band 63), through their gates and junctions.
 - **The carries of the bank grew with the pulls.** Each plate net's own wiring, its switch's junction and now its pull add a fixed capacitance to the bit while it is off, so the bits weighed 1 : 2.4 : 5.1 : 10.7 : 21.5 in place of 1 : 2 : 4 : 8 : 16 (a least-squares fit of 1/f over each half, ring bench at ss_bcs), and the carry steps were two to three times the single-unit step. The least overlap at ss_bcs fell from 2.60 % to 2.25 % (codes 55 to 56). Smaller units (1.55 um in place of 1.7 um) gave only 2.55 % and raised f_low at ff to 0.458 GHz. One unit of each bit is now a lead unit of 1.95 um, 1.3 units, which makes up the bit's fixed share: the bits weigh 1 : 2.0 : 3.9 : 7.9 : 15.6 and the least overlap at ss_bcs is 3.19 % (codes 61 to 62, the top of the half), with f_low at ff 0.406 GHz and f_high at ss -40 C 1.037 GHz (ring bench on the netlist with the devices added in place).
 - **The hold run ran out of memory, then read its own interpolation.** benches/ring_hold.sp first kept every node over its 20 us, about 9 GB a run, and one of four runs side by side was killed; it now keeps clk_fb alone. Its first readings took twenty periods, and at ff the code case (16 to 15) read 577.534 MHz 30 ns after the change and 577.701 MHz 10 us later, 0.029 % apart, while the same deck with the change at 0.5 us read 577.631 MHz at both. A study deck that kept the stage node and the plates read 577.7405 MHz within 0.0001 % from 30 ns to 2.9 us after the same change, with the plates, pvco, ngate and the V-to-I's nodes unchanged to 0.1 mV. Each edge is interpolated between time points of up to 20 ps, a few picoseconds off wherever the time grid falls, so twenty periods (35 ns) read up to about 0.03 % apart in one steady run. The deck now reads two hundred periods from each start.
+
+## Lock rule against a straight drift (design review S4)
+
+- **The whole tail's remainder flattens on a long line.** The first mend judged the remainder A exp(-n_end / tau) of the fit of L + A exp(-n / tau) over the whole tail. Over a long tail the fit's exponential bends to follow a straight line and is flat by its end: a drift of 0.5 ps a cycle with 5 ps of noise left 6.8 ps over a 100-cycle run at tau 47 (tests/test_lockcheck.py, seed 3) and passed, and at ff's tau of 36.5 any tail of 50 cycles or more left under 10 ps for that slope.
+- **Fix: the same fit over the tail's last tau cycles as well.** Over one time constant the exponential cannot bend away from the line, and its remainder is about 0.6 slope x tau: 14 ps for 0.5 ps a cycle at tau 47. On a true tail both fits estimate the same remainder. The rule takes the larger of the two (lockcheck.end_remainder). Over 100 noise seeds each (a study script outside the project on lockcheck's functions), the drifts of the review's cases passed 0 of 100 (0.5 ps a cycle over 100 cycles at tau 47: 1 of 100), where the whole tail's fit alone passed 100 of 100 at 0.5 ps over 100 cycles; exponential tails from 400 ps held for two time constants after the band passed 97, 99 and 100 of 100 at tau 36.5, 47 and 61, against 100 with the whole fit alone, and for 1.5 time constants (a true remainder of 11 ps) 16 to 61 of 100 against 27 to 69.
+- **What is left.** At tau 36.5 a drift of 0.5 ps a cycle moves 18 ps over one time constant, as a true tail with a remainder of 10 ps does, so it passed 30 of 100 seeds over 100 cycles and 33 over 60; one time constant of waves cannot tell the two apart, and longer waves see only the whole fit, which the line bends. The test keeps that case as an expected failure (signoff/pending, lock_rule_drift).
