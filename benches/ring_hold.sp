@@ -57,7 +57,7 @@ xload_p clk_out 0 cap_cmim w=11.5u l=11.5u
 xload_n clk_out_b 0 cap_cmim w=11.5u l=11.5u
 
 .options method=trap
-.tran 20p {1n + 2*change + 200n} 0 20p
+.tran 20p {1n + 2*change} 0 20p
 .csparam half={vdd / 2}
 .csparam change={change}
 
@@ -69,26 +69,37 @@ run
 
 * FREQUENCY
 * Two hundred periods from the second clk_fb edge after each start: 30 ns after the enable,
-* 500 ns before the change, 30 ns after it and 10 us less 500 ns after it; the run goes on
-* 200 ns past that, so that two hundred periods fit down to 0.29 GHz. Each edge is interpolated
-* between time points, a few picoseconds off, so twenty periods read up to 0.03 % apart in one
-* steady run. The first edge after a start is skipped, since meas can place it before the start
-* where a time step straddles it.
+* 700 ns before the change, 30 ns after it and 700 ns before the run's end, 10 us after it, so
+* that two hundred periods fit down to 0.29 GHz. A window that runs past the change or the end
+* fails the run (one at 0.4 GHz from 500 ns before the change read across it). Each edge is
+* interpolated between time points, a few picoseconds off, so twenty periods read up to 0.03 %
+* apart in one steady run. The first edge after a start is skipped, since meas can place it
+* before the start where a time step straddles it.
 let start = vector(4)
 let start[0] = 31n
-let start[1] = 1n + change - 500n
+let start[1] = 1n + change - 700n
 let start[2] = 1n + change + 30n
-let start[3] = 1n + 2*change - 500n
+let start[3] = 1n + 2*change - 700n
+let bound = vector(4)
+let bound[0] = 1n + change
+let bound[1] = 1n + change
+let bound[2] = 1n + 2*change
+let bound[3] = 1n + 2*change
 let hz = vector(4)
 let i = 0
 while i < 4
   let td = start[i]
+  let limit = bound[i]
   let first = -1
   let last = -1
   meas tran first when v(clk_fb)=$&half rise=2 td=$&td
   meas tran last when v(clk_fb)=$&half rise=202 td=$&td
   if first <= td or last <= first
     echo ring hold: fewer than 202 clk_fb edges after $&td s
+    quit 1
+  end
+  if last >= limit
+    echo ring hold: the window from $&td s runs past $&limit s
     quit 1
   end
   let hz[i] = 200 / (last - first)
