@@ -350,6 +350,7 @@ The typical table had been measured before the ring's boost was strengthened, an
 - **Fix: each off plate tied to its own stage node.** XMpl, an nmos of 0.3 by 0.13 um per plate net gated by the band bit, conducts in the low part of each cycle and sets the plate to the node there, so the plate follows the node inside the rails and the unit carries no swing; at ss, band 31, the plates swing from 0.03 to 0.99 V and the ring reads the same frequency to six digits at 30 and 300 ns. Before the enable the plates of stages 1 and 3 wait near vdd less a threshold; the first cycles pull them down within a few nanoseconds. The pulls slow the top of each half by 1.2 % (ss, band 31) to 2.5 % (ff, band 63), through their gates and junctions.
 - **The carries of the bank grew with the pulls.** Each plate net's own wiring, its switch's junction and now its pull add a fixed capacitance to the bit while it is off, so the bits weighed 1 : 2.4 : 5.1 : 10.7 : 21.5 in place of 1 : 2 : 4 : 8 : 16 (a least-squares fit of 1/f over each half, ring bench at ss_bcs), and the carry steps were two to three times the single-unit step. The least overlap at ss_bcs fell from 2.60 % to 2.25 % (codes 55 to 56). Smaller units (1.55 um in place of 1.7 um) gave only 2.55 % and raised f_low at ff to 0.458 GHz. One unit of each bit is now a lead unit of 1.95 um, 1.3 units, which makes up the bit's fixed share: the bits weigh 1 : 2.0 : 3.9 : 7.9 : 15.6 and the least overlap at ss_bcs is 3.19 % (codes 61 to 62, the top of the half), with f_low at ff 0.406 GHz and f_high at ss -40 C 1.037 GHz (ring bench on the netlist with the devices added in place).
 - **The hold run ran out of memory, then read its own interpolation.** benches/ring_hold.sp first kept every node over its 20 us, about 9 GB a run, and one of four runs side by side was killed; it now keeps clk_fb alone. Its first readings took twenty periods, and at ff the code case (16 to 15) read 577.534 MHz 30 ns after the change and 577.701 MHz 10 us later, 0.029 % apart, while the same deck with the change at 0.5 us read 577.631 MHz at both. A study deck that kept the stage node and the plates read 577.7405 MHz within 0.0001 % from 30 ns to 2.9 us after the same change, with the plates, pvco, ngate and the V-to-I's nodes unchanged to 0.1 mV. Each edge is interpolated between time points of up to 20 ps, a few picoseconds off wherever the time grid falls, so twenty periods (35 ns) read up to about 0.03 % apart in one steady run. The deck now reads two hundred periods from each start.
+- **A window read across the band change.** On that deck (commit 6d64090) the ss code case (band 16 at 0.397 GHz) read 396.645 MHz 30 ns after the enable and 396.813 MHz from 500 ns before the change, +0.042 %, while its reading after the change held to 1e-12 %. Two hundred periods at 0.397 GHz last 504 ns, so that window's last edges came after the change at 10.001 us. A study deck outside the project with the band held at 16 read 396.645 MHz from 30 ns to 5.8 us after the enable, within 0.0002 %, and the mended deck with the change at 0.8 us read -0.0001 % (scripts/ring_hold.py --change-us 0.8). The windows before the change and before the end now start 700 ns ahead, which holds two hundred periods down to 0.29 GHz, and a window that reaches the change or the end fails the run.
 
 ## Lock rule against a straight drift (design review S4)
 
