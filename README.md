@@ -99,7 +99,7 @@ The runs of commit e4c2cfe (the fit mended as below), one thread a corner, start
 | ss | locked: settled 0.68 us after the step, held 56 cycles, stopped at 1.78 us | -337.0 | -326.5 | 0 | 2804 | locked from 1.84 us (167 cycles) | -317.2 | -231.9 | 20.0 % over 1.78 us (the crossing part; gap 12.1 %) |
 | ff | locked: settled 2.06 us after the step, held 57 cycles, stopped at 3.18 us | -415.5 | -119.2 | 0 | 8360 | locked from 1.94 us (174 cycles) | -338.6 | -122.7 | 17.9 % over 3.18 us |
 
-On the ring with its bank plates held (commit 978456a, one thread, beside the other runs of this ring), the full loop at ss no longer creeps. Its lock rule first held at 1.58 us, 0.60 us after the step, on a 50-cycle tail with an asymptote of -298 ps and a remainder of -7.3 ps; one time constant later, at 2.98 us, the longer waves gave an asymptote of -236.8 ps with a remainder of -18.5 ps, so the tail was still settling and the run is not locked by the rule (it stopped there, since the watch then stopped at the second judgement whatever it read; it now goes on). The asymptote of -236.8 ps is 2.2 % from the settling run's -231.8 ps, where the floating plates gave -326.5 against -231.9 ps (41 %), the undershoot is -328.6 ps against -327.5 ps, every count is right, and the core run took 4,420 CPU-seconds. The settling run at ss needs 251 cycles (5.0 us) before its own remainder is within 10 ps, so the full loop's 4 us cap leaves no room for a confirmed lock at ss. Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
+On the ring with its bank plates held (circuits of commit 6d64090, one thread a corner, ss with a cap of 6.5 us and tt and ff with 4 us, beside four hold runs and two loop bench runs), the full loop at ss locks and agrees with the settling run. Its rule first held at the checkpoint 3.58 us after the first reference edge and held again 1.40 us later, at 4.98 us: settled 1.90 us after the step, held 155 cycles to the end, asymptote -233.7 ps against the settling run's -231.8 ps (0.8 %), undershoot -328.6 against -327.5 ps, the fit's remainder -5.1 ps, every count right, and the step comparison of the model agreement row 14.0 % over the 4.98 us that both cover (`--compare` on the settling run of `signoff sim signoff/goasc.toml loop --corner ss` on commit 4466ea9). The core run took 8,033 CPU-seconds. The run judged its checkpoints with the rule before the fit over the last tau cycles was added; judged again with it (`--judge`, and on its waves cut at each checkpoint) it holds at 3.58 us and at 4.98 us with the same asymptote, though not at 4.38 us, where the larger remainder read -12.9 ps. The earlier run of commit 978456a at ss stopped at its second judgement (2.98 us, remainder -18.5 ps, asymptote -236.8 ps) within a 4 us cap. At tt the rule first held at 3.78 us (settled 2.28 us after the step, asymptote -166.7 ps against the settling run's -174.1 ps, 4.3 %, remainder -8.7 ps) and held at 3.98 us, but the run reached its 4 us cap 0.32 us after the first lock, short of one time constant (0.94 us), and the last waves read a remainder of -10.01 ps, so it is not locked by the rule; its undershoot is -353.0 ps against the settling run's -328.0 ps, every count right, 9,778 CPU-seconds. At ff the rule had not held at any checkpoint up to 3.38 us, so the 4 us cap leaves less than the one time constant (0.72 us) that confirms a lock. Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
 
 The fit of the ring was the cause of most of the difference (Design failures, section Full transistor loop against the settling run). Before the mend the ring in the running core ran 0.08, 0.15 and 0.06 % faster than the fit at tt, ss and ff, so the full loop started with a frequency step besides the phase step: the probe lacked the core's wire loads, could misread its first edge by up to 0.4 %, and read the ring 30 ns after its enable, while the floating bottom plates of its off bank capacitors still settle and speed it up (0.10 % at ss over 600 ns). The probe now carries the wire loads and skips that edge, the fit has a point on the step's overshoot side, and the curve is scaled to the ring's frequency at the preset 600 ns after its enable. The undershoot at ss now agrees within 20 ps. Two differences are left and stand in `signoff/pending` (row full_loop, design review Q8). At tt and ff the running core is still 0.04 and 0.06 % faster than the fit, so the full loop undershoots 44 and 77 ps deeper, while the asymptotes agree within 6 ps; at ff the whole core with vctrl forced from a source reads the fit, with the pump enabled or the reference running (study decks outside the project), but the whole core with the logic running and vctrl held on the filter (pump never enabled) reads 0.056 % over it at ff, so the offset comes with the modulus switching or with vctrl on the filter, which were not separated. At ss the ring keeps creeping after 600 ns, by about 0.024 % a microsecond from 0.3 to 1.5 us in the full loop, a third of the triangle's ramp, so the full loop holds a lag of -327 ps where the settling run's asymptote is -232 ps (41 % apart, against the 20 % that the model's lag is allowed). The off bank plates are now tied to their stage nodes, which removed the creep (above and Design failures, section Bank plates held).
 
@@ -111,14 +111,14 @@ The ring is drawn by `layout/ring.py`, a short KLayout script that places the ki
 
 The drawn ring is 159.6 by 70.8 um, 11,295 um2 (`make layout`). Magic extracts 698 fF of wiring capacitance in all, 44.7 to 47.0 fF on each stage node (`signoff run signoff/ring.toml`, pex; capacitance only); before the plate pulls and their band lines it was 580 fF and 40 to 42 fF. DRC with the kit's deck finds no error and LVS matches the schematic, whose wire-load estimates are gone now that the extraction gives them. The wire loads of the schematic had put 6 fF on each stage node; the drawn node carries about seven times that, and the ring's top at ss -40 C went from 1.323 GHz (wire-loaded schematic, ring bench) to 1.080 GHz in the first drawing, 1.104 GHz in the second and 1.125 GHz in the third (extracted, `signoff sim signoff/ring.toml ring --corner ss --at temp=-40,125`) (Design failures, section Ring layout and extraction). The weaker boost took it to 1.062 GHz; the plate pulls and their band lines to 1.009 GHz, and the 34 fF fixed capacitor in place of 40 fF back to 1.054 GHz (signoff run signoff/ring.toml on 978456a). Every goasc bench and the loop simulate this extracted netlist with each transistor's fingers given as one device with a multiplier (`scripts/merge_fingers.py`), which gave the same top frequency to five digits as Magic's netlist and takes a fifth of the device evaluations.
 
-The ring's frequency is held after its enable and after a band change, since every off bank plate follows its own stage node. `make ring_hold` runs benches/ring_hold.sp on the extracted ring at ss and ff, with the bias and output buffer as in the loop bench's ring probe and vctrl at vdd/2: it reads two hundred periods of clk_fb 30 ns and 10 us after the enable, then changes the band code (16 to 15, which switches fifteen units out and sixteen in, and the fold 32 to 31, which switches every unit out) and reads again 30 ns and 10 us after the change. Every pair of the runs with figures is within 0.01 %; the runs marked below gave none (signoff/pending, ring_hold):
+The ring's frequency is held after its enable and after a band change, since every off bank plate follows its own stage node. `make ring_hold` runs benches/ring_hold.sp on the extracted ring at ss and ff, with the bias and output buffer as in the loop bench's ring probe and vctrl at vdd/2: it reads two hundred periods of clk_fb from 30 ns after the enable and from 700 ns before 10 us, then changes the band code (16 to 15, which switches fifteen units out and sixteen in, and the fold 32 to 31, which switches every unit out) and reads again from 30 ns after the change and from 700 ns before 10 us after it; a window that reaches the change or the end fails the run. Every pair is within 0.01 % (the runs of commit 4c620bd, one thread each, four side by side beside three full-loop runs):
 
 | corner | band change | 30 ns after enable (MHz) | 10 us after enable (MHz) | hold (%) | 30 ns after change (MHz) | 10 us after change (MHz) | hold (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ff | 16 to 15 | 591.464 | 591.466 | +0.0003 | 577.634 | 577.634 | +0.0000 | 4316 |
-| ff | 32 to 31 | 868.014 | 868.014 | -0.0000 | 899.928 | 899.888 | -0.0045 | 4690 |
-| ss | 32 to 31 | 519.397 | 519.397 | +0.0000 | 617.303 | 617.303 | -0.0000 | 4188 |
-| ss | 16 to 15 | | | | | | | no reading: the last window of two hundred periods did not fit before the run's end at code 15 (0.41 GHz); the deck now runs 200 ns longer, not run again |
+| ff | 16 to 15 | 591.464 | 591.466 | +0.0003 | 577.634 | 577.634 | +0.0000 | 5061 |
+| ff | 32 to 31 | 868.014 | 868.018 | +0.0004 | 899.928 | 899.888 | -0.0045 | 5469 |
+| ss | 16 to 15 | 396.645 | 396.644 | -0.0001 | 388.448 | 388.455 | +0.0019 | 4689 |
+| ss | 32 to 31 | 519.397 | 519.397 | +0.0000 | 617.303 | 617.284 | -0.0031 | 4928 |
 
 ![Tuning curves](doc/tuning_curve.png)
 

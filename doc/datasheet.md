@@ -136,18 +136,18 @@ The passives were crossed against the process at six crossings (res and cap at w
 | ss | locked, settled 0.68 us after the step, every count right | -337.0 / -317.2 | -326.5 / -231.9 | 20.0 % over 1.78 us | 2804 |
 | ff | locked, settled 2.06 us after the step, every count right | -415.5 / -338.6 | -119.2 / -122.7 | 17.9 % over 3.18 us | 8360 |
 
-The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. On the ring with its bank plates held (commit 978456a) the full loop at ss no longer creeps: its asymptote at 2.98 us is -236.8 ps against the settling run's -231.8 ps (2.2 %), and its undershoot -328.6 against -327.5 ps, every count right, 4,420 CPU-seconds. It is not locked by the rule: the rule first held at 1.58 us on a 50-cycle tail (asymptote -298 ps), and one time constant later the tail's remainder was -18.5 ps, still settling, where the settling run needs 5.0 us to pass; the cap of 4 us leaves no room for a confirmed lock at ss. At tt and ff the runs above are on the ring before the mend, where the running core was 0.04 and 0.06 % faster than the fit; they were not run again (`signoff/pending`, full_loop).
+The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. On the ring with its bank plates held (circuits of commit 6d64090, one thread a corner) the full loop at ss locks: the rule first held 3.58 us after the first reference edge and held again at 4.98 us, settled 1.90 us after the step, asymptote -233.7 ps against the settling run's -231.8 ps (0.8 %), undershoot -328.6 against -327.5 ps, step comparison 14.0 % over 4.98 us, every count right, 8,033 CPU-seconds (cap 6.5 us). At tt the rule first held at 3.78 us (asymptote -166.7 ps against -174.1 ps, 4.3 %) but the 4 us cap came 0.32 us later, short of the one time constant that confirms a lock, so it is not locked by the rule (undershoot -353.0 against -328.0 ps, 9,778 CPU-seconds); at ff the rule had not held by 3.38 us, which leaves the 4 us cap no room to confirm (`signoff/pending`, full_loop).
 
 ### Ring frequency after enable and band change
 
-`make ring_hold` reads the extracted ring at vctrl = vdd/2, two hundred periods at a time, 30 ns and 10 us after its enable and 30 ns and 10 us after a band change (runs outside CI, commit 0eef4dd). Every pair of the runs with figures is within 0.01 %; the runs marked below gave none (signoff/pending, ring_hold):
+`make ring_hold` reads the extracted ring at vctrl = vdd/2, two hundred periods at a time, 30 ns and 10 us after its enable and 30 ns and 10 us after a band change (runs outside CI). Every pair is within 0.01 % (the runs of commit 4c620bd, one thread each, four side by side beside three full-loop runs):
 
 | corner | band change | 30 ns after enable (MHz) | 10 us after enable (MHz) | hold (%) | 30 ns after change (MHz) | 10 us after change (MHz) | hold (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ff | 16 to 15 | 591.464 | 591.466 | +0.0003 | 577.634 | 577.634 | +0.0000 | 4316 |
-| ff | 32 to 31 | 868.014 | 868.014 | -0.0000 | 899.928 | 899.888 | -0.0045 | 4690 |
-| ss | 32 to 31 | 519.397 | 519.397 | +0.0000 | 617.303 | 617.303 | -0.0000 | 4188 |
-| ss | 16 to 15 | | | | | | | no reading: the last window of two hundred periods did not fit before the run's end at code 15 (0.41 GHz); the deck now runs 200 ns longer, not run again |
+| ff | 16 to 15 | 591.464 | 591.466 | +0.0003 | 577.634 | 577.634 | +0.0000 | 5061 |
+| ff | 32 to 31 | 868.014 | 868.018 | +0.0004 | 899.928 | 899.888 | -0.0045 | 5469 |
+| ss | 16 to 15 | 396.645 | 396.644 | -0.0001 | 388.448 | 388.455 | +0.0019 | 4689 |
+| ss | 32 to 31 | 519.397 | 519.397 | +0.0000 | 617.303 | 617.284 | -0.0031 | 4928 |
 
 ### Plots
 
