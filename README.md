@@ -38,7 +38,7 @@ The first command installs the Debian packages that the scripts import, builds t
 
 ## Results
 
-The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The clean-clone run of commit e96392d gave every figure below, the first on the ring with its bank plates held. It took 41 minutes on 8 cores and 159.6 CPU-minutes on this machine while five one-thread runs outside CI shared it (the loop bench 61.2 CPU-minutes, the flow bench 23.0, the model bench 17.6 with its two new temperature ends); the run of commit 3375792 took 147.9 with two such runs beside it and that of bdefe2d 124.4 on the idle machine. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
+The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signoff with its wiring capacitance, in every bench, model measurement and loop run below; every other block is its schematic with estimated wire loads. "extracted ring" in the last column marks each figure that the drawn ring enters. Unless a row says otherwise, a figure is that of `.ci/run` in a clean clone (CI) on the circuits, benches, logic and model of this commit. Model figures come from the real-number model with parameters that the model bench measures on the transistors at the same corner. The clean-clone run of commit b919ea6 gave every figure below (SIGNOFF OPEN on goasc with only the five pending locked rows failing, SIGNOFF PASS on the ring, 226 tests passed and one expected failure). Its figures are those of the run of e96392d, the first on the ring with its bank plates held, row for row, but for the settling run's remainder, which the lock rule of 4466ea9 takes as the larger of two fits. It took 40.3 minutes on 8 cores and 186.2 CPU-minutes, with one one-thread run outside CI beside it for its first 32 minutes (the loop bench 75.7 CPU-minutes); the run of e96392d took 41 minutes and 159.6 CPU-minutes while five one-thread runs outside CI shared it (the loop bench 61.2 CPU-minutes, the flow bench 23.0, the model bench 17.6 with its two new temperature ends); the run of commit 3375792 took 147.9 with two such runs beside it and that of bdefe2d 124.4 on the idle machine. The datasheet (doc/datasheet.md) gives each row with its margin, the tracking lag and bandwidth at each corner, the jitter and power by source, and the crossings.
 
 | figure | tt | ss (125 C, 1.14 V) | ff (-40 C, 1.26 V) | limit | run |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The ring is the drawn ring (`layout/ring.py`), extracted by Magic through signof
 | period jitter at 1.0 GHz (ps rms, estimate) | | 1.443 | | under 4 | model bench, noise budget on the extracted ring (estimate) |
 | relock from 0.5 to 1.0 GHz with the band table (us) | 4.59 | 4.59 | 4.59 | 5, stretch | model bench, model of the extracted ring |
 | closed loop locked (settling run and ten transistor cycles) | 1 (held from 2.06 us, 88 cycles) | 1 (1.94 us, 154 cycles) | 1 (1.94 us, 77 cycles) | locked | loop bench, two runs: oscillator fitted to the extracted ring, then the whole core with the extracted ring |
-| fit's remainder at the end of the settling run (ps) | -7.6 | -4.0 | -5.1 | within 10 | loop bench, settling run |
+| remainder at the end of the settling run, the larger of the two fits (ps) | -7.6 | -6.0 | -7.2 | within 10 | loop bench, settling run |
 | tracking lag, settling run / model (ps) | -174.1 / -165.9 | -231.8 / -207.3 | -124.2 / -119.9 | within 20 % | loop bench, model and settling run |
 | model against the settling run on a 2 ns phase step (%) | 2.29 | 4.62 | 8.90 | within 20 | loop bench, model and settling run |
 | power of the analog blocks at 1.0 GHz (mW) | 2.93 | | | under 12 | loop bench, ten transistor cycles, extracted ring |
@@ -99,7 +99,7 @@ The runs of commit e4c2cfe (the fit mended as below), one thread a corner, start
 | ss | locked: settled 0.68 us after the step, held 56 cycles, stopped at 1.78 us | -337.0 | -326.5 | 0 | 2804 | locked from 1.84 us (167 cycles) | -317.2 | -231.9 | 20.0 % over 1.78 us (the crossing part; gap 12.1 %) |
 | ff | locked: settled 2.06 us after the step, held 57 cycles, stopped at 3.18 us | -415.5 | -119.2 | 0 | 8360 | locked from 1.94 us (174 cycles) | -338.6 | -122.7 | 17.9 % over 3.18 us |
 
-On the ring with its bank plates held (circuits of commit 6d64090, one thread a corner, ss with a cap of 6.5 us and tt and ff with 4 us, beside four hold runs and two loop bench runs), the full loop at ss locks and agrees with the settling run. Its rule first held at the checkpoint 3.58 us after the first reference edge and held again 1.40 us later, at 4.98 us: settled 1.90 us after the step, held 155 cycles to the end, asymptote -233.7 ps against the settling run's -231.8 ps (0.8 %), undershoot -328.6 against -327.5 ps, the fit's remainder -5.1 ps, every count right, and the step comparison of the model agreement row 14.0 % over the 4.98 us that both cover (`--compare` on the settling run of `signoff sim signoff/goasc.toml loop --corner ss` on commit 4466ea9). The core run took 8,033 CPU-seconds. The run judged its checkpoints with the rule before the fit over the last tau cycles was added; judged again with it (`--judge`, and on its waves cut at each checkpoint) it holds at 3.58 us and at 4.98 us with the same asymptote, though not at 4.38 us, where the larger remainder read -12.9 ps. The earlier run of commit 978456a at ss stopped at its second judgement (2.98 us, remainder -18.5 ps, asymptote -236.8 ps) within a 4 us cap. At tt the rule first held at 3.78 us (settled 2.28 us after the step, asymptote -166.7 ps against the settling run's -174.1 ps, 4.3 %, remainder -8.7 ps) and held at 3.98 us, but the run reached its 4 us cap 0.32 us after the first lock, short of one time constant (0.94 us), and the last waves read a remainder of -10.01 ps, so it is not locked by the rule; its undershoot is -353.0 ps against the settling run's -328.0 ps, every count right, 9,778 CPU-seconds. At ff the rule had not held at any checkpoint up to 3.38 us, so the 4 us cap leaves less than the one time constant (0.72 us) that confirms a lock. Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
+On the ring with its bank plates held (circuits of commit 6d64090, one thread a corner, ss with a cap of 6.5 us and tt and ff with 4 us, beside four hold runs and two loop bench runs), the full loop at ss locks and agrees with the settling run. Its rule first held at the checkpoint 3.58 us after the first reference edge and held again 1.40 us later, at 4.98 us: settled 1.90 us after the step, held 155 cycles to the end, asymptote -233.7 ps against the settling run's -231.8 ps (0.8 %), undershoot -328.6 against -327.5 ps, the fit's remainder -5.1 ps, every count right, and the step comparison of the model agreement row 14.0 % over the 4.98 us that both cover (`--compare` on the settling run of `signoff sim signoff/goasc.toml loop --corner ss` on commit 4466ea9). The core run took 8,033 CPU-seconds. The run judged its checkpoints with the rule before the fit over the last tau cycles was added; judged again with it (`--judge`, and on its waves cut at each checkpoint) it holds at 3.58 us and at 4.98 us with the same asymptote, though not at 4.38 us, where the larger remainder read -12.9 ps. The earlier run of commit 978456a at ss stopped at its second judgement (2.98 us, remainder -18.5 ps, asymptote -236.8 ps) within a 4 us cap. At tt the rule first held at 3.78 us (settled 2.28 us after the step, asymptote -166.7 ps against the settling run's -174.1 ps, 4.3 %, remainder -8.7 ps) and held at 3.98 us, but the run reached its 4 us cap 0.32 us after the first lock, short of one time constant (0.94 us), and the last waves read a remainder of -10.01 ps, so it is not locked by the rule; its undershoot is -353.0 ps against the settling run's -328.0 ps, every count right, 9,778 CPU-seconds. At ff the rule first held at 3.58 us (settled 2.06 us after the step, asymptote -117.4 ps against the settling run's -124.2 ps, 5.5 %) and held at 3.78 and 3.98 us, but the cap came 0.52 us after the first lock, short of one time constant (0.72 us), so it is not locked by the rule, though its last waves hold with a remainder of -7.7 ps and an asymptote of -112.8 ps; it still undershoots deeper than the settling run, -414.9 against -339.5 ps, as on the ring before the mend, and the step comparison reads 23.4 % over 3.46 us (14.2 % at tt over 3.80 us; `--compare` against the settling runs of the clean-clone CI run of b919ea6), every count right, 11,999 CPU-seconds. Beside them, the run of commit 4249ab5 at ss, on the fit before the mend, ran to the cap: not locked 4.09 us after the step, undershoot -561.7 ps, last 5-cycle mean -264.8 ps, 6,055 CPU-seconds. On the stock ngspice of this machine the core run costs 1.5 to 2.6 CPU-seconds a simulated nanosecond (about half of what the machine of the session before needed).
 
 The fit of the ring was the cause of most of the difference (Design failures, section Full transistor loop against the settling run). Before the mend the ring in the running core ran 0.08, 0.15 and 0.06 % faster than the fit at tt, ss and ff, so the full loop started with a frequency step besides the phase step: the probe lacked the core's wire loads, could misread its first edge by up to 0.4 %, and read the ring 30 ns after its enable, while the floating bottom plates of its off bank capacitors still settle and speed it up (0.10 % at ss over 600 ns). The probe now carries the wire loads and skips that edge, the fit has a point on the step's overshoot side, and the curve is scaled to the ring's frequency at the preset 600 ns after its enable. The undershoot at ss now agrees within 20 ps. Two differences are left and stand in `signoff/pending` (row full_loop, design review Q8). At tt and ff the running core is still 0.04 and 0.06 % faster than the fit, so the full loop undershoots 44 and 77 ps deeper, while the asymptotes agree within 6 ps; at ff the whole core with vctrl forced from a source reads the fit, with the pump enabled or the reference running (study decks outside the project), but the whole core with the logic running and vctrl held on the filter (pump never enabled) reads 0.056 % over it at ff, so the offset comes with the modulus switching or with vctrl on the filter, which were not separated. At ss the ring keeps creeping after 600 ns, by about 0.024 % a microsecond from 0.3 to 1.5 us in the full loop, a third of the triangle's ramp, so the full loop holds a lag of -327 ps where the settling run's asymptote is -232 ps (41 % apart, against the 20 % that the model's lag is allowed). The off bank plates are now tied to their stage nodes, which removed the creep (above and Design failures, section Bank plates held).
 

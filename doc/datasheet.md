@@ -86,7 +86,7 @@ Each row of the specification at every corner. The margin column is the least di
 | closed loop locked | 1 | 1 | 1 | 1 | | extracted ring | loop bench, settling run and ten transistor cycles |
 | model against transistors on a 2 ns phase step (%) | 2.29 | 4.62 | 8.90 | within 20 | 11.10 | model and extracted ring | loop bench |
 | tracking lag, settling run / model (ps) | -174.1 / -165.9 | -231.8 / -207.3 | -124.2 / -119.9 | within 20 % of each other | 9.44 % | model and extracted ring | loop bench |
-| fit's remainder at the end of the settling run (ps) | -7.6 | -4.0 | -5.1 | within 10 | 2.4 | extracted ring | loop bench, settling run |
+| remainder at the end of the settling run, the larger of the two fits (ps) | -7.6 | -6.0 | -7.2 | within 10 | 2.4 | extracted ring | loop bench, settling run |
 | ring frequency 600 ns after its enable against 30 ns, at the preset (%) | +0.021 | +0.012 | -0.003 | near zero | | extracted ring | loop bench, ring probe |
 | closed-loop bandwidth at the loop bench's lock point (MHz) | 1.19 (band 52, 0.60 V) | 1.15 (band 61, 0.59 V) | 1.27 (band 40, 0.62 V) | 1.0 nominal | | model of the extracted ring before its plates were held | model/phase_margin.py on the model bench's table at each corner, ratio 19.9, outside CI |
 | peaking of the closed loop, largest (dB) | 1.25 | 1.24 | 1.43 | none | | model of the extracted ring | model bench, linear loop |
@@ -136,7 +136,7 @@ The passives were crossed against the process at six crossings (res and cap at w
 | ss | locked, settled 0.68 us after the step, every count right | -337.0 / -317.2 | -326.5 / -231.9 | 20.0 % over 1.78 us | 2804 |
 | ff | locked, settled 2.06 us after the step, every count right | -415.5 / -338.6 | -119.2 / -122.7 | 17.9 % over 3.18 us | 8360 |
 
-The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. On the ring with its bank plates held (circuits of commit 6d64090, one thread a corner) the full loop at ss locks: the rule first held 3.58 us after the first reference edge and held again at 4.98 us, settled 1.90 us after the step, asymptote -233.7 ps against the settling run's -231.8 ps (0.8 %), undershoot -328.6 against -327.5 ps, step comparison 14.0 % over 4.98 us, every count right, 8,033 CPU-seconds (cap 6.5 us). At tt the rule first held at 3.78 us (asymptote -166.7 ps against -174.1 ps, 4.3 %) but the 4 us cap came 0.32 us later, short of the one time constant that confirms a lock, so it is not locked by the rule (undershoot -353.0 against -328.0 ps, 9,778 CPU-seconds); at ff the rule had not held by 3.38 us, which leaves the 4 us cap no room to confirm (`signoff/pending`, full_loop).
+The loop bench's fit of the ring was mended for them: the probe carries the core's wire loads, skips a first edge that ngspice's meas could misplace, has a point on the step's overshoot side, and the curve is scaled to the ring 600 ns after its enable, since the bottom plates of the off bank capacitors float and speed the ring up as they settle. Before the mend the run at ss undershot to -561.7 ps and had not locked by the cap. On the ring with its bank plates held (circuits of commit 6d64090, one thread a corner) the full loop at ss locks: the rule first held 3.58 us after the first reference edge and held again at 4.98 us, settled 1.90 us after the step, asymptote -233.7 ps against the settling run's -231.8 ps (0.8 %), undershoot -328.6 against -327.5 ps, step comparison 14.0 % over 4.98 us, every count right, 8,033 CPU-seconds (cap 6.5 us). At tt the rule first held at 3.78 us (asymptote -166.7 ps against -174.1 ps, 4.3 %) but the 4 us cap came 0.32 us later, short of the one time constant that confirms a lock, so it is not locked by the rule (undershoot -353.0 against -328.0 ps, 9,778 CPU-seconds); at ff the rule first held at 3.58 us (asymptote -117.4 ps against -124.2 ps, 5.5 %) and the cap came 0.52 us later, short of one time constant, so it is not locked by the rule either, and it undershoots to -414.9 against -339.5 ps (step comparison 23.4 %, 11,999 CPU-seconds) (`signoff/pending`, full_loop).
 
 ### Ring frequency after enable and band change
 
@@ -178,4 +178,4 @@ The other analog blocks are schematics and are not drawn yet.
 
 The items not met, with their reasons, are listed in `signoff/pending`, which CI prints at the end of every run. The logic draws 2.81 mW (flow bench, routed design in lock) against the 1.0 mW planned for it, because the triangle, the modulator and the modulus register take every feedback-clock edge in lock. The full transistor loop (make loop_full) at ss on the ring with its plates held holds the settling run's lag within 2.2 %, but the 4 us cap leaves no room for the lock rule's second judgement there; tt and ff were not run again on this ring. CI took 159.6 CPU-minutes on this machine while five runs outside CI shared it, over its 150, so the budget stays open. The bandwidth at the loop bench's lock point is 1.15 to 1.27 MHz against the nominal 1 MHz, and at the slow process with the fast passives the bandwidth at the top of the window (0.557 MHz, on the ring before its plates were held) falls short of what the corners meet. The loop's bandwidth at ss -40 C (0.499 MHz) and at ff 125 C (no figure), and the detector under mismatch at ss (102.7 ps), wait for the pump current code set at calibration.
 
-The figures above come from the clean-clone CI run of commit e96392d, which ended with SIGNOFF OPEN on the goasc configuration (every row met but the five locked rows that stand in `signoff/pending`: the detector under mismatch at ss, the least bandwidth at ss -40 C and the three loop rows at ff 125 C) and SIGNOFF PASS on the ring's, unless a row names another run. Its ring is the ring with its bank plates held. The tuning curve is drawn from the ring table at tt of that run, the lock transient from the tt settling run of the same run, and the phase noise from the model bench's noise budget at ss of the same run.
+The figures above come from the clean-clone CI run of commit b919ea6 (the same figures, row for row, as the run of e96392d, but for the settling run's remainder under the lock rule of 4466ea9), which ended with SIGNOFF OPEN on the goasc configuration (every row met but the five locked rows that stand in `signoff/pending`: the detector under mismatch at ss, the least bandwidth at ss -40 C and the three loop rows at ff 125 C) and SIGNOFF PASS on the ring's, unless a row names another run. Its ring is the ring with its bank plates held. The tuning curve is drawn from the ring table at tt of the run of e96392d, the lock transient from its tt settling run, and the phase noise from its model bench's noise budget at ss; the run of b919ea6 gives the same ring figures and the same settling run at tt.
